@@ -1,0 +1,54 @@
+Hebarr arrhenius bench: integrator ramps at -20, 25 and 70 C
+* ==============================================================================
+* arrhenius.sp    Divider and integrator ramps across temperature
+* ==============================================================================
+
+.include ../cells/hebarr_analog.sp
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+
+Vdd    vdd   0 {vdd}
+Vbias  bsup  0 1.2
+Ibias  bsup  ibias 20n
+Rbias  ibias 0 20G
+
+* ------------------------------------------------------------------------------
+* Clock idle, no packets, clear released at 1 ms
+* ------------------------------------------------------------------------------
+
+Vclk    clk_src    0 0
+Rclk    clk_src    clk 1k
+Vpacket packet_src 0 0
+Rpacket packet_src packet 1k
+Vclear  clear_src  0 pwl(0 {vdd} 1m {vdd} 1.000001m 0)
+Rclear  clear_src  clear 1k
+
+xdut vdd 0 ibias clk packet clear below hebarr_analog
+Cbelow below 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.outp xdut.outn
+
+* slow ramps need long runs, fast ones fine steps
+set temp = -20
+tran 20u 121m 0 50u
+let vd = v(xdut.outp) - v(xdut.outn)
+wrdata ramp_m20.txt vd
+destroy all
+
+set temp = 25
+tran 5u 31m 0 10u
+let vd = v(xdut.outp) - v(xdut.outn)
+wrdata ramp_25.txt vd
+destroy all
+
+set temp = 70
+tran 1u 7m 0 2u
+let vd = v(xdut.outp) - v(xdut.outn)
+wrdata ramp_70.txt vd
+.endc
+.end

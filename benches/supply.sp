@@ -1,0 +1,49 @@
+Hebarr supply bench: integrator ramp at 1.08 V and 1.32 V
+* ==============================================================================
+* supply.sp    Integrator slope at both ends of the supply range
+* ==============================================================================
+
+.include ../cells/hebarr_analog.sp
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+
+Vdd    vdd   0 {vdd}
+Vbias  bsup  0 1.2
+Ibias  bsup  ibias 20n
+Rbias  ibias 0 20G
+
+* ------------------------------------------------------------------------------
+* Clock idle, no packets, clear released at 1 ms
+* ------------------------------------------------------------------------------
+
+Vclk    clk_src    0 0
+Rclk    clk_src    clk 1k
+Vpacket packet_src 0 0
+Rpacket packet_src packet 1k
+Vclear  clear_src  0 pwl(0 {vdd} 1m {vdd} 1.000001m 0)
+Rclear  clear_src  clear 1k
+
+xdut vdd 0 ibias clk packet clear below hebarr_analog
+Cbelow below 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.outp xdut.outn
+
+alterparam vdd = 1.08
+reset
+tran 5u 41m 0 10u
+let vd = v(xdut.outp) - v(xdut.outn)
+wrdata ramp_low.txt vd
+destroy all
+
+alterparam vdd = 1.32
+reset
+tran 5u 41m 0 10u
+let vd = v(xdut.outp) - v(xdut.outn)
+wrdata ramp_high.txt vd
+.endc
+.end

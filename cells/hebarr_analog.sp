@@ -1,0 +1,30 @@
+* ==============================================================================
+* hebarr_analog.sp    Hebarr analog top level
+* ==============================================================================
+
+.include hebarr_core.sp
+.include hebarr_integrator.sp
+.include hebarr_comparator.sp
+
+.subckt hebarr_analog vdd vss ibias clk packet clear below
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+
+xcore       vdd vss ibias sump irep ibint                      hebarr_core
+xintegrator vdd vss ibint irep sump sumn outp outn packet clear hebarr_integrator
+xcomparator vdd vss clk outp outn below                        hebarr_comparator
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads between blocks
+* ------------------------------------------------------------------------------
+
+Cw_sump  sump  vss 5f
+Cw_sumn  sumn  vss 5f
+Cw_irep  irep  vss 3f
+Cw_ibint ibint vss 3f
+Cw_outp  outp  vss 5f
+Cw_outn  outn  vss 5f
+
+.ends hebarr_analog

@@ -1,0 +1,99 @@
+* ==============================================================================
+* hebarr_taps.sp    Tap string and bias mirrors
+* ==============================================================================
+
+.subckt hebarr_taps vdd vss ibias ibint vg1 vg2 vbot
+
+* ------------------------------------------------------------------------------
+* Bias input
+* ------------------------------------------------------------------------------
+* The ibias pin is the gate line of every NMOS mirror. The diode runs at
+* about 400 nA per square, so it stays saturated at fast_hot.
+XMin1    ibias    ibias  nin    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMin2    nin      ibias  vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Integrator bias output
+* ------------------------------------------------------------------------------
+* Self-cascode with its top 1000 times wider, so the bottom sits near 7 V_T,
+* close to the input diode voltage
+XMib1    ibm      ibias  nib    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib2    nib      ibias  vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMibc_1  ibint    ibias  ibm    vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMibc_2  ibint    ibias  ibm    vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMibc_3  ibint    ibias  ibm    vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMibc_4  ibint    ibias  ibm    vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMibc_5  ibint    ibias  ibm    vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+* ------------------------------------------------------------------------------
+* Fed stack sink
+* ------------------------------------------------------------------------------
+* Seven 10 um devices in series at the input width, so the ratio to ibias
+* holds over temperature and corners
+XMfd_1   fm       ibias  nfd1   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfd_2   nfd1     ibias  nfd2   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfd_3   nfd2     ibias  nfd3   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfd_4   nfd3     ibias  nfd4   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfd_5   nfd4     ibias  nfd5   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfd_6   nfd5     ibias  nfd6   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfd_7   nfd6     ibias  vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfdc    vbot     ibias  fm     vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+* ------------------------------------------------------------------------------
+* Fed stack
+* ------------------------------------------------------------------------------
+XMd1_1   vg2      vg2    vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMd1_2   vg2      vg2    vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMd1_3   vg2      vg2    vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMd1_4   vg2      vg2    vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMd2_1   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMd2_2   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMd2_3   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMd2_4   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------------------
+* Spanning string
+* ------------------------------------------------------------------------------
+* The top element is 16 times narrower, which lifts vg1 by a PTAT
+* 2/3 eta V_T ln 16 and leaves its 0 K value at exactly 2/3 of V_X
+XMs1_1   vg1      vg1    vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_1   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_2   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_3   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_4   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_5   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_6   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_7   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_8   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_9   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_10  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_11  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_12  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_13  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_14  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_15  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2_16  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_1   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_2   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_3   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_4   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_5   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_6   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_7   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_8   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_9   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_10  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_11  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_12  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_13  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_14  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_15  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3_16  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* estimated wire load
+Cw_vbot vbot vss 3f
+Cw_vs2  vs2  vss 2f
+Cw_fm   fm   vss 1f
+Cw_ibm  ibm  vss 1f
+
+.ends hebarr_taps

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# post.py    Bench figures from ngspice waveform tables
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import hebarr_measure as measure  # noqa: E402
+
+TEMPERATURES = {"m20": -20.0, "25": 25.0, "70": 70.0}
+
+# Ramp window of |v_d|, inside the linear range of the integrator
+RAMP_START = 0.05
+RAMP_STOP = 0.30
+
+# Time trimmed from each idle stretch around a packet edge
+PACKET_GUARD = 40e-6
+
+
+def table(folder, name):
+    return measure.read_table(Path(folder, name))
+
+
+def ramp(folder, name):
+    data = table(folder, name)
+    return measure.ramp_slope(measure.column(data, "time"), measure.column(data, "vd"), RAMP_START, RAMP_STOP)
+
+
+def arrhenius(folder):
+    slopes = {key: ramp(folder, f"ramp_{key}.txt") for key in TEMPERATURES}
+    temps = list(TEMPERATURES.values())
+    rates = [slopes[key] for key in TEMPERATURES]
+    figures = {f"slope_{key}_v_per_s": slope for key, slope in slopes.items()}
+    figures["energy_ev"] = measure.arrhenius_energy(temps, rates)
+    figures["line_residual_pct"] = measure.line_residual_pct(temps, rates)
+    return figures
+
+
+def supply(folder):
+    low = ramp(folder, "ramp_low.txt")
+    high = ramp(folder, "ramp_high.txt")
+    return {"slope_low_v_per_s": low, "slope_high_v_per_s": high, "slope_change_pct": measure.change_pct(low, high)}
+
+
+def linearity(folder):
+    data = table(folder, "ramp.txt")
+    times, values = measure.column(data, "time"), measure.column(data, "vd")
+    return {"error_pct": measure.linearity_error_pct(times, values),
+            "slope_v_per_s": measure.ramp_slope(times, values, RAMP_START, RAMP_STOP)}
+
+
+def whole(folder):
+    figures = {}
+    slopes = {}
+    for key in TEMPERATURES:
+        data = table(folder, f"whole_{key}.txt")
+        times = measure.column(data, "time")
+        supply_volts = max(measure.column(data, "vdd"))
+        packets = measure.pulses(times, measure.column(data, "packet"), supply_volts / 2)
+        release = measure.pulses(times, [supply_volts - value for value in measure.column(data, "clear")], supply_volts / 2)
+        if not release:
+            raise measure.MeasureError(f"clear is never released at {key}")
+        begin = release[0][0]
+        slopes[key] = measure.idle_slope(times, measure.column(data, "vd"), packets, begin, PACKET_GUARD)
+        after = [index for index, time in enumerate(times) if time >= begin]
+        headroom = min(min(output[index], supply_volts - output[index])
+                       for output in (measure.column(data, "outp"), measure.column(data, "outn")) for index in after)
+        common, reference = measure.column(data, "sumcm"), measure.column(data, "vcmi")
+        excursion = max(abs(common[index] - reference[index]) for index in after)
+        figures[f"packets_{key}"] = len(packets)
+        figures[f"slope_{key}_v_per_s"] = slopes[key]
+        figures[f"headroom_{key}_mv"] = 1000 * headroom
+        figures[f"cm_excursion_{key}_mv"] = 1000 * excursion
+    temps = list(TEMPERATURES.values())
+    rates = [slopes[key] for key in TEMPERATURES]
+    figures["packets"] = min(figures[f"packets_{key}"] for key in TEMPERATURES)
+    figures["line_residual_pct"] = measure.line_residual_pct(temps, rates)
+    figures["energy_ev"] = measure.arrhenius_energy(temps, rates)
+    return figures
+
+
+BENCHES = {"arrhenius": arrhenius, "supply": supply, "linearity": linearity, "whole": whole}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post.py: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except measure.MeasureError as error:
+        print(f"post.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,67 @@
+// ==============================================================================
+// hebarr_sequencer.sv    Charge packet timing and packet counter
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module hebarr_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        below,
+    output logic        packet,
+    output logic        clear,
+    output logic [39:0] count
+);
+
+  // ----------------------------------------------------------------------------
+  // Reset release
+  // ----------------------------------------------------------------------------
+
+  // Two stages, because rst_n is asynchronous to clk. clear falls on a rising
+  // edge, so the first period after reset is whole.
+  logic release_stage;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      release_stage <= 1'b1;
+      clear         <= 1'b1;
+    end else begin
+      release_stage <= 1'b0;
+      clear         <= release_stage;
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Decision register
+  // ----------------------------------------------------------------------------
+
+  // The comparator resolves just after the rising edge, so its decision is
+  // taken half a period later on the falling edge.
+  logic decision;
+
+  always_ff @(negedge clk or posedge clear) begin
+    if (clear)
+      decision <= 1'b0;
+    else
+      decision <= below & ~packet;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Packet and count
+  // ----------------------------------------------------------------------------
+
+  always_ff @(posedge clk or posedge clear) begin
+    if (clear)
+      packet <= 1'b0;
+    else
+      packet <= decision;
+  end
+
+  always_ff @(posedge clk or posedge clear) begin
+    if (clear)
+      count <= '0;
+    else if (decision && count != '1)
+      count <= count + 40'd1;
+  end
+
+endmodule

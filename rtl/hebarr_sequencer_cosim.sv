@@ -1,0 +1,30 @@
+// ==============================================================================
+// hebarr_sequencer_cosim.sv    Sequencer with vector ports for d_cosim
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+// d_cosim maps bridge pins to the bits of the top ports in declaration order,
+// most significant bit first. The Icarus shim handles one 32-bit word a port,
+// so only the low 16 bits of count are brought out.
+module hebarr_sequencer_cosim (
+    input  wire [2:0]  inputs,
+    output wire [17:0] outputs
+);
+
+  wire        packet;
+  wire        clear;
+  wire [39:0] count;
+
+  hebarr_sequencer sequencer (
+      .clk    (inputs[2]),
+      .rst_n  (inputs[1]),
+      .below  (inputs[0]),
+      .packet (packet),
+      .clear  (clear),
+      .count  (count)
+  );
+
+  assign outputs = {packet, clear, count[15:0]};
+
+endmodule

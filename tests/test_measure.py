@@ -1,0 +1,187 @@
+# ==============================================================================
+# test_measure.py    Known-answer tests of the bench measurements
+# ==============================================================================
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+
+import hebarr_measure as measure  # noqa: E402
+
+K = measure.BOLTZMANN_EV
+POST = ROOT / "measure" / "post.py"
+
+
+def arrhenius_rate(temp_c, energy_ev, prefactor=1e6):
+    return prefactor * math.exp(-energy_ev / (K * (temp_c + 273.15)))
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ramp_rows(slope, duration=0.1, count=2001, curve=0.0):
+    rows = []
+    for index in range(count):
+        time = duration * index / (count - 1)
+        rows.append((time, -slope * time * (1 + curve * slope * time)))
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Arrhenius fit and residual
+# ------------------------------------------------------------------------------
+
+def test_energy_known_answer():
+    temps = [-20.0, 25.0, 70.0]
+    rates = [arrhenius_rate(temp, 0.307) for temp in temps]
+    assert measure.arrhenius_energy(temps, rates) == pytest.approx(0.307, rel=1e-9)
+
+
+def test_energy_sign_and_order():
+    temps = [-20.0, 25.0, 70.0]
+    falling = [arrhenius_rate(temp, -0.2) for temp in temps]
+    assert measure.arrhenius_energy(temps, falling) == pytest.approx(-0.2, rel=1e-9)
+    reordered = [70.0, -20.0, 25.0]
+    rates = [arrhenius_rate(temp, 0.5) for temp in reordered]
+    assert measure.arrhenius_energy(reordered, rates) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_energy_is_not_halved_or_doubled_by_scale():
+    temps = [-20.0, 70.0]
+    rates = [arrhenius_rate(temp, 0.307, prefactor=3e-3) for temp in temps]
+    assert measure.arrhenius_energy(temps, rates) == pytest.approx(0.307, rel=1e-9)
+
+
+def test_residual_zero_on_line_and_known_off_line():
+    temps = [-20.0, 25.0, 70.0]
+    rates = [arrhenius_rate(temp, 0.307) for temp in temps]
+    assert measure.line_residual_pct(temps, rates) == pytest.approx(0.0, abs=1e-9)
+    high = [rates[0], rates[1] * 1.08, rates[2]]
+    low = [rates[0], rates[1] / 1.08, rates[2]]
+    assert measure.line_residual_pct(temps, high) == pytest.approx(8.0, rel=1e-6)
+    assert measure.line_residual_pct(temps, low) == pytest.approx(100 * (1 - 1 / 1.08), rel=1e-6)
+
+
+def test_residual_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.line_residual_pct([70.0, 25.0, -20.0], [1.0, 2.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.line_residual_pct([-20.0, 25.0, 70.0], [1.0, 0.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.arrhenius_energy([25.0], [1.0])
+
+
+def test_change_both_orders():
+    assert measure.change_pct(1.0, 1.04) == pytest.approx(4.0)
+    assert measure.change_pct(1.04, 1.0) == pytest.approx(100 * (1 - 1 / 1.04))
+    with pytest.raises(measure.MeasureError):
+        measure.change_pct(0.0, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Ramps
+# ------------------------------------------------------------------------------
+
+def test_ramp_slope_known_answer_and_sign():
+    rows = ramp_rows(10.0)
+    times = [row[0] for row in rows]
+    falling = [row[1] for row in rows]
+    rising = [-value for value in falling]
+    assert measure.ramp_slope(times, falling, 0.05, 0.3) == pytest.approx(10.0, rel=1e-6)
+    assert measure.ramp_slope(times, rising, 0.05, 0.3) == pytest.approx(10.0, rel=1e-6)
+
+
+def test_ramp_that_stops_short_fails():
+    rows = ramp_rows(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_slope([row[0] for row in rows], [row[1] for row in rows], 0.05, 0.3)
+
+
+def test_linearity_straight_and_bent():
+    rows = ramp_rows(10.0)
+    times = [row[0] for row in rows]
+    assert measure.linearity_error_pct(times, [row[1] for row in rows]) == pytest.approx(0.0, abs=0.05)
+    bent = ramp_rows(10.0, curve=0.2)
+    error = measure.linearity_error_pct([row[0] for row in bent], [row[1] for row in bent])
+    assert 8 < error < 20
+
+
+def test_linearity_picks_worst_step_in_either_place():
+    times = [index * 1e-4 for index in range(8001)]
+    early = [-(0.5 * time if time < 0.1 else 0.05 + (time - 0.1)) for time in times]
+    late = [-(time if time < 0.5 else 0.5 + 0.5 * (time - 0.5)) for time in times]
+    assert measure.linearity_error_pct(times, early) > 20
+    assert measure.linearity_error_pct(times, late) > 20
+
+
+# ------------------------------------------------------------------------------
+# Packets and idle slopes
+# ------------------------------------------------------------------------------
+
+def test_pulses_and_idle_slope():
+    period = 30.52e-6
+    times, vd, packet = [], [], []
+    value = 0.0
+    step = period / 20
+    for index in range(20 * 400):
+        time = index * step
+        high = 100 * period <= time < 101 * period or 300 * period <= time < 301 * period
+        value += (-2.0 + (40.0 if high else 0.0)) * step
+        times.append(time)
+        vd.append(value)
+        packet.append(1.2 if high else 0.0)
+    found = measure.pulses(times, packet, 0.6)
+    assert len(found) == 2
+    assert found[0][1] - found[0][0] == pytest.approx(period, rel=0.06)
+    assert measure.idle_slope(times, vd, found, 0.0, 40e-6) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_idle_slope_with_no_idle_time_fails():
+    times = [index * 1e-6 for index in range(10)]
+    with pytest.raises(measure.MeasureError):
+        measure.idle_slope(times, [0.0] * 10, [(2e-6, 8e-6)], 0.0, 40e-6)
+
+
+# ------------------------------------------------------------------------------
+# Tables and the command
+# ------------------------------------------------------------------------------
+
+def test_garbled_and_missing_tables_fail(tmp_path):
+    good = tmp_path / "good.txt"
+    write_table(good, ["time", "vd"], ramp_rows(10.0, count=11))
+    assert len(measure.read_table(good)["vd"]) == 11
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time vd\n0 0\n1e-3 nan\n2e-3 -0.1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("time vd\n0 0\n1e-3\n2e-3 -0.1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(short)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "missing.txt")
+
+
+def test_post_arrhenius_prints_energy(tmp_path):
+    for key, temp in (("m20", -20.0), ("25", 25.0), ("70", 70.0)):
+        slope = arrhenius_rate(temp, 0.307, prefactor=2e6)
+        write_table(tmp_path / f"ramp_{key}.txt", ["time", "vd"], ramp_rows(slope, duration=0.5 / slope))
+    result = subprocess.run([sys.executable, str(POST), "arrhenius", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["energy_ev"]) == pytest.approx(0.307, rel=1e-3)
+    assert float(figures["line_residual_pct"]) < 0.1
+
+
+def test_post_fails_without_a_table(tmp_path):
+    result = subprocess.run([sys.executable, str(POST), "arrhenius", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "energy_ev" not in result.stdout
