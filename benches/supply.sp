@@ -10,10 +10,11 @@ Hebarr supply bench: integrator ramp at 1.08 V and 1.32 V
 * ------------------------------------------------------------------------------
 
 Vdd    vdd   0 {vdd}
+* bias source with its output resistance and the pin's line capacitance
 Vbias  bsup  0 1.2
 Ibias  bsup  ibias 20n
 Rbias  ibias 0 20G
-
+Cbias  ibias 0 1p
 * ------------------------------------------------------------------------------
 * Clock idle, no packets, clear released at 1 ms
 * ------------------------------------------------------------------------------

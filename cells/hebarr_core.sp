@@ -6,6 +6,6 @@
 .include hebarr_divider.sp
 
 .subckt hebarr_core vdd vss ibias idiv_src idiv_rep ibint
-Xtaps    vdd vss ibias ibint vg1 vg2 vbot hebarr_taps
-Xdivider vdd vss vg1 vg2 vbot ibias idiv_src idiv_rep hebarr_divider
+Xtaps    vdd vss ibias ibint vg1 vg2 vcas hebarr_taps
+Xdivider vdd vss vg1 vg2 vcas ibias idiv_src idiv_rep hebarr_divider
 .ends hebarr_core

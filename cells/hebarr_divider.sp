@@ -4,17 +4,23 @@
 
 .include hebarr_log_ota.sp
 
-.subckt hebarr_divider vdd vss vg1 vg2 vbot vbn idiv_src idiv_rep
+* ------------------------------------------------------------------------------
+* Device array
+* ------------------------------------------------------------------------------
+* The translinear loop runs vdd, vg1, up by the divisor log V_SG, down by the
+* numerator log V_SG, to the anti-log gate g1. The anti-log takes the place of
+* the first generator, so its source stays on vdd and no node that carries
+* I_DIV is driven by an OTA. The array is its own subcircuit so that the loop
+* testbench can open the loop at the OTA input.
+.subckt hebarr_divider_array vdd vss vg1 vg2 vcas g1 x1 x2 idiv_src idiv_rep
 
-* ------------------------------------------------------------------------------
-* Generators
-* ------------------------------------------------------------------------------
-XMg1_1   x1       vg1    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* generators at the tap diode length, so V_X tracks over process
+* G1 is narrower than the unit to set I_DIV.
+XMg1_1   x1       vg1    vdd    vdd   sg13_lv_pmos w=1.4u  l=8u   as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XMg2_1   x2       vg2    vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ------------------------------------------------------------------------------
-* Divisor log, source follower
-* ------------------------------------------------------------------------------
+* divisor log, a source follower from vg1
+* Wide short logs keep x2 at least 4 V_T below vdd at slow_cold.
 XMl2_1   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl2_2   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl2_3   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
@@ -31,27 +37,8 @@ XMl2_13  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7
 XMl2_14  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl2_15  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl2_16  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_17  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_18  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_19  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_20  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_21  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_22  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_23  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_24  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_25  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_26  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_27  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_28  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_29  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_30  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_31  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_32  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2c    vss      vbot   l2d    l2d   sg13_lv_pmos w=4u    l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ------------------------------------------------------------------------------
-* Numerator log loop
-* ------------------------------------------------------------------------------
+* numerator log, driven by the OTA
 XMl1_1   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl1_2   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl1_3   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
@@ -68,37 +55,28 @@ XMl1_13  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7
 XMl1_14  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl1_15  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl1_16  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_17  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_18  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_19  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_20  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_21  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_22  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_23  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_24  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_25  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_26  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_27  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_28  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_29  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_30  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_31  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_32  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1c    vss      vbot   l1d    l1d   sg13_lv_pmos w=4u    l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xota   vdd  vss  x2   x1   g1   vbn  hebarr_log_ota
-XCc    g1   vdd  cap_cmim w=15u l=15u
 
-* ------------------------------------------------------------------------------
-* Anti-log and source output
-* ------------------------------------------------------------------------------
+* log drain cascodes
+* The log drains sit one cascode V_SG above vcas. Drains at vss gave GIDL and
+* gate tunnelling of several percent of the log current at 70 C.
+XMl1c    vss      vcas   l1d    l1d   sg13_lv_pmos w=4u    l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMl2c    vss      vcas   l2d    l2d   sg13_lv_pmos w=4u    l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* loop compensation, sized for the smallest numerator log current, about 60 pA
+* at slow_cold
+XCc      g1       vdd    cap_cmim w=15u l=15u
+
+* anti-log and source output
+* The self-cascode is 16 times wider than the anti-log, which holds the
+* anti-log drain about 3 eta V_T below vdd. It is small, because gate
+* tunnelling from g1 to the output pin adds straight to I_DIV.
 XMa_1    da       g1     vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMac_1   idiv_src g1     da     da    sg13_lv_pmos w=4u    l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMac_1   idiv_src g1     da     da    sg13_lv_pmos w=8u    l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* ------------------------------------------------------------------------------
-* Replica and sink output
-* ------------------------------------------------------------------------------
+* replica and sink output
+* The long narrow NMOS diode stays above 4 V_T at the smallest I_DIV.
 XMr_1    dr       g1     vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrc_1   rin      g1     dr     dr    sg13_lv_pmos w=4u    l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrc_1   rin      g1     dr     dr    sg13_lv_pmos w=8u    l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMri1    rin      rin    ri1    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMri2    ri1      rin    ri2    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMri3    ri2      rin    vss    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -107,11 +85,21 @@ XMro2    ro1      rin    ro2    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0
 XMro3    ro2      rin    vss    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * estimated wire load
-Cw_x1  x1  vss 3f
-Cw_x2  x2  vss 3f
-Cw_g1  g1  vss 3f
-Cw_da  da  vss 1f
-Cw_dr  dr  vss 1f
-Cw_rin rin vss 2f
+Cw_x1    x1       vss    3f
+Cw_x2    x2       vss    3f
+Cw_g1    g1       vss    3f
+Cw_l1d   l1d      vss    1f
+Cw_l2d   l2d      vss    1f
+Cw_da    da       vss    1f
+Cw_dr    dr       vss    1f
+Cw_rin   rin      vss    2f
 
+.ends hebarr_divider_array
+
+* ------------------------------------------------------------------------------
+* Divider
+* ------------------------------------------------------------------------------
+.subckt hebarr_divider vdd vss vg1 vg2 vcas vbn idiv_src idiv_rep
+Xarray   vdd vss vg1 vg2 vcas g1 x1 x2 idiv_src idiv_rep hebarr_divider_array
+Xota     vdd vss x2 x1 g1 vbn hebarr_log_ota
 .ends hebarr_divider

@@ -23,13 +23,15 @@ XMinn5 n4     inn  tail  vss  sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.6
 * ------------------------------------------------------------------------------
 * Load mirror
 * ------------------------------------------------------------------------------
-* Wide loads keep the mirror node high, since the inputs sit near vdd
+* The inputs sit near vdd, so the loads are wide enough to keep the mirror
+* node high and narrow enough to keep the diode above 4 V_T at fast_hot
 XMload mirror mirror vdd vdd  sg13_lv_pmos w=4u   l=2u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMout  out    mirror vdd vdd  sg13_lv_pmos w=4u   l=2u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------------------
-* Tail, self-cascoded copy of the bias line
+* Tail
 * ------------------------------------------------------------------------------
+* self-cascoded copy of the bias line, about 3 nA
 XMtc   tail   vbn  tailb vss  sg13_lv_nmos w=1.5u l=2u  as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMt1   tailb  vbn  tailm vss  sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMt2   tailm  vbn  vss   vss  sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u

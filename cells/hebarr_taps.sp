@@ -2,7 +2,7 @@
 * hebarr_taps.sp    Tap string and bias mirrors
 * ==============================================================================
 
-.subckt hebarr_taps vdd vss ibias ibint vg1 vg2 vbot
+.subckt hebarr_taps vdd vss ibias ibint vg1 vg2 vcas
 
 * ------------------------------------------------------------------------------
 * Bias input
@@ -54,9 +54,10 @@ XMd2_4   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.
 * ------------------------------------------------------------------------------
 * Spanning string
 * ------------------------------------------------------------------------------
-* The top element is 16 times narrower, which lifts vg1 by a PTAT
-* 2/3 eta V_T ln 16 and leaves its 0 K value at exactly 2/3 of V_X
-XMs1_1   vg1      vg1    vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The top element is one unit and the others 16 in parallel. This lifts vg1
+* by a PTAT 2/3 eta V_T ln 16 for generator headroom and leaves its 0 K
+* value at exactly 2/3 of V_X.
+XMs1     vg1      vg1    vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs2_1   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs2_2   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs2_3   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -90,8 +91,20 @@ XMs3_14  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.
 XMs3_15  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs3_16  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* ------------------------------------------------------------------------------
+* Log drain cascode bias
+* ------------------------------------------------------------------------------
+* An NMOS follower drops vbot by one V_GS, so the log device drains sit well
+* below their sources at fast_hot yet keep V_DG small against GIDL
+XMcf     vdd      vbot   vcas   vss   sg13_lv_nmos w=1u    l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcs1    csm      ibias  cs1    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMcs2    cs1      ibias  vss    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMcsc    vcas     ibias  csm    vss   sg13_lv_nmos w=1.5u  l=1u   as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
 * estimated wire load
 Cw_vbot vbot vss 3f
+Cw_vcas vcas vss 2f
+Cw_csm  csm  vss 1f
 Cw_vs2  vs2  vss 2f
 Cw_fm   fm   vss 1f
 Cw_ibm  ibm  vss 1f

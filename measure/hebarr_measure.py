@@ -191,3 +191,21 @@ def idle_slope(times, values, packets, begin, guard):
     if total_time == 0:
         raise MeasureError("no idle stretch between packets is long enough for a slope")
     return abs(total_change / total_time)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def settle_time(times, values, tolerance, begin=0.0):
+    """Last time after begin at which values lie outside tolerance of their final value."""
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    final = values[-1]
+    last = begin
+    for time, value in zip(times, values):
+        if time >= begin and abs(value - final) > tolerance:
+            last = time
+    if last > begin + 0.8 * (times[-1] - begin):
+        raise MeasureError("the signal does not settle within the first 80% of the run")
+    return last - begin

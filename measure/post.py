@@ -3,6 +3,7 @@
 # post.py    Bench figures from ngspice waveform tables
 # ==============================================================================
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -16,6 +17,10 @@ TEMPERATURES = {"m20": -20.0, "25": 25.0, "70": 70.0}
 # Ramp window of |v_d|, inside the linear range of the integrator
 RAMP_START = 0.05
 RAMP_STOP = 0.30
+
+# Subthreshold slope factor of the replica diode, and k/q
+STARTUP_ETA = 1.3
+THERMAL_VOLTAGE_PER_KELVIN = 8.617333262e-5
 
 # Time trimmed from each idle stretch around a packet edge
 PACKET_GUARD = 40e-6
@@ -83,7 +88,19 @@ def whole(folder):
     return figures
 
 
-BENCHES = {"arrhenius": arrhenius, "supply": supply, "linearity": linearity, "whole": whole}
+def startup(folder):
+    """Settling from the supply ramp: I_DIV within 2% and the summing-node common mode within 20 mV."""
+    data = table(folder, "startup.txt")
+    times = measure.column(data, "time")
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "25"))
+    # I_DIV is read from the replica diode's gate, whose voltage moves by eta V_T ln(1.02) for 2%
+    tolerance = STARTUP_ETA * THERMAL_VOLTAGE_PER_KELVIN * (temp_c + measure.KELVIN) * math.log(1.02)
+    divider = measure.settle_time(times, measure.column(data, "vrep"), tolerance)
+    common = measure.settle_time(times, measure.column(data, "sumcm"), 0.020)
+    return {"divider_settle_ms": 1000 * divider, "cm_settle_ms": 1000 * common, "settle_ms": 1000 * max(divider, common)}
+
+
+BENCHES = {"arrhenius": arrhenius, "supply": supply, "linearity": linearity, "whole": whole, "startup": startup}
 
 
 def main(arguments):

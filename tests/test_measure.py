@@ -185,3 +185,22 @@ def test_post_fails_without_a_table(tmp_path):
     result = subprocess.run([sys.executable, str(POST), "arrhenius", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "energy_ev" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def test_settle_time_known_answer_and_direction():
+    times = [index * 1e-5 for index in range(1001)]
+    rising = [1 - math.exp(-time / 1e-3) for time in times]
+    falling = [math.exp(-time / 1e-3) for time in times]
+    expected = 1e-3 * math.log(1 / 0.02)
+    assert measure.settle_time(times, rising, 0.02) == pytest.approx(expected, rel=0.01)
+    assert measure.settle_time(times, falling, 0.02) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_time_that_never_settles_fails():
+    times = [index * 1e-5 for index in range(1001)]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, [time * 100 for time in times], 0.02)

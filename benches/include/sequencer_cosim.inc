@@ -3,6 +3,15 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
+* Simulator option
+* ------------------------------------------------------------------------------
+
+* Any XSPICE instance makes ngspice drop trtol to 1. With Gear integration the
+* comparator's kickback at a clock edge then ends in "timestep too small", so
+* trtol is held at its usual value.
+.option xtrtol=7
+
+* ------------------------------------------------------------------------------
 * Bridge models
 * ------------------------------------------------------------------------------
 

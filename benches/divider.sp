@@ -1,0 +1,73 @@
+* ==============================================================================
+* divider.sp    Divider output current from a supply ramp
+* ==============================================================================
+
+.include ../cells/hebarr_core.sp
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+* The supply and the bias ramp together in 10 us, as they do at power-up.
+Vsupply  vdd      0      pwl(0 0 10u {vdd})
+Ibias    0        ibias  pwl(0 0 10u 20n)
+Rbias    ibias    0      1g
+
+* ------------------------------------------------------------------------------
+* Next-stage loads
+* ------------------------------------------------------------------------------
+* Summing node, replica tail and integrator bias held at their typical pin
+* voltages through 1 kOhm
+Vsum     nsum     0      0.55
+Rsum     src      nsum   1k
+Vrep     nrep     0      0.55
+Rrep     rep      nrep   1k
+Vint     nint     0      0.5
+Rint     ibint    nint   1k
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+Xcore    vdd 0 ibias src rep ibint hebarr_core
+
+* The currents are picoamperes at slow_cold, so abstol sits far below them.
+.option method=gear reltol=1e-4 abstol=1e-16
+.save v(vdd) v(xcore.vg1) v(xcore.vg2) i(vsum) i(vrep) i(vint) i(vsupply)
++ @n.xcore.xtaps.xms1.nsg13_lv_pmos[ids] @n.xcore.xtaps.xmd1_1.nsg13_lv_pmos[ids]
+
+* ------------------------------------------------------------------------------
+* Measures
+* ------------------------------------------------------------------------------
+* Currents are averaged over the last 4 ms of a 20 ms run. A failed measure
+* leaves its vector undefined, and its line then prints no number.
+.control
+tran 10u 20m
+meas tran idiv_a avg i(vsum) from=16m to=20m
+meas tran irep_a avg i(vrep) from=16m to=20m
+meas tran iint_a avg i(vint) from=16m to=20m
+meas tran isup_a avg i(vsupply) from=16m to=20m
+let tap1 = v(vdd)-v(xcore.vg1)
+let tap2 = v(vdd)-v(xcore.vg2)
+meas tran tap1_v find tap1 at=20m
+meas tran tap2_v find tap2 at=20m
+meas tran tap1_i find @n.xcore.xtaps.xms1.nsg13_lv_pmos[ids] at=20m
+meas tran tap2_i find @n.xcore.xtaps.xmd1_1.nsg13_lv_pmos[ids] at=20m
+let current_na = idiv_a*1e9
+let replica_na = -irep_a*1e9
+let ibint_na = -iint_a*1e9
+let supply_na = -isup_a*1e9
+let tap_vg1_mv = tap1_v*1e3
+let tap_vg2_mv = tap2_v*1e3
+let tap_vg1_pa = abs(tap1_i)*1e12
+* the fed diode is four parallel units
+let tap_vg2_pa = 4*abs(tap2_i)*1e12
+echo "current_na = $&current_na"
+echo "replica_na = $&replica_na"
+echo "ibint_na = $&ibint_na"
+echo "supply_na = $&supply_na"
+echo "tap_vg1_mv = $&tap_vg1_mv"
+echo "tap_vg2_mv = $&tap_vg2_mv"
+echo "tap_vg1_pa = $&tap_vg1_pa"
+echo "tap_vg2_pa = $&tap_vg2_pa"
+.endc
+
+.end

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# whole.py    Whole-circuit bench at -20, 25 and 70 C
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "measure"))
+
+import post  # noqa: E402
+
+# Count bit that ends each run: two packets in the cold, four where they come fast
+STOP_BIT = {"m20": "stop1", "25": "stop2", "70": "stop2"}
+
+ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|mismatched|"
+                    r"unable to open|undefined parameter|no such command", re.I | re.M)
+
+
+def deck(template, analog, header, netlist, key):
+    """One temperature's deck: the sign-off header and cells, then the bench."""
+    lines = template.split("\n")
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".include ../cells/"):
+            body.append(analog)
+        elif line.startswith(".include include/"):
+            # ngspice lowercases the sim_args path, so the compiled sequencer is
+            # copied beside the deck and named without a folder.
+            included = (ROOT / "benches" / line.split()[1]).read_text()
+            body.append(included.replace("$ROOT/build/rtl/", ""))
+        elif line.startswith("stop when"):
+            body.append(line.replace("stop1", STOP_BIT[key]))
+        elif line.startswith(".control"):
+            body += [line, f"set temp = {post.TEMPERATURES[key]:g}"]
+        else:
+            body.append(line.replace("whole.txt", f"whole_{key}.txt"))
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"'] + body) + "\n"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    template = (ROOT / "benches" / "whole.sp").read_text()
+    analog = "\n".join(line for line in (ROOT / "cells" / "hebarr_analog.sp").read_text().split("\n")
+                       if not line.startswith(".include"))
+    compiled = ROOT / "build" / "rtl" / "hebarr_sequencer.vvp"
+    if not compiled.exists():
+        print("whole.py: build/rtl/hebarr_sequencer.vvp is missing; run make rtl", file=sys.stderr)
+        return 1
+    shutil.copy(compiled, folder / compiled.name)
+
+    runs = {}
+    for key in post.TEMPERATURES:
+        path = folder / f"whole_{key}.sp"
+        path.write_text(deck(template, analog, header, netlist, key))
+        log = open(folder / f"whole_{key}.log", "w")
+        runs[key] = (subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
+
+    failed = False
+    for key, (process, log) in runs.items():
+        process.wait()
+        log.close()
+        text = (folder / f"whole_{key}.log").read_text(errors="replace")
+        problems = [match.group(0) for match in ERRORS.finditer(text)]
+        if process.returncode or problems:
+            print(f"whole.py: the run at {key} failed (exit {process.returncode}): {'; '.join(problems[:3])}", file=sys.stderr)
+            failed = True
+        cpu = re.search(r"Total CPU time.*?=\s*(\S+)", text) or re.search(r"totcputime\s*=\s*(\S+)", text)
+        if cpu:
+            print(f"cpu_{key}_s = {float(cpu.group(1)):.4g}")
+    if failed:
+        return 1
+    return post.main(["whole", str(folder)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

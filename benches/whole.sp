@@ -1,0 +1,64 @@
+Hebarr whole bench: the IP with its sequencer, counting charge packets
+* ==============================================================================
+* whole.sp    Whole circuit with the sequencer in d_cosim
+* ==============================================================================
+
+.include ../cells/hebarr_analog.sp
+.include include/sequencer_cosim.inc
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+
+Vdd    vdd   0 {vdd}
+* bias source with its output resistance and the pin's line capacitance
+Vbias  bsup  0 1.2
+Ibias  bsup  ibias 20n
+Rbias  ibias 0 20G
+Cbias  ibias 0 1p
+
+* ------------------------------------------------------------------------------
+* Clock and reset
+* ------------------------------------------------------------------------------
+
+* 32.768 kHz with 2 ns edges through the source's own 1 kOhm
+Vclk    clk_src   0 pulse(0 {vdd} 10u 2n 2n 15.2568u 30.5176u)
+Rclk    clk_src   clk 1k
+Vrst    rst_src   0 pwl(0 0 100u 0 100.002u {vdd})
+Rrst    rst_src   rst_n 1k
+
+* ------------------------------------------------------------------------------
+* IP
+* ------------------------------------------------------------------------------
+
+xdut vdd 0 ibias clk packet clear below hebarr_analog
+Cw_packet packet 0 5f
+Cw_clear  clear  0 5f
+
+* The run stops a few microseconds into the packet that sets the stop bit of the
+* count, through a slow bridge, so that packet is counted whole at its edge.
+.model stop_drive dac_bridge out_low=0 out_high=1 t_rise=5u t_fall=5u
+Astop [count1 count2] [stop1 stop2] stop_drive
+Rstop1 stop1 0 1G
+Rstop2 stop2 0 1G
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.outp xdut.outn xdut.sump xdut.sumn xdut.xintegrator.vcm packet clear vdd stop1 stop2
+stop when v(stop1) > 0.5
+* A 1 us step limit, because with 2 us steps Newton jumped the comparator's
+* StrongARM latch to its other state while the integrator outputs moved.
+tran 1u 400m 0 1u
+let vd = v(xdut.outp) - v(xdut.outn)
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let sumcm = (v(xdut.sump) + v(xdut.sumn)) / 2
+let vcmi = v(xdut.xintegrator.vcm)
+let packet = v(packet)
+let clear = v(clear)
+let vdd = v(vdd)
+wrdata whole.txt vd packet clear outp outn sumcm vcmi vdd
+rusage totcputime
+.endc
+.end
