@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hebarr.toml
 BUILD   := build
 
-.PHONY: all rtl test whole bench signoff clean
+.PHONY: all rtl test whole bench devchar signoff clean
 
 all: rtl
 
@@ -37,6 +37,16 @@ BENCH  ?= arrhenius
 CORNER ?= typical
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Device characterisation outside sign-off, at one process corner (tt, ss or ff)
+PROCESS ?= tt
+KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+devchar:
+	mkdir -p $(BUILD)/devchar
+	printf 'set num_threads=1\n' > $(BUILD)/devchar/.spiceinit
+	for model in $(KIT_MODELS)/osdi/*.osdi; do echo "osdi $$model" >> $(BUILD)/devchar/.spiceinit; done
+	printf 'sg13_lv_pmos characterisation at $(PROCESS)\n.lib $(KIT_MODELS)/models/cornerMOSlv.lib mos_$(PROCESS)\n.include $(CURDIR)/benches/devchar.sp\n.end\n' > $(BUILD)/devchar/devchar_$(PROCESS).sp
+	cd $(BUILD)/devchar && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/devchar ngspice -b devchar_$(PROCESS).sp | grep -E '^(vx|eta)_'
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

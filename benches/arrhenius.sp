@@ -5,6 +5,10 @@ Hebarr arrhenius bench: integrator ramps at -20, 25 and 70 C
 
 .include ../cells/hebarr_analog.sp
 
+* The bias pin stopped the run with a time step too small at clock and clear
+* edges under the default reltol.
+.option reltol=1e-4
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -32,24 +36,27 @@ Cbelow below 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.outp xdut.outn
+save xdut.outp xdut.outn clear
 
 * slow ramps need long runs, fast ones fine steps
 set temp = -20
 tran 20u 121m 0 50u
 let vd = v(xdut.outp) - v(xdut.outn)
-wrdata ramp_m20.txt vd
+let clear = v(clear)
+wrdata ramp_m20.txt vd clear
 destroy all
 
 set temp = 25
 tran 5u 31m 0 10u
 let vd = v(xdut.outp) - v(xdut.outn)
-wrdata ramp_25.txt vd
+let clear = v(clear)
+wrdata ramp_25.txt vd clear
 destroy all
 
 set temp = 70
 tran 1u 7m 0 2u
 let vd = v(xdut.outp) - v(xdut.outn)
-wrdata ramp_70.txt vd
+let clear = v(clear)
+wrdata ramp_70.txt vd clear
 .endc
 .end

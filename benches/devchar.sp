@@ -40,8 +40,8 @@ let wl[0] = 0.25
 let wl[1] = 0.175
 let wl[2] = 5
 let k = 0
-foreach temp -20 25 70
-  option temp=$temp
+foreach celsius -20 25 70
+  set temp = $celsius
   dc vgate 0.2 -0.8 -0.001
   let n = 0
   foreach dev unit gen1 log

@@ -5,6 +5,8 @@
 * is a source follower and closes no loop. The loop is opened at the OTA
 * inverting input, a gate, so the break adds no load. The inductor closes it
 * for the operating point and the capacitor injects the test signal.
+* The worst margin, phase_margin_deg, also takes the integrator's input
+* common-mode loop, which this bench does not open yet, so it is not printed.
 
 .include ../cells/hebarr_taps.sp
 .include ../cells/hebarr_divider.sp
@@ -45,10 +47,8 @@ ac dec 40 1 100meg
 meas ac loop1_ugf_hz when vdb(x1)=0 fall=1
 meas ac loop1_phase_rad find vp(x1) when vdb(x1)=0 fall=1
 let loop1_pm_deg = loop1_phase_rad*180/pi
-let phase_margin_deg = loop1_pm_deg
 echo "loop1_ugf_hz = $&loop1_ugf_hz"
 echo "loop1_pm_deg = $&loop1_pm_deg"
-echo "phase_margin_deg = $&phase_margin_deg"
 .endc
 
 .end

@@ -99,6 +99,16 @@ meas ac pd6 find tph6 at=$&fd6
 * phase at crossover wrapped into (-360, 0] before the margin is taken
 let phase_margin_v0_deg   = 180 + pd0 - 360*ceil(pd0/360)
 let phase_margin_v600_deg = 180 + pd6 - 360*ceil(pd6/360)
+let gains    = vector(2)
+let gains[0] = gain_v0_db
+let gains[1] = gain_v600_db
+let gain_db  = vecmin(gains)
+let margins    = vector(2)
+let margins[0] = phase_margin_v0_deg
+let margins[1] = phase_margin_v600_deg
+let phase_margin_deg = vecmin(margins)
+print gain_v0_db gain_v600_db gain_db
+print phase_margin_v0_deg phase_margin_v600_deg phase_margin_deg
 
 * common-mode loop through the sense inputs
 alter @idp0[acmag] = 0
@@ -129,43 +139,25 @@ let cm_phase_margin_v600_deg = 180 + pc6 - 360*ceil(pc6/360)
 meas ac cm_loop_v0_db   find cdb0 at=0.1
 meas ac cm_loop_v600_db find cdb6 at=0.1
 
-* A loop without 20 dB of gain at low frequency has no margin to report.
-if cm_loop_v0_db < 20
-  unlet cm_phase_margin_v0_deg
-end
-if cm_loop_v600_db < 20
-  unlet cm_phase_margin_v600_deg
-end
+print cm_loop_v0_db cm_loop_v600_db
 
-* worst of the two bias points, gathered in the first AC plot
-setplot ac1
-let cm_phase_margin_v0_deg   = ac2.cm_phase_margin_v0_deg
-let cm_phase_margin_v600_deg = ac2.cm_phase_margin_v600_deg
-let cm_loop_v0_db            = ac2.cm_loop_v0_db
-let cm_loop_v600_db          = ac2.cm_loop_v600_db
-let gains   = 0*gain_v0_db*gain_v600_db + vector(2)
-let gains[0] = gain_v0_db
-let gains[1] = gain_v600_db
-let gain_db = vecmin(gains)
-let margins   = 0*phase_margin_v0_deg*phase_margin_v600_deg + vector(2)
-let margins[0] = phase_margin_v0_deg
-let margins[1] = phase_margin_v600_deg
-let phase_margin_deg = vecmin(margins)
-let cm_margins   = 0*cm_phase_margin_v0_deg*cm_phase_margin_v600_deg + vector(2)
-let cm_margins[0] = cm_phase_margin_v0_deg
-let cm_margins[1] = cm_phase_margin_v600_deg
-let cm_phase_margin_deg = vecmin(cm_margins)
-print gain_v0_db
-print gain_v600_db
-print gain_db
-print phase_margin_v0_deg
-print phase_margin_v600_deg
-print phase_margin_deg
-print cm_loop_v0_db
-print cm_loop_v600_db
-print cm_phase_margin_v0_deg
-print cm_phase_margin_v600_deg
-print cm_phase_margin_deg
+* A loop without 20 dB of gain at low frequency has no margin to report, and
+* the worst margin is printed only when both bias points have one.
+let cm_held_v0   = cm_loop_v0_db ge 20
+let cm_held_v600 = cm_loop_v600_db ge 20
+if cm_held_v0
+  print cm_phase_margin_v0_deg
+end
+if cm_held_v600
+  print cm_phase_margin_v600_deg
+end
+if cm_held_v0 and cm_held_v600
+  let cm_margins    = vector(2)
+  let cm_margins[0] = cm_phase_margin_v0_deg
+  let cm_margins[1] = cm_phase_margin_v600_deg
+  let cm_phase_margin_deg = vecmin(cm_margins)
+  print cm_phase_margin_deg
+end
 .endc
 
 .end

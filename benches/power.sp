@@ -5,6 +5,10 @@ Hebarr power bench: mean supply power of the analog blocks over whole clock peri
 
 .include ../cells/hebarr_analog.sp
 
+* The bias pin stopped the run with a time step too small at clock and clear
+* edges under the default reltol.
+.option reltol=1e-4
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------

@@ -5,6 +5,10 @@ Hebarr startup bench: supply ramp from 0 V with reset asserted
 
 .include ../cells/hebarr_analog.sp
 
+* The bias pin stopped the run with a time step too small at clock and clear
+* edges under the default reltol.
+.option reltol=1e-4
+
 * ------------------------------------------------------------------------------
 * Supply ramp and bias
 * ------------------------------------------------------------------------------

@@ -5,6 +5,10 @@ Hebarr supply bench: integrator ramp at 1.08 V and 1.32 V
 
 .include ../cells/hebarr_analog.sp
 
+* The bias pin stopped the run with a time step too small at clock and clear
+* edges under the default reltol.
+.option reltol=1e-4
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -32,19 +36,21 @@ Cbelow below 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.outp xdut.outn
+save xdut.outp xdut.outn clear
 
 alterparam vdd = 1.08
 reset
 tran 5u 41m 0 10u
 let vd = v(xdut.outp) - v(xdut.outn)
-wrdata ramp_low.txt vd
+let clear = v(clear)
+wrdata ramp_low.txt vd clear
 destroy all
 
 alterparam vdd = 1.32
 reset
 tran 5u 41m 0 10u
 let vd = v(xdut.outp) - v(xdut.outn)
-wrdata ramp_high.txt vd
+let clear = v(clear)
+wrdata ramp_high.txt vd clear
 .endc
 .end

@@ -6,6 +6,10 @@ Hebarr whole bench: the IP with its sequencer, counting charge packets
 .include ../cells/hebarr_analog.sp
 .include include/sequencer_cosim.inc
 
+* Under the default reltol, Newton twice jumped the comparator's StrongARM
+* latch to its other state while it held a decision, which gave false packets.
+.option reltol=1e-4
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -47,8 +51,6 @@ set wr_singlescale
 set wr_vecnames
 save xdut.outp xdut.outn xdut.sump xdut.sumn xdut.xintegrator.vcm packet clear vdd stop1 stop2
 stop when v(stop1) > 0.5
-* A 1 us step limit, because with 2 us steps Newton jumped the comparator's
-* StrongARM latch to its other state while the integrator outputs moved.
 tran 1u 400m 0 1u
 let vd = v(xdut.outp) - v(xdut.outn)
 let outp = v(xdut.outp)

@@ -60,10 +60,12 @@ Xfp sump outp cap_cmim w=44.7u l=44.7u
 Xfn sumn outn cap_cmim w=44.7u l=44.7u
 
 * clear switches
-Xcpn sump clearp outp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xcpp sump clearn outp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xcnn sumn clearp outn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xcnp sumn clearn outn vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Long, because minimum-length switches leaked tens of picoamperes across the
+* feedback capacitors, comparable with I_DIV.
+Xcpn sump clearp outp vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xcpp sump clearn outp vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xcnn sumn clearp outn vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xcnp sumn clearn outn vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
 * Input common-mode loop

@@ -26,7 +26,92 @@ steps a period. XSPICE devices make ngspice cut its truncation-error tolerance t
 reltol was 1e-4. With ``xtrtol=7`` and the default reltol of 1e-3 the same deck needs about 290 Newton
 iterations a period, at 1.5 ms of device evaluation each.
 
-1.2 Integrator
+**False packets.** In the first whole runs the comparator's StrongARM latch jumped to its other state in a
+single 85 ns time step about 0.6 us after it had decided, while the integrator outputs still moved after a
+packet. Its SR latch followed, and a packet was started with v_d at +0.45 V. The same comparator alone
+with the same input movement does not flip, so the jump is the Newton iteration of the whole circuit
+taking the latch across. The whole bench now runs with reltol = 1e-4 and a 1 us step limit, under which
+the false packets were not seen at 25 C and 70 C.
+
+**Power-up glitch taken as ramp.** The arrhenius bench at 1.08 V measured 57,600 V/s at -20 C, because
+v_d reached 0.28 V during power-up while clear was still high and the slope was taken from the first
+crossing. Every ramp is now measured from the release of clear.
+
+**Repeated time points.** ngspice writes some breakpoints twice, which the table reader refused. It now
+keeps the later of two equal time points and still refuses time that runs backwards.
+
+**Voided ota runs.** The ota bench printed no common-mode margin where the loop has no gain, and the
+follow-on lines then raised ngspice errors, which void the gain and the differential margin as well.
+The bench now prints each figure as it is measured and guards the lines that need a missing one.
+
+**Temperature option in the characterisation.** ``option temp=$temp`` in a loop variable named temp gave
+"bad type given for option temp". The loop variable was renamed and the temperature is set with
+``set temp``.
+
+1.2 Divider and taps
+--------------------
+
+**Three log loops cannot close.** With the anti-log source on vdd, any other source node must carry
+I_DIV, and an OTA that drives such a node adds an offset of I_DIV / G_m that changes with temperature.
+The anti-log now plays the part of the first generator, the divisor log is a source follower and the
+numerator log is the one loop closed by an OTA, so I_DIV = I_A(vg1) I_1 / I_2.
+
+**Fraction of a diode drop.** The characterisation gave V_X / eta near 0.45 V, so the fraction c of 0.47
+from the plan gives too low an energy. The taps set an effective gate-source voltage of V_X / 3 at 0 K.
+
+**Log OTA input pair in triode.** The inputs sit about 0.1 V below vdd, and the pair gave a 16 mV offset
+at -20 C. Longer input stacks and narrower loads keep the mirror node high.
+
+**Mirror ratio drifting with corner.** The 0.15 um sink devices' narrow-width effect moved the feed
+ratio with corner and temperature. The sink is now seven series devices at the input width.
+
+**Energy spread of 20% over process.** V_X differs between lengths. Every exponential device now uses
+one L = 8 um unit.
+
+**Residual of -6%.** The fed diodes were too sparse. Their density was raised to 5.7 nA a square.
+
+**Errors of 20% to 60% at 70 C.** Gate-induced drain leakage and gate tunnelling of the log devices with
+their drains at vss. Drain cascodes biased at vcas, from an NMOS follower, fix it.
+
+**I_DIV 6% high with a pin dependence of 3.5%.** Gate tunnelling from g1 through a large output cascode.
+A small 8/0.5 um self-cascode replaced it.
+
+**Energy at the fast corner.** The emulated energy is -16.6% at ff and 1.32 V, outside the 15% of the
+specification. The anti-log runs near 15 nA a square at ff and 70 C, close to moderate inversion, and
+its density is set by generator headroom and the numerator log's V_SG. Five attempts were recorded:
+one unit length everywhere (-24% to -16.6%), a shorter first generator (erratic at ff, up to -84% of
+residual), shorter string elements (+0.003 eV), four times the anti-log area (+0.006 eV) and a larger
+PTAT lift of the taps (-19% to -21%). The fix is open.
+
+**Generator headroom at slow_cold.** The generators' V_SD is 80 mV at slow_cold and -20 C, against
+4 V_T = 87 mV. Their saturation factor cancels in I_1 / I_2. A larger lift reaches 86.9 mV but moves the
+fast corner to -18.8%, so the better energy was kept. The fix is open.
+
+**ibint at slow_cold.** ibint is 5% low at slow_cold, against 2%. 1.4% of that is the bench's 1 GOhm
+source leak, and the rest is the mirror in the cold. The fix is open.
+
+1.3 Comparator and sequencer
+----------------------------
+
+**Previous decision returned for 5 mV.** A strong tail (1/0.5 um) made the integration shorter than a
+nanosecond, and ngspice stepped over it. The tail is now 0.3/4 um, which gives a few nanoseconds of
+integration.
+
+**Hysteresis of 2.7 mV.** A NAND SR latch loaded the StrongARM outputs with a capacitance that depended
+on the stored state. Inverters now buffer the latch outputs into a NOR SR latch, and the offset is within
+0.5 mV.
+
+**No d_cosim outputs.** The Icarus interface carries at most 32 bits a port, and a 42-bit output vector
+gave no outputs and no message. The wrapper brings out packet, clear and count[15:0].
+
+**Time step too small at a clock edge.** XSPICE devices make ngspice cut trtol to 1. The sequencer's
+include sets ``xtrtol=7``.
+
+**Sequencer path in lower case.** ngspice lowercases the sim_args path of d_cosim, so a project folder with
+capitals would not load. The whole bench copies the compiled sequencer beside its decks and names it
+without a folder.
+
+1.4 Integrator
 --------------
 
 **Folding nodes at 28 mV.** An equal-size self-cascode set the NMOS cascode gate, so the folding nodes sat

@@ -41,9 +41,11 @@ def read_table(path):
                 raise MeasureError(f"{path} line {number}: '{word}' is not finite")
             columns[name].append(value)
     time = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return columns
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice repeats a time point at some breakpoints; the later row stands
+    keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] != time[index]]
+    return {name: [values[index] for index in keep] for name, values in columns.items()}
 
 
 def column(table, name):

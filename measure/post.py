@@ -30,9 +30,18 @@ def table(folder, name):
     return measure.read_table(Path(folder, name))
 
 
+def after_release(data):
+    """Time and v_d from the release of clear on; the power-up glitch before it is no ramp."""
+    times, clear = measure.column(data, "time"), measure.column(data, "clear")
+    release = measure.pulses(times, [max(clear) - value for value in clear], max(clear) / 2)
+    if not release:
+        raise measure.MeasureError("clear is never released")
+    start = times.index(release[0][0])
+    return times[start:], measure.column(data, "vd")[start:]
+
+
 def ramp(folder, name):
-    data = table(folder, name)
-    return measure.ramp_slope(measure.column(data, "time"), measure.column(data, "vd"), RAMP_START, RAMP_STOP)
+    return measure.ramp_slope(*after_release(table(folder, name)), RAMP_START, RAMP_STOP)
 
 
 def arrhenius(folder):
@@ -52,8 +61,7 @@ def supply(folder):
 
 
 def linearity(folder):
-    data = table(folder, "ramp.txt")
-    times, values = measure.column(data, "time"), measure.column(data, "vd")
+    times, values = after_release(table(folder, "ramp.txt"))
     return {"error_pct": measure.linearity_error_pct(times, values),
             "slope_v_per_s": measure.ramp_slope(times, values, RAMP_START, RAMP_STOP)}
 

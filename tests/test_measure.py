@@ -168,12 +168,27 @@ def test_garbled_and_missing_tables_fail(tmp_path):
         measure.read_table(short)
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "missing.txt")
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("time vd\n0 0\n2e-3 -0.1\n1e-3 -0.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(backwards)
+
+
+def test_repeated_time_point_keeps_the_later_row(tmp_path):
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("time vd\n0 0\n1e-3 -0.1\n1e-3 -0.2\n2e-3 -0.3\n")
+    table = measure.read_table(repeated)
+    assert table["time"] == [0.0, 1e-3, 2e-3]
+    assert table["vd"] == [0.0, -0.2, -0.3]
 
 
 def test_post_arrhenius_prints_energy(tmp_path):
     for key, temp in (("m20", -20.0), ("25", 25.0), ("70", 70.0)):
         slope = arrhenius_rate(temp, 0.307, prefactor=2e6)
-        write_table(tmp_path / f"ramp_{key}.txt", ["time", "vd"], ramp_rows(slope, duration=0.5 / slope))
+        rows = [(time, value, 1.2 if index < 100 else 0.0) for index, (time, value) in enumerate(ramp_rows(slope, duration=0.5 / slope))]
+        # a glitch while clear is still high must not count as ramp
+        rows[50] = (rows[50][0], 0.4, 1.2)
+        write_table(tmp_path / f"ramp_{key}.txt", ["time", "vd", "clear"], rows)
     result = subprocess.run([sys.executable, str(POST), "arrhenius", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
