@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT / "measure"))
 
 import post  # noqa: E402
 
+CLOCK_HZ = 32768
+
 # Count bit that ends each run: two packets in the cold, four where they come fast
 STOP_BIT = {"m20": "stop1", "25": "stop2", "70": "stop2"}
 
@@ -63,19 +65,23 @@ def main():
         runs[key] = (subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
 
     failed = False
+    cpu = {}
     for key, (process, log) in runs.items():
-        process.wait()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
         log.close()
+        cpu[key] = usage.ru_utime + usage.ru_stime
         text = (folder / f"whole_{key}.log").read_text(errors="replace")
         problems = [match.group(0) for match in ERRORS.finditer(text)]
         if process.returncode or problems:
             print(f"whole.py: the run at {key} failed (exit {process.returncode}): {'; '.join(problems[:3])}", file=sys.stderr)
             failed = True
-        cpu = re.search(r"Total CPU time.*?=\s*(\S+)", text) or re.search(r"totcputime\s*=\s*(\S+)", text)
-        if cpu:
-            print(f"cpu_{key}_s = {float(cpu.group(1)):.4g}")
+        print(f"cpu_{key}_s = {cpu[key]:.4g}")
     if failed:
         return 1
+    for key in post.TEMPERATURES:
+        simulated = post.measure.read_table(folder / f"whole_{key}.txt")["time"][-1]
+        print(f"cpu_per_period_{key}_ms = {1000 * cpu[key] * CLOCK_HZ / simulated:.4g}")
     return post.main(["whole", str(folder)])
 
 

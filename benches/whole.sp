@@ -25,8 +25,11 @@ Cbias  ibias 0 1p
 * Clock and reset
 * ------------------------------------------------------------------------------
 
-* 32.768 kHz with 2 ns edges through the source's own 1 kOhm
-Vclk    clk_src   0 pulse(0 {vdd} 10u 2n 2n 15.2568u 30.5176u)
+* 32.768 kHz with 1.9 ns edges through the source's own 1 kOhm. The period and
+* edges are binary fractions of a second (2^-15 s and 2^-29 s), because with a
+* period of 30.5176 us the -20 C run stopped with a time step too small at a
+* rising edge after about 16 ms.
+Vclk    clk_src   0 pulse(0 {vdd} 7.62939453125u 1.86264514923095703125n 1.86264514923095703125n 15.2569171786308288574u 30.517578125u)
 Rclk    clk_src   clk 1k
 Vrst    rst_src   0 pwl(0 0 100u 0 100.002u {vdd})
 Rrst    rst_src   rst_n 1k
@@ -61,6 +64,5 @@ let packet = v(packet)
 let clear = v(clear)
 let vdd = v(vdd)
 wrdata whole.txt vd packet clear outp outn sumcm vcmi vdd
-rusage totcputime
 .endc
 .end

@@ -33,6 +33,13 @@ with the same input movement does not flip, so the jump is the Newton iteration 
 taking the latch across. The whole bench now runs with reltol = 1e-4 and a 1 us step limit, under which
 the false packets were not seen at 25 C and 70 C.
 
+**Time step too small after 16 ms.** Every -20 C whole run with a clock period of 30.5176 us stopped at a
+rising clock edge between 15.7 ms and 19.5 ms with a time step of about 1e-18 s, whatever the
+integration method, reltol, gmin, rshunt, minbreak, clock edge or comparator node capacitance. The
+step is at the resolution of a double near 17 ms, so a breakpoint could not be reached. With the period
+and edges set to binary fractions of a second (2^-15 s and 2^-29 s) the same run reached its second
+packet at 26.6 ms. The clock of the whole bench is set that way.
+
 **Power-up glitch taken as ramp.** The arrhenius bench at 1.08 V measured 57,600 V/s at -20 C, because
 v_d reached 0.28 V during power-up while clear was still high and the slope was taken from the first
 crossing. Every ramp is now measured from the release of clear.

@@ -55,7 +55,28 @@ column names them.
 
 | Row | Limit | Figure | Source | Status | Run |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| energy | 0.307 eV within 15% | 0.298 to 0.303 eV at 1.08, 1.2 and 1.32 V | schematic | met at typical; pending, 0.256 eV from the divider alone at fast_hot | arrhenius, typical; divider at fast_hot's process and supply |
+| energy_stretch | 0.307 eV within 5% | 0.298 to 0.303 eV | schematic | met at typical, gates nothing | arrhenius, typical |
+| supply | 5% at most | 7.26% | schematic | missed, pending | supply, typical |
+| mismatch | sigma/mean 25% at most | 6.5% over 30 samples, mean 0.203 nA | schematic | met | divider, typical, 30 samples |
+| ota_gain | 60 dB at least | 62.6 dB at v_d = 0, 55.0 dB at v_d = 0.6 V | schematic | missed, pending | ota, typical |
+| ota_phase_margin | 60 degrees at least | 94.0 degrees | schematic | met | ota, typical |
+| ota_cm_phase_margin | 50 degrees at least | 88.4 degrees at v_d = 0, none at 0.6 V | schematic | missed, pending | ota, typical |
+| linearity | 3% at most | 51.1% | schematic | missed, pending | linearity, slow_cold |
+| function_typical | 5% at most | WHOLE_RESIDUAL | schematic | WHOLE_STATUS | whole, typical |
+| function | 5% at most | as function_typical at typical | schematic | pending at slow_cold and fast_hot | whole, typical |
+| packets_typical | 2 at least | WHOLE_PACKETS | schematic | WHOLE_STATUS | whole, typical |
+| packets | 2 at least | as packets_typical at typical | schematic | pending at slow_cold and fast_hot | whole, typical |
+| power | 500 nW at most | 299 nW analog, logic not routed | schematic | pending | power, typical |
+| loop_phase_margin | 45 degrees at least | 85.0 degrees for the log loop, input common-mode loop not measured | schematic | pending | loops, typical |
+| startup | 10 ms at most | 0.26 ms | schematic | met at typical | startup, typical |
+| model_slope | 5% at most | none | model | not built, pending | none |
+| model_week | 3% at most | none | model | not built, pending | none |
+| logic_failures | 0 | none | RTL | not built, pending | none |
+| logic_unknown | 0 | none | RTL | not built, pending | none |
+| flow_violations | 0 | none | routed netlist | not built, pending | none |
+| setup_slack | 0 ns at least | none | routed netlist | not built, pending | none |
+| hold_slack | 0 ns at least | none | routed netlist | not built, pending | none |
 
 The whole circuit at typical (the `whole` bench with the sequencer in d_cosim) counted RESULTS_PACKETS.
 The CPU time of the whole bench is RESULTS_CPU.
