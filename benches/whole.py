@@ -81,7 +81,7 @@ def main():
         return 1
     for key in post.TEMPERATURES:
         simulated = post.measure.read_table(folder / f"whole_{key}.txt")["time"][-1]
-        print(f"cpu_per_period_{key}_ms = {1000 * cpu[key] * CLOCK_HZ / simulated:.4g}")
+        print(f"cpu_per_period_{key}_ms = {1000 * cpu[key] / (simulated * CLOCK_HZ):.4g}")
     return post.main(["whole", str(folder)])
 
 

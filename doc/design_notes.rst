@@ -40,6 +40,14 @@ step is at the resolution of a double near 17 ms, so a breakpoint could not be r
 and edges set to binary fractions of a second (2^-15 s and 2^-29 s) the same run reached its second
 packet at 26.6 ms. The clock of the whole bench is set that way.
 
+**Time step too small at slow_cold.** The -20 C whole run at slow_cold stops 13.5 us into the run with
+"trouble with node ibias" under reltol 1e-4. It reaches 0.2 ms under reltol 1e-3, which gave false
+packets at typical, and stops at 112 us with 10 pF on the bias pin and at 12.5 us with trapezoidal
+integration. The fix is open.
+
+**Packet guard.** The idle slope trimmed 40 us at each packet edge, which left no stretch at fast_hot, where
+packets come every other period. The guard is now 8 us, a quarter period.
+
 **Power-up glitch taken as ramp.** The arrhenius bench at 1.08 V measured 57,600 V/s at -20 C, because
 v_d reached 0.28 V during power-up while clear was still high and the slope was taken from the first
 crossing. Every ramp is now measured from the release of clear.

@@ -22,8 +22,9 @@ RAMP_STOP = 0.30
 STARTUP_ETA = 1.3
 THERMAL_VOLTAGE_PER_KELVIN = 8.617333262e-5
 
-# Time trimmed from each idle stretch around a packet edge
-PACKET_GUARD = 40e-6
+# Time trimmed from each idle stretch around a packet edge, a quarter period,
+# short enough to leave a stretch between packets that come every other period
+PACKET_GUARD = 8e-6
 
 
 def table(folder, name):

@@ -47,39 +47,44 @@ The ports of hebarr_analog are listed below.
 
 ## 2 Results
 
-Every figure below comes from the transistor-level schematic, with estimated wire loads, simulated by
-`signoff sim signoff/hebarr.toml BENCH --corner CORNER` on the revision that carries this table. No
-layout exists yet, so no figure is extracted, and no model exists yet. The rows are those of the
-specification's table and its locked limits. Met means met at the corners that were run, and the last
-column names them.
+Every figure below comes from the transistor-level schematic, with estimated wire loads, in the
+`signoff run` of `.ci/run` on commit d0be670 at the corners of the locked limits: typical (tt, 1.2 V,
+25 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 70 C). The whole bench's figures were then
+taken again from that run's waveforms with the packet guard of the present measurement code (8 us in
+place of 40 us), which touches no simulation. No layout exists yet, so no figure is extracted, and no
+model exists yet. Met means met at every corner that the row names.
 
-| Row | Limit | Figure | Source | Status | Run |
-|---|---|---|---|---|---|
-| energy | 0.307 eV within 15% | 0.298 to 0.303 eV at 1.08, 1.2 and 1.32 V | schematic | met at typical; pending, 0.256 eV from the divider alone at fast_hot | arrhenius, typical; divider at fast_hot's process and supply |
-| energy_stretch | 0.307 eV within 5% | 0.298 to 0.303 eV | schematic | met at typical, gates nothing | arrhenius, typical |
-| supply | 5% at most | 7.26% | schematic | missed, pending | supply, typical |
-| mismatch | sigma/mean 25% at most | 6.5% over 30 samples, mean 0.203 nA | schematic | met | divider, typical, 30 samples |
-| ota_gain | 60 dB at least | 62.6 dB at v_d = 0, 55.0 dB at v_d = 0.6 V | schematic | missed, pending | ota, typical |
-| ota_phase_margin | 60 degrees at least | 94.0 degrees | schematic | met | ota, typical |
-| ota_cm_phase_margin | 50 degrees at least | 88.4 degrees at v_d = 0, none at 0.6 V | schematic | missed, pending | ota, typical |
-| linearity | 3% at most | 51.1% | schematic | missed, pending | linearity, slow_cold |
-| function_typical | 5% at most | WHOLE_RESIDUAL | schematic | WHOLE_STATUS | whole, typical |
-| function | 5% at most | as function_typical at typical | schematic | pending at slow_cold and fast_hot | whole, typical |
-| packets_typical | 2 at least | WHOLE_PACKETS | schematic | WHOLE_STATUS | whole, typical |
-| packets | 2 at least | as packets_typical at typical | schematic | pending at slow_cold and fast_hot | whole, typical |
-| power | 500 nW at most | 299 nW analog, logic not routed | schematic | pending | power, typical |
-| loop_phase_margin | 45 degrees at least | 85.0 degrees for the log loop, input common-mode loop not measured | schematic | pending | loops, typical |
-| startup | 10 ms at most | 0.26 ms | schematic | met at typical | startup, typical |
-| model_slope | 5% at most | none | model | not built, pending | none |
-| model_week | 3% at most | none | model | not built, pending | none |
-| logic_failures | 0 | none | RTL | not built, pending | none |
-| logic_unknown | 0 | none | RTL | not built, pending | none |
-| flow_violations | 0 | none | routed netlist | not built, pending | none |
-| setup_slack | 0 ns at least | none | routed netlist | not built, pending | none |
-| hold_slack | 0 ns at least | none | routed netlist | not built, pending | none |
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| energy | 0.307 eV within 15% | 0.271 eV (fast_hot, 1.32 V) to 0.326 eV (slow_cold, 1.08 V) | schematic | met |
+| energy_stretch | 0.307 eV within 5% | 0.271 to 0.326 eV, 4 of 9 outside | schematic | missed, gates nothing |
+| supply | 5% at most | 7.24% typical, 6.60% slow_cold, 3.79% fast_hot | schematic | missed, pending |
+| mismatch | sigma/mean 25% at most | 6.5% over 30 samples at 25 C | schematic | met |
+| ota_gain | 60 dB at least | 29.5 dB at slow_cold and v_d = 0.6 V; 61.9 to 63.2 dB at v_d = 0 | schematic | missed, pending |
+| ota_phase_margin | 60 degrees at least | 93.4 to 94.5 degrees | schematic | met |
+| ota_cm_phase_margin | 50 degrees at least | 88.4 degrees at v_d = 0 at typical, none at v_d = 0.6 V | schematic | missed, pending |
+| linearity | 3% at most | 30.3% at slow_cold | schematic | missed, pending |
+| function_typical | 5% at most | 0.46% | schematic | met |
+| function | 5% at most | 0.46% typical, 21.1% fast_hot, no figure at slow_cold | schematic | missed, pending |
+| packets_typical | 2 at least | 2 (at -20 C; 4 at 25 C and 70 C) | schematic | met |
+| packets | 2 at least | 2 typical, 2 fast_hot, no figure at slow_cold | schematic | missed, pending |
+| power | 500 nW at most | 299 nW for the analog part with its bias; logic not routed | schematic | pending |
+| loop_phase_margin | 45 degrees at least | log loop 81.0 to 90.8 degrees; input common-mode loop not measured | schematic | pending |
+| startup | 10 ms at most | 0.14 to 0.79 ms | schematic | met |
+| model_slope, model_week | 5%, 3% | none | model | not built, pending |
+| logic_failures, logic_unknown | 0 | none | RTL | not built, pending |
+| flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | none | routed netlist | not built, pending |
 
-The whole circuit at typical (the `whole` bench with the sequencer in d_cosim) counted RESULTS_PACKETS.
-The CPU time of the whole bench is RESULTS_CPU.
+At typical the whole circuit, with the sequencer in d_cosim, gave idle slopes of 16.3, 125.5 and
+569.7 V/s at -20, 25 and 70 C, an energy of 0.295 eV from those three slopes, and at least 142 mV of
+output headroom. The summing nodes' common mode moved by up to 171 mV from vcmi, mostly in the
+kickback of the comparator at each clock edge.
+
+The CPU time of the whole bench was measured in the same run with one thread for each ngspice run.
+At slow_cold it took 0.77 s a clock period at 25 C (662.7 s for 26.4 ms) and 0.81 s at 70 C, and its
+-20 C run stopped after 13.5 us. At typical the -20 C run took 707.6 s for 26.6 ms, 0.81 s a clock
+period. The plan's budget of section 7 was 6 minutes for the three temperatures of one corner, about
+0.2 s a period, so the slow_cold run at -20 C, about 1700 periods, will take about 23 minutes.
 
 ## 3 Device characterisation
 
