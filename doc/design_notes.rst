@@ -155,5 +155,11 @@ one output runs out of headroom, and gain and linearity fail. Three attempts wer
 common-mode loop, whose tail is I_DIV, is overdriven by the packet source and sink mismatch during each
 packet and recovers at I_DIV afterwards. The fix is open.
 
+**Integrator slope above 2 I_DIV / C_F.** At typical the ramp after clear runs 14%, 11% and 24% above
+2 I_DIV / C_F at -20, 25 and 70 C, and the whole circuit's slope between packets, with v_d positive, is
+lower than the ramp with v_d negative. Minimum-length clear switches were suspected of leaking across
+the feedback capacitors and were lengthened to 2 um, which moved the arrhenius slopes by less than 3%.
+The cause is still open.
+
 **Supply current.** The integrator draws 170 nA without the packet currents against a budget of 150 nA,
 because the OTA alone takes 120 nA.

@@ -18,9 +18,8 @@ TEMPERATURES = {"m20": -20.0, "25": 25.0, "70": 70.0}
 RAMP_START = 0.05
 RAMP_STOP = 0.30
 
-# Subthreshold slope factor of the replica diode, and k/q
+# Subthreshold slope factor of the replica diode
 STARTUP_ETA = 1.3
-THERMAL_VOLTAGE_PER_KELVIN = 8.617333262e-5
 
 # Time trimmed from each idle stretch around a packet edge, a quarter period,
 # short enough to leave a stretch between packets that come every other period
@@ -31,13 +30,19 @@ def table(folder, name):
     return measure.read_table(Path(folder, name))
 
 
+def release_time(data, high, where=""):
+    """First fall of clear through half of its high level."""
+    times = measure.column(data, "time")
+    release = measure.pulses(times, [high - value for value in measure.column(data, "clear")], high / 2)
+    if not release:
+        raise measure.MeasureError(f"clear is never released{where}")
+    return release[0][0]
+
+
 def after_release(data):
     """Time and v_d from the release of clear on; the power-up glitch before it is no ramp."""
-    times, clear = measure.column(data, "time"), measure.column(data, "clear")
-    release = measure.pulses(times, [max(clear) - value for value in clear], max(clear) / 2)
-    if not release:
-        raise measure.MeasureError("clear is never released")
-    start = times.index(release[0][0])
+    times = measure.column(data, "time")
+    start = times.index(release_time(data, max(measure.column(data, "clear"))))
     return times[start:], measure.column(data, "vd")[start:]
 
 
@@ -75,10 +80,7 @@ def whole(folder):
         times = measure.column(data, "time")
         supply_volts = max(measure.column(data, "vdd"))
         packets = measure.pulses(times, measure.column(data, "packet"), supply_volts / 2)
-        release = measure.pulses(times, [supply_volts - value for value in measure.column(data, "clear")], supply_volts / 2)
-        if not release:
-            raise measure.MeasureError(f"clear is never released at {key}")
-        begin = release[0][0]
+        begin = release_time(data, supply_volts, f" at {key}")
         slopes[key] = measure.idle_slope(times, measure.column(data, "vd"), packets, begin, PACKET_GUARD)
         after = [index for index, time in enumerate(times) if time >= begin]
         headroom = min(min(output[index], supply_volts - output[index])
@@ -101,9 +103,11 @@ def startup(folder):
     """Settling from the supply ramp: I_DIV within 2% and the summing-node common mode within 20 mV."""
     data = table(folder, "startup.txt")
     times = measure.column(data, "time")
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "25"))
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_TEMP is not set, so the 2% band of the replica diode is unknown")
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
     # I_DIV is read from the replica diode's gate, whose voltage moves by eta V_T ln(1.02) for 2%
-    tolerance = STARTUP_ETA * THERMAL_VOLTAGE_PER_KELVIN * (temp_c + measure.KELVIN) * math.log(1.02)
+    tolerance = STARTUP_ETA * measure.BOLTZMANN_EV * (temp_c + measure.KELVIN) * math.log(1.02)
     divider = measure.settle_time(times, measure.column(data, "vrep"), tolerance)
     common = measure.settle_time(times, measure.column(data, "sumcm"), 0.020)
     return {"divider_settle_ms": 1000 * divider, "cm_settle_ms": 1000 * common, "settle_ms": 1000 * max(divider, common)}
