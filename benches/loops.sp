@@ -2,14 +2,15 @@
 * loops.sp    Divider log loop gain and phase margin
 * ==============================================================================
 * The divider has one OTA-closed log loop (the numerator log). The divisor log
-* is a source follower and closes no loop. The loop is opened at the OTA
-* inverting input, a gate, so the break adds no load. The inductor closes it
-* for the operating point and the capacitor injects the test signal.
+* is a source follower and closes no loop. The core brings both sides of the
+* loop out, the log source x1 and the OTA's inverting input x1_sense, a gate,
+* so the break adds no load and the drawn core's wells stay on x1. The
+* inductor closes the loop for the operating point and the capacitor injects
+* the test signal.
 * The worst margin, phase_margin_deg, also takes the integrator's input
 * common-mode loop, which this bench does not open yet, so it is not printed.
 
-.include ../cells/hebarr_taps.sp
-.include ../cells/hebarr_divider.sp
+.include ../cells/hebarr_core.sp
 
 * ------------------------------------------------------------------------------
 * Supply, bias and loads
@@ -27,9 +28,7 @@ Rint     ibint    nint   1k
 * ------------------------------------------------------------------------------
 * Core with the loop opened
 * ------------------------------------------------------------------------------
-Xtaps    vdd 0 ibias ibint vg1 vg2 vcas hebarr_taps
-Xarray   vdd 0 vg1 vg2 vcas g1 x1 x2 src rep hebarr_divider_array
-Xota     vdd 0 x2 inn g1 ibias hebarr_log_ota
+Xcore    vdd 0 ibias src rep ibint x1 inn hebarr_core
 Lbreak   x1       inn    1meg
 Cinject  inn      ninj   1m
 Vinject  ninj     0      dc 0 ac 1

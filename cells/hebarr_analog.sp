@@ -12,7 +12,7 @@
 * Blocks
 * ------------------------------------------------------------------------------
 
-xcore       vdd vss ibias sump irep ibint                      hebarr_core
+xcore       vdd vss ibias sump irep ibint x1 x1                hebarr_core
 xintegrator vdd vss ibint irep sump sumn outp outn packet clear hebarr_integrator
 xcomparator vdd vss clk outp outn below                        hebarr_comparator
 

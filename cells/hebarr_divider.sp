@@ -99,7 +99,9 @@ Cw_rin   rin      vss    2f
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
-.subckt hebarr_divider vdd vss vg1 vg2 vcas vbn idiv_src idiv_rep
+* The log loop is closed outside the core, where the level above joins x1 to
+* x1_sense, so that a bench can open it with the drawn core's wells on x1.
+.subckt hebarr_divider vdd vss vg1 vg2 vcas vbn idiv_src idiv_rep x1 x1_sense
 Xarray   vdd vss vg1 vg2 vcas g1 x1 x2 idiv_src idiv_rep hebarr_divider_array
-Xota     vdd vss x2 x1 g1 vbn hebarr_log_ota
+Xota     vdd vss x2 x1_sense g1 vbn hebarr_log_ota
 .ends hebarr_divider
