@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hebarr.toml
 BUILD   := build
 
-.PHONY: all rtl test whole bench devchar signoff clean
+.PHONY: all rtl test whole bench devchar crossings signoff clean
 
 all: rtl
 
@@ -26,6 +26,8 @@ $(BUILD)/rtl/hebarr_sequencer.vvp: rtl/hebarr_sequencer.sv rtl/hebarr_sequencer_
 # ------------------------------------------------------------------------------
 
 test:
+	$(PYTHON) -c 'import pytest' 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole circuit on transistors at the typical corner
@@ -47,6 +49,13 @@ devchar:
 	for model in $(KIT_MODELS)/osdi/*.osdi; do echo "osdi $$model" >> $(BUILD)/devchar/.spiceinit; done
 	printf 'sg13_lv_pmos characterisation at $(PROCESS)\n.lib $(KIT_MODELS)/models/cornerMOSlv.lib mos_$(PROCESS)\n.include $(CURDIR)/benches/devchar.sp\n.end\n' > $(BUILD)/devchar/devchar_$(PROCESS).sp
 	cd $(BUILD)/devchar && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/devchar ngspice -b devchar_$(PROCESS).sp | grep -E '^(vx|eta)_'
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI. The results go into the design notes.
+CROSSINGS := slow_cold_high,fast_hot_low,slow_bcs,fast_wcs
+crossings: all
+	$(SIGNOFF) sim benches/crossings.toml divider loops ota packet comparator startup \
+	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
