@@ -31,8 +31,9 @@ Xcore    vdd 0 ibias src rep ibint x1 x1 hebarr_core
 
 * The currents are picoamperes at slow_cold, so abstol sits far below them.
 .option method=gear reltol=1e-4 abstol=1e-16
+* Only the ports and the taps vg1 and vg2 are probed, because they are
+* labelled in the drawn core and keep their names in its flat extraction.
 .save v(vdd) v(xcore.vg1) v(xcore.vg2) i(vsum) i(vrep) i(vint) i(vsupply)
-+ @n.xcore.xtaps.xms1.nsg13_lv_pmos[ids] @n.xcore.xtaps.xmd1_1.nsg13_lv_pmos[ids]
 
 * ------------------------------------------------------------------------------
 * Measures
@@ -49,25 +50,18 @@ let tap1 = v(vdd)-v(xcore.vg1)
 let tap2 = v(vdd)-v(xcore.vg2)
 meas tran tap1_v find tap1 at=20m
 meas tran tap2_v find tap2 at=20m
-meas tran tap1_i find @n.xcore.xtaps.xms1.nsg13_lv_pmos[ids] at=20m
-meas tran tap2_i find @n.xcore.xtaps.xmd1_1.nsg13_lv_pmos[ids] at=20m
 let current_na = idiv_a*1e9
 let replica_na = -irep_a*1e9
 let ibint_na = -iint_a*1e9
 let supply_na = -isup_a*1e9
 let tap_vg1_mv = tap1_v*1e3
 let tap_vg2_mv = tap2_v*1e3
-let tap_vg1_pa = abs(tap1_i)*1e12
-* the fed diode is four parallel units
-let tap_vg2_pa = 4*abs(tap2_i)*1e12
 echo "current_na = $&current_na"
 echo "replica_na = $&replica_na"
 echo "ibint_na = $&ibint_na"
 echo "supply_na = $&supply_na"
 echo "tap_vg1_mv = $&tap_vg1_mv"
 echo "tap_vg2_mv = $&tap_vg2_mv"
-echo "tap_vg1_pa = $&tap_vg1_pa"
-echo "tap_vg2_pa = $&tap_vg2_pa"
 .endc
 
 .end

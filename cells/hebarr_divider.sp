@@ -15,9 +15,12 @@
 .subckt hebarr_divider_array vdd vss vg1 vg2 vcas g1 x1 x2 idiv_src idiv_rep
 
 * generators at the tap diode length, so V_X tracks over process
-* G1 is narrower than the unit to set I_DIV.
-XMg1_1   x1       vg1    vdd    vdd   sg13_lv_pmos w=1.4u  l=8u   as=0.476p ad=0.476p ps=3.48u pd=3.48u
-XMg2_1   x2       vg2    vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* G1 is narrower than the unit to set I_DIV. Every generator, the anti-log
+* and the replica are split in two halves for the common-centroid array.
+XMg1_1   x1       vg1    vdd    vdd   sg13_lv_pmos w=0.7u  l=8u   as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMg1_2   x1       vg1    vdd    vdd   sg13_lv_pmos w=0.7u  l=8u   as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMg2_1   x2       vg2    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg2_2   x2       vg2    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * divisor log, a source follower from vg1
 * Wide short logs keep x2 at least 4 V_T below vdd at slow_cold.
@@ -70,12 +73,14 @@ XCc      g1       vdd    cap_cmim w=15u l=15u
 * The self-cascode is 16 times wider than the anti-log, which holds the
 * anti-log drain about 3 eta V_T below vdd. It is small, because gate
 * tunnelling from g1 to the output pin adds straight to I_DIV.
-XMa_1    da       g1     vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa_1    da       g1     vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa_2    da       g1     vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMac_1   idiv_src g1     da     da    sg13_lv_pmos w=8u    l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * replica and sink output
 * The long narrow NMOS diode stays above 4 V_T at the smallest I_DIV.
-XMr_1    dr       g1     vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr_1    dr       g1     vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr_2    dr       g1     vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrc_1   rin      g1     dr     dr    sg13_lv_pmos w=8u    l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMri1    rin      rin    ri1    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMri2    ri1      rin    ri2    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -84,15 +89,6 @@ XMro1    idiv_rep rin    ro1    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0
 XMro2    ro1      rin    ro2    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMro3    ro2      rin    vss    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* estimated wire load
-Cw_x1    x1       vss    3f
-Cw_x2    x2       vss    3f
-Cw_g1    g1       vss    3f
-Cw_l1d   l1d      vss    1f
-Cw_l2d   l2d      vss    1f
-Cw_da    da       vss    1f
-Cw_dr    dr       vss    1f
-Cw_rin   rin      vss    2f
 
 .ends hebarr_divider_array
 

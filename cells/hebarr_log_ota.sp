@@ -36,8 +36,5 @@ XMtc   tail   vbn  tailb vss  sg13_lv_nmos w=1.5u l=2u  as=0.51p ad=0.51p ps=3.6
 XMt1   tailb  vbn  tailm vss  sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMt2   tailm  vbn  vss   vss  sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* estimated wire load
-Cw_mirror mirror vss 2f
-Cw_tail   tail   vss 2f
 
 .ends hebarr_log_ota

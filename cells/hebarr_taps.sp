@@ -101,12 +101,5 @@ XMcs1    csm      ibias  cs1    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0
 XMcs2    cs1      ibias  vss    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMcsc    vcas     ibias  csm    vss   sg13_lv_nmos w=1.5u  l=1u   as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* estimated wire load
-Cw_vbot vbot vss 3f
-Cw_vcas vcas vss 2f
-Cw_csm  csm  vss 1f
-Cw_vs2  vs2  vss 2f
-Cw_fm   fm   vss 1f
-Cw_ibm  ibm  vss 1f
 
 .ends hebarr_taps
