@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hebarr.toml
 BUILD   := build
 
-.PHONY: all rtl test whole bench devchar signoff clean
+.PHONY: all rtl layout picture test whole bench devchar signoff clean
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -20,6 +20,22 @@ rtl: $(BUILD)/rtl/hebarr_sequencer.vvp
 $(BUILD)/rtl/hebarr_sequencer.vvp: rtl/hebarr_sequencer.sv rtl/hebarr_sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s hebarr_sequencer_cosim $^
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/hebarr_core.gds
+
+$(BUILD)/layout/hebarr_core.gds: layout/hebarr_core.py
+	$(PYTHON_EXE) layout/hebarr_core.py $@
+
+picture: doc/hebarr_core_layout.png
+
+doc/hebarr_core_layout.png: $(BUILD)/layout/hebarr_core.gds layout/draw_png.py
+	$(PYTHON_EXE) layout/draw_png.py $< $@
 
 # ------------------------------------------------------------------------------
 # Tests and benches

@@ -162,20 +162,19 @@ def dummy(rail, w, l):
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# Rows, bottom up. Each row is a list of islands (kind, rail, devices); the
-# capacitor row is a special case.
+# Rows, bottom up, each a list of islands (rail, devices)
 s2 = unit("vs2", "vs2", "vg1", 2, 8, 8)
 s3 = unit("vbot", "vbot", "vs2", 2, 8, 8)
 d1 = unit("vg2", "vg2", "vdd", 2, 8, 2)
 d2 = unit("vbot", "vbot", "vg2", 2, 8, 2)
 
-# generators, anti-log and replica, split in halves about the centre
-g1 = ("x1", "vg1", "vdd", 0.7, 8)
+# generators, anti-log and replica, halves about G1
+g1 = ("x1", "vg1", "vdd", 1.4, 8)
 g2 = ("x2", "vg2", "vdd", 1, 8)
 anti_log = ("da", "g1", "vdd", 1, 8)
 replica = ("dr", "g1", "vdd", 1, 8)
-generators = [dummy("vdd", 1, 8), g1, g2, anti_log, replica,
-              replica, anti_log, g2, g1, dummy("vdd", 1, 8)]
+generators = [dummy("vdd", 1, 8), g2, anti_log, replica, g1,
+              replica, anti_log, g2, dummy("vdd", 1, 8)]
 
 log1 = unit("l1d", "g1", "x1", 5, 1, 4)
 log2 = unit("l2d", "vg1", "x2", 5, 1, 4)
@@ -213,7 +212,6 @@ ota_nmos += [dummy("vss", 0.5, 10)]
 ota_tail_stack = [("tailb", "ibias", "tailm", 0.15, 10), ("tailm", "ibias", "vss", 0.15, 10)]
 
 rows = [
-    ("cap",  None),
     ("nmos", [("vss", mirror_nmos)]),
     ("nmos", [("vss", cascode_nmos), ("vss", sink_nmos)]),
     ("nmos", [("vss", ota_nmos), ("vss", [("tail", "ibias", "tailb", 1.5, 2)] + ota_tail_stack)]),
@@ -225,23 +223,23 @@ rows = [
     ("pmos", [("x1", [dummy("x1", 5, 1)] + log1), ("x2", log2), ("x1", log1), ("x2", log2),
               ("x2", log2), ("x1", log1), ("x2", log2), ("x1", log1 + [dummy("x1", 5, 1)])]),
     ("pmos", [("vs2", [dummy("vs2", 2, 8)] + s3), ("vg1", s2), ("vg2", d2),
-              ("vdd", d1 + [("vg1", "vg1", "vdd", 2, 8)] + d1),
-              ("vg2", d2), ("vg1", s2), ("vs2", s3 + [dummy("vs2", 2, 8)])]),
+              ("vdd", d1 + [("vg1", "vg1", "vdd", 2, 8)])]),
+    ("pmos", [("vdd", d1), ("vg2", d2), ("vg1", s2), ("vs2", s3 + [dummy("vs2", 2, 8)])]),
 ]
 
+CAP_ROW = 4        # the logs, whose row is the shortest
 SPINE_X0 = 0.0
 CORE_X0 = 20.0
 y = 0.0
 channels = []       # (row, y_first_track, nets)
 for index, (kind, islands) in enumerate(rows):
     x = CORE_X0
-    if kind == "cap":
-        cap(index, "g1", "vdd", x + 1.0, y, 15)
-        height = 15.6
-    else:
-        for rail, devices in islands:
-            x = island(index, kind, rail, devices, x, y)
-        height = 2.0 + max(d[3] for _, devices in islands for d in devices) + 0.9
+    for rail, devices in islands:
+        x = island(index, kind, rail, devices, x, y)
+    height = 2.0 + max(d[3] for _, devices in islands for d in devices) + 0.9
+    if index == CAP_ROW:
+        cap(index, "g1", "vdd", x + 1.0, y + 0.6, 15)
+        height = max(height, 16.2)
     nets = sorted({s[1] for s in stubs if s[0] == index})
     channels.append((index, y + height + 0.6, nets))
     y += height + 0.6 + PITCH * len(nets) + ROW_GAP
