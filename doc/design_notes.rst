@@ -105,6 +105,13 @@ fast corner to -18.8%, so the better energy was kept. The fix is open.
 **ibint at slow_cold.** ibint is 5% low at slow_cold, against 2%. 1.4% of that is the bench's 1 GOhm
 source leak, and the rest is the mirror in the cold. The fix is open.
 
+**Energy of the core alone at fast_hot.** With the summing nodes held at vdd/2 and no integrator, the
+drawn core gives 0.2580 eV at fast_hot (``signoff run signoff/core.toml``), against a minimum of
+0.26095 eV. The arrhenius bench on the same extracted core gives 0.2764 eV there, because the
+integrator's ramp runs above 2 I_DIV / C_F most at 70 C (see 1.4). The core's own figure is the one
+that follows the divider, and it shares the cause of the fast-corner note above. Halving G1 for the
+common-centroid row lowered it further, to 0.2528 eV, so G1 stays whole. The fix is open.
+
 1.3 Comparator and sequencer
 ----------------------------
 
@@ -163,3 +170,111 @@ The cause is still open.
 
 **Supply current.** The integrator draws 170 nA without the packet currents against a budget of 150 nA,
 because the OTA alone takes 120 nA.
+
+1.5 Layout
+----------
+
+The core is drawn by one klayout.db script that places the kit's PCells (pmos, nmos, cmim, ntap1, ptap1)
+one at a time in six rows. From the bottom they are the NMOS mirror stacks, the NMOS cascodes with the
+replica sink, the log OTA's NMOS, the divider's PMOS with the compensation capacitor, the log devices and
+two rows of taps. A channel above each row holds one Metal3 track for each net of that row, and every
+source, drain, gate pad and tie reaches its track by a straight Metal2 stub. Nets that leave a row climb a
+Metal4 spine at the left edge, and each port and the taps vg1 and vg2 end on a labelled Metal1 pad at
+the foot of its spine. Every PMOS sits in the n-well of its own source node with a 1 um ntap1 strip along
+the bottom of the well, so each P+ active is within a device width plus 1 um of its tie (LU.a). Each NMOS
+row has a ptap1 strip on vss in the same place. Dummies have gate, source and drain on the rail of
+their well or on vss, and LVS drops them.
+
+The matched groups are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Arrangement
+     - Reason
+   * - G2, anti-log and replica halves (1/8 um), G1 (1.4/8 um)
+     - One vdd well, dummy, G2, A, R, G1, R, A, G2, dummy
+     - I_DIV is set by the ratios of these four devices, and a linear gradient cancels about G1
+   * - Numerator and divisor logs, 16 + 16 units (5/1 um)
+     - Eight wells of four units, x1 x2 x1 x2 x2 x1 x2 x1, a dummy at each end
+     - The divider takes the ratio of the two log currents, so both groups share one centroid
+   * - Fed stack (4 + 4 units) and spanning string (1 + 16 + 16 units), 2/8 um
+     - Two rows, the upper the lower turned about the centre, a dummy at each end
+     - vg1 is a fraction of the fed diode drop set by the unit ratio of string to stack
+   * - ibias mirrors, integrator bias, fed-stack sink and cascode bias (1/10 um)
+     - Side by side in one row, their cascodes side by side in the next
+     - The copies of ibias keep their ratios over process and temperature
+   * - Replica sink (0.15/10 um stacks)
+     - Input and output units interleaved
+     - The replica must equal I_DIV
+   * - Log OTA input pair (five 0.5/10 um units a side)
+     - Interleaved, a dummy at each end
+     - Its offset adds to the log loop
+
+The size changes that the layout made are listed below. Parallel units merge in LVS, so each change
+keeps the device's total width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Schematic before
+     - Drawn
+   * - G2, anti-log, replica
+     - One 2/8 um device each
+     - Two 1/8 um halves each
+   * - Wire loads
+     - Estimated capacitors in the taps, the divider array and the log OTA
+     - Removed, the extraction gives them
+
+The figures of the drawn core are listed below. Each was taken on the extracted core by the command
+shown, and the divider figures at 25 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Command
+   * - DRC, LVS
+     - no error, match
+     -
+     -
+     - ``signoff run signoff/core.toml``
+   * - Area
+     - 29797 um2
+     -
+     -
+     - ``signoff run signoff/core.toml``
+   * - Energy of the core alone
+     - 0.2978 eV
+     - 0.3262 eV
+     - 0.2580 eV
+     - ``signoff run signoff/core.toml``
+   * - Energy (arrhenius bench, worst of three supplies)
+     - 0.3000 eV
+     - 0.3245 eV
+     - 0.2764 eV
+     - ``signoff sim signoff/hebarr.toml arrhenius --corner CORNER``
+   * - Divider mismatch, sigma/mean of 30 samples
+     - 6.65%
+     - 6.50%
+     - 6.86%
+     - ``signoff sim signoff/hebarr.toml divider --corner CORNER``
+   * - Log loop phase margin
+     - 70.6 deg
+     - 81.2 deg
+     - 64.6 deg
+     - ``signoff sim signoff/hebarr.toml loops --corner CORNER``
+
+**Tap currents lost in the extraction.** The divider bench probed two tap devices by their instance
+names, which the flat extraction renumbers. The bench now probes only ports and the labelled taps vg1
+and vg2, and the tap currents are no longer printed.
+
+**Log loop margin.** The extracted core puts the n-well and wiring capacitance of the sixteen numerator
+logs on x1, and the log loop margin at typical fell from 85.7 deg on the schematic (the same command with
+``--schematic``) to 70.6 deg. The lowest, 64.6 deg at fast_hot, still clears 45 deg.
+
