@@ -78,7 +78,7 @@ def via1_on_metal1(x, y):
     square(VIA1, x, y, VIA)
 
 
-def gate_pad(cell_box, gate_box, x0, y0):
+def gate_pad(gate_box, x0, y0):
     xg = x0 + gate_box.center().x
     top_poly = y0 + gate_box.top
     yg = top_poly + 0.35
@@ -99,7 +99,7 @@ def mos(row, kind, w, l, drain, gate, source, x0, y0):
         y = y0 + (strip.top - 0.145 if strip.height() > 0.4 else strip.center().y)
         via1_on_metal1(x, y)
         stub(row, net, x, y - 0.145)
-    xg, yg = gate_pad(cell, bounds(cell, GATPOLY), x0, y0)
+    xg, yg = gate_pad(bounds(cell, GATPOLY), x0, y0)
     stub(row, gate, xg, yg - 0.145)
     return bounds(cell, ACTIV).right + x0
 
@@ -209,12 +209,13 @@ for k in range(1, 6):
     ota_nmos += [("mirror" if k == 1 else f"p{k - 1}", "x2", source_p, 0.5, 10),
                  ("g1" if k == 1 else f"n{k - 1}", "x1_sense", source_n, 0.5, 10)]
 ota_nmos += [dummy("vss", 0.5, 10)]
-ota_tail_stack = [("tailb", "ibias", "tailm", 0.15, 10), ("tailm", "ibias", "vss", 0.15, 10)]
+ota_tail = [("tail", "ibias", "tailb", 1.5, 2), ("tailb", "ibias", "tailm", 0.15, 10),
+            ("tailm", "ibias", "vss", 0.15, 10)]
 
 rows = [
     ("nmos", [("vss", mirror_nmos)]),
     ("nmos", [("vss", cascode_nmos), ("vss", sink_nmos)]),
-    ("nmos", [("vss", ota_nmos), ("vss", [("tail", "ibias", "tailb", 1.5, 2)] + ota_tail_stack)]),
+    ("nmos", [("vss", ota_nmos), ("vss", ota_tail)]),
     ("pmos", [("vdd", generators + [("mirror", "mirror", "vdd", 4, 2), ("g1", "mirror", "vdd", 4, 2)]),
               ("l1d", [("vss", "vcas", "l1d", 4, 0.5)]),
               ("l2d", [("vss", "vcas", "l2d", 4, 0.5)]),
