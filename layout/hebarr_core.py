@@ -162,7 +162,7 @@ def dummy(rail, w, l):
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# Rows, bottom up, each a list of islands (rail, devices)
+# tap string and fed stack units
 s2 = unit("vs2", "vs2", "vg1", 2, 8, 8)
 s3 = unit("vbot", "vbot", "vs2", 2, 8, 8)
 d1 = unit("vg2", "vg2", "vdd", 2, 8, 2)
@@ -179,6 +179,7 @@ generators = [dummy("vdd", 1, 8), g2, anti_log, replica, g1,
 log1 = unit("l1d", "g1", "x1", 5, 1, 4)
 log2 = unit("l2d", "vg1", "x2", 5, 1, 4)
 
+# NMOS stacks
 mirror_nmos = (
     [dummy("vss", 1, 10)]
     + [("nin", "ibias", "vss", 1, 10), ("ibias", "ibias", "nin", 1, 10)]
@@ -212,6 +213,7 @@ ota_nmos += [dummy("vss", 0.5, 10)]
 ota_tail = [("tail", "ibias", "tailb", 1.5, 2), ("tailb", "ibias", "tailm", 0.15, 10),
             ("tailm", "ibias", "vss", 0.15, 10)]
 
+# rows, bottom up, each a list of islands (rail, devices)
 rows = [
     ("nmos", [("vss", mirror_nmos)]),
     ("nmos", [("vss", cascode_nmos), ("vss", sink_nmos)]),
@@ -254,7 +256,8 @@ rows_of = {}
 for index, _, nets in channels:
     for net in nets:
         rows_of.setdefault(net, []).append(index)
-spine_nets = [n for n in PORTS + PROBES] + sorted(n for n in rows_of if len(rows_of[n]) > 1 and n not in PORTS + PROBES)
+shared = sorted(n for n in rows_of if len(rows_of[n]) > 1 and n not in PORTS + PROBES)
+spine_nets = PORTS + PROBES + shared
 spine_x = {net: SPINE_X0 + 1.0 + PITCH * k for k, net in enumerate(spine_nets)}
 PAD_Y = -3.0
 
