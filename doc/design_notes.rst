@@ -269,6 +269,16 @@ shown, and the divider figures at 25 C.
      - 81.2 deg
      - 64.6 deg
      - ``signoff sim signoff/hebarr.toml loops --corner CORNER``
+   * - Supply slope change
+     - 6.73%
+     - 6.23%
+     - 3.28%
+     - ``signoff sim signoff/hebarr.toml supply --corner CORNER``
+   * - Start-up settling
+     - 0.447 ms
+     - stopped, see below
+     - 0.227 ms
+     - ``signoff sim signoff/hebarr.toml startup --corner CORNER``
 
 **Tap currents lost in the extraction.** The divider bench probed two tap devices by their instance
 names, which the flat extraction renumbers. The bench now probes only ports and the labelled taps vg1
@@ -277,4 +287,10 @@ and vg2, and the tap currents are no longer printed.
 **Log loop margin.** The extracted core puts the n-well and wiring capacitance of the sixteen numerator
 logs on x1, and the log loop margin at typical fell from 85.7 deg on the schematic (the same command with
 ``--schematic``) to 70.6 deg. The lowest, 64.6 deg at fast_hot, still clears 45 deg.
+
+**Start-up at slow_cold.** On the extracted core the startup bench stops at slow_cold 29 us into the
+run with a time step too small at node ibias, while the integrator's folding nodes still settle after
+the supply ramp. The schematic core passes the same run in 0.768 ms. A scratch copy of the extracted
+deck ran to the end with trtol = 3, and also with every coupling capacitance of the extraction moved to
+ground. A Metal3 track pitch of 1 um instead of 0.5 um did not help. The fix is open.
 
