@@ -269,6 +269,11 @@ shown, and the divider figures at 25 C.
      - 81.2 deg
      - 64.6 deg
      - ``signoff sim signoff/hebarr.toml loops --corner CORNER``
+   * - Whole circuit, line residual and packets
+     - 3.64%, 2
+     -
+     -
+     - ``signoff sim signoff/hebarr.toml whole --corner typical``
    * - Supply slope change
      - 6.73%
      - 6.23%
