@@ -175,7 +175,7 @@ because the OTA alone takes 120 nA.
 ----------
 
 The core is drawn by one klayout.db script that places the kit's PCells (pmos, nmos, cmim, ntap1, ptap1)
-one at a time in six rows. From the bottom they are the NMOS mirror stacks, the NMOS cascodes with the
+one at a time in seven rows. From the bottom they are the NMOS mirror stacks, the NMOS cascodes with the
 replica sink, the log OTA's NMOS, the divider's PMOS with the compensation capacitor, the log devices and
 two rows of taps. A channel above each row holds one Metal3 track for each net of that row, and every
 source, drain, gate pad and tie reaches its track by a straight Metal2 stub. Nets that leave a row climb a
@@ -200,7 +200,8 @@ The matched groups are listed below.
      - Eight wells of four units, x1 x2 x1 x2 x2 x1 x2 x1, a dummy at each end
      - The divider takes the ratio of the two log currents, so both groups share one centroid
    * - Fed stack (4 + 4 units) and spanning string (1 + 16 + 16 units), 2/8 um
-     - Two rows, the upper the lower turned about the centre, a dummy at each end
+     - Two rows, the upper in the reverse order of the lower, s1 at the inner end of the lower row and
+       a dummy at each outer end
      - vg1 is a fraction of the fed diode drop set by the unit ratio of string to stack
    * - ibias mirrors, integrator bias, fed-stack sink and cascode bias (1/10 um)
      - Side by side in one row, their cascodes side by side in the next
@@ -229,7 +230,7 @@ keeps the device's total width.
      - Removed, the extraction gives them
 
 The figures of the drawn core are listed below. Each was taken on the extracted core by the command
-shown, and the divider figures at 25 C.
+shown. The mismatch figures are at 25 C, and the others at the temperatures of the corner or the bench.
 
 .. list-table::
    :header-rows: 1
