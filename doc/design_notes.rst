@@ -300,3 +300,10 @@ the supply ramp. The schematic core passes the same run in 0.768 ms. A scratch c
 deck ran to the end with trtol = 3, and also with every coupling capacitance of the extraction moved to
 ground. A Metal3 track pitch of 1 um instead of 0.5 um did not help. The fix is open.
 
+**Line residual of the whole circuit.** At typical the whole bench gives a line residual of 3.64% on
+the extracted core and 0.43% on the schematic core, both with the split generators (the same command
+with and without ``--schematic``). The integrator slope at 25 C is 119.6 V/s against 124.8 V/s, while
+the slopes at -20 C and 70 C differ by 1.3% and 0.7%. The core bench gives I_DIV within 1.3% of the
+schematic at all three temperatures, so the extra drop at 25 C in the whole run is not a DC shift of
+the core. The cause is open.
+
