@@ -1,4 +1,4 @@
-* hebarr ota: integrator OTA gain and loop margins at v_d of 0 and 0.6 V
+Hebarr ota bench: integrator OTA gain and loop margins at v_d of 0 and 0.6 V
 * ==============================================================================
 * ota.sp    Integrator OTA gain, differential and common-mode margins
 * ==============================================================================
@@ -8,62 +8,68 @@
 .param idiv = 200p
 
 * ------------------------------------------------------------------------------
-* Integrator at v_d = 0
+* Integrator opened at the OTA pins
 * ------------------------------------------------------------------------------
 
-Vdd0   vdd0   0      {vdd}
-Iib0   ibint0 0      20n
-Rib0   ibint0 0      1G
-Iirep0 irep0  0      {idiv}
-Isrc0  vdd0   sump0  {idiv}
-Rsrc0  vdd0   sump0  1T
-Csrc0  sump0  0      20f
-Csnk0  sumn0  0      20f
-Ccp0   outp0  0      5f
-Ccn0   outn0  0      5f
-Rpk0   packet0 0     1k
-Rcl0   clear0  0     1k
-Xint0  vdd0 0 ibint0 irep0 sump0 sumn0 outp0 outn0 packet0 clear0 hebarr_integrator
+* The integrator is built from its own blocks, so that the differential loop
+* can be opened at the OTA inputs and the common-mode loop at the CMFB sense
+* pins. Both are gates or wells, so the break adds no load. An inductor closes
+* each break at DC and a capacitor injects the test signal. Vsplit moves each
+* summing node off its output at DC, which sets the output split.
+.subckt ota_fixture vdd vss injp injn senseinj split=0
+Iib     ibint  vss     20n
+Rib     ibint  vss     1G
+Iirep   irep   vss     {idiv}
+Isrc    vdd    sump    {idiv}
+Xbias   vdd vss ibint nbias ncas pcas vcml vcm vcmh hebarr_integrator_bias
+Xota    vdd vss gatep gaten outp outn sensep sensen vcml vcm vcmh ibint pcas ncas hebarr_integrator_ota
+Xcmloop vdd vss ibint irep vcm vcml sump sumn sumn hebarr_integrator_cmloop
+Xfp     sump   outp    cap_cmim w=44.7u l=44.7u
+Xfn     sumn   outn    cap_cmim w=44.7u l=44.7u
+Ccp     outp   vss     5f
+Ccn     outn   vss     5f
 
-* The inductors close the loop at DC only and set the output split.
-Lfp0   outp0  fbp0   1e15
-Vfp0   fbp0   sump0  0
-Lfn0   outn0  fbn0   1e15
-Vfn0   fbn0   sumn0  0
+* DC feedback and split
+Lfp     outp   fbp     1e15
+Vfp     fbp    sump    {split}
+Lfn     outn   fbn     1e15
+Vfn     fbn    sumn    {-split}
 
-* injection across the series test resistors
-Idp0   sump0  xint0.gatep  0 ac 0
-Idn0   sumn0  xint0.gaten  0 ac 0
-Icp0   outp0  xint0.sensep 0 ac 0
-Icn0   outn0  xint0.sensen 0 ac 0
+* breaks
+Lgp     sump   gatep   1e15
+Cgp     gatep  injp    1
+Lgn     sumn   gaten   1e15
+Cgn     gaten  injn    1
+Lsp     outp   sensep  1e15
+Csp     sensep senseinj 1
+Lsn     outn   sensen  1e15
+Csn     sensen senseinj 1
+.ends ota_fixture
 
 * ------------------------------------------------------------------------------
-* Integrator at v_d = 0.6 V
+* Two bias points
 * ------------------------------------------------------------------------------
 
-Vdd6   vdd6   0      {vdd}
-Iib6   ibint6 0      20n
-Rib6   ibint6 0      1G
-Iirep6 irep6  0      {idiv}
-Isrc6  vdd6   sump6  {idiv}
-Rsrc6  vdd6   sump6  1T
-Csrc6  sump6  0      20f
-Csnk6  sumn6  0      20f
-Ccp6   outp6  0      5f
-Ccn6   outn6  0      5f
-Rpk6   packet6 0     1k
-Rcl6   clear6  0     1k
-Xint6  vdd6 0 ibint6 irep6 sump6 sumn6 outp6 outn6 packet6 clear6 hebarr_integrator
+Vdd    vdd    0      {vdd}
+Vinjp  injp   0      0 ac 0
+Vinjn  injn   0      0 ac 0
+Vinjc  injc   0      0 ac 0
+X0     vdd 0 injp injn injc ota_fixture split=0
+X6     vdd 0 injp injn injc ota_fixture split=0.3
 
-Lfp6   outp6  fbp6   1e15
-Vfp6   fbp6   sump6  0.3
-Lfn6   outn6  fbn6   1e15
-Vfn6   fbn6   sumn6  -0.3
+* ------------------------------------------------------------------------------
+* Closed integrator held in clear
+* ------------------------------------------------------------------------------
 
-Idp6   sump6  xint6.gatep  0 ac 0
-Idn6   sumn6  xint6.gaten  0 ac 0
-Icp6   outp6  xint6.sensep 0 ac 0
-Icn6   outn6  xint6.sensen 0 ac 0
+* The common-mode level that both loops settle to while clear is high.
+Iibc    ibintc  0       20n
+Iirepc  irepc   0       {idiv}
+Isrcc   vdd     sumpc   {idiv}
+Vclear  clearc  0       {vdd}
+Rpacket packetc 0       1k
+Ccpc    outpc   0       5f
+Ccnc    outnc   0       5f
+Xclosed vdd 0 ibintc irepc sumpc sumnc outpc outnc packetc clearc hebarr_integrator
 
 .option method=gear reltol=1e-4
 
@@ -73,19 +79,21 @@ Icn6   outn6  xint6.sensen 0 ac 0
 
 .control
 op
+let clear_cm_mv = 1000*((v(outpc) + v(outnc))/2 - v(xclosed.vcm))
+let open_cm_v0_mv = 1000*((v(x0.outp) + v(x0.outn))/2 - v(x0.vcm))
+let open_cm_v600_mv = 1000*((v(x6.outp) + v(x6.outn))/2 - v(x6.vcm))
+print clear_cm_mv open_cm_v0_mv open_cm_v600_mv
 
 * differential loop, T = -v(return)/v(gate)
-alter @idp0[acmag] = 1
-alter @idn0[acmag] = -1
-alter @idp6[acmag] = 1
-alter @idn6[acmag] = -1
+alter @vinjp[acmag] = 1
+alter @vinjn[acmag] = -1
 ac dec 20 0.1 100meg
-let gate0 = v(xint0.gatep) - v(xint0.gaten)
-let gate6 = v(xint6.gatep) - v(xint6.gaten)
-let a0  = db((v(outp0) - v(outn0))/gate0)
-let a6  = db((v(outp6) - v(outn6))/gate6)
-let t0  = -(v(sump0) - v(sumn0))/gate0
-let t6  = -(v(sump6) - v(sumn6))/gate6
+let gate0 = v(x0.gatep) - v(x0.gaten)
+let gate6 = v(x6.gatep) - v(x6.gaten)
+let a0  = db((v(x0.outp) - v(x0.outn))/gate0)
+let a6  = db((v(x6.outp) - v(x6.outn))/gate6)
+let t0  = -(v(x0.sump) - v(x0.sumn))/gate0
+let t6  = -(v(x6.sump) - v(x6.sumn))/gate6
 let tdb0 = db(t0)
 let tdb6 = db(t6)
 let tph0 = 180/pi*cph(t0)
@@ -110,20 +118,15 @@ let phase_margin_deg = vecmin(margins)
 print gain_v0_db gain_v600_db gain_db
 print phase_margin_v0_deg phase_margin_v600_deg phase_margin_deg
 
-* common-mode loop through the sense inputs
-alter @idp0[acmag] = 0
-alter @idn0[acmag] = 0
-alter @idp6[acmag] = 0
-alter @idn6[acmag] = 0
-alter @icp0[acmag] = 1
-alter @icn0[acmag] = 1
-alter @icp6[acmag] = 1
-alter @icn6[acmag] = 1
+* common-mode loop through the sense pins
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @vinjc[acmag] = 1
 ac dec 20 0.1 100meg
-let sense0 = v(xint0.sensep) + v(xint0.sensen)
-let sense6 = v(xint6.sensep) + v(xint6.sensen)
-let c0  = -(v(outp0) + v(outn0))/sense0
-let c6  = -(v(outp6) + v(outn6))/sense6
+let sense0 = v(x0.sensep) + v(x0.sensen)
+let sense6 = v(x6.sensep) + v(x6.sensen)
+let c0  = -(v(x0.outp) + v(x0.outn))/sense0
+let c6  = -(v(x6.outp) + v(x6.outn))/sense6
 let cdb0 = db(c0)
 let cdb6 = db(c6)
 let cph0 = 180/pi*cph(c0)
