@@ -1,5 +1,6 @@
+Hebarr loops bench: divider log loop and integrator input common-mode loop margins
 * ==============================================================================
-* loops.sp    Divider log loop gain and phase margin
+* loops.sp    Log loop and input common-mode loop gain and phase margin
 * ==============================================================================
 * The divider has one OTA-closed log loop (the numerator log). The divisor log
 * is a source follower and closes no loop. The core brings both sides of the
@@ -7,14 +8,14 @@
 * so the break adds no load and the drawn core's wells stay on x1. The
 * inductor closes the loop for the operating point and the capacitor injects
 * the test signal.
-* The worst margin, phase_margin_deg, also takes the integrator's input
-* common-mode loop, which this bench does not open yet, so it is not printed.
 
 .include ../cells/hebarr_core.sp
+.include ../cells/hebarr_integrator.sp
 
 * ------------------------------------------------------------------------------
 * Supply, bias and loads
 * ------------------------------------------------------------------------------
+
 Vsupply  vdd      0      {vdd}
 Ibias    0        ibias  20n
 Rbias    ibias    0      1g
@@ -26,28 +27,110 @@ Vint     nint     0      0.5
 Rint     ibint    nint   1k
 
 * ------------------------------------------------------------------------------
-* Core with the loop opened
+* Core with the log loop opened
 * ------------------------------------------------------------------------------
+
 Xcore    vdd 0 ibias src rep ibint x1 inn hebarr_core
 Lbreak   x1       inn    1meg
 Cinject  inn      ninj   1m
-Vinject  ninj     0      dc 0 ac 1
+Vinject  ninj     0      dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Integrator with the input common-mode loop opened
+* ------------------------------------------------------------------------------
+
+* The loop is opened at the sense pins of its pair, which are gates. The
+* inductors from each output to its summing node hold the integrator at DC
+* without changing the loop above 0.1 Hz.
+.subckt cm_open vdd vss ibint irep sump inject
+Xbias   vdd vss ibint nbias ncas pcas vcml vcm vcmh hebarr_integrator_bias
+Xota    vdd vss sump sumn outp outn outp outn vcml vcm vcmh ibint pcas ncas hebarr_integrator_ota
+Xcmloop vdd vss ibint irep vcm vcml sensep sensen sumn hebarr_integrator_cmloop
+Xfp     sump   outp    cap_cmim w=44.7u l=44.7u
+Xfn     sumn   outn    cap_cmim w=44.7u l=44.7u
+Ccp     outp   vss     5f
+Ccn     outn   vss     5f
+Csp     sump   vss     5f
+Csn     sumn   vss     5f
+Lfp     outp   sump    1e15
+Lfn     outn   sumn    1e15
+Lsp     sump   sensep  1e15
+Cip     sensep inject  1
+Lsn     sumn   sensen  1e15
+Cin     sensen inject  1
+.ends cm_open
+
+* I_DIV of the corner from a second core
+Xcore2   vdd 0 ibias2 sump2 rep2 ibint2 x12 x12 hebarr_core
+Ibias2   0        ibias2 20n
+Rbias2   ibias2   0      1g
+Xopen2   vdd 0 ibint2 rep2 sump2 ncm cm_open
+
+* smallest I_DIV, below the core's at slow_cold and -20 C
+Iint3    ibint3   0      20n
+Irep3    rep3     0      10p
+Isrc3    vdd      sump3  10p
+Xopen3   vdd 0 ibint3 rep3 sump3 ncm cm_open
+
+Vcm      ncm      0      dc 0 ac 0
+
+* closed integrator held in clear
+Iint4    ibint4   0      20n
+Irep4    rep4     0      200p
+Isrc4    vdd      sump4  200p
+Vclear4  clear4   0      {vdd}
+Rpack4   packet4  0      1k
+Xint4    vdd 0 ibint4 rep4 sump4 sumn4 outp4 outn4 packet4 clear4 hebarr_integrator
 
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
-* Margin
+* Margins
 * ------------------------------------------------------------------------------
-* With 1 V injected at inn the return ratio is -v(x1), so the phase of v(x1)
-* at unity gain, taken in (-180, 180], is the phase margin. A failed measure
-* leaves its vector undefined, and the line then prints no number.
+
+* With 1 V injected at the break the return ratio is minus the returned
+* voltage, so its phase at unity gain, taken in (-180, 180], is the phase
+* margin. A failed measure leaves its vector undefined, and the line then
+* prints no number.
 .control
+op
+let idiv_pa = -1e12*i(vsum)
+let clear_cm_mv = 1000*((v(outp4) + v(outn4))/2 - v(xint4.vcm))
+print idiv_pa clear_cm_mv
+
+alter @vinject[acmag] = 1
 ac dec 40 1 100meg
 meas ac loop1_ugf_hz when vdb(x1)=0 fall=1
 meas ac loop1_phase_rad find vp(x1) when vdb(x1)=0 fall=1
 let loop1_pm_deg = loop1_phase_rad*180/pi
 echo "loop1_ugf_hz = $&loop1_ugf_hz"
 echo "loop1_pm_deg = $&loop1_pm_deg"
+set loop1_margin = $&loop1_pm_deg
+
+alter @vinject[acmag] = 0
+alter @vcm[acmag] = 1
+ac dec 40 0.01 10meg
+let ret2 = -(v(sump2) + v(xopen2.sumn))/2
+let ret3 = -(v(sump3) + v(xopen3.sumn))/2
+let ret2_db = db(ret2)
+let ret3_db = db(ret3)
+let ret2_deg = 180/pi*cph(ret2)
+let ret3_deg = 180/pi*cph(ret3)
+meas ac cm_ugf_hz when ret2_db=0 fall=1
+meas ac cm_small_ugf_hz when ret3_db=0 fall=1
+meas ac cm_phase find ret2_deg at=$&cm_ugf_hz
+meas ac cm_small_phase find ret3_deg at=$&cm_small_ugf_hz
+let cm_pm_deg       = 180 + cm_phase - 360*ceil(cm_phase/360)
+let cm_small_pm_deg = 180 + cm_small_phase - 360*ceil(cm_small_phase/360)
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "cm_small_pm_deg = $&cm_small_pm_deg"
+
+let margins    = vector(3)
+let margins[0] = $loop1_margin
+let margins[1] = cm_pm_deg
+let margins[2] = cm_small_pm_deg
+let phase_margin_deg = vecmin(margins)
+echo "phase_margin_deg = $&phase_margin_deg"
 .endc
 
 .end

@@ -13,10 +13,10 @@ Xt1 tail pbias vdd vdd sg13_lv_pmos w=0.15u l=4.8u as=0.051p ad=0.051p ps=0.98u 
 Xt2 tail pbias vdd vdd sg13_lv_pmos w=0.15u l=4.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * summing nodes against vcmi
-Xs1 dumpc  sensep tail tail sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xs2 dumpc  sensen tail tail sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xs3 trimc  vcmi   tail tail sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xs4 trimc  vcmi   tail tail sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs1 trimc  sensep tail tail sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs2 trimc  sensen tail tail sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs3 dumpc  vcmi   tail tail sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs4 dumpc  vcmi   tail tail sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Cascodes on vcml hold both halves at one drain level, so the pair balances
 * at vcmi although one half drains into sink and the other into vss.
