@@ -33,30 +33,66 @@ Rclear  clear_src  clear 1k
 xdut vdd 0 ibias clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
+* The summing nodes and outputs start at half supply, where both
+* common-mode loops hold them, because the operating point at 1.32 V
+* otherwise needed source stepping.
+.nodeset v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2} v(xdut.outp)={vdd/2}
++        v(xdut.outn)={vdd/2} v(xdut.xintegrator.vcm)={vdd/2}
+
+* ------------------------------------------------------------------------------
+* I_DIV and C_F references
+* ------------------------------------------------------------------------------
+
+* A second core drives a source held at the summing-node level, so its
+* current is the I_DIV that the integrator receives. Its replica pin is held
+* near the level of the integrator's irep diode.
+Ibias2  bsup  ibias2 20n
+Rbias2  ibias2 0 20G
+Cbias2  ibias2 0 1p
+Vhold   hold  0 {vdd/2}
+Vrep2   rep2  0 {vdd-0.28}
+Vint2   int2  0 {vdd-0.3}
+xcore2  vdd 0 ibias2 hold rep2 int2 x12 x12 hebarr_core
+
+* A cap_cmim equal to C_F is ramped by 0.3 V after power-up, and its charge
+* gives the capacitance of the corner and temperature.
+Vcf     cfa   0 pwl(0 0 0.2m 0 0.8m 0.3)
+Xcf     cfa   cfb cap_cmim w=44.7u l=44.7u
+Vcfb    cfb   0 0
+
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.outp xdut.outn clear
+save xdut.outp xdut.outn clear vhold#branch vcfb#branch cfa
 
 * slow ramps need long runs, fast ones fine steps
 set temp = -20
 tran 20u 121m 0 50u
 let vd = v(xdut.outp) - v(xdut.outn)
 let clear = v(clear)
-wrdata ramp_m20.txt vd clear
+let idiv = i(vhold)
+let vcf = v(cfa)
+let icf = i(vcfb)
+wrdata ramp_m20.txt vd clear idiv vcf icf
 destroy all
 
 set temp = 25
 tran 5u 31m 0 10u
 let vd = v(xdut.outp) - v(xdut.outn)
 let clear = v(clear)
-wrdata ramp_25.txt vd clear
+let idiv = i(vhold)
+let vcf = v(cfa)
+let icf = i(vcfb)
+wrdata ramp_25.txt vd clear idiv vcf icf
 destroy all
 
 set temp = 70
 tran 1u 7m 0 2u
 let vd = v(xdut.outp) - v(xdut.outn)
 let clear = v(clear)
-wrdata ramp_70.txt vd clear
+let idiv = i(vhold)
+let vcf = v(cfa)
+let icf = i(vcfb)
+wrdata ramp_70.txt vd clear idiv vcf icf
 .endc
 .end

@@ -33,6 +33,12 @@ Rclear  clear_src  clear 1k
 xdut vdd 0 ibias clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
+* The summing nodes and outputs start at half supply, where both
+* common-mode loops hold them, because the operating point at 1.32 V
+* otherwise needed source stepping.
+.nodeset v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2} v(xdut.outp)={vdd/2}
++        v(xdut.outn)={vdd/2} v(xdut.xintegrator.vcm)={vdd/2}
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -110,6 +110,47 @@ def linearity_error_pct(times, values, start=0.0, stop=0.6, step=0.05):
     return 100 * worst
 
 
+def integral(times, values, begin=None, end=None):
+    """Trapezoidal integral of values over time, from begin to end (the whole record by default)."""
+    begin = times[0] if begin is None else begin
+    end = times[-1] if end is None else end
+    if not times[0] <= begin < end <= times[-1]:
+        raise MeasureError(f"the interval {begin:g} s to {end:g} s is not inside the record")
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], begin), min(times[index], end)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
+        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
+        total += 0.5 * (at_left + at_right) * (right - left)
+    return total
+
+
+def mean_value(times, values, begin, end):
+    """Time-weighted mean of values from begin to end."""
+    return integral(times, values, begin, end) / (end - begin)
+
+
+def capacitance(volts, charge):
+    """Capacitance from the charge that moved while the voltage across it went from its first to its last value."""
+    change = volts[-1] - volts[0]
+    if abs(change) < 1e-3:
+        raise MeasureError("the capacitor voltage does not move, so no capacitance can be taken")
+    value = charge / change
+    if value <= 0:
+        raise MeasureError("the capacitor charge and voltage change have opposite signs")
+    return value
+
+
+def slope_ratio(slope, current, capacitance_farad):
+    """Ramp slope over the ideal 2 I / C of the fully differential integrator."""
+    if current <= 0 or capacitance_farad <= 0:
+        raise MeasureError("I_DIV and C_F must be positive")
+    return slope / (2 * current / capacitance_farad)
+
+
 # ------------------------------------------------------------------------------
 # Arrhenius fit
 # ------------------------------------------------------------------------------

@@ -50,11 +50,32 @@ def ramp(folder, name):
     return measure.ramp_slope(*after_release(table(folder, name)), RAMP_START, RAMP_STOP)
 
 
+def slope_check(data, slope):
+    """I_DIV over the ramp window, C_F from the reference capacitor, and the slope over 2 I_DIV / C_F."""
+    times, values = after_release(data)
+    begin = measure.crossing_time(times, values, RAMP_START)
+    end = measure.crossing_time(times, values, RAMP_STOP)
+    current = measure.mean_value(measure.column(data, "time"), measure.column(data, "idiv"), begin, end)
+    volts = measure.column(data, "vcf")
+    charge = measure.integral(measure.column(data, "time"), measure.column(data, "icf"))
+    farad = measure.capacitance(volts, charge)
+    return current, farad, measure.slope_ratio(slope, current, farad)
+
+
 def arrhenius(folder):
-    slopes = {key: ramp(folder, f"ramp_{key}.txt") for key in TEMPERATURES}
+    tables = {key: table(folder, f"ramp_{key}.txt") for key in TEMPERATURES}
+    slopes = {key: measure.ramp_slope(*after_release(data), RAMP_START, RAMP_STOP) for key, data in tables.items()}
     temps = list(TEMPERATURES.values())
     rates = [slopes[key] for key in TEMPERATURES]
     figures = {f"slope_{key}_v_per_s": slope for key, slope in slopes.items()}
+    errors = []
+    for key, data in tables.items():
+        current, farad, ratio = slope_check(data, slopes[key])
+        figures[f"idiv_{key}_pa"] = 1e12 * current
+        figures[f"cf_{key}_pf"] = 1e12 * farad
+        figures[f"slope_ratio_{key}"] = ratio
+        errors.append(100 * abs(ratio - 1))
+    figures["slope_ratio_error_pct"] = max(errors)
     figures["energy_ev"] = measure.arrhenius_energy(temps, rates)
     figures["line_residual_pct"] = measure.line_residual_pct(temps, rates)
     return figures

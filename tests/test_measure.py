@@ -185,15 +185,30 @@ def test_repeated_time_point_keeps_the_later_row(tmp_path):
 def test_post_arrhenius_prints_energy(tmp_path):
     for key, temp in (("m20", -20.0), ("25", 25.0), ("70", 70.0)):
         slope = arrhenius_rate(temp, 0.307, prefactor=2e6)
-        rows = [(time, value, 1.2 if index < 100 else 0.0) for index, (time, value) in enumerate(ramp_rows(slope, duration=0.5 / slope))]
+        path = tmp_path / f"ramp_{key}.txt"
+        ratio_table(path, slope, slope * 1.5e-12, 3e-12)
         # a glitch while clear is still high must not count as ramp
-        rows[50] = (rows[50][0], 0.4, 1.2)
-        write_table(tmp_path / f"ramp_{key}.txt", ["time", "vd", "clear"], rows)
+        lines = path.read_text().splitlines()
+        fields = lines[11].split()
+        fields[1] = "0.4"
+        lines[11] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
     result = subprocess.run([sys.executable, str(POST), "arrhenius", str(tmp_path)], capture_output=True, text=True)
-    assert result.returncode == 0
+    assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["energy_ev"]) == pytest.approx(0.307, rel=1e-3)
     assert float(figures["line_residual_pct"]) < 0.1
+    assert float(figures["slope_ratio_error_pct"]) < 0.5
+
+
+def test_post_arrhenius_needs_the_current_columns(tmp_path):
+    for key, temp in (("m20", -20.0), ("25", 25.0), ("70", 70.0)):
+        slope = arrhenius_rate(temp, 0.307, prefactor=2e6)
+        rows = [(time, value, 0.0) for time, value in ramp_rows(slope, duration=0.5 / slope)]
+        write_table(tmp_path / f"ramp_{key}.txt", ["time", "vd", "clear"], rows)
+    result = subprocess.run([sys.executable, str(POST), "arrhenius", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "energy_ev" not in result.stdout
 
 
 def test_post_fails_without_a_table(tmp_path):
@@ -219,3 +234,55 @@ def test_settle_time_that_never_settles_fails():
     times = [index * 1e-5 for index in range(1001)]
     with pytest.raises(measure.MeasureError):
         measure.settle_time(times, [time * 100 for time in times], 0.02)
+
+
+# ------------------------------------------------------------------------------
+# Slope against 2 I_DIV / C_F
+# ------------------------------------------------------------------------------
+
+def test_integral_and_mean_known_answer():
+    times = [index * 1e-3 for index in range(101)]
+    values = [2.0 * time for time in times]
+    assert measure.integral(times, values) == pytest.approx(0.01, rel=1e-9)
+    assert measure.mean_value(times, values, 0.02, 0.06) == pytest.approx(0.08, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_value(times, values, 0.05, 0.2)
+
+
+def test_capacitance_known_answer_and_sign():
+    assert measure.capacitance([0.0, 0.1, 0.3], 0.9e-12) == pytest.approx(3e-12, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.capacitance([0.0, 0.3], -0.9e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.capacitance([0.2, 0.2], 0.9e-12)
+
+
+def test_slope_ratio_known_answer():
+    assert measure.slope_ratio(100.0, 150e-12, 3e-12) == pytest.approx(1.0, rel=1e-9)
+    assert measure.slope_ratio(110.0, 150e-12, 3e-12) == pytest.approx(1.1, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.slope_ratio(100.0, 0.0, 3e-12)
+
+
+def ratio_table(path, slope, current, farad):
+    """Ramp, clear, I_DIV and a reference capacitor ramped by 0.3 V."""
+    rows = []
+    for index, (time, value) in enumerate(ramp_rows(slope, duration=0.5 / slope)):
+        volts = min(0.3, 0.3 * index / 100)
+        rows.append((time, value if index >= 20 else 0.0, 1.2 if index < 20 else 0.0, current, volts,
+                     farad * 0.3 / (100 * (time / index if index else 1)) if 0 < index <= 100 else 0.0))
+    write_table(path, ["time", "vd", "clear", "idiv", "vcf", "icf"], rows)
+
+
+def test_post_arrhenius_prints_worst_ratio(tmp_path):
+    farad = 3e-12
+    for key, temp, excess in (("m20", -20.0, 1.02), ("25", 25.0, 0.95), ("70", 70.0, 1.01)):
+        slope = arrhenius_rate(temp, 0.307, prefactor=2e6)
+        ratio_table(tmp_path / f"ramp_{key}.txt", slope, slope * farad / 2 / excess, farad)
+    result = subprocess.run([sys.executable, str(POST), "arrhenius", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["cf_25_pf"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(figures["slope_ratio_m20"]) == pytest.approx(1.02, rel=2e-3)
+    assert float(figures["slope_ratio_25"]) == pytest.approx(0.95, rel=2e-3)
+    assert float(figures["slope_ratio_error_pct"]) == pytest.approx(5.0, rel=0.05)
