@@ -43,10 +43,13 @@ Xqs3 sumn  packetn qsrc vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.
 Xqs4 vss   packetp qsrc vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * 20 nA sink from sump, fed from vdd while idle
-Xqk1 qsnk  nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xqk2 qsnk  nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xqk3 qsnk  nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xqk4 qsnk  nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xqk1 qsnkc nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xqk2 qsnkc nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xqk3 qsnkc nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xqk4 qsnkc nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The cascode on ncas holds the sink drains near the level of the nbias
+* diode. Without it their drains sat 0.7 V higher and the sink gave 27 nA.
+Xqkc qsnk  ncas    qsnkc vss sg13_lv_nmos w=2u   l=2u   as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 Xqk5 sump  packetp qsnk vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xqk6 vdd   packetn qsnk vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -67,6 +70,7 @@ Xdn4 clearp  clearn  vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=
 * estimated wire load
 Cw_qsrc    qsrc    vss 1f
 Cw_qsnk    qsnk    vss 1f
+Cw_qsnkc   qsnkc   vss 1f
 Cw_packetn packetn vss 2f
 Cw_packetp packetp vss 2f
 Cw_clearn  clearn  vss 2f

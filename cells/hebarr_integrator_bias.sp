@@ -8,9 +8,12 @@
 Xr1 ibint ibint vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xr2 ibint ibint vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* NMOS reference, 5 nA
-Xns nbias ibint vdd vdd sg13_lv_pmos w=0.25u l=4u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-Xnd nbias nbias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* NMOS reference, one 10 nA unit into two 5 nA units
+* Whole units on both sides keep the packet sink at 20 nA, where a half-width
+* source gave 27 nA.
+Xns  nbias ibint vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xnd1 nbias nbias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xnd2 nbias nbias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * NMOS cascode gate, self-cascode over a long stack for about 5 V_T on the
 * folding sinks
