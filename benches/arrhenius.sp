@@ -33,11 +33,10 @@ Rclear  clear_src  clear 1k
 xdut vdd 0 ibias clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
-* The summing nodes and outputs start at half supply, where both
-* common-mode loops hold them, because the operating point at 1.32 V
-* otherwise needed source stepping.
-.nodeset v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2} v(xdut.outp)={vdd/2}
-+        v(xdut.outn)={vdd/2} v(xdut.xintegrator.vcm)={vdd/2}
+* The outputs start at half supply, where the CMFB holds them, because the
+* operating point at 1.32 V and -20 C otherwise needed source stepping. Setting
+* the summing nodes as well made it fail at 1.2 V and -20 C.
+.nodeset v(xdut.outp)={vdd/2} v(xdut.outn)={vdd/2}
 
 * ------------------------------------------------------------------------------
 * I_DIV and C_F references

@@ -129,37 +129,81 @@ without a folder.
 1.4 Integrator
 --------------
 
+The integrator is split into four subcircuits so that the benches can open its loops at subcircuit pins.
+hebarr_integrator_bias holds the reference diode, the NMOS reference, both cascode gates and the vcml,
+vcm and vcmh taps of the four-diode string. hebarr_integrator_ota is the folded-cascode OTA with its CMFB.
+hebarr_integrator_cmloop is the input common-mode loop, with separate sense and sink pins that
+hebarr_integrator joins to sump and sumn. The figures below come from
+``signoff sim signoff/hebarr.toml BENCH --corner CORNER --out build/w/integrator/BENCH`` on the schematic.
+
 **Folding nodes at 28 mV.** An equal-size self-cascode set the NMOS cascode gate, so the folding nodes sat
 far below 4 V_T. A self-cascode over six 0.15/10 devices now sets it, and the folding nodes sit at 131 to
 144 mV over the three corners.
 
-**Dead common-mode feedback.** The degeneration chain was connected with its pins out of order, so the
-feedback had no effect and both outputs sat at 0.89 V. The pins were reordered.
+**Dead common-mode feedback.** The degeneration chain of the first CMFB was connected with its pins out of
+order, so the feedback had no effect and both outputs sat at 0.89 V. The pins were reordered.
 
 **Bias at zero supply.** A bench stand-in of 20 nA at zero supply drove ibint negative and the operating
 point failed. The stand-in currents now ramp with the supply.
 
-**Trim mirror below 4 V_T.** The diode of the input common-mode trim mirror sat at 5 to 50 mV of V_DS at
-typical and fast_hot, so the sink gain was off by up to three times and the summing-node common mode
-moved by up to 50 mV. Long devices (0.15/10) fix slow_cold. Typical and fast_hot are still open.
+**CMFB input range.** A PMOS sense pair with its input on the gate needs vcmo + 0.3 V + V_SG + V_SD of
+supply, which 1.08 V cannot give, so the first CMFB lost its gain above about vcmo + 0.12 V at slow_cold
+(29.5 dB of OTA gain at v_d = 0.6 V). Triode PMOS degeneration would need about 100 devices of
+0.15/10 um for each pair, and NMOS about 460, because a 0.15/10 um device in triode is 1.0 to 1.3 MOhm
+(PMOS) or 0.26 MOhm (NMOS). The sense pairs now take their input on the n-well, with the gates on the
+sense diode. The well input reaches both rails and moves the current by one e-fold in about 0.16 V, so a
+pair splits 7 to 1 at 0.3 V and still has 44% of its centre gain there. A centre pair on vcmo (5 nA a
+side) and two weaker outer pairs on vcml and vcmh (1.25 nA a side) hold the CMFB. With three equal pairs
+the output common mode sat 7.5 to 11 mV low at v_d = 0, and with the centre pair alone it rose by 18 to
+23 mV at v_d = 0.6 V and the gain there fell to 60.5 dB. The 0.15/10 um mirror load keeps the sense
+diode at the level of cmfb. The ota bench figures are listed below.
 
-**Common-mode feedback range.** The degenerated difference-difference pair saturates beyond about 0.2 V on
-each output, because triode PMOS degeneration reaches only 24 to 72 MOhm, so the tail current times the
-degeneration is 0.06 to 0.18 V. At v_d = 0.6 V the output common mode rises by about 146 mV at slow_cold,
-one output runs out of headroom, and gain and linearity fail. Three attempts were recorded: 20 devices
-(+28 mV of common-mode drift at v_d = -0.34 V), driven pairs (97 mV offset, reverted) and 60 devices
-(+146 mV at -0.65 V, 28.2% linearity at slow_cold). Holding 0.3 V on each output needs about 120 MOhm at
-2.5 nA. The fix is open.
+The ota bench results are listed below.
 
-**Packet step.** The packet step measured 0.470 V at typical against 0.407 V for 2 Q_P / C_F. The input
-common-mode loop, whose tail is I_DIV, is overdriven by the packet source and sink mismatch during each
-packet and recovers at I_DIV afterwards. The fix is open.
+========== ============ ============ =========== ======================= =======================
+Corner     Gain (dB)    Margin (deg) CM margin   CM level, v_d = 0 (mV)  CM level, v_d = 0.6 V
+========== ============ ============ =========== ======================= =======================
+typical    60.7         75.6         66.3        -3.7                    +11.4
+slow_cold  60.2         75.8         59.3        -3.2                    +11.9
+fast_hot   61.1         75.9         67.8        -4.8                    +9.7
+========== ============ ============ =========== ======================= =======================
 
-**Integrator slope above 2 I_DIV / C_F.** At typical the ramp after clear runs 14%, 11% and 24% above
-2 I_DIV / C_F at -20, 25 and 70 C, and the whole circuit's slope between packets, with v_d positive, is
-lower than the ramp with v_d negative. Minimum-length clear switches were suspected of leaking across
-the feedback capacitors and were lengthened to 2 um, which moved the arrhenius slopes by less than 3%.
-The cause is still open.
+**Linearity at slow_cold.** The linearity bench gives 11.8% at slow_cold against 3%. The local slope rises
+steadily from 4.81 V/s at 0.05 V to 5.29 V/s at 0.55 V. The well inputs have a body effect that is not
+odd about vcmo, so the output common mode rises by about 15 mV from v_d = 0 to 0.6 V. The input loop then
+removes that common-mode charge through sumn alone, which moves v_d by about twice the common-mode change.
+Three arrangements gave the same rise of 14 to 18 mV (three equal pairs, the centre pair alone, and the
+present weighting), so the fix is open. It needs a CMFB whose sensed level does not move with v_d, or a
+trim that acts on both summing nodes.
 
-**Supply current.** The integrator draws 170 nA without the packet currents against a budget of 150 nA,
-because the OTA alone takes 120 nA.
+**Test resistors.** The 14 kOhm rhigh resistors that gave the loops a test point are removed. The ota
+bench builds the integrator from its subcircuits and opens the differential loop at the OTA inputs and the
+common-mode loop at the sense pins, both of which are gates or wells. The n-well inputs draw 7 fA at
+0.3 V of forward bias at slow_cold, so the break adds no load. The old injection across the resistors
+reported 10 to 20 dB of common-mode loop gain at v_d = 0.6 V where the L and C break gives 64 to 82 dB.
+
+**Input loop balanced 30 to 50 mV low.** The trim mirror of the first loop ran at I_DIV / 2, and a
+0.15/10 um NMOS leaks 0.15 nA at zero gate voltage at typical and 70 C and 1 nA at fast_hot and 70 C,
+more than I_DIV. The sink could not fall below about 2 nA at fast_hot and 70 C, and the pair balanced up
+to 138 mV off vcmi. The loop now has a fixed 5 nA tail from ibint, PMOS cascodes on vcml on both halves,
+and a sink on sumn of half the tail plus a PMOS copy of irep through a self-cascoded 1:1 NMOS mirror. The
+pair therefore balances at vcmi whatever I_DIV is, and no NMOS runs below 2.5 nA. The pair balances
+1.2 to 3.0 mV below vcmi at every corner from -20 C to 70 C, and 6.1 mV below at fast_hot and 70 C,
+against 3.2 to 4.9 mV for the CMFB.
+
+**Loop sign.** The first cut of the new loop drove sumn from the vcmi half of the pair, which is positive
+feedback. The loops bench showed a phase of -270 degrees at crossover, and the halves were swapped.
+
+**Packet sink at 27 nA.** The four sink units sat with their drains at 0.5 to 0.9 V while the nbias diode
+sat at 0.15 V, and the sink gave 27 nA at typical. A 2/2 um cascode on ncas holds the sink drains near the
+diode level, and the NMOS reference is now fed from a whole 10 nA unit. The packet bench gives 19.95 nA
+at typical, 18.4 nA at slow_cold and 24.7 nA at fast_hot, where the nbias diode sits at 67 mV, below
+4 V_T. The fast_hot figure is open.
+
+**Operating points.** The ramp benches needed source stepping at 1.32 V and fell back to a transient
+operating point at -20 C. Nodesets of half supply on the outputs fix the arrhenius bench, and on the
+outputs, summing nodes and vcm fix the supply and linearity benches. In the arrhenius bench the summing
+nodes must not be set, since that failed at 1.2 V and -20 C.
+
+**Supply current.** The OTA takes 120 nA, the CMFB tails 15 nA, the input loop 10 nA plus I_DIV and the
+bias about 37 nA, so the integrator is above the 110 to 150 nA budget. The power bench was not rerun.
