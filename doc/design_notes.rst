@@ -191,6 +191,21 @@ pair therefore balances at vcmi whatever I_DIV is, and no NMOS runs below 2.5 nA
 1.2 to 3.0 mV below vcmi at every corner from -20 C to 70 C, and 6.1 mV below at fast_hot and 70 C,
 against 3.2 to 4.9 mV for the CMFB.
 
+The loops bench opens the input loop at the sense pins of its pair, once with I_DIV from a second core
+at the corner temperature and once with 10 pA, below the slow_cold figure at -20 C. The results are
+listed below.
+
+========== ================== ================= ==================== ============
+Corner     Log loop (deg)     Input loop (deg)  Input loop, 10 pA    Crossover
+========== ================== ================= ==================== ============
+typical    85.0               90.1              90.1                 895 Hz
+slow_cold  90.7               80.9              80.6                 585 Hz
+fast_hot   81.0               91.0              91.0                 1.55 kHz
+========== ================== ================= ==================== ============
+
+The supply bench gives a slope change of 0.17% at typical, 0.31% at slow_cold and 0.29% at fast_hot,
+against 7.24%, 6.60% and 3.79% with the first input loop.
+
 **Loop sign.** The first cut of the new loop drove sumn from the vcmi half of the pair, which is positive
 feedback. The loops bench showed a phase of -270 degrees at crossover, and the halves were swapped.
 
@@ -200,10 +215,30 @@ diode level, and the NMOS reference is now fed from a whole 10 nA unit. The pack
 at typical, 18.4 nA at slow_cold and 24.7 nA at fast_hot, where the nbias diode sits at 67 mV, below
 4 V_T. The fast_hot figure is open.
 
-**Operating points.** The ramp benches needed source stepping at 1.32 V and fell back to a transient
-operating point at -20 C. Nodesets of half supply on the outputs fix the arrhenius bench, and on the
-outputs, summing nodes and vcm fix the supply and linearity benches. In the arrhenius bench the summing
-nodes must not be set, since that failed at 1.2 V and -20 C.
+**Ramp slope against 2 I_DIV / C_F.** The arrhenius bench measures I_DIV from a second hebarr_core whose
+output is held at half supply and C_F from a reference cap_cmim ramped by 0.3 V, and prints the ratio of
+each ramp slope to 2 I_DIV / C_F. The worst deviation of each run is listed below. The runs marked with
+an asterisk started at -20 C from a transient operating point, and their -20 C ratios (0.95, 0.94 and
+0.73) come from the second core, whose I_DIV there differs from its value at the other supplies.
 
-**Supply current.** The OTA takes 120 nA, the CMFB tails 15 nA, the input loop 10 nA plus I_DIV and the
-bias about 37 nA, so the integrator is above the 110 to 150 nA budget. The power bench was not rerun.
+=========== =========== =========== ===========
+Corner      1.08 V      1.2 V       1.32 V
+=========== =========== =========== ===========
+typical     4.3%        4.9% *      6.0% *
+slow_cold   5.2%        4.6%        27.3% *
+fast_hot    4.5%        4.4%        no run *
+=========== =========== =========== ===========
+
+At 25 C and 70 C the ratios are 1.012 to 1.045, so the ramps still run 1% to 5% fast. At fast_hot and
+1.32 V the run stopped at 47 us with a time step too small at node ibias. Both faults are open.
+
+**Operating points.** The ramp benches needed source stepping at 1.32 V. Nodesets of half supply on the
+outputs, summing nodes and vcm fix the supply and linearity benches at every corner. In the arrhenius bench
+the operating point at -20 C still fails with the second core in the deck, at typical with 1.2 V and
+1.32 V and at slow_cold and fast_hot with 1.32 V. Nodesets on the outputs alone, on the outputs and
+summing nodes, on the packet sink nodes, and a solved operating point at 25 C before the -20 C run were
+tried, and none converged. The fix is open.
+
+**Supply current.** The CMFB tails take 15 nA against 10 nA before, the input loop 10 nA plus I_DIV against
+twice I_DIV before, and the NMOS reference 5 nA more. The integrator was already at 170 nA against its
+110 to 150 nA budget, and the power bench was not rerun.
