@@ -156,12 +156,10 @@ pair splits 7 to 1 at 0.3 V and still has 44% of its centre gain there. A centre
 side) and two weaker outer pairs on vcml and vcmh (1.25 nA a side) hold the CMFB. With three equal pairs
 the output common mode sat 7.5 to 11 mV low at v_d = 0, and with the centre pair alone it rose by 18 to
 23 mV at v_d = 0.6 V and the gain there fell to 60.5 dB. The 0.15/10 um mirror load keeps the sense
-diode at the level of cmfb. The ota bench figures are listed below.
-
-The ota bench results are listed below.
+diode at the level of cmfb. The ota bench results are listed below.
 
 ========== ============ ============ =========== ======================= =======================
-Corner     Gain (dB)    Margin (deg) CM margin   CM level, v_d = 0 (mV)  CM level, v_d = 0.6 V
+Corner     Gain (dB)    Margin (deg) CM (deg)    CM level, v_d = 0 (mV)  CM level, 0.6 V (mV)
 ========== ============ ============ =========== ======================= =======================
 typical    60.7         75.6         66.3        -3.7                    +11.4
 slow_cold  60.2         75.8         59.3        -3.2                    +11.9
