@@ -235,7 +235,9 @@ outputs, summing nodes and vcm fix the supply and linearity benches at every cor
 the operating point at -20 C still fails with the second core in the deck, at typical with 1.2 V and
 1.32 V and at slow_cold and fast_hot with 1.32 V. Nodesets on the outputs alone, on the outputs and
 summing nodes, on the packet sink nodes, and a solved operating point at 25 C before the -20 C run were
-tried, and none converged. The fix is open.
+tried, and none converged. A 1e15 Ohm rshunt on every node moved the failures to other supplies (fast_hot
+and slow_cold at 1.2 V, slow_cold and typical at 1.32 V) and left four of nine runs failing, so it was not
+kept. Without the second core the operating point converges, so the fix is open.
 
 **Supply current.** The CMFB tails take 15 nA against 10 nA before, the input loop 10 nA plus I_DIV against
 twice I_DIV before, and the NMOS reference 5 nA more. The integrator was already at 170 nA against its
