@@ -85,3 +85,75 @@ the run, that covers the finding in this project.
      - serious
      - I_DIV at 25 C set to 0.2 nA.
      - divider, whole at fast_hot (the run with I_DIV at +3 sigma is not built yet)
+
+2 Review of the first circuit
+=============================
+
+The first whole circuit was read as netlists and as the waveforms of its sign-off run on a clean clone
+(commit ef94ce9), and the operating-point logs of every bench were searched. The eight findings below
+came from that reading. The last column names the bench or run that covers each, and the README's
+results table gives the figures of the last sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The input loop removes every net common-mode charge through the sink on sumn, so the count is set
+       by the charge of the packet sink on sump. The settled step was 0.45 V against 0.407 V, so that
+       sink carried about 22 nA.
+     - minor
+     - The sink's drains swung 0.35 V to 0.7 V above its reference diode. It is cascoded and its
+       reference is fed from whole 10 nA units.
+     - packet (packet.sink_na at each corner), whole (packet step against 2 Q_snk / C_F)
+   * - 13
+     - The CMFB held the shorted summing nodes at vcmo during clear while the input loop balanced 30 to
+       50 mV lower, so each release of clear moved v_d by about 80 mV over about 2 ms.
+     - serious
+     - The old trim mirror ran at I_DIV / 2 below the leakage of its own NMOS. The input loop now has a
+       fixed 5 nA tail, cascoded halves and a sink of half its tail plus a copy of I_DIV, and balances
+       within a few millivolts of the CMFB.
+     - arrhenius (ramp slope against 2 I_DIV / C_F at each temperature), supply, linearity
+   * - 14
+     - A PMOS sense pair of the CMFB has no input range above about vcmo + 0.12 V at slow_cold, which
+       gave 29.5 dB of gain and no common-mode margin at v_d = 0.6 V, and 30.3% linearity.
+     - serious
+     - The sense pairs take their inputs on the n-wells of PMOS devices, which reach both rails.
+     - ota at v_d of 0 and 0.6 V, linearity
+   * - 15
+     - At fast_hot an output went 121 mV past a rail, from the comparator's kickback, and the bcs packet
+       step of 0.452 V exceeded the 0.45 V top of the window.
+     - serious
+     - A smaller comparator input pair, and a window set by the bcs step.
+     - comparator (kickback printed), whole (headroom and excursion at every corner)
+   * - 16
+     - The operating point failed in whole at slow_cold and -20 C and at typical and 25 C, and in
+       arrhenius at typical and 1.08 V, and the slow_cold run stopped at 13.5 us.
+     - serious
+     - The whole bench starts in clear with the sequencer's decision latch set and nodesets on the
+       comparator. Every bench's log is searched for a transient operating point.
+     - every bench's log at every corner
+   * - 17
+     - The whole bench took 0.8 s a clock period on an idle core with a 1 us step limit, and two packets at
+       slow_cold and -20 C need about 2700 periods.
+     - serious
+     - The false packets came from a decision taken at the edge that ends a packet. That decision is
+       dropped and the step limit removed.
+     - whole (CPU time a period printed), CI CPU time in the README
+   * - 18
+     - The loops bench opened the log loop inside the divider, a break that does not exist in the flat
+       extracted core.
+     - serious
+     - The core brings the two sides of the loop out as the labelled pins x1 and x1_sense, which
+       hebarr_analog joins.
+     - loops on the extracted core
+   * - 19
+     - 14 kOhm rhigh test resistors sat inside the integrator as loop test points.
+     - minor
+     - Removed. The benches open the loops at subcircuit pins.
+     - ota, loops
