@@ -36,6 +36,10 @@ Rclear  clear_src  clear 1k
 xdut vdd 0 ibias clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
+* The decision latch is bistable while the clock is low, and a metastable start
+* would draw crossbar current, so it starts holding a decision.
+.ic v(xdut.xcomparator.state_b)=0
+
 .control
 save vdd vdd#branch vbias#branch
 tran 1u 1.2m 0 1u

@@ -20,6 +20,13 @@ CLOCK_HZ = 32768
 # Count bit that ends each run: two packets in the cold, four where they come fast
 STOP_BIT = {"m20": "stop1", "25": "stop2", "70": "stop2"}
 
+# A fifth of the anti-log output added on sump, I_DIV at about +3 sigma of
+# divider mismatch (6.5% sigma/mean). Set HEBARR_IDIV_PLUS3SIGMA=1 to add it.
+PLUS3SIGMA = """
+Xplus_source plus_drain xdut.xcore.xdivider.g1 vdd        vdd sg13_lv_pmos w=0.4u l=8u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xplus_cascode xdut.sump  xdut.xcore.xdivider.g1 plus_drain plus_drain sg13_lv_pmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+"""
+
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|mismatched|"
                     r"unable to open|undefined parameter|no such command", re.I | re.M)
 
@@ -38,6 +45,10 @@ def deck(template, analog, header, netlist, key):
             body.append(included.replace("$ROOT/build/rtl/", ""))
         elif line.startswith("stop when"):
             body.append(line.replace("stop1", STOP_BIT[key]))
+        elif line.startswith("xdut ") and os.environ.get("HEBARR_IDIV_PLUS3SIGMA") == "1":
+            body += [line, PLUS3SIGMA]
+        elif line.startswith(".param bench_temp"):
+            body.append(f".param bench_temp = {post.TEMPERATURES[key]:g}")
         elif line.startswith(".control"):
             body += [line, f"set temp = {post.TEMPERATURES[key]:g}"]
         else:

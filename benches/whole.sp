@@ -6,10 +6,6 @@ Hebarr whole bench: the IP with its sequencer, counting charge packets
 .include ../cells/hebarr_analog.sp
 .include include/sequencer_cosim.inc
 
-* Under the default reltol, Newton twice jumped the comparator's StrongARM
-* latch to its other state while it held a decision, which gave false packets.
-.option reltol=1e-4
-
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -42,6 +38,30 @@ xdut vdd 0 ibias clk packet clear below hebarr_analog
 Cw_packet packet 0 5f
 Cw_clear  clear  0 5f
 
+* ------------------------------------------------------------------------------
+* Feedback capacitor reference
+* ------------------------------------------------------------------------------
+
+* A copy of C_F is charged at 1250 V/s while clear is high, so that the
+* packet step can be set against the corner's own capacitance.
+Vcf  cf_src 0  pwl(0 0 10u 0 90u 0.1 100u 0.1)
+Xcf  cf_src 0  cap_cmim w=44.7u l=44.7u
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+* With the clock low both SR inputs are low and the decision latch is bistable.
+* Gmin and source stepping then end near its metastable point and fail, so the
+* latch starts holding a decision (below high), which clear makes harmless.
+.ic v(xdut.xcomparator.state_b)=0
+
+* The numerator log loop also settles with x1 near its lower rail, where the
+* OTA has no gain. The nodeset starts x1 at the generator's own drop below vdd,
+* which is 95 mV at -20 C and grows by about 1.2 mV/K.
+.param bench_temp = 25
+.nodeset v(xdut.x1)={vdd - 0.095 - 1.17m * (bench_temp + 20)}
+
 * The run stops a few microseconds into the packet that sets the stop bit of the
 * count, through a slow bridge, so that packet is counted whole at its edge.
 .model stop_drive dac_bridge out_low=0 out_high=1 t_rise=5u t_fall=5u
@@ -53,8 +73,9 @@ Rstop2 stop2 0 1G
 set wr_singlescale
 set wr_vecnames
 save xdut.outp xdut.outn xdut.sump xdut.sumn xdut.xintegrator.vcm packet clear vdd stop1 stop2
++ vcf#branch @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids]
 stop when v(stop1) > 0.5
-tran 1u 400m 0 1u
+tran 10u 400m 0
 let vd = v(xdut.outp) - v(xdut.outn)
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
@@ -63,6 +84,8 @@ let vcmi = v(xdut.xintegrator.vcm)
 let packet = v(packet)
 let clear = v(clear)
 let vdd = v(vdd)
-wrdata whole.txt vd packet clear outp outn sumcm vcmi vdd
+let cf_current = -vcf#branch
+let sink = @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids]
+wrdata whole.txt vd packet clear outp outn sumcm vcmi vdd cf_current sink
 .endc
 .end

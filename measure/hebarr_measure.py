@@ -195,6 +195,66 @@ def idle_slope(times, values, packets, begin, guard):
     return abs(total_change / total_time)
 
 
+def idle_stretches(times, packets, begin):
+    """(left, right) of the idle time before each packet and after the last complete one."""
+    stretches = []
+    left = begin
+    for start, end in packets:
+        stretches.append((left, start))
+        if end is None:
+            return stretches
+        left = end
+    stretches.append((left, times[-1]))
+    return stretches
+
+
+def settled_line(times, values, left, right, guard):
+    """Line fitted to the later half of an idle stretch, as (slope, mean time, mean value), or None if too short."""
+    left = max(left + guard, (left + right) / 2)
+    right -= guard
+    inside = [(time, value) for time, value in zip(times, values) if left <= time <= right]
+    if right - left < guard or len(inside) < 3:
+        return None
+    slope = fit_slope([time for time, _ in inside], [value for _, value in inside])
+    return slope, sum(time for time, _ in inside) / len(inside), sum(value for _, value in inside) / len(inside)
+
+
+def packet_steps(times, values, packets, begin, guard):
+    """Settled jump of values across each complete packet that has idle stretches on both sides, as
+    (packet index, step). Lines fitted to the later half of each stretch are taken to the packet's middle."""
+    stretches = idle_stretches(times, packets, begin)
+    steps = []
+    for index, (start, end) in enumerate(packets):
+        if end is None or index + 1 >= len(stretches):
+            break
+        before = settled_line(times, values, *stretches[index], guard)
+        after = settled_line(times, values, *stretches[index + 1], guard)
+        if before is None or after is None:
+            continue
+        middle = (start + end) / 2
+        levels = [value + slope * (middle - time) for slope, time, value in (before, after)]
+        steps.append((index, levels[1] - levels[0]))
+    return steps
+
+
+def charge(times, currents, start, end):
+    """Trapezoidal integral of currents from start to end."""
+    if end <= start:
+        raise MeasureError("a charge needs an end after its start")
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], end)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+        at_left = currents[index - 1] + (currents[index] - currents[index - 1]) * (left - times[index - 1]) / span
+        at_right = currents[index - 1] + (currents[index] - currents[index - 1]) * (right - times[index - 1]) / span
+        total += (at_left + at_right) / 2 * (right - left)
+    if times[0] > start or times[-1] < end:
+        raise MeasureError("the charge window runs outside the table")
+    return total
+
+
 # ------------------------------------------------------------------------------
 # Start-up
 # ------------------------------------------------------------------------------

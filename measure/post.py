@@ -21,6 +21,14 @@ RAMP_STOP = 0.30
 # Subthreshold slope factor of the replica diode
 STARTUP_ETA = 1.3
 
+# The bench's copy of C_F is ramped at 1250 V/s from 10 us to 90 us
+CF_RAMP = 1250.0
+CF_WINDOW = (30e-6, 80e-6)
+
+# Sink charge is taken from just before a packet to just after it, past the
+# switch edges
+SINK_MARGIN = (1e-6, 2e-6)
+
 # Time trimmed from each idle stretch around a packet edge, a quarter period,
 # short enough to leave a stretch between packets that come every other period
 PACKET_GUARD = 8e-6
@@ -72,9 +80,17 @@ def linearity(folder):
             "slope_v_per_s": measure.ramp_slope(times, values, RAMP_START, RAMP_STOP)}
 
 
+def feedback_capacitance(times, current):
+    inside = [value for time, value in zip(times, current) if CF_WINDOW[0] <= time <= CF_WINDOW[1]]
+    if len(inside) < 3:
+        raise measure.MeasureError("the reference capacitor's ramp is not in the table")
+    return sum(inside) / len(inside) / CF_RAMP
+
+
 def whole(folder):
     figures = {}
     slopes = {}
+    steps = {}
     for key in TEMPERATURES:
         data = table(folder, f"whole_{key}.txt")
         times = measure.column(data, "time")
@@ -91,9 +107,28 @@ def whole(folder):
         figures[f"slope_{key}_v_per_s"] = slopes[key]
         figures[f"headroom_{key}_mv"] = 1000 * headroom
         figures[f"cm_excursion_{key}_mv"] = 1000 * excursion
+
+        # settled packet step against the sump sink's own charge
+        capacitance = feedback_capacitance(times, measure.column(data, "cf_current"))
+        sink = measure.column(data, "sink")
+        measured = measure.packet_steps(times, measure.column(data, "vd"), packets, begin, PACKET_GUARD)
+        if measured:
+            step = sum(value for _, value in measured) / len(measured)
+            sink_charge = sum(measure.charge(times, sink, packets[index][0] - SINK_MARGIN[0],
+                                             packets[index][1] + SINK_MARGIN[1]) for index, _ in measured) / len(measured)
+            expected = 2 * sink_charge / capacitance
+            steps[key] = step
+            figures[f"packet_step_{key}_v"] = step
+            figures[f"packet_step_expected_{key}_v"] = expected
+            figures[f"packet_step_error_{key}_pct"] = 100 * (step / expected - 1)
+        figures[f"feedback_cap_{key}_pf"] = 1e12 * capacitance
+    if not steps:
+        raise measure.MeasureError("no packet has a settled idle stretch on both sides at any temperature")
     temps = list(TEMPERATURES.values())
     rates = [slopes[key] for key in TEMPERATURES]
     figures["packets"] = min(figures[f"packets_{key}"] for key in TEMPERATURES)
+    figures["headroom_mv"] = min(figures[f"headroom_{key}_mv"] for key in TEMPERATURES)
+    figures["cm_excursion_mv"] = max(figures[f"cm_excursion_{key}_mv"] for key in TEMPERATURES)
     figures["line_residual_pct"] = measure.line_residual_pct(temps, rates)
     figures["energy_ev"] = measure.arrhenius_energy(temps, rates)
     return figures

@@ -7,6 +7,10 @@
 // d_cosim maps bridge pins to the bits of the top ports in declaration order,
 // most significant bit first. The Icarus shim handles one 32-bit word a port,
 // so only the low 16 bits of count are brought out.
+//
+// clear leaves inverted. d_cosim reads every output as 0 until Icarus first
+// runs, which is after the operating point, so an active-low clear_n puts the
+// integrator in clear there, as the sequencer's reset does.
 module hebarr_sequencer_cosim (
     input  wire [2:0]  inputs,
     output wire [17:0] outputs
@@ -25,6 +29,6 @@ module hebarr_sequencer_cosim (
       .count  (count)
   );
 
-  assign outputs = {packet, clear, count[15:0]};
+  assign outputs = {packet, ~clear, count[15:0]};
 
 endmodule

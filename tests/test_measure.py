@@ -150,6 +150,51 @@ def test_idle_slope_with_no_idle_time_fails():
         measure.idle_slope(times, [0.0] * 10, [(2e-6, 8e-6)], 0.0, 40e-6)
 
 
+def packet_run(step_volts, slope=-2.0, period=30.52e-6, starts=(100, 300), count=400):
+    """v_d falling at slope with packets of one period that add step_volts each."""
+    times, vd, packet = [], [], []
+    value = 0.0
+    resolution = period / 20
+    for index in range(20 * count):
+        time = index * resolution
+        high = any(start * period <= time < (start + 1) * period for start in starts)
+        value += (slope + (step_volts / period if high else 0.0)) * resolution
+        times.append(time)
+        vd.append(value)
+        packet.append(1.2 if high else 0.0)
+    return times, vd, measure.pulses(times, packet, 0.6)
+
+
+def test_packet_step_known_answer_and_sign():
+    times, vd, packets = packet_run(0.45)
+    steps = measure.packet_steps(times, vd, packets, 0.0, 8e-6)
+    assert [index for index, _ in steps] == [0, 1]
+    for _, step in steps:
+        assert step == pytest.approx(0.45, rel=0.01)
+    times, vd, packets = packet_run(-0.2, slope=3.0)
+    for _, step in measure.packet_steps(times, vd, packets, 0.0, 8e-6):
+        assert step == pytest.approx(-0.2, rel=0.01)
+
+
+def test_packet_step_skips_packets_without_idle_on_both_sides():
+    times, vd, packets = packet_run(0.45, starts=(100, 102, 300))
+    steps = measure.packet_steps(times, vd, packets, 0.0, 8e-6)
+    assert [index for index, _ in steps] == [2]
+    times, vd, packets = packet_run(0.45, starts=(100, 399))
+    assert measure.packet_steps(times, vd, packets[:1] + [(packets[1][0], None)], 0.0, 8e-6)[0][0] == 0
+
+
+def test_charge_known_answer_and_window():
+    times = [index * 1e-6 for index in range(101)]
+    current = [20e-9 if 10e-6 <= time < 40.5e-6 else 0.0 for time in times]
+    assert measure.charge(times, [20e-9] * 101, 10e-6, 40.5e-6) == pytest.approx(0.61e-12, rel=1e-9)
+    assert measure.charge(times, current, 5e-6, 60e-6) == pytest.approx(0.61e-12, rel=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.charge(times, current, 50e-6, 20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.charge(times, current, 50e-6, 200e-6)
+
+
 # ------------------------------------------------------------------------------
 # Tables and the command
 # ------------------------------------------------------------------------------
@@ -194,6 +239,44 @@ def test_post_arrhenius_prints_energy(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["energy_ev"]) == pytest.approx(0.307, rel=1e-3)
     assert float(figures["line_residual_pct"]) < 0.1
+
+
+def whole_tables(folder, columns=None):
+    names = ["time", "vd", "packet", "clear", "outp", "outn", "sumcm", "vcmi", "vdd", "cf_current", "sink"]
+    for key, temp in (("m20", -20.0), ("25", 25.0), ("70", 70.0)):
+        slope = arrhenius_rate(temp, 0.307, prefactor=2e6)
+        times, vd, packets = packet_run(0.45, slope=-slope)
+        def inside(time):
+            return any(start <= time < end for start, end in packets)
+
+        rows = []
+        for time, value in zip(times, vd):
+            clear = 1.2 if time < 50e-6 else 0.0
+            rows.append((time, value, 1.2 if inside(time) else 0.0, clear, 0.6 + value / 2, 0.6 - value / 2,
+                         0.6, 0.6, 1.2, 3e-12 * 1250 if 10e-6 <= time <= 90e-6 else 0.0, 22e-9 if inside(time) else 0.0))
+        keep = columns or names
+        write_table(folder / f"whole_{key}.txt", keep, [[row[names.index(name)] for name in keep] for row in rows])
+
+
+def test_post_whole_prints_step_against_sink_charge(tmp_path):
+    whole_tables(tmp_path)
+    result = subprocess.run([sys.executable, str(POST), "whole", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["packets"] == 2
+    assert figures["feedback_cap_25_pf"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["packet_step_25_v"] == pytest.approx(0.45, rel=0.01)
+    # 22 nA for one period on 3 pF gives 2 Q / C = 0.4476 V
+    assert figures["packet_step_expected_25_v"] == pytest.approx(0.4476, rel=0.01)
+    assert abs(figures["packet_step_error_25_pct"]) < 1.5
+    assert figures["line_residual_pct"] < 0.5
+
+
+def test_post_whole_fails_without_the_sink_current(tmp_path):
+    whole_tables(tmp_path, ["time", "vd", "packet", "clear", "outp", "outn", "sumcm", "vcmi", "vdd", "cf_current"])
+    result = subprocess.run([sys.executable, str(POST), "whole", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "packets" not in result.stdout
 
 
 def test_post_fails_without_a_table(tmp_path):

@@ -21,6 +21,8 @@
 +                                  rise_delay=1n fall_delay=1n
 .model sequencer_drive  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 +                                  t_rise=1n t_fall=1n
+.model sequencer_invert dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2}
++                                  t_rise=1n t_fall=1n
 .model sequencer_logic  d_cosim simulation="ivlng"
 +                                  sim_args=["$ROOT/build/rtl/hebarr_sequencer.vvp"]
 
@@ -32,9 +34,12 @@ Asequencer_sense [clk rst_n below]
 + [sequencer_clk sequencer_rst_n sequencer_below] sequencer_sense
 
 Asequencer [sequencer_clk sequencer_rst_n sequencer_below]
-+ [sequencer_packet sequencer_clear
++ [sequencer_packet sequencer_clear_n
 +  count15 count14 count13 count12 count11 count10 count9 count8
 +  count7  count6  count5  count4  count3  count2  count1 count0]
 + sequencer_logic
 
-Asequencer_drive [sequencer_packet sequencer_clear] [packet clear] sequencer_drive
+* clear comes out of the wrapper inverted, so that it is high at the operating
+* point, before Icarus has run and while every d_cosim output still reads 0.
+Asequencer_packet [sequencer_packet]  [packet] sequencer_drive
+Asequencer_clear  [sequencer_clear_n] [clear]  sequencer_invert
