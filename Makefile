@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hebarr.toml
 BUILD   := build
 
-.PHONY: all rtl test whole bench devchar signoff clean
+.PHONY: all rtl test whole whole_plus3sigma bench devchar signoff clean
 
 all: rtl
 
@@ -31,6 +31,12 @@ test:
 # The main job: the whole circuit on transistors at the typical corner
 whole: all
 	$(SIGNOFF) sim $(CONFIG) whole --corner typical
+
+# The whole circuit at fast_hot with I_DIV at about +3 sigma of divider
+# mismatch, outside CI
+PLUS3SIGMA_OUT ?= $(BUILD)/w/whole
+whole_plus3sigma: all
+	HEBARR_IDIV_PLUS3SIGMA=1 $(SIGNOFF) sim $(CONFIG) whole --corner fast_hot --out $(PLUS3SIGMA_OUT)
 
 # One bench at one corner, for example: make bench BENCH=arrhenius CORNER=slow_cold
 BENCH  ?= arrhenius

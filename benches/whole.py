@@ -20,12 +20,19 @@ CLOCK_HZ = 32768
 # Count bit that ends each run: two packets in the cold, four where they come fast
 STOP_BIT = {"m20": "stop1", "25": "stop2", "70": "stop2"}
 
-# A fifth of the anti-log output added on sump, I_DIV at about +3 sigma of
-# divider mismatch (6.5% sigma/mean). Set HEBARR_IDIV_PLUS3SIGMA=1 to add it.
+# I_DIV at about +3 sigma of divider mismatch (6.5% sigma/mean), for a run
+# outside CI with HEBARR_IDIV_PLUS3SIGMA=1. A 0.2/8 um copy of the 2/8 um output
+# device adds 20.2% of I_DIV on sump at fast_hot and 70 C, twice its area
+# ratio because of the narrow-width effect.
 PLUS3SIGMA = """
-Xplus_source plus_drain xdut.xcore.xdivider.g1 vdd        vdd sg13_lv_pmos w=0.4u l=8u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
-Xplus_cascode xdut.sump  xdut.xcore.xdivider.g1 plus_drain plus_drain sg13_lv_pmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+Xplus_source  plus_drain xdut.xcore.xdivider.g1 vdd        vdd        sg13_lv_pmos w=0.2u  l=8u   as=0.068p ad=0.068p ps=1.08u pd=1.08u
+Xplus_cascode xdut.sump  xdut.xcore.xdivider.g1 plus_drain plus_drain sg13_lv_pmos w=1u    l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 """
+
+# At fast_hot the packet sink outruns the integrator OTA, the summing nodes leave
+# virtual ground during each packet, and under the default reltol the run
+# stalls a few microseconds after the packet ends. Those runs keep reltol 1e-4.
+TIGHT_CORNERS = {"fast_hot": ".option reltol=1e-4"}
 
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|mismatched|"
                     r"unable to open|undefined parameter|no such command", re.I | re.M)
@@ -50,7 +57,7 @@ def deck(template, analog, header, netlist, key):
         elif line.startswith(".param bench_temp"):
             body.append(f".param bench_temp = {post.TEMPERATURES[key]:g}")
         elif line.startswith(".control"):
-            body += [line, f"set temp = {post.TEMPERATURES[key]:g}"]
+            body += [TIGHT_CORNERS.get(os.environ.get("SIGNOFF_CORNER"), ""), line, f"set temp = {post.TEMPERATURES[key]:g}"]
         else:
             body.append(line.replace("whole.txt", f"whole_{key}.txt"))
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"'] + body) + "\n"

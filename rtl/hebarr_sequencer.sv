@@ -37,13 +37,25 @@ module hebarr_sequencer (
 
   // The comparator resolves just after the rising edge, so its decision is
   // taken half a period later on the falling edge.
+  //
+  // The decision made at the edge that ends a packet is dropped. The integrator
+  // outputs still carry the packet's switching transient at that edge, and at
+  // fast_hot v_d read up to 0.5 V low there and started a second packet.
   logic decision;
+  logic packet_ending;
+
+  always_ff @(posedge clk or posedge clear) begin
+    if (clear)
+      packet_ending <= 1'b0;
+    else
+      packet_ending <= packet;
+  end
 
   always_ff @(negedge clk or posedge clear) begin
     if (clear)
       decision <= 1'b0;
     else
-      decision <= below & ~packet;
+      decision <= below & ~packet & ~packet_ending;
   end
 
   // ----------------------------------------------------------------------------
