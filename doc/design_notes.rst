@@ -21,17 +21,43 @@ edge with "trouble with node ibias". The bench fed the pin from an ideal current
 capacitance, which leaves a node with nothing to integrate. The benches now give the bias source 1 pF of
 line capacitance, as the microcontroller's bias line has.
 
-**CPU time per clock period.** The first whole run took 1.46 s for each clock period at 70 C, about 200 time
-steps a period. XSPICE devices make ngspice cut its truncation-error tolerance trtol from 7 to 1, and
-reltol was 1e-4. With ``xtrtol=7`` and the default reltol of 1e-3 the same deck needs about 290 Newton
-iterations a period, at 1.5 ms of device evaluation each.
+**Operating point of the whole bench.** Every whole run fell back to a transient operating point, and the
+-20 C run at slow_cold then stopped 13.5 us in with "trouble with node ibias". d_cosim reads every
+sequencer output as 0 until Icarus first runs, which is after the operating point, so clear was low there
+and the integrator had no DC feedback. The wrapper now brings clear out inverted and the bench's bridge
+inverts it back, so clear is high at the operating point as it is in reset. The comparator's NOR latch is
+bistable while the clock is low, and gmin and source stepping ended near its metastable point, so the
+bench starts it holding a decision (``.ic`` on state_b). At fast_hot and -20 C the numerator log loop
+settled with x1 0.2 V low, where its OTA has no gain. A nodeset puts x1 at the generator's drop below vdd,
+95 mV at -20 C and about 1.2 mV/K more above that. In scratch runs of the whole deck the operating point
+then converged at all three corners and temperatures, and the startup and power benches converged at every
+corner. The power bench sets the latch in the same way.
 
-**False packets.** In the first whole runs the comparator's StrongARM latch jumped to its other state in a
-single 85 ns time step about 0.6 us after it had decided, while the integrator outputs still moved after a
-packet. Its SR latch followed, and a packet was started with v_d at +0.45 V. The same comparator alone
-with the same input movement does not flip, so the jump is the Newton iteration of the whole circuit
-taking the latch across. The whole bench now runs with reltol = 1e-4 and a 1 us step limit, under which
-the false packets were not seen at 25 C and 70 C.
+**False packets.** The comparator samples v_d at the rising edge that ends a packet, while the integrator
+still carries the packet's transient. With the 2/0.5 um input pair the kickback at each edge moved the
+summing nodes' common mode by up to 66 mV on its own, and the first whole runs stalled at the first clock
+edges under the default reltol (scratch run at typical, trouble at the taps' mirror). At fast_hot the
+packet sink outruns the integrator OTA and the summing nodes leave virtual ground during each packet
+(sump fell from 0.66 V to 0.18 V at -20 C), so v_d at the edge that ends the packet read up to 0.6 V low
+and a second packet started with v_d at +0.41 V. The input pair is now 0.3/0.5 um, and the sequencer drops
+the decision taken at the edge that ends a packet. The 1 us step limit is removed and reltol is back at
+its default, and the typical 25 C run decided each of its four packets with v_d between -14 mV and -13 mV.
+
+**Time step too small at fast_hot.** Under the default reltol the fast_hot runs stop about 3 us after the
+first packet ends (trouble at ibias at -20 C and at clk at 70 C), while the summing nodes return to virtual
+ground. The fast_hot runs keep reltol 1e-4. The cause is in the integrator and the fix is open.
+
+**CPU time per clock period.** With ``xtrtol=7`` and the default reltol each period takes about 65 time
+points and 240 Newton iterations, at about 2 ms of device evaluation each. Most of the time points follow the two clock
+edges, where ngspice restarts from a small step after each breakpoint and at most doubles it. A longer
+clock edge (15 ns) gave fewer time points but more iterations, KLU gave no gain and a larger vntol
+changed nothing. The figures of the sign-off runs are listed in the table below, with three runs sharing
+the machine.
+
+<CPU TABLE>
+
+The slow_cold -20 C run needs about <SC_PERIODS> periods for its two packets, so the whole bench at
+three corners takes about <TOTAL_MIN> minutes of CPU, against about 40 minutes.
 
 **Time step too small after 16 ms.** Every -20 C whole run with a clock period of 30.5176 us stopped at a
 rising clock edge between 15.7 ms and 19.5 ms with a time step of about 1e-18 s, whatever the
@@ -39,11 +65,6 @@ integration method, reltol, gmin, rshunt, minbreak, clock edge or comparator nod
 step is at the resolution of a double near 17 ms, so a breakpoint could not be reached. With the period
 and edges set to binary fractions of a second (2^-15 s and 2^-29 s) the same run reached its second
 packet at 26.6 ms. The clock of the whole bench is set that way.
-
-**Time step too small at slow_cold.** The -20 C whole run at slow_cold stops 13.5 us into the run with
-"trouble with node ibias" under reltol 1e-4. It reaches 0.2 ms under reltol 1e-3, which gave false
-packets at typical, and stops at 112 us with 10 pF on the bias pin and at 12.5 us with trapezoidal
-integration. The fix is open.
 
 **Packet guard.** The idle slope trimmed 40 us at each packet edge, which left no stretch at fast_hot, where
 packets come every other period. The guard is now 8 us, a quarter period.
@@ -125,6 +146,28 @@ include sets ``xtrtol=7``.
 **Sequencer path in lower case.** ngspice lowercases the sim_args path of d_cosim, so a project folder with
 capitals would not load. The whole bench copies the compiled sequencer beside its decks and names it
 without a folder.
+
+**Kickback.** The 2/0.5 um input pair's gate charge stepped the integrator outputs, and through C_F the
+summing nodes, at every clock edge, because the OTA cannot answer within the edge. Scratch runs of the
+whole deck at fast_hot and 70 C compared pairs over the idle edges before the first packet. The common-mode
+step at a falling edge was 66 mV with 2/0.5 um, 18 mV with 0.5/0.5 um, 20 mV with 0.3/1 um and 7 mV with
+0.3/0.26 um, and the output headroom over the first 450 us rose from -123 mV to -33 mV and -11 mV. The pair
+is now 0.3/0.5 um. Scaling the 5.5 mV of the 1 um2 pair gives about 14 mV of offset sigma, which moves the
+window and not the count. The larger excursions that remain come with the packets and are set by the
+integrator.
+
+**Decision at the end of a packet.** The sequencer now ignores the decision made at the rising edge that
+ends a packet, because the integrator outputs still carry the packet's transient there (see False packets
+above). Packets can then come at most every third period, so the loop carries up to 6.7 nA, which is still
+more than twice I_DIV at fast_hot and 70 C (2.4 nA at the anti-log output).
+
+**Window at bcs.** The top of the v_d window is the comparator's threshold plus the packet step. The
+threshold sits near zero (decisions between -14 mV and +5 mV in the typical and slow_cold runs), so the
+bcs step of 0.452 V for 20 nA, and more with the sink excess, lies above the 0.45 V top. A threshold of
+about -50 mV would fit both ends at bcs. An input pair of 0.45/0.3 um was tried for it at fast_hot and
+70 C, and that run stopped with a time step too small at 254 us, as the symmetric pair did under the
+default reltol, so no threshold figure was taken. The fix is open, and it also needs the sump sink at
+20 nA.
 
 1.4 Integrator
 --------------
