@@ -37,8 +37,9 @@ xdut vdd 0 ibias clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
 * The decision latch is bistable while the clock is low, and a metastable start
-* would draw crossbar current, so it starts holding a decision.
-.ic v(xdut.xcomparator.state_b)=0
+* would draw crossbar current, so the nodeset steers it to a decision. An .ic
+* there made the operating point fail at slow_cold.
+.nodeset v(xdut.xcomparator.state_b)=0
 
 .control
 save vdd vdd#branch vbias#branch

@@ -38,6 +38,13 @@ xdut vdd 0 ibias clk packet clear below hebarr_analog
 Cw_packet packet 0 5f
 Cw_clear  clear  0 5f
 
+* The run stops a few microseconds into the packet that sets the stop bit of the
+* count, through a slow bridge, so that packet is counted whole at its edge.
+.model stop_drive dac_bridge out_low=0 out_high=1 t_rise=5u t_fall=5u
+Astop [count1 count2] [stop1 stop2] stop_drive
+Rstop1 stop1 0 1G
+Rstop2 stop2 0 1G
+
 * ------------------------------------------------------------------------------
 * Feedback capacitor reference
 * ------------------------------------------------------------------------------
@@ -56,18 +63,11 @@ Xcf  cf_src 0  cap_cmim w=44.7u l=44.7u
 * latch starts holding a decision (below high), which clear makes harmless.
 .ic v(xdut.xcomparator.state_b)=0
 
-* The numerator log loop also settles with x1 near its lower rail, where the
-* OTA has no gain. The nodeset starts x1 at the generator's own drop below vdd,
-* which is 95 mV at -20 C and grows by about 1.2 mV/K.
+* At fast_hot and -20 C the stepping also left the numerator log loop with x1
+* 0.2 V below its working point. The nodeset starts x1 at the generator's drop
+* below vdd, which is 95 mV at -20 C and grows by about 1.2 mV/K.
 .param bench_temp = 25
 .nodeset v(xdut.x1)={vdd - 0.095 - 1.17m * (bench_temp + 20)}
-
-* The run stops a few microseconds into the packet that sets the stop bit of the
-* count, through a slow bridge, so that packet is counted whole at its edge.
-.model stop_drive dac_bridge out_low=0 out_high=1 t_rise=5u t_fall=5u
-Astop [count1 count2] [stop1 stop2] stop_drive
-Rstop1 stop1 0 1G
-Rstop2 stop2 0 1G
 
 .control
 set wr_singlescale

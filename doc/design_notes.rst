@@ -27,37 +27,98 @@ sequencer output as 0 until Icarus first runs, which is after the operating poin
 and the integrator had no DC feedback. The wrapper now brings clear out inverted and the bench's bridge
 inverts it back, so clear is high at the operating point as it is in reset. The comparator's NOR latch is
 bistable while the clock is low, and gmin and source stepping ended near its metastable point, so the
-bench starts it holding a decision (``.ic`` on state_b). At fast_hot and -20 C the numerator log loop
-settled with x1 0.2 V low, where its OTA has no gain. A nodeset puts x1 at the generator's drop below vdd,
-95 mV at -20 C and about 1.2 mV/K more above that. In scratch runs of the whole deck the operating point
-then converged at all three corners and temperatures, and the startup and power benches converged at every
-corner. The power bench sets the latch in the same way.
+bench starts it holding a decision (``.ic`` on state_b). At fast_hot and -20 C the stepping also left the
+numerator log loop with x1 0.2 V below its working point. A nodeset puts x1 at the generator's drop below
+vdd, 95 mV at -20 C and about 1.2 mV/K more above that. In scratch runs of the whole deck the operating
+point then converged at all three corners and temperatures, and the startup and power benches converged at
+every corner. The power bench steers the latch with a nodeset, because an ``.ic`` made its operating point fail at
+slow_cold.
 
 **False packets.** The comparator samples v_d at the rising edge that ends a packet, while the integrator
 still carries the packet's transient. With the 2/0.5 um input pair the kickback at each edge moved the
 summing nodes' common mode by up to 66 mV on its own, and the first whole runs stalled at the first clock
 edges under the default reltol (scratch run at typical, trouble at the taps' mirror). At fast_hot the
-packet sink outruns the integrator OTA and the summing nodes leave virtual ground during each packet
-(sump fell from 0.66 V to 0.18 V at -20 C), so v_d at the edge that ends the packet read up to 0.6 V low
-and a second packet started with v_d at +0.41 V. The input pair is now 0.3/0.5 um, and the sequencer drops
-the decision taken at the edge that ends a packet. The 1 us step limit is removed and reltol is back at
-its default, and the typical 25 C run decided each of its four packets with v_d between -14 mV and -13 mV.
+packet sink outruns the integrator OTA and the summing nodes leave virtual ground during each packet (sump
+fell from 0.66 V to 0.18 V at -20 C), so v_d at the edge that ends the packet read up to 0.6 V low and a
+second packet started with v_d at +0.41 V. The input pair is now 0.3/0.5 um, and the sequencer drops the
+decision taken at the edge that ends a packet. The 1 us step limit is removed and reltol is back at its
+default, and the typical 25 C run decided each of its four packets with v_d between -14 mV and -13 mV.
 
 **Time step too small at fast_hot.** Under the default reltol the fast_hot runs stop about 3 us after the
-first packet ends (trouble at ibias at -20 C and at clk at 70 C), while the summing nodes return to virtual
-ground. The fast_hot runs keep reltol 1e-4. The cause is in the integrator and the fix is open.
+first packet ends (trouble at ibias at -20 C and at clk at 70 C), while the summing nodes return to
+virtual ground. The fast_hot runs keep reltol 1e-4. The cause is in the integrator and the fix is open.
 
 **CPU time per clock period.** With ``xtrtol=7`` and the default reltol each period takes about 65 time
-points and 240 Newton iterations, at about 2 ms of device evaluation each. Most of the time points follow the two clock
-edges, where ngspice restarts from a small step after each breakpoint and at most doubles it. A longer
-clock edge (15 ns) gave fewer time points but more iterations, KLU gave no gain and a larger vntol
-changed nothing. The figures of the sign-off runs are listed in the table below, with three runs sharing
-the machine.
+points and 240 Newton iterations, at about 2 ms of device evaluation each. Most of the time points follow
+the two clock edges, where ngspice restarts from a small step after each breakpoint and at most doubles
+it. A longer clock edge (15 ns) gave fewer time points but more iterations, KLU gave no gain and a larger
+vntol changed nothing. The sign-off runs (``signoff sim signoff/hebarr.toml whole --corner CORNER``, three
+runs sharing the machine with other work) took the CPU times below.
 
-<CPU TABLE>
+.. list-table::
+   :header-rows: 1
 
-The slow_cold -20 C run needs about <SC_PERIODS> periods for its two packets, so the whole bench at
-three corners takes about <TOTAL_MIN> minutes of CPU, against about 40 minutes.
+   * - Corner
+     - CPU at -20 C
+     - CPU at 25 C
+     - CPU at 70 C
+     - Seconds a period
+   * - typical
+     - 431 s
+     - 155 s
+     - 46 s
+     - 0.41 to 0.52
+   * - slow_cold
+     - 1373 s
+     - 484 s
+     - 90 s
+     - 0.53 to 0.57
+   * - fast_hot (reltol 1e-4)
+     - 263 s
+     - 156 s
+     - 61 s
+     - 1.03 to 1.44
+
+The slow_cold -20 C run needs 2400 periods for its two packets (73.1 ms), and the whole bench at three
+corners took 51 minutes of CPU, against a budget of about 40 minutes. A scratch run of the typical -20 C
+deck alone took 0.37 s a period. The 0.25 s a period that the budget needs is not reached, and the fix is
+open.
+
+**Packet step against the sump sink.** The whole bench prints the settled packet step, taken from lines
+fitted to the later half of the idle stretch on each side of a packet, against 2 Q_snk / C_F. Q_snk is the
+charge of the sump sink's switch (xqk5) over the packet, and C_F is measured on a copy of the feedback
+capacitor in the bench (3.00, 3.30 and 2.70 pF at typical, slow_cold and fast_hot). The sign-off runs gave
+the figures below. The -20 C figures are left out, because the first packet there follows the release of
+clear too closely for a settled stretch before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step at 25 C
+     - 2 Q_snk / C_F at 25 C
+     - Step at 70 C
+     - 2 Q_snk / C_F at 70 C
+   * - typical
+     - 0.467 V
+     - 0.528 V
+     - 0.484 V
+     - 0.549 V
+   * - slow_cold
+     - 0.387 V
+     - 0.385 V
+     - 0.405 V
+     - 0.403 V
+   * - fast_hot
+     - 0.561 V
+     - 0.705 V
+     - 0.601 V
+     - 0.776 V
+
+At slow_cold the two agree within 0.4%. At typical the step is 12% short and at fast_hot 20% to 23%. The
+sump sink carries 26 nA at typical and 25 C, and 31 nA to 34 nA at fast_hot, against 20 nA. If the count
+follows the charge balance of sump alone, the idle slope between packets is short of 2 I_DIV / C_F by the
+same fraction. Both belong to the integrator and are open.
 
 **Time step too small after 16 ms.** Every -20 C whole run with a clock period of 30.5176 us stopped at a
 rising clock edge between 15.7 ms and 19.5 ms with a time step of about 1e-18 s, whatever the
@@ -149,12 +210,12 @@ without a folder.
 
 **Kickback.** The 2/0.5 um input pair's gate charge stepped the integrator outputs, and through C_F the
 summing nodes, at every clock edge, because the OTA cannot answer within the edge. Scratch runs of the
-whole deck at fast_hot and 70 C compared pairs over the idle edges before the first packet. The common-mode
-step at a falling edge was 66 mV with 2/0.5 um, 18 mV with 0.5/0.5 um, 20 mV with 0.3/1 um and 7 mV with
-0.3/0.26 um, and the output headroom over the first 450 us rose from -123 mV to -33 mV and -11 mV. The pair
-is now 0.3/0.5 um. Scaling the 5.5 mV of the 1 um2 pair gives about 14 mV of offset sigma, which moves the
-window and not the count. The larger excursions that remain come with the packets and are set by the
-integrator.
+whole deck at fast_hot and 70 C compared pairs over the idle edges before the first packet. The
+common-mode step at a falling edge was 66 mV with 2/0.5 um, 18 mV with 0.5/0.5 um, 20 mV with 0.3/1 um and
+7 mV with 0.3/0.26 um, and the output headroom over the first 450 us rose from -123 mV to -33 mV and -11
+mV. The pair is now 0.3/0.5 um. Scaling the 5.5 mV of the 1 um2 pair gives about 14 mV of offset sigma,
+which moves the window and not the count. The larger excursions that remain come with the packets and are
+set by the integrator.
 
 **Decision at the end of a packet.** The sequencer now ignores the decision made at the rising edge that
 ends a packet, because the integrator outputs still carry the packet's transient there (see False packets
@@ -164,10 +225,9 @@ more than twice I_DIV at fast_hot and 70 C (2.4 nA at the anti-log output).
 **Window at bcs.** The top of the v_d window is the comparator's threshold plus the packet step. The
 threshold sits near zero (decisions between -14 mV and +5 mV in the typical and slow_cold runs), so the
 bcs step of 0.452 V for 20 nA, and more with the sink excess, lies above the 0.45 V top. A threshold of
-about -50 mV would fit both ends at bcs. An input pair of 0.45/0.3 um was tried for it at fast_hot and
-70 C, and that run stopped with a time step too small at 254 us, as the symmetric pair did under the
-default reltol, so no threshold figure was taken. The fix is open, and it also needs the sump sink at
-20 nA.
+about -50 mV would fit both ends at bcs. An input pair of 0.45/0.3 um was tried for it at fast_hot and 70
+C, and that run stopped with a time step too small at 254 us, as the symmetric pair did under the default
+reltol, so no threshold figure was taken. The fix is open, and it also needs the sump sink at 20 nA.
 
 1.4 Integrator
 --------------
