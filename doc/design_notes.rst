@@ -120,6 +120,41 @@ sump sink carries 26 nA at typical and 25 C, and 31 nA to 34 nA at fast_hot, aga
 follows the charge balance of sump alone, the idle slope between packets is short of 2 I_DIV / C_F by the
 same fraction. Both belong to the integrator and are open.
 
+**I_DIV at +3 sigma.** The divider's mismatch row gave a sigma/mean of 6.5% over 30 samples at 25 C, so
++3 sigma is about +20%. ``make whole_plus3sigma`` runs the whole bench at fast_hot with a 0.2/8 um copy of
+the 2/8 um anti-log output device beside it, which adds 20.2% of I_DIV on sump at 70 C, and is not part
+of CI. The run below was made with ``make whole_plus3sigma PLUS3SIGMA_OUT=build/w/whole``, and the
+nominal figures come from the fast_hot sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - +3 sigma
+   * - Idle slope at -20, 25 and 70 C
+     - 67.6, 439 and 1675 V/s
+     - 80.0, 495 and 1918 V/s
+   * - Packets at -20, 25 and 70 C
+     - 2, 4 and 4
+     - 2, 4 and 4
+   * - Periods between packets at 70 C
+     - 10 to 13
+     - 9 to 11
+   * - v_d after the first packet at 70 C
+     - -0.41 V to +0.51 V
+     - -0.45 V to +0.52 V
+   * - Smallest output headroom
+     - 52.6 mV
+     - 62.1 mV
+   * - Line residual
+     - 2.39%
+     - 0.55%
+
+The packet loop still removes the charge, since v_d returns below the threshold between packets and no
+output reaches a rail. The slope rises by 12.8% to 18.3%, less than the 20.2% added at the output device,
+and that difference was not studied.
+
 **Time step too small after 16 ms.** Every -20 C whole run with a clock period of 30.5176 us stopped at a
 rising clock edge between 15.7 ms and 19.5 ms with a time step of about 1e-18 s, whatever the
 integration method, reltol, gmin, rshunt, minbreak, clock edge or comparator node capacitance. The

@@ -39,8 +39,8 @@ module hebarr_sequencer (
   // taken half a period later on the falling edge.
   //
   // The decision made at the edge that ends a packet is dropped. The integrator
-  // outputs still carry the packet's switching transient at that edge, and at
-  // fast_hot v_d read up to 0.5 V low there and started a second packet.
+  // outputs still carry the packet's transient at that edge, and at fast_hot
+  // v_d read up to 0.6 V low there and started a second packet.
   logic decision;
   logic packet_ending;
 
