@@ -38,8 +38,9 @@ Cbelow below 0 5f
 
 * The decision latch is bistable while the clock is low, and a metastable start
 * would draw crossbar current, so the nodeset steers it to a decision. An .ic
-* there made the operating point fail at slow_cold.
-.nodeset v(xdut.xcomparator.state_b)=0
+* there made the operating point fail at slow_cold. x1 starts near the log
+* generator's drop below vdd, 95 mV to 200 mV from -20 C to 70 C.
+.nodeset v(xdut.xcomparator.state_b)=0 v(xdut.x1)={vdd - 0.15}
 
 .control
 save vdd vdd#branch vbias#branch

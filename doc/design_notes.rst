@@ -31,8 +31,8 @@ bench starts it holding a decision (``.ic`` on state_b). At fast_hot and -20 C t
 numerator log loop with x1 0.2 V below its working point. A nodeset puts x1 at the generator's drop below
 vdd, 95 mV at -20 C and about 1.2 mV/K more above that. In scratch runs of the whole deck the operating
 point then converged at all three corners and temperatures, and the startup and power benches converged at
-every corner. The power bench steers the latch with a nodeset, because an ``.ic`` made its operating point fail at
-slow_cold.
+every corner. The power bench steers the latch and x1 with nodesets, because an ``.ic`` on the latch made its operating
+point fail at slow_cold.
 
 **False packets.** The comparator samples v_d at the rising edge that ends a packet, while the integrator
 still carries the packet's transient. With the 2/0.5 um input pair the kickback at each edge moved the
@@ -40,7 +40,7 @@ summing nodes' common mode by up to 66 mV on its own, and the first whole runs s
 edges under the default reltol (scratch run at typical, trouble at the taps' mirror). At fast_hot the
 packet sink outruns the integrator OTA and the summing nodes leave virtual ground during each packet (sump
 fell from 0.66 V to 0.18 V at -20 C), so v_d at the edge that ends the packet read up to 0.6 V low and a
-second packet started with v_d at +0.41 V. The input pair is now 0.3/0.5 um, and the sequencer drops the
+second packet started with v_d at +0.41 V. The input pair is now 0.3/1 um, and the sequencer drops the
 decision taken at the edge that ends a packet. The 1 us step limit is removed and reltol is back at its
 default, and the typical 25 C run decided each of its four packets with v_d between -14 mV and -13 mV.
 
@@ -247,10 +247,11 @@ without a folder.
 summing nodes, at every clock edge, because the OTA cannot answer within the edge. Scratch runs of the
 whole deck at fast_hot and 70 C compared pairs over the idle edges before the first packet. The
 common-mode step at a falling edge was 66 mV with 2/0.5 um, 18 mV with 0.5/0.5 um, 20 mV with 0.3/1 um and
-7 mV with 0.3/0.26 um, and the output headroom over the first 450 us rose from -123 mV to -33 mV and -11
-mV. The pair is now 0.3/0.5 um. Scaling the 5.5 mV of the 1 um2 pair gives about 14 mV of offset sigma,
-which moves the window and not the count. The larger excursions that remain come with the packets and are
-set by the integrator.
+7 mV with 0.3/0.26 um, and the output headroom over the first 450 us rose from -123 mV to -33 mV (0.5/0.5 um)
+and -11 mV (0.3/0.26 um). A 0.3/0.5 um pair stopped the slow_cold start-up run at 28.6 us with a time step too small at
+ibias, where 0.5/0.5 um and 0.3/1 um ran through, so the pair is now 0.3/1 um. Scaling the 5.5 mV of the
+1 um2 pair gives about 10 mV of offset sigma, which moves the window and not the count. The larger
+excursions that remain come with the packets and are set by the integrator.
 
 **Decision at the end of a packet.** The sequencer now ignores the decision made at the rising edge that
 ends a packet, because the integrator outputs still carry the packet's transient there (see False packets
