@@ -22,7 +22,7 @@ STOP_BIT = {"m20": "stop1", "25": "stop2", "70": "stop2"}
 
 # I_DIV at about +3 sigma of divider mismatch (6.5% sigma/mean), for a run
 # outside CI with HEBARR_IDIV_PLUS3SIGMA=1. A 0.2/8 um copy of the 2/8 um output
-# device adds 20.2% of I_DIV on sump at fast_hot and 70 C, twice its area
+# device adds 20.2% of I_DIV on sump at fast_hot and 70 C, twice its width
 # ratio because of the narrow-width effect.
 PLUS3SIGMA = """
 Xplus_source  plus_drain xdut.xcore.xdivider.g1 vdd        vdd        sg13_lv_pmos w=0.2u  l=8u   as=0.068p ad=0.068p ps=1.08u pd=1.08u
