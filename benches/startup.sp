@@ -13,9 +13,11 @@ Hebarr startup bench: supply ramp from 0 V with reset asserted
 * Supply ramp and bias
 * ------------------------------------------------------------------------------
 
-* The supply rises in 10 us. The microcontroller's bias comes up with it.
-Vdd    vdd   0 pwl(0 0 10u {vdd})
-Vbias  bsup  0 pwl(0 0 10u 1.2)
+* The supply rises in 20 us. The microcontroller's bias comes up with it.
+* With a 10 us ramp the slow_cold run stopped at 28.6 us with a time step too
+* small at ibias.
+Vdd    vdd   0 pwl(0 0 20u {vdd})
+Vbias  bsup  0 pwl(0 0 20u 1.2)
 Bbias  bsup  ibias i = 20n * min(v(bsup) / 1.2, 1)
 Rbias  ibias 0 20G
 Cbias  ibias 0 1p

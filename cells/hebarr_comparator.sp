@@ -12,12 +12,12 @@
 * The long tail limits the evaluation current so that the input pair integrates
 * for a few nanoseconds before regeneration. With a strong tail ngspice stepped
 * over the integration and returned the previous decision for 5 mV inputs.
-* The input pair is kept small (0.3 um2, about 10 mV of offset sigma) because
+* The input pair is kept small (0.15 um2, about 14 mV of offset sigma) because
 * its gate charge kicks the integrator outputs and, through C_F, the summing
 * nodes at every clock edge. Offset moves the window and never the count.
 Xtail         tail      clk      vss       vss  sg13_lv_nmos  w=0.3u  l=4u     as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-Xinput_p      sense_p   inp      tail      vss  sg13_lv_nmos  w=0.3u  l=1u     as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-Xinput_n      sense_n   inn      tail      vss  sg13_lv_nmos  w=0.3u  l=1u     as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+Xinput_p      sense_p   inp      tail      vss  sg13_lv_nmos  w=0.3u  l=0.5u   as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+Xinput_n      sense_n   inn      tail      vss  sg13_lv_nmos  w=0.3u  l=0.5u   as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 
 * cross-coupled pair
 * Half a micron of width keeps regeneration fast at slow_cold and node charge low.
