@@ -31,8 +31,10 @@ bench starts it holding a decision (``.ic`` on state_b). At fast_hot and -20 C t
 numerator log loop with x1 0.2 V below its working point. A nodeset puts x1 at the generator's drop below
 vdd, 95 mV at -20 C and about 1.2 mV/K more above that. In scratch runs of the whole deck the operating
 point then converged at all three corners and temperatures, and the startup and power benches converged at
-every corner. The power bench steers the latch and x1 with nodesets, because an ``.ic`` on the latch made its operating
-point fail at slow_cold.
+every corner. The power bench steers the latch and x1 with nodesets, because an ``.ic`` on the latch made
+its operating point fail at slow_cold. With the 0.3/0.5 um comparator pair the start-up run at slow_cold
+stopped at 28.6 us with a time step too small at ibias while the supply rose in 10 us. It runs through
+with a 20 us ramp, which the bench now uses.
 
 **False packets.** The comparator samples v_d at the rising edge that ends a packet, while the integrator
 still carries the packet's transient. With the 2/0.5 um input pair the kickback at each edge moved the
@@ -40,9 +42,9 @@ summing nodes' common mode by up to 66 mV on its own, and the first whole runs s
 edges under the default reltol (scratch run at typical, trouble at the taps' mirror). At fast_hot the
 packet sink outruns the integrator OTA and the summing nodes leave virtual ground during each packet (sump
 fell from 0.66 V to 0.18 V at -20 C), so v_d at the edge that ends the packet read up to 0.6 V low and a
-second packet started with v_d at +0.41 V. The input pair is now 0.3/1 um, and the sequencer drops the
+second packet started with v_d at +0.41 V. The input pair is now 0.3/0.5 um, and the sequencer drops the
 decision taken at the edge that ends a packet. The 1 us step limit is removed and reltol is back at its
-default, and the typical 25 C run decided each of its four packets with v_d between -14 mV and -13 mV.
+default, and in the typical sign-off run every packet was decided with v_d between -22 mV and -6 mV.
 
 **Time step too small at fast_hot.** Under the default reltol the fast_hot runs stop about 3 us after the
 first packet ends (trouble at ibias at -20 C and at clk at 70 C), while the summing nodes return to
@@ -120,11 +122,11 @@ sump sink carries 26 nA at typical and 25 C, and 31 nA to 34 nA at fast_hot, aga
 follows the charge balance of sump alone, the idle slope between packets is short of 2 I_DIV / C_F by the
 same fraction. Both belong to the integrator and are open.
 
-**I_DIV at +3 sigma.** The divider's mismatch row gave a sigma/mean of 6.5% over 30 samples at 25 C, so
-+3 sigma is about +20%. ``make whole_plus3sigma`` runs the whole bench at fast_hot with a 0.2/8 um copy of
-the 2/8 um anti-log output device beside it, which adds 20.2% of I_DIV on sump at 70 C, and is not part
-of CI. The run below was made with ``make whole_plus3sigma PLUS3SIGMA_OUT=build/w/whole``, and the
-nominal figures come from the fast_hot sign-off run.
+**I_DIV at +3 sigma.** The divider's mismatch row gave a sigma/mean of 6.5% over 30 samples at 25 C, so +3
+sigma is about +20%. ``make whole_plus3sigma`` runs the whole bench at fast_hot with a 0.2/8 um copy of
+the 2/8 um anti-log output device beside it, which adds 20.2% of I_DIV on sump at 70 C, and is not part of
+CI. The run below was made with ``make whole_plus3sigma PLUS3SIGMA_OUT=build/w/whole``, and the nominal
+figures come from the fast_hot sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -247,10 +249,10 @@ without a folder.
 summing nodes, at every clock edge, because the OTA cannot answer within the edge. Scratch runs of the
 whole deck at fast_hot and 70 C compared pairs over the idle edges before the first packet. The
 common-mode step at a falling edge was 66 mV with 2/0.5 um, 18 mV with 0.5/0.5 um, 20 mV with 0.3/1 um and
-7 mV with 0.3/0.26 um, and the output headroom over the first 450 us rose from -123 mV to -33 mV (0.5/0.5 um)
-and -11 mV (0.3/0.26 um). A 0.3/0.5 um pair stopped the slow_cold start-up run at 28.6 us with a time step too small at
-ibias, where 0.5/0.5 um and 0.3/1 um ran through, so the pair is now 0.3/1 um. Scaling the 5.5 mV of the
-1 um2 pair gives about 10 mV of offset sigma, which moves the window and not the count. The larger
+7 mV with 0.3/0.26 um, and the output headroom over the first 450 us rose from -123 mV to -33 mV (0.5/0.5
+um) and -11 mV (0.3/0.26 um). The pair is now 0.3/0.5 um. Scaling the 5.5 mV of the 1 um2 pair gives about
+14 mV of offset sigma, which moves the window and not the count. A 0.3/1 um pair was also tried, and its
+slow_cold -20 C whole run stopped at 69.5 ms with a time step too small at a rising clock edge. The larger
 excursions that remain come with the packets and are set by the integrator.
 
 **Decision at the end of a packet.** The sequencer now ignores the decision made at the rising edge that
@@ -259,7 +261,7 @@ above). Packets can then come at most every third period, so the loop carries up
 more than twice I_DIV at fast_hot and 70 C (2.4 nA at the anti-log output).
 
 **Window at bcs.** The top of the v_d window is the comparator's threshold plus the packet step. The
-threshold sits near zero (decisions between -14 mV and +5 mV in the typical and slow_cold runs), so the
+threshold sits near zero (decisions between -22 mV and +5 mV in the typical and slow_cold runs), so the
 bcs step of 0.452 V for 20 nA, and more with the sink excess, lies above the 0.45 V top. A threshold of
 about -50 mV would fit both ends at bcs. An input pair of 0.45/0.3 um was tried for it at fast_hot and 70
 C, and that run stopped with a time step too small at 254 us, as the symmetric pair did under the default
