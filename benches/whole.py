@@ -20,6 +20,20 @@ CLOCK_HZ = 32768
 # Count bit that ends each run: two packets in the cold, four where they come fast
 STOP_BIT = {"m20": "stop1", "25": "stop2", "70": "stop2"}
 
+# I_DIV at about +3 sigma of divider mismatch (6.5% sigma/mean), for a run
+# outside CI with HEBARR_IDIV_PLUS3SIGMA=1. A 0.2/8 um copy of the 2/8 um output
+# device adds 20.2% of I_DIV on sump at fast_hot and 70 C, twice its width
+# ratio because of the narrow-width effect.
+PLUS3SIGMA = """
+Xplus_source  plus_drain xdut.xcore.xdivider.g1 vdd        vdd        sg13_lv_pmos w=0.2u  l=8u   as=0.068p ad=0.068p ps=1.08u pd=1.08u
+Xplus_cascode xdut.sump  xdut.xcore.xdivider.g1 plus_drain plus_drain sg13_lv_pmos w=1u    l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+"""
+
+# At fast_hot the packet sink outruns the integrator OTA, the summing nodes leave
+# virtual ground during each packet, and under the default reltol the run
+# stalls a few microseconds after the packet ends. Those runs keep reltol 1e-4.
+TIGHT_CORNERS = {"fast_hot": ".option reltol=1e-4"}
+
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|mismatched|"
                     r"unable to open|undefined parameter|no such command", re.I | re.M)
 
@@ -38,8 +52,12 @@ def deck(template, analog, header, netlist, key):
             body.append(included.replace("$ROOT/build/rtl/", ""))
         elif line.startswith("stop when"):
             body.append(line.replace("stop1", STOP_BIT[key]))
+        elif line.startswith("xdut ") and os.environ.get("HEBARR_IDIV_PLUS3SIGMA") == "1":
+            body += [line, PLUS3SIGMA]
+        elif line.startswith(".param bench_temp"):
+            body.append(f".param bench_temp = {post.TEMPERATURES[key]:g}")
         elif line.startswith(".control"):
-            body += [line, f"set temp = {post.TEMPERATURES[key]:g}"]
+            body += [TIGHT_CORNERS.get(os.environ.get("SIGNOFF_CORNER"), ""), line, f"set temp = {post.TEMPERATURES[key]:g}"]
         else:
             body.append(line.replace("whole.txt", f"whole_{key}.txt"))
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"'] + body) + "\n"

@@ -6,10 +6,6 @@ Hebarr whole bench: the IP with its sequencer, counting charge packets
 .include ../cells/hebarr_analog.sp
 .include include/sequencer_cosim.inc
 
-* Under the default reltol, Newton twice jumped the comparator's StrongARM
-* latch to its other state while it held a decision, which gave false packets.
-.option reltol=1e-4
-
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -49,12 +45,37 @@ Astop [count1 count2] [stop1 stop2] stop_drive
 Rstop1 stop1 0 1G
 Rstop2 stop2 0 1G
 
+* ------------------------------------------------------------------------------
+* Feedback capacitor reference
+* ------------------------------------------------------------------------------
+
+* A copy of C_F is charged at 1250 V/s while clear is high, so that the
+* packet step can be set against the corner's own capacitance.
+Vcf  cf_src 0  pwl(0 0 10u 0 90u 0.1 100u 0.1)
+Xcf  cf_src 0  cap_cmim w=44.7u l=44.7u
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+* With the clock low both SR inputs are low and the decision latch is bistable.
+* Gmin and source stepping then end near its metastable point and fail, so the
+* latch starts holding a decision (below high), which clear makes harmless.
+.ic v(xdut.xcomparator.state_b)=0
+
+* At fast_hot and -20 C the stepping also left the numerator log loop with x1
+* 0.2 V below its working point. The nodeset starts x1 at the generator's drop
+* below vdd, which is 95 mV at -20 C and grows by about 1.2 mV/K.
+.param bench_temp = 25
+.nodeset v(xdut.x1)={vdd - 0.095 - 1.17m * (bench_temp + 20)}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save xdut.outp xdut.outn xdut.sump xdut.sumn xdut.xintegrator.vcm packet clear vdd stop1 stop2
++ vcf#branch @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids]
 stop when v(stop1) > 0.5
-tran 1u 400m 0 1u
+tran 10u 400m 0
 let vd = v(xdut.outp) - v(xdut.outn)
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
@@ -63,6 +84,8 @@ let vcmi = v(xdut.xintegrator.vcm)
 let packet = v(packet)
 let clear = v(clear)
 let vdd = v(vdd)
-wrdata whole.txt vd packet clear outp outn sumcm vcmi vdd
+let cf_current = -vcf#branch
+let sink = @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids]
+wrdata whole.txt vd packet clear outp outn sumcm vcmi vdd cf_current sink
 .endc
 .end

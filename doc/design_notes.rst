@@ -21,17 +21,141 @@ edge with "trouble with node ibias". The bench fed the pin from an ideal current
 capacitance, which leaves a node with nothing to integrate. The benches now give the bias source 1 pF of
 line capacitance, as the microcontroller's bias line has.
 
-**CPU time per clock period.** The first whole run took 1.46 s for each clock period at 70 C, about 200 time
-steps a period. XSPICE devices make ngspice cut its truncation-error tolerance trtol from 7 to 1, and
-reltol was 1e-4. With ``xtrtol=7`` and the default reltol of 1e-3 the same deck needs about 290 Newton
-iterations a period, at 1.5 ms of device evaluation each.
+**Operating point of the whole bench.** Every whole run fell back to a transient operating point, and the
+-20 C run at slow_cold then stopped 13.5 us in with "trouble with node ibias". d_cosim reads every
+sequencer output as 0 until Icarus first runs, which is after the operating point, so clear was low there
+and the integrator had no DC feedback. The wrapper now brings clear out inverted and the bench's bridge
+inverts it back, so clear is high at the operating point as it is in reset. The comparator's NOR latch is
+bistable while the clock is low, and gmin and source stepping ended near its metastable point, so the
+bench starts it holding a decision (``.ic`` on state_b). At fast_hot and -20 C the stepping also left the
+numerator log loop with x1 0.2 V below its working point. A nodeset puts x1 at the generator's drop below
+vdd, 95 mV at -20 C and about 1.2 mV/K more above that. In scratch runs of the whole deck the operating
+point then converged at all three corners and temperatures, and the startup and power benches converged at
+every corner. The power bench steers the latch and x1 with nodesets, because an ``.ic`` on the latch made
+its operating point fail at slow_cold. With the 0.3/0.5 um comparator pair the start-up run at slow_cold
+stopped at 28.6 us with a time step too small at ibias while the supply rose in 10 us. It runs through
+with a 20 us ramp, which the bench now uses.
 
-**False packets.** In the first whole runs the comparator's StrongARM latch jumped to its other state in a
-single 85 ns time step about 0.6 us after it had decided, while the integrator outputs still moved after a
-packet. Its SR latch followed, and a packet was started with v_d at +0.45 V. The same comparator alone
-with the same input movement does not flip, so the jump is the Newton iteration of the whole circuit
-taking the latch across. The whole bench now runs with reltol = 1e-4 and a 1 us step limit, under which
-the false packets were not seen at 25 C and 70 C.
+**False packets.** The comparator samples v_d at the rising edge that ends a packet, while the integrator
+still carries the packet's transient. With the 2/0.5 um input pair the kickback at each edge moved the
+summing nodes' common mode by up to 66 mV on its own, and the first whole runs stalled at the first clock
+edges under the default reltol (scratch run at typical, trouble at the taps' mirror). At fast_hot the
+packet sink outruns the integrator OTA and the summing nodes leave virtual ground during each packet (sump
+fell from 0.66 V to 0.18 V at -20 C), so v_d at the edge that ends the packet read up to 0.6 V low and a
+second packet started with v_d at +0.41 V. The input pair is now 0.3/0.5 um, and the sequencer drops the
+decision taken at the edge that ends a packet. The 1 us step limit is removed and reltol is back at its
+default, and in the typical sign-off run every packet was decided with v_d between -22 mV and -6 mV.
+
+**Time step too small at fast_hot.** Under the default reltol the fast_hot runs stop about 3 us after the
+first packet ends (trouble at ibias at -20 C and at clk at 70 C), while the summing nodes return to
+virtual ground. The fast_hot runs keep reltol 1e-4. The cause is in the integrator and the fix is open.
+
+**CPU time per clock period.** With ``xtrtol=7`` and the default reltol each period takes about 65 time
+points and 240 Newton iterations, at about 2 ms of device evaluation each. Most of the time points follow
+the two clock edges, where ngspice restarts from a small step after each breakpoint and at most doubles
+it. A longer clock edge (15 ns) gave fewer time points but more iterations, KLU gave no gain and a larger
+vntol changed nothing. The sign-off runs (``signoff sim signoff/hebarr.toml whole --corner CORNER``, three
+runs sharing the machine with other work) took the CPU times below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU at -20 C
+     - CPU at 25 C
+     - CPU at 70 C
+     - Seconds a period
+   * - typical
+     - 431 s
+     - 155 s
+     - 46 s
+     - 0.41 to 0.52
+   * - slow_cold
+     - 1373 s
+     - 484 s
+     - 90 s
+     - 0.53 to 0.57
+   * - fast_hot (reltol 1e-4)
+     - 263 s
+     - 156 s
+     - 61 s
+     - 1.03 to 1.44
+
+The slow_cold -20 C run needs 2400 periods for its two packets (73.1 ms), and the whole bench at three
+corners took 51 minutes of CPU, against a budget of about 40 minutes. A scratch run of the typical -20 C
+deck alone took 0.37 s a period. The 0.25 s a period that the budget needs is not reached, and the fix is
+open.
+
+**Packet step against the sump sink.** The whole bench prints the settled packet step, taken from lines
+fitted to the later half of the idle stretch on each side of a packet, against 2 Q_snk / C_F. Q_snk is the
+charge of the sump sink's switch (xqk5) over the packet, and C_F is measured on a copy of the feedback
+capacitor in the bench (3.00, 3.30 and 2.70 pF at typical, slow_cold and fast_hot). The sign-off runs gave
+the figures below. The -20 C figures are left out, because the first packet there follows the release of
+clear too closely for a settled stretch before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step at 25 C
+     - 2 Q_snk / C_F at 25 C
+     - Step at 70 C
+     - 2 Q_snk / C_F at 70 C
+   * - typical
+     - 0.467 V
+     - 0.528 V
+     - 0.484 V
+     - 0.549 V
+   * - slow_cold
+     - 0.387 V
+     - 0.385 V
+     - 0.405 V
+     - 0.403 V
+   * - fast_hot
+     - 0.561 V
+     - 0.705 V
+     - 0.601 V
+     - 0.776 V
+
+At slow_cold the two agree within 0.4%. At typical the step is 12% short and at fast_hot 20% to 23%. The
+sump sink carries 26 nA at typical and 25 C, and 31 nA to 34 nA at fast_hot, against 20 nA. If the count
+follows the charge balance of sump alone, the idle slope between packets is short of 2 I_DIV / C_F by the
+same fraction. Both belong to the integrator and are open.
+
+**I_DIV at +3 sigma.** The divider's mismatch row gave a sigma/mean of 6.5% over 30 samples at 25 C, so +3
+sigma is about +20%. ``make whole_plus3sigma`` runs the whole bench at fast_hot with a 0.2/8 um copy of
+the 2/8 um anti-log output device beside it, which adds 20.2% of I_DIV on sump at 70 C, and is not part of
+CI. The run below was made with ``make whole_plus3sigma PLUS3SIGMA_OUT=build/w/whole``, and the nominal
+figures come from the fast_hot sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - +3 sigma
+   * - Idle slope at -20, 25 and 70 C
+     - 67.6, 439 and 1675 V/s
+     - 80.0, 495 and 1918 V/s
+   * - Packets at -20, 25 and 70 C
+     - 2, 4 and 4
+     - 2, 4 and 4
+   * - Periods between packets at 70 C
+     - 10 to 13
+     - 9 to 11
+   * - v_d after the first packet at 70 C
+     - -0.41 V to +0.51 V
+     - -0.45 V to +0.52 V
+   * - Smallest output headroom
+     - 52.6 mV
+     - 62.1 mV
+   * - Line residual
+     - 2.39%
+     - 0.55%
+
+The packet loop still removes the charge, since v_d returns below the threshold between packets and no
+output reaches a rail. The slope rises by 12.8% to 18.3%, less than the 20.2% added at the output device,
+and that difference was not studied.
 
 **Time step too small after 16 ms.** Every -20 C whole run with a clock period of 30.5176 us stopped at a
 rising clock edge between 15.7 ms and 19.5 ms with a time step of about 1e-18 s, whatever the
@@ -39,11 +163,6 @@ integration method, reltol, gmin, rshunt, minbreak, clock edge or comparator nod
 step is at the resolution of a double near 17 ms, so a breakpoint could not be reached. With the period
 and edges set to binary fractions of a second (2^-15 s and 2^-29 s) the same run reached its second
 packet at 26.6 ms. The clock of the whole bench is set that way.
-
-**Time step too small at slow_cold.** The -20 C whole run at slow_cold stops 13.5 us into the run with
-"trouble with node ibias" under reltol 1e-4. It reaches 0.2 ms under reltol 1e-3, which gave false
-packets at typical, and stops at 112 us with 10 pF on the bias pin and at 12.5 us with trapezoidal
-integration. The fix is open.
 
 **Packet guard.** The idle slope trimmed 40 us at each packet edge, which left no stretch at fast_hot, where
 packets come every other period. The guard is now 8 us, a quarter period.
@@ -132,6 +251,28 @@ include sets ``xtrtol=7``.
 **Sequencer path in lower case.** ngspice lowercases the sim_args path of d_cosim, so a project folder with
 capitals would not load. The whole bench copies the compiled sequencer beside its decks and names it
 without a folder.
+
+**Kickback.** The 2/0.5 um input pair's gate charge stepped the integrator outputs, and through C_F the
+summing nodes, at every clock edge, because the OTA cannot answer within the edge. Scratch runs of the
+whole deck at fast_hot and 70 C compared pairs over the idle edges before the first packet. The
+common-mode step at a falling edge was 66 mV with 2/0.5 um, 18 mV with 0.5/0.5 um, 20 mV with 0.3/1 um and
+7 mV with 0.3/0.26 um, and the output headroom over the first 450 us rose from -123 mV to -33 mV (0.5/0.5
+um) and -11 mV (0.3/0.26 um). The pair is now 0.3/0.5 um. Scaling the 5.5 mV of the 1 um2 pair gives about
+14 mV of offset sigma, which moves the window and not the count. A 0.3/1 um pair was also tried, and its
+slow_cold -20 C whole run stopped at 69.5 ms with a time step too small at a rising clock edge. The larger
+excursions that remain come with the packets and are set by the integrator.
+
+**Decision at the end of a packet.** The sequencer now ignores the decision made at the rising edge that
+ends a packet, because the integrator outputs still carry the packet's transient there (see False packets
+above). Packets can then come at most every third period, so the loop carries up to 6.7 nA, which is still
+more than twice I_DIV at fast_hot and 70 C (2.4 nA at the anti-log output).
+
+**Window at bcs.** The top of the v_d window is the comparator's threshold plus the packet step. The
+threshold sits near zero (decisions between -22 mV and +5 mV in the typical and slow_cold runs), so the
+bcs step of 0.452 V for 20 nA, and more with the sink excess, lies above the 0.45 V top. A threshold of
+about -50 mV would fit both ends at bcs. An input pair of 0.45/0.3 um was tried for it at fast_hot and 70
+C, and that run stopped with a time step too small at 254 us, as the symmetric pair did under the default
+reltol, so no threshold figure was taken. The fix is open, and it also needs the sump sink at 20 nA.
 
 1.4 Integrator
 --------------
