@@ -33,10 +33,7 @@ XMibc_5  ibint    ibias  ibm    vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4
 XMfd_1   fm       ibias  nfd1   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfd_2   nfd1     ibias  nfd2   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfd_3   nfd2     ibias  nfd3   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMfd_4   nfd3     ibias  nfd4   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMfd_5   nfd4     ibias  nfd5   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMfd_6   nfd5     ibias  nfd6   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMfd_7   nfd6     ibias  vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfd_4   nfd3     ibias  vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfdc    vbot     ibias  fm     vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * ------------------------------------------------------------------------------
@@ -57,39 +54,39 @@ XMd2_4   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.
 * The top element is one unit and the others 16 in parallel. This lifts vg1
 * by a PTAT 2/3 eta V_T ln 16 for generator headroom and leaves its 0 K
 * value at exactly 2/3 of V_X.
-XMs1     vg1      vg1    vdd    vdd   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_1   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_2   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_3   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_4   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_5   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_6   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_7   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_8   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_9   vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_10  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_11  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_12  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_13  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_14  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_15  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2_16  vs2      vs2    vg1    vg1   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_1   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_2   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_3   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_4   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_5   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_6   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_7   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_8   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_9   vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_10  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_11  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_12  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_13  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_14  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_15  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3_16  vbot     vbot   vs2    vs2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1     vg1      vg1    vdd    vdd   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_1   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_2   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_3   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_4   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_5   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_6   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_7   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_8   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_9   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_10  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_11  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_12  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_13  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_14  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_15  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2_16  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_1   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_2   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_3   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_4   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_5   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_6   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_7   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_8   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_9   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_10  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_11  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_12  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_13  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_14  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_15  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs3_16  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
 * Log drain cascode bias

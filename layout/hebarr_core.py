@@ -163,13 +163,13 @@ def dummy(rail, w, l):
 # Placement
 # ------------------------------------------------------------------------------
 # tap string and fed stack units
-s2 = unit("vs2", "vs2", "vg1", 2, 8, 8)
-s3 = unit("vbot", "vbot", "vs2", 2, 8, 8)
+s2 = unit("vs2", "vs2", "vg1", 0.5, 8, 8)
+s3 = unit("vbot", "vbot", "vs2", 0.5, 8, 8)
 d1 = unit("vg2", "vg2", "vdd", 2, 8, 2)
 d2 = unit("vbot", "vbot", "vg2", 2, 8, 2)
 
 # generators, anti-log and replica, halves about G1
-g1 = ("x1", "vg1", "vdd", 1.4, 8)
+g1 = ("x1", "vg1", "vdd", 1, 8)
 g2 = ("x2", "vg2", "vdd", 1, 8)
 anti_log = ("da", "g1", "vdd", 1, 8)
 replica = ("dr", "g1", "vdd", 1, 8)
@@ -184,8 +184,8 @@ mirror_nmos = (
     [dummy("vss", 1, 10)]
     + [("nin", "ibias", "vss", 1, 10), ("ibias", "ibias", "nin", 1, 10)]
     + [("nib", "ibias", "vss", 1, 10), ("ibm", "ibias", "nib", 1, 10)]
-    + [("nfd6", "ibias", "vss", 1, 10)]
-    + [(f"nfd{k - 1}", "ibias", f"nfd{k}", 1, 10) for k in range(6, 1, -1)]
+    + [("nfd3", "ibias", "vss", 1, 10)]
+    + [(f"nfd{k - 1}", "ibias", f"nfd{k}", 1, 10) for k in range(3, 1, -1)]
     + [("fm", "ibias", "nfd1", 1, 10)]
     + [("cs1", "ibias", "vss", 0.15, 10), ("csm", "ibias", "cs1", 0.15, 10)]
     + [dummy("vss", 1, 10)]
@@ -225,9 +225,9 @@ rows = [
               ("dr", [("rin", "g1", "dr", 8, 0.5)])]),
     ("pmos", [("x1", [dummy("x1", 5, 1)] + log1), ("x2", log2), ("x1", log1), ("x2", log2),
               ("x2", log2), ("x1", log1), ("x2", log2), ("x1", log1 + [dummy("x1", 5, 1)])]),
-    ("pmos", [("vs2", [dummy("vs2", 2, 8)] + s3), ("vg1", s2), ("vg2", d2),
-              ("vdd", d1 + [("vg1", "vg1", "vdd", 2, 8)])]),
-    ("pmos", [("vdd", d1), ("vg2", d2), ("vg1", s2), ("vs2", s3 + [dummy("vs2", 2, 8)])]),
+    ("pmos", [("vs2", [dummy("vs2", 0.5, 8)] + s3), ("vg1", s2), ("vg2", d2),
+              ("vdd", d1 + [("vg1", "vg1", "vdd", 0.5, 8)])]),
+    ("pmos", [("vdd", d1), ("vg2", d2), ("vg1", s2), ("vs2", s3 + [dummy("vs2", 0.5, 8)])]),
 ]
 
 CAP_ROW = 4        # the logs, whose row is the shortest
