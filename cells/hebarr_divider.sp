@@ -18,7 +18,7 @@
 * G1 is narrower than the unit to set I_DIV. G2, the anti-log and the replica
 * are split in halves on either side of G1 in a common-centroid row. Halving G1
 * as well lowered the energy by 0.005 eV at fast_hot, so it stays whole.
-XMg1_1   x1       vg1    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg1_1   x1       vg1    vdd    vdd   sg13_lv_pmos w=1.2u  l=8u   as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMg2_1   x2       vg2    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMg2_2   x2       vg2    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -70,17 +70,19 @@ XMl2c    vss      vcas   l2d    l2d   sg13_lv_pmos w=4u    l=0.5u as=1.36p ad=1.
 XCc      g1       vdd    cap_cmim w=15u l=15u
 
 * anti-log and source output
-* The self-cascode is 16 times wider than the anti-log, which holds the
+* The self-cascode has 64 times the W/L of the anti-log, which holds the
 * anti-log drain about 3 eta V_T below vdd. It is small, because gate
 * tunnelling from g1 to the output pin adds straight to I_DIV.
-XMa_1    da       g1     vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMa_2    da       g1     vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The anti-log and replica are 16 um long. At the unit length the core's
+* energy at fast_hot was 0.003 eV lower, with typical and slow_cold unchanged.
+XMa_1    da       g1     vdd    vdd   sg13_lv_pmos w=2u    l=16u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa_2    da       g1     vdd    vdd   sg13_lv_pmos w=2u    l=16u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMac_1   idiv_src g1     da     da    sg13_lv_pmos w=8u    l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * replica and sink output
 * The long narrow NMOS diode stays above 4 V_T at the smallest I_DIV.
-XMr_1    dr       g1     vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMr_2    dr       g1     vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr_1    dr       g1     vdd    vdd   sg13_lv_pmos w=2u    l=16u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr_2    dr       g1     vdd    vdd   sg13_lv_pmos w=2u    l=16u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrc_1   rin      g1     dr     dr    sg13_lv_pmos w=8u    l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMri1    rin      rin    ri1    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMri2    ri1      rin    ri2    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
