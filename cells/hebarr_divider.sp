@@ -18,7 +18,7 @@
 * G1 is narrower than the unit to set I_DIV. G2, the anti-log and the replica
 * are split in halves on either side of G1 in a common-centroid row. Halving G1
 * as well lowered the energy by 0.005 eV at fast_hot, so it stays whole.
-XMg1_1   x1       vg1    vdd    vdd   sg13_lv_pmos w=1.2u  l=8u   as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMg1_1   x1       vg1    vdd    vdd   sg13_lv_pmos w=1.1u  l=8u   as=0.374p ad=0.374p ps=2.88u pd=2.88u
 XMg2_1   x2       vg2    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMg2_2   x2       vg2    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

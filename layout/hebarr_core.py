@@ -169,7 +169,7 @@ d1 = unit("vg2", "vg2", "vdd", 2, 8, 2)
 d2 = unit("vbot", "vbot", "vg2", 2, 8, 2)
 
 # generators, anti-log and replica, halves about G1
-g1 = ("x1", "vg1", "vdd", 1.2, 8)
+g1 = ("x1", "vg1", "vdd", 1.1, 8)
 g2 = ("x2", "vg2", "vdd", 1, 8)
 anti_log = ("da", "g1", "vdd", 2, 16)
 replica = ("dr", "g1", "vdd", 2, 16)
