@@ -28,8 +28,9 @@ XMibc_5  ibint    ibias  ibm    vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4
 * ------------------------------------------------------------------------------
 * Fed stack sink
 * ------------------------------------------------------------------------------
-* Seven 10 um devices in series at the input width, so the ratio to ibias
-* holds over temperature and corners
+* Four 10 um devices in series at the input width, so the ratio to ibias
+* holds over temperature and corners. The 10 nA raises the fed diode drop,
+* which keeps the string elements above 2.5 V_T at fast_hot and 70 C.
 XMfd_1   fm       ibias  nfd1   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfd_2   nfd1     ibias  nfd2   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfd_3   nfd2     ibias  nfd3   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -54,6 +55,12 @@ XMd2_4   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.
 * The top element is one unit and the others 16 in parallel. This lifts vg1
 * by a PTAT 2/3 eta V_T ln 16 for generator headroom and leaves its 0 K
 * value at exactly 2/3 of V_X.
+* The string shares the fed current with the fed stack, and its share grows
+* with temperature. Its unit is a quarter of the fed unit, so at ff it takes
+* 11% of the fed current at 70 C, not 30%. The unit size does not enter
+* the fraction. Do not shrink it further, because the divisor logs draw
+* about 40 pA of gate current from vg1 at fast_hot and a 0.5/16 um unit
+* gave a wrong operating point at slow_cold.
 XMs1     vg1      vg1    vdd    vdd   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs2_1   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs2_2   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u

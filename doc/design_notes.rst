@@ -91,26 +91,132 @@ their drains at vss. Drain cascodes biased at vcas, from an NMOS follower, fix i
 **I_DIV 6% high with a pin dependence of 3.5%.** Gate tunnelling from g1 through a large output cascode.
 A small 8/0.5 um self-cascode replaced it.
 
-**Energy at the fast corner.** The emulated energy is -16.6% at ff and 1.32 V, outside the 15% of the
-specification. The anti-log runs near 15 nA a square at ff and 70 C, close to moderate inversion, and
-its density is set by generator headroom and the numerator log's V_SG. Five attempts were recorded:
-one unit length everywhere (-24% to -16.6%), a shorter first generator (erratic at ff, up to -84% of
-residual), shorter string elements (+0.003 eV), four times the anti-log area (+0.006 eV) and a larger
-PTAT lift of the taps (-19% to -21%). The fix is open.
+**Energy at the fast corner.** The drawn core gave 0.2580 eV at fast_hot with the summing nodes held at
+vdd/2 (``signoff run signoff/core.toml``), against a minimum of 0.26095 eV. Between 25 C and 70 C it
+gave 0.249 eV, against 0.265 eV between -20 C and 25 C. Every exponential device stayed in weak
+inversion (g_m V_T / I_D of 0.78 to 0.82 at every corner and temperature), and the OTA levels and
+cascode drains were the same as at typical, so the anti-log density suspected before was not the cause.
+Five earlier attempts had not reached it: one unit length everywhere, a shorter first generator,
+shorter string elements, four times the anti-log area and a larger PTAT lift of the taps.
 
-**Generator headroom at slow_cold.** The generators' V_SD is 80 mV at slow_cold and -20 C, against
-4 V_T = 87 mV. Their saturation factor cancels in I_1 / I_2. A larger lift reaches 86.9 mV but moves the
-fast corner to -18.8%, so the better energy was kept. The fix is open.
+The cause was the spanning string. It hangs beside the fed stack from vbot and shares the fed sink
+current with it. The string's share grows with temperature as the fed diode drop V_D falls, and V_D is
+smallest at ff (137 mV at 70 C). At fast_hot the string took 8% of the fed current at -20 C and 30% at
+70 C, so the fed unit current fell by 21% over the range and vg2 and vg1 followed. The 16-fold string
+elements also sat at a V_SD of 2 V_T (59 mV) at 70 C, outside saturation, which moved vg1 up by a
+further 2.7 mV or so. Both effects cut I_DIV at 70 C only.
+
+The string unit is now 0.5/8 um, a quarter of the fed unit, and the fed sink is four series devices
+instead of seven (10 nA instead of 5.7 nA). At fast_hot the string now takes 2.6% of the fed current at
+-20 C and 11% at 70 C, the fed unit current falls by 4.9% and the 16-fold elements sit at 2.6 V_T.
+G1 was narrowed to 1.1 um to hold I_DIV. The anti-log and replica halves are now 2/16 um, the same W/L
+as before, which raised the energy at fast_hot by about 0.003 eV and moved typical and slow_cold by less
+than 0.001 eV. Why the longer anti-log helps is not known.
+
+The attempts are listed below. The scratch rows are plain ngspice runs of the core bench on copies of
+the schematic deck that ``signoff sim signoff/core.toml core --corner CORNER --schematic`` writes, with
+the change made in the copy. The other rows are on the extracted core, from
+``signoff sim signoff/core.toml core --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Core
+     - typical (eV)
+     - slow_cold (eV)
+     - fast_hot (eV)
+   * - None
+     - schematic, scratch
+     - 0.2973
+     - 0.3261
+     - 0.2573
+   * - Fed stack of 2 + 2 units
+     - schematic, scratch
+     - 0.2936
+     - 0.3227
+     - 0.2555
+   * - Fed stack of 1 + 1 units
+     - schematic, scratch
+     - 0.2860
+     - 0.3163
+     - 0.2482
+   * - Fed sink of five devices (8 nA)
+     - schematic, scratch
+     - 0.2979
+     - 0.3261
+     - 0.2602
+   * - String unit 1/8 um
+     - schematic, scratch
+     - 0.2995
+     - 0.3277
+     - 0.2613
+   * - String unit 0.5/8 um
+     - schematic, scratch
+     - 0.3004
+     - 0.3277
+     - 0.2637
+   * - String unit 0.5/8 um, fed sink of four devices
+     - schematic, scratch
+     - 0.3009
+     - 0.3280
+     - 0.2670
+   * - The same with G1 at 1/8 um
+     - extracted
+     - 0.3002
+     - 0.3265
+     - 0.2661
+   * - The same with anti-log and replica halves at 2/16 um, G1 at 1.2/8 um
+     - extracted
+     - 0.3017
+     - 0.3272
+     - 0.2695
+   * - The same with G1 at 1.1/8 um (kept)
+     - extracted
+     - 0.3014
+     - 0.3266
+     - 0.2690
+
+Three more scratch changes were dropped. Anti-log and replica halves of 0.3/1 um moved slow_cold up by
+0.009 eV and fast_hot down by 0.004 eV. G1 at 1/16 um pulled slow_cold down to 0.318 eV, and G1 at
+1/32 um with 1/2 um anti-log halves to 0.308 eV. A string unit of 0.5/16 um with G1 at 1/8 um or 1.4/16 um
+gave a wrong operating point at slow_cold and -20 C, with the string collapsed to 9 mV across s2.
+
+The kept core gives the energies below on the extracted core, from
+``signoff sim signoff/core.toml core --corner CORNER --at vdd=VDD``. The aim was 0.268 eV to 0.345 eV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - typical (eV)
+     - slow_cold (eV)
+     - fast_hot (eV)
+   * - 1.08 V
+     - 0.3017
+     - 0.3266
+     - 0.2694
+   * - 1.2 V
+     - 0.3014
+     - 0.3264
+     - 0.2692
+   * - 1.32 V
+     - 0.3009
+     - 0.3259
+     - 0.2690
+
+I_DIV on the extracted core is 188 pA at typical and 25 C and 2.22 nA at fast_hot and 70 C. With the
+mismatch of 8.3% at fast_hot, three sigma take it to 2.77 nA.
+
+**Generator headroom at slow_cold.** The generators' V_SD is 73.7 mV (3.38 V_T) at slow_cold and
+-20 C on the schematic core, against 4 V_T = 87 mV. It was 78.6 mV before the fed current was raised
+for the fast corner, because the divisor logs now carry more current. The top device of the log OTA's
+input stack fell from 3.86 V_T to 3.66 V_T in the same way. Their saturation factor cancels in
+I_1 / I_2. A larger lift of the taps reaches 86.9 mV but lowered the energy at the fast corner. The fix
+is open.
 
 **ibint at slow_cold.** ibint is 5% low at slow_cold, against 2%. 1.4% of that is the bench's 1 GOhm
 source leak, and the rest is the mirror in the cold. The fix is open.
-
-**Energy of the core alone at fast_hot.** With the summing nodes held at vdd/2 and no integrator, the
-drawn core gives 0.2580 eV at fast_hot (``signoff run signoff/core.toml``), against a minimum of
-0.26095 eV. The arrhenius bench on the same extracted core gives 0.2764 eV there, because the
-integrator's ramp runs above 2 I_DIV / C_F most at 70 C (see 1.4). The core's own figure is the one
-that follows the divider, and it shares the cause of the fast-corner note above. Halving G1 for the
-common-centroid row lowered it further, to 0.2528 eV, so G1 stays whole. The fix is open.
 
 1.3 Comparator and sequencer
 ----------------------------
@@ -193,16 +299,16 @@ The matched groups are listed below.
    * - Group
      - Arrangement
      - Reason
-   * - G2, anti-log and replica halves (1/8 um), G1 (1.4/8 um)
+   * - G2 halves (1/8 um), anti-log and replica halves (2/16 um), G1 (1.1/8 um)
      - One vdd well, dummy, G2, A, R, G1, R, A, G2, dummy
      - I_DIV is set by the ratios of these four devices, and a linear gradient cancels about G1
    * - Numerator and divisor logs, 16 + 16 units (5/1 um)
      - Eight wells of four units, x1 x2 x1 x2 x2 x1 x2 x1, a dummy at each end
      - The divider takes the ratio of the two log currents, so both groups share one centroid
-   * - Fed stack (4 + 4 units) and spanning string (1 + 16 + 16 units), 2/8 um
+   * - Fed stack (4 + 4 units, 2/8 um) and spanning string (1 + 16 + 16 units, 0.5/8 um)
      - Two rows, the upper in the reverse order of the lower, s1 at the inner end of the lower row and
        a dummy at each outer end
-     - vg1 is a fraction of the fed diode drop set by the unit ratio of string to stack
+     - vg1 is a fraction of the fed diode drop set by the unit ratios within the string
    * - ibias mirrors, integrator bias, fed-stack sink and cascode bias (1/10 um)
      - Side by side in one row, their cascodes side by side in the next
      - The copies of ibias keep their ratios over process and temperature
@@ -222,15 +328,20 @@ keeps the device's total width.
    * - Device
      - Schematic before
      - Drawn
-   * - G2, anti-log, replica
+   * - G2
+     - One 2/8 um device
+     - Two 1/8 um halves
+   * - Anti-log, replica
      - One 2/8 um device each
-     - Two 1/8 um halves each
+     - Two 1/8 um halves each, later lengthened to 2/16 um for the fast corner (1.2)
    * - Wire loads
      - Estimated capacitors in the taps, the divider array and the log OTA
      - Removed, the extraction gives them
 
 The figures of the drawn core are listed below. Each was taken on the extracted core by the command
 shown. The mismatch figures are at 25 C, and the others at the temperatures of the corner or the bench.
+The whole-circuit, supply and start-up figures were taken before the string, fed sink, G1 and anti-log
+changes for the fast corner (1.2) and have not been repeated since.
 
 .. list-table::
    :header-rows: 1
@@ -246,29 +357,34 @@ shown. The mismatch figures are at 25 C, and the others at the temperatures of t
      -
      - ``signoff run signoff/core.toml``
    * - Area
-     - 29797 um2
+     - 29443 um2
      -
      -
      - ``signoff run signoff/core.toml``
    * - Energy of the core alone
-     - 0.2978 eV
-     - 0.3262 eV
-     - 0.2580 eV
+     - 0.3014 eV
+     - 0.3266 eV
+     - 0.2690 eV
      - ``signoff run signoff/core.toml``
-   * - Energy (arrhenius bench, worst of three supplies)
-     - 0.3000 eV
-     - 0.3245 eV
-     - 0.2764 eV
+   * - Energy (arrhenius bench, worst of three supplies, with the range)
+     - 0.2900 eV (0.2900 to 0.3073)
+     - 0.3250 eV (0.2983 to 0.3250)
+     - 0.2851 eV (0.2851 to 0.2857)
      - ``signoff sim signoff/hebarr.toml arrhenius --corner CORNER``
    * - Divider mismatch, sigma/mean of 30 samples
-     - 6.65%
-     - 6.50%
-     - 6.86%
+     - 8.00%
+     - 7.72%
+     - 8.30%
      - ``signoff sim signoff/hebarr.toml divider --corner CORNER``
+   * - I_DIV change from 1.08 V to 1.32 V
+     - 0.56%
+     -
+     -
+     - ``signoff sim signoff/hebarr.toml divider --corner typical --at vdd=VDD --samples 0``
    * - Log loop phase margin
-     - 70.6 deg
-     - 81.2 deg
-     - 64.6 deg
+     - 68.2 deg
+     - 79.4 deg
+     - 64.5 deg
      - ``signoff sim signoff/hebarr.toml loops --corner CORNER``
    * - Whole circuit, line residual and packets
      - 3.64%, 2
@@ -292,7 +408,8 @@ and vg2, and the tap currents are no longer printed.
 
 **Log loop margin.** The extracted core puts the n-well and wiring capacitance of the sixteen numerator
 logs on x1, and the log loop margin at typical fell from 85.7 deg on the schematic (the same command with
-``--schematic``) to 70.6 deg. The lowest, 64.6 deg at fast_hot, still clears 45 deg.
+``--schematic``) to 70.6 deg. With the changes for the fast corner it is 68.2 deg, and the lowest,
+64.5 deg at fast_hot, still clears 45 deg.
 
 **Start-up at slow_cold.** On the extracted core the startup bench stops at slow_cold 29 us into the
 run with a time step too small at node ibias, while the integrator's folding nodes still settle after
