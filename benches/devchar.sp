@@ -10,15 +10,18 @@
 * ------------------------------------------------------------------------------
 * Devices
 * ------------------------------------------------------------------------------
-* unit: taps, generator G2 and anti-log (W/L 0.25)
-* gen1: generator G1 (W/L 0.175)
+* unit: taps and generator G2 (W/L 0.25)
+* gen1: generator G1 (W/L 0.1375)
+* anti: anti-log and replica (W/L 0.125)
 * log:  log devices (W/L 5)
 Vgate    g        0      0
 Vunit    dunit    0      -0.2
 Vgen1    dgen1    0      -0.2
+Vanti    danti    0      -0.2
 Vlog     dlog     0      -0.2
 Xunit    dunit    g      0      0     sg13_lv_pmos w=2u   l=8u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-Xgen1    dgen1    g      0      0     sg13_lv_pmos w=1.4u l=8u as=0.476p ad=0.476p ps=3.48u  pd=3.48u
+Xgen1    dgen1    g      0      0     sg13_lv_pmos w=1.1u l=8u as=0.374p ad=0.374p ps=2.88u  pd=2.88u
+Xanti    danti    g      0      0     sg13_lv_pmos w=2u   l=16u as=0.68p ad=0.68p  ps=4.68u  pd=4.68u
 Xlog     dlog     g      0      0     sg13_lv_pmos w=5u   l=1u as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
 
 * ------------------------------------------------------------------------------
@@ -33,18 +36,19 @@ let tk = vector(3)
 let tk[0] = 253.15
 let tk[1] = 298.15
 let tk[2] = 343.15
-let vlo = vector(9)
-let vhi = vector(9)
-let wl = vector(3)
+let vlo = vector(12)
+let vhi = vector(12)
+let wl = vector(4)
 let wl[0] = 0.25
-let wl[1] = 0.175
-let wl[2] = 5
+let wl[1] = 0.1375
+let wl[2] = 0.125
+let wl[3] = 5
 let k = 0
 foreach celsius -20 25 70
   set temp = $celsius
   dc vgate 0.2 -0.8 -0.001
   let n = 0
-  foreach dev unit gen1 log
+  foreach dev unit gen1 anti log
     let id = abs(i(v$dev))
     let ilo = 3e-10*const.wl[n]
     let ihi = 3e-9*const.wl[n]
@@ -60,7 +64,7 @@ setplot const
 let tm = mean(tk)
 let sxx = 3*mean((tk-tm)*(tk-tm))
 let n = 0
-foreach dev unit gen1 log
+foreach dev unit gen1 anti log
   let yl = vector(3)
   let yh = vector(3)
   let yl[0] = vlo[3*n]

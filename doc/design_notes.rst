@@ -78,7 +78,7 @@ from the plan gives too low an energy. The taps set an effective gate-source vol
 at -20 C. Longer input stacks and narrower loads keep the mirror node high.
 
 **Mirror ratio drifting with corner.** The 0.15 um sink devices' narrow-width effect moved the feed
-ratio with corner and temperature. The sink is now seven series devices at the input width.
+ratio with corner and temperature. The sink is now a series stack of devices at the input width.
 
 **Energy spread of 20% over process.** V_X differs between lengths. Every exponential device now uses
 one L = 8 um unit.
@@ -111,7 +111,10 @@ instead of seven (10 nA instead of 5.7 nA). At fast_hot the string now takes 2.6
 -20 C and 11% at 70 C, the fed unit current falls by 4.9% and the 16-fold elements sit at 2.6 V_T.
 G1 was narrowed to 1.1 um to hold I_DIV. The anti-log and replica halves are now 2/16 um, the same W/L
 as before, which raised the energy at fast_hot by about 0.003 eV and moved typical and slow_cold by less
-than 0.001 eV. Why the longer anti-log helps is not known.
+than 0.001 eV. Why the longer anti-log helps is not known. ``make devchar PROCESS=tt`` (and ss, ff)
+gives the 2/16 um device the unit's V_X within 0.5 mV at all three processes, so it is not a V_X offset.
+The same characterisation puts G1 at 1.1/8 um 1.6, 0.6 and 3.3 mV below the unit's V_X at tt, ss and
+ff, which is why each narrowing of G1 lowered the energy at fast_hot.
 
 The attempts are listed below. The scratch rows are plain ngspice runs of the core bench on copies of
 the schematic deck that ``signoff sim signoff/core.toml core --corner CORNER --schematic`` writes, with
