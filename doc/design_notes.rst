@@ -343,8 +343,8 @@ keeps the device's total width.
 
 The figures of the drawn core are listed below. Each was taken on the extracted core by the command
 shown. The mismatch figures are at 25 C, and the others at the temperatures of the corner or the bench.
-The whole-circuit, supply and start-up figures were taken before the string, fed sink, G1 and anti-log
-changes for the fast corner (1.2) and have not been repeated since.
+The whole-circuit and supply figures were taken before the string, fed sink, G1 and anti-log changes
+for the fast corner (1.2) and have not been repeated since.
 
 .. list-table::
    :header-rows: 1
@@ -400,9 +400,9 @@ changes for the fast corner (1.2) and have not been repeated since.
      - 3.28%
      - ``signoff sim signoff/hebarr.toml supply --corner CORNER``
    * - Start-up settling
-     - 0.447 ms
-     - stopped, see below
-     - 0.227 ms
+     - 0.395 ms
+     - 3.90 ms
+     - 0.199 ms
      - ``signoff sim signoff/hebarr.toml startup --corner CORNER``
 
 **Tap currents lost in the extraction.** The divider bench probed two tap devices by their instance
@@ -418,7 +418,10 @@ logs on x1, and the log loop margin at typical fell from 85.7 deg on the schemat
 run with a time step too small at node ibias, while the integrator's folding nodes still settle after
 the supply ramp. The schematic core passes the same run in 0.768 ms. A scratch copy of the extracted
 deck ran to the end with trtol = 3, and also with every coupling capacitance of the extraction moved to
-ground. A Metal3 track pitch of 1 um instead of 0.5 um did not help. The fix is open.
+ground. A Metal3 track pitch of 1 um instead of 0.5 um did not help. After the changes for the fast
+corner (1.2) the same run completes, with 3.90 ms of settling on the extracted core and 1.27 ms on the
+schematic core. Why the run no longer stops was not examined. The longer settling comes with a string
+that carries a quarter of its former current.
 
 **Line residual of the whole circuit.** At typical the whole bench gives a line residual of 3.64% on
 the extracted core and 0.43% on the schematic core, both with the split generators (the same command
