@@ -211,6 +211,13 @@ The kept core gives the energies below on the extracted core, from
 I_DIV on the extracted core is 188 pA at typical and 25 C and 2.22 nA at fast_hot and 70 C. With the
 mismatch of 8.3% at fast_hot, three sigma take it to 2.77 nA.
 
+**Line residual after the fast-corner fix.** The compression at 70 C had also straightened the typical
+curve. With it removed, the core alone puts I_DIV at 25 C 3.26% below the Arrhenius line through -20 C
+and 70 C on the extracted core, against 1.93% before on the schematic core (core bench currents). The
+whole bench gives a line residual of 5.36% at typical on the extracted core, against a limit of 5%, with
+slopes of 14.9, 112.3 and 548.4 V/s and 0.2994 eV (``signoff sim signoff/hebarr.toml whole --corner
+typical``). About 2% of that is the dip at 25 C of the whole run noted in 1.5. The fix is open.
+
 **Generator headroom at slow_cold.** The generators' V_SD is 73.7 mV (3.38 V_T) at slow_cold and
 -20 C on the schematic core, against 4 V_T = 87 mV. It was 78.6 mV before the fed current was raised
 for the fast corner, because the divisor logs now carry more current. The top device of the log OTA's
@@ -343,8 +350,8 @@ keeps the device's total width.
 
 The figures of the drawn core are listed below. Each was taken on the extracted core by the command
 shown. The mismatch figures are at 25 C, and the others at the temperatures of the corner or the bench.
-The whole-circuit and supply figures were taken before the string, fed sink, G1 and anti-log changes
-for the fast corner (1.2) and have not been repeated since.
+The supply figures were taken before the string, fed sink, G1 and anti-log changes for the fast corner
+(1.2) and have not been repeated since.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +397,7 @@ for the fast corner (1.2) and have not been repeated since.
      - 64.5 deg
      - ``signoff sim signoff/hebarr.toml loops --corner CORNER``
    * - Whole circuit, line residual and packets
-     - 3.64%, 2
+     - 5.36%, 2
      -
      -
      - ``signoff sim signoff/hebarr.toml whole --corner typical``
@@ -423,10 +430,10 @@ corner (1.2) the same run completes, with 3.90 ms of settling on the extracted c
 schematic core. Why the run no longer stops was not examined. The longer settling comes with a string
 that carries a quarter of its former current.
 
-**Line residual of the whole circuit.** At typical the whole bench gives a line residual of 3.64% on
-the extracted core and 0.43% on the schematic core, both with the split generators (the same command
-with and without ``--schematic``). The integrator slope at 25 C is 119.6 V/s against 124.8 V/s, while
-the slopes at -20 C and 70 C differ by 1.3% and 0.7%. The core bench gives I_DIV within 1.3% of the
-schematic at all three temperatures, so the extra drop at 25 C in the whole run is not a DC shift of
-the core. The cause is open.
+**Line residual of the whole circuit.** Before the fast-corner changes (1.2), the whole bench at typical
+gave a line residual of 3.64% on the extracted core and 0.43% on the schematic core, both with the split
+generators (the same command with and without ``--schematic``). The integrator slope at 25 C was 119.6
+V/s against 124.8 V/s, while the slopes at -20 C and 70 C differ by 1.3% and 0.7%. The core bench gives
+I_DIV within 1.3% of the schematic at all three temperatures, so the extra drop at 25 C in the whole run
+is not a DC shift of the core. The cause is open.
 
