@@ -27,12 +27,14 @@ translated from Japanese), System LSI Workshop 2005.
 | hebarr_taps | cells/hebarr_taps.sp | Cascoded mirrors of ibias, fed diode stack and spanning string for the taps vg1 and vg2, cascode bias, ibint |
 | hebarr_log_ota | cells/hebarr_log_ota.sp | NMOS-input five-transistor OTA of the numerator log loop |
 | hebarr_divider | cells/hebarr_divider.sp | Generators, log devices and anti-log, cascoded source output and replica sink output |
-| hebarr_core | cells/hebarr_core.sp | Taps and divider, the part that is drawn |
-| hebarr_integrator_ota | cells/hebarr_integrator_ota.sp | Folded-cascode OTA with degenerated difference-difference-pair CMFB |
-| hebarr_integrator | cells/hebarr_integrator.sp | 3 pF cap_cmim pair, packet steering, clear switches, input common-mode loop, drivers |
-| hebarr_comparator | cells/hebarr_comparator.sp | StrongARM latch with a NOR SR latch |
+| hebarr_core | cells/hebarr_core.sp, layout/hebarr_core.py | Taps and divider, the part that is drawn, with the log loop's two sides x1 and x1_sense as pins |
+| hebarr_integrator_bias | cells/hebarr_integrator_bias.sp | Bias currents, cascode gates and the common-mode references vcml, vcm and vcmh |
+| hebarr_integrator_ota | cells/hebarr_integrator_ota.sp | Folded-cascode OTA whose CMFB senses the outputs on the n-wells of PMOS pairs |
+| hebarr_integrator_cmloop | cells/hebarr_integrator_cmloop.sp | Input common-mode loop, a cascoded pair with a fixed tail that trims the sink on sumn |
+| hebarr_integrator | cells/hebarr_integrator.sp | 3 pF cap_cmim pair, packet steering, clear switches, drivers |
+| hebarr_comparator | cells/hebarr_comparator.sp | StrongARM latch with a 0.3/0.5 um input pair and a NOR SR latch |
 | hebarr_analog | cells/hebarr_analog.sp | The analog top level that the benches include |
-| hebarr_sequencer | rtl/hebarr_sequencer.sv | Decision register, packet timing and 40-bit packet counter |
+| hebarr_sequencer | rtl/hebarr_sequencer.sv | Decision register, packet timing and 40-bit packet counter; the decision taken at the edge that ends a packet is dropped |
 
 The ports of hebarr_analog are listed below.
 
@@ -89,42 +91,54 @@ period. The plan's budget of section 7 was 6 minutes for the three temperatures 
 ## 3 Device characterisation
 
 The table below gives V_X and eta of sg13_lv_pmos with its body on its source, from `make devchar
-PROCESS=tt` (and ss, ff). V_X is the 0 K intercept of V_SG at a constant current density, and eta comes
-from the decade between 0.3 nA and 3 nA per square at V_SD = 0.2 V.
+PROCESS=tt` (and ss, ff) on commit f6e37ed. V_X is the 0 K intercept of V_SG at a constant current
+density, and eta comes from the decade between 0.3 nA and 3 nA per square at V_SD = 0.2 V.
 
 | Device | Process | V_X (V) | eta at -20 C | eta at 25 C | eta at 70 C |
 |---|---|---|---|---|---|
 | unit, 2/8 um | tt | 0.540 | 1.196 | 1.209 | 1.229 |
 | unit, 2/8 um | ss | 0.585 | 1.197 | 1.208 | 1.227 |
 | unit, 2/8 um | ff | 0.493 | 1.197 | 1.211 | 1.234 |
-| generator 1, 1.4/8 um | tt | 0.539 | 1.195 | 1.208 | 1.228 |
+| generator 1, 1.1/8 um | tt | 0.538 | 1.194 | 1.207 | 1.227 |
+| generator 1, 1.1/8 um | ss | 0.584 | 1.195 | 1.206 | 1.224 |
+| generator 1, 1.1/8 um | ff | 0.489 | 1.195 | 1.210 | 1.233 |
+| anti-log and replica, 2/16 um | tt | 0.540 | 1.196 | 1.208 | 1.233 |
+| anti-log and replica, 2/16 um | ss | 0.585 | 1.196 | 1.208 | 1.230 |
+| anti-log and replica, 2/16 um | ff | 0.493 | 1.197 | 1.213 | 1.243 |
 | log, 5/1 um | tt | 0.552 | 1.217 | 1.226 | 1.240 |
 | log, 5/1 um | ss | 0.596 | 1.211 | 1.221 | 1.235 |
 | log, 5/1 um | ff | 0.506 | 1.222 | 1.231 | 1.246 |
 
 V_X / eta is about 0.45 V, not the 0.58 V that the plan assumed, so the taps give an effective
 gate-source voltage of one third of V_X at 0 K, not 0.47. The taps are vg1 at two thirds of a fed
-deep-subthreshold diode drop and vg2 at one drop, and the divider forms 2 vg1 - vg2. Every exponential
-device uses the same 8 um unit length so that V_X tracks over process. The design notes explain the
-change from three log loops to one.
+deep-subthreshold diode drop and vg2 at one drop, and the divider forms 2 vg1 - vg2. The taps and
+generators use one 8 um unit length, and the anti-log and replica the same W/L at 16 um, so that V_X
+tracks over process. The design notes explain the change from three log loops to one, and the narrow
+spanning string that keeps the fed diodes' current constant at the fast corner.
 
 ## 4 Set-up and use
 
 The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog 13 and Python 3 with pytest. `signoff` is the project's sign-off. Its last line is the verdict,
+Verilog 13, Python 3 with pytest (which `make test` installs where it is missing) and a Python with the
+klayout module in `$PYTHON_EXE` for the layout. `signoff` is the project's sign-off. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending
 list, signoff/pending.
 
 On a fresh machine, these two commands do all the set-up:
 
 ```
-make whole      # builds the sequencer and runs the whole circuit at the typical corner
+make whole      # builds the sequencer and the core's GDS, runs the whole circuit at the typical corner
 make test       # the measurement tests
 ```
 
 `make bench BENCH=arrhenius CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the
-whole sign-off. `.ci/run` installs what it uses, runs the tests, builds the sequencer and runs
-`signoff run` on every configuration in signoff/.
+whole sign-off. `make layout` draws build/layout/hebarr_core.gds and `make picture` draws
+doc/hebarr_core_layout.png from it. `make crossings` runs each block's shortest bench at the crossings of
+the specification's ranges (benches/crossings.toml), and `make whole_plus3sigma` runs the whole circuit at
+fast_hot with I_DIV raised by three sigma. Neither runs in CI, and the design notes keep their results.
+`.ci/run` installs what it uses, runs the tests, builds the sequencer and the layout and runs
+`signoff run` on every configuration in signoff/: hebarr.toml for every locked row on the extracted core,
+and core.toml for the drawn core's DRC, LVS and its own energy row.
 
 ## 5 Layout of the repository
 
@@ -135,5 +149,6 @@ whole sign-off. `.ci/run` installs what it uses, runs the tests, builds the sequ
 | benches/ | ngspice decks, one for each bench of the sign-off configuration, and the whole-circuit runner |
 | measure/ | Slope, Arrhenius, linearity, packet and settling measurements that the benches' scripts use |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | Tests of the measurements, with cases that the project writes in tests/cases/ |
-| doc/ | Design review table and design notes |
+| tests/ | Tests of the measurements, with cases that the project writes in tests/cases/, and the planted faults in tests/faults/ |
+| layout/ | klayout.db script of the drawn core and its picture |
+| doc/ | Design review table, design notes and the core's layout picture |
