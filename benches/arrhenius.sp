@@ -5,9 +5,8 @@ Hebarr arrhenius bench: integrator ramps at -20, 25 and 70 C
 
 .include ../cells/hebarr_analog.sp
 
-* The bias pin stopped the run with a time step too small at clock and clear
-* edges under the default reltol.
-.option reltol=1e-4
+* Default reltol. With reltol=1e-4 the operating point at -20 C or 25 C found
+* no solution at 1.32 V, even from a full set of nodesets at the solution.
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -43,15 +42,23 @@ Cbelow below 0 5f
 * ------------------------------------------------------------------------------
 
 * A second core drives a source held at the summing-node level, so its
-* current is the I_DIV that the integrator receives. Its replica pin is held
-* near the level of the integrator's irep diode.
+* current is the I_DIV that the integrator receives. Its ibint and replica
+* pins load the same PMOS diodes as in the integrator. Sources fixed at
+* vdd - 0.3 V and vdd - 0.28 V there left the -20 C operating point without a
+* solution at 1.32 V.
 Ibias2  bsup  ibias2 20n
 Rbias2  ibias2 0 20G
 Cbias2  ibias2 0 1p
 Vhold   hold  0 {vdd/2}
-Vrep2   rep2  0 {vdd-0.28}
-Vint2   int2  0 {vdd-0.3}
 xcore2  vdd 0 ibias2 hold rep2 int2 x12 x12 hebarr_core
+
+* ibint diode, two 10 nA units
+Xint2a  int2    int2 vdd     vdd sg13_lv_pmos w=0.5u  l=4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+Xint2b  int2    int2 vdd     vdd sg13_lv_pmos w=0.5u  l=4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* irep diode, self-cascoded
+Xrep2a  repmid2 rep2 vdd     vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xrep2b  rep2    rep2 repmid2 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * A cap_cmim equal to C_F is ramped by 0.3 V after power-up, and its charge
 * gives the capacitance of the corner and temperature.
