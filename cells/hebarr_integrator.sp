@@ -43,12 +43,21 @@ Xqs3 sumn  packetn qsrc vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.
 Xqs4 vss   packetp qsrc vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * 20 nA sink from sump, fed from vdd while idle
-Xqk1 qsnkc nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xqk2 qsnkc nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xqk3 qsnkc nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xqk4 qsnkc nbias   vss  vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* The cascode on ncas holds the sink drains near the level of the nbias
-* diode. Without it their drains sat 0.7 V higher and the sink gave 27 nA.
+* units of three 0.15/10 in series, as in the nbias diode
+Xqk1a qsnkc  nbias qk1a  vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk1b qk1a   nbias qk1b  vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk1c qk1b   nbias vss   vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk2a qsnkc  nbias qk2a  vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk2b qk2a   nbias qk2b  vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk2c qk2b   nbias vss   vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk3a qsnkc  nbias qk3a  vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk3b qk3a   nbias qk3b  vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk3c qk3b   nbias vss   vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk4a qsnkc  nbias qk4a  vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk4b qk4a   nbias qk4b  vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xqk4c qk4b   nbias vss   vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The cascode on ncas holds the sink drains at the drain level of the
+* cascoded nbias diode. Without it they sat 0.7 V higher and gave 27 nA.
 Xqkc qsnk  ncas    qsnkc vss sg13_lv_nmos w=2u   l=2u   as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 Xqk5 sump  packetp qsnk vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xqk6 vdd   packetn qsnk vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
