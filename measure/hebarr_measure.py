@@ -97,7 +97,13 @@ def linearity_error_pct(times, values, start=0.0, stop=0.6, step=0.05):
         raise MeasureError("linearity needs at least two steps")
     levels = [start + index * step for index in range(count + 1)]
     if levels[0] <= 0:
-        levels[0] = min(abs(value) for value in values)
+        # An offset of the other sign at the release takes |v_d| through zero
+        # first, so the ramp is taken from its smallest magnitude on.
+        if not values:
+            raise MeasureError("the ramp has no points")
+        lowest = min(range(len(values)), key=lambda index: abs(values[index]))
+        times, values = times[lowest:], values[lowest:]
+        levels[0] = abs(values[0]) + 1e-9
         if levels[0] >= levels[1]:
             raise MeasureError("the ramp does not start below its first step")
         levels[0] = max(levels[0], 1e-4)

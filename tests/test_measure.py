@@ -122,6 +122,16 @@ def test_linearity_picks_worst_step_in_either_place():
     assert measure.linearity_error_pct(times, late) > 20
 
 
+def test_linearity_through_zero_from_an_offset():
+    times = [index * 1e-4 for index in range(8001)]
+    straight = [0.0057 - time for time in times]
+    assert measure.linearity_error_pct(times, straight) == pytest.approx(0.0, abs=0.05)
+    bent = [0.0057 - time - (0.2 * (time - 0.0057) ** 2 if time > 0.0057 else 0.0) for time in times]
+    assert 5 < measure.linearity_error_pct(times, bent) < 30
+    with pytest.raises(measure.MeasureError):
+        measure.linearity_error_pct(times, [0.0057 - 0.5 * time for time in times])
+
+
 # ------------------------------------------------------------------------------
 # Packets and idle slopes
 # ------------------------------------------------------------------------------
