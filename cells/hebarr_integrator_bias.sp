@@ -54,9 +54,12 @@ Xv3 vcml vcml vcm vcm sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd
 Xv4 vss vss vcml vcml sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * estimated wire load
-Cw_nbias nbias vss 2f
-Cw_ncas  ncas  vss 3f
-Cw_pcas  pcas  vss 3f
-Cw_vcm   vcm   vss 3f
+Cw_nbias  nbias  vss 2f
+* Without a load on ndiode the start-up and power benches stopped on a time
+* step too small at ibias.
+Cw_ndiode ndiode vss 1f
+Cw_ncas   ncas   vss 3f
+Cw_pcas   pcas   vss 3f
+Cw_vcm    vcm    vss 3f
 
 .ends hebarr_integrator_bias
