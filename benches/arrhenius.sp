@@ -33,8 +33,7 @@ xdut vdd 0 ibias clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
 * The outputs start at half supply, where the CMFB holds them, because the
-* operating point at 1.32 V and -20 C otherwise needed source stepping. Setting
-* the summing nodes as well made it fail at 1.2 V and -20 C.
+* operating point at 1.32 V and -20 C once needed source stepping without it.
 .nodeset v(xdut.outp)={vdd/2} v(xdut.outn)={vdd/2}
 
 * ------------------------------------------------------------------------------

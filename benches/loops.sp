@@ -82,7 +82,9 @@ Vclear4  clear4   0      {vdd}
 Rpack4   packet4  0      1k
 Xint4    vdd 0 ibint4 rep4 sump4 sumn4 outp4 outn4 packet4 clear4 hebarr_integrator
 
-.option method=gear reltol=1e-4
+* Default reltol. Under reltol=1e-4 the operating point at typical found no
+* solution after a 1 fF load was added in the integrator bias.
+.option method=gear
 
 * ------------------------------------------------------------------------------
 * Margins

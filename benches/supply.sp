@@ -5,9 +5,8 @@ Hebarr supply bench: integrator ramp at 1.08 V and 1.32 V
 
 .include ../cells/hebarr_analog.sp
 
-* The bias pin stopped the run with a time step too small at clock and clear
-* edges under the default reltol.
-.option reltol=1e-4
+* Default reltol. Under reltol=1e-4 the operating point found no solution at
+* 1.32 V and slow_cold after a 1 fF load was added in the integrator bias.
 
 * ------------------------------------------------------------------------------
 * Supply and bias

@@ -215,40 +215,109 @@ against 7.24%, 6.60% and 3.79% with the first input loop.
 feedback. The loops bench showed a phase of -270 degrees at crossover, and the halves were swapped.
 
 **Packet sink at 27 nA.** The four sink units sat with their drains at 0.5 to 0.9 V while the nbias diode
-sat at 0.15 V, and the sink gave 27 nA at typical. A 2/2 um cascode on ncas holds the sink drains near the
-diode level, and the NMOS reference is now fed from a whole 10 nA unit. The packet bench gives 19.95 nA
-at typical, 18.4 nA at slow_cold and 24.7 nA at fast_hot, where the nbias diode sits at 67 mV, below
-4 V_T. The fast_hot figure is open.
+sat at 0.15 V, and the sink gave 27 nA at typical. A 2/2 um cascode on ncas holds the sink drains low, and
+the NMOS reference is fed from a whole 10 nA unit. This gave 19.95 nA at typical, 18.4 nA at slow_cold and
+24.7 nA at fast_hot.
+
+**Packet sink off 20 nA at the extremes.** At idle the sink drains sat at 87 mV (slow_cold), 94 mV
+(typical) and 111 mV (fast_hot), while the nbias diode sat at 236, 146 and 60 mV. The sink therefore ran
+below the diode where the diode was high, and above it at fast_hot, where the diode sat below 4 V_T. The
+diode now has its own cascode on ncas (2/2 um at 10 nA), so the diode and sink units see one drain level.
+That cascode needs nbias above the drain level, so every unit of the diode, the sink and the pcas source
+is made of 0.15/10 um devices in series (three for a 5 nA unit, six for the pcas source). The new
+ndiode node first had no capacitance, and the startup bench at typical and the power bench at
+slow_cold stopped with a time step too small at ibias. Its 1 fF wire load cured both. The attempts
+are listed below, each from ``signoff sim signoff/hebarr.toml packet --corner CORNER --out
+build/w/integrator2/pkN_CORNER``.
+
+============================================ ========== ========== ==========
+Diode and sink units                         typical    slow_cold  fast_hot
+============================================ ========== ========== ==========
+0.5/4 um, no diode cascode (before)          19.95 nA   18.4 nA    24.7 nA
+0.15/10 um, 1/2 um diode cascode             21.9 nA    21.5 nA    24.7 nA
+two 0.15/10 um in series, 1/2 um cascode     22.0 nA    21.7 nA    23.1 nA
+two 0.15/10 um in series, 2/2 um cascode     20.7 nA    20.3 nA    22.2 nA
+three 0.15/10 um in series, 2/2 um cascode   20.5 nA    20.2 nA    21.6 nA
+============================================ ========== ========== ==========
+
+With the last set the diode drain sits at 93, 98 and 103 mV (slow_cold, typical, fast_hot) against 85,
+94 and 115 mV on the sink, and nbias at 334, 236 and 135 mV. The sink is 1.96, 1.98 and 2.06 times the
+reference current, and the reference unit gives 10.4, 10.5 and 10.6 nA because its drain sits low, on
+nbias. The fast_hot figure is still 8% high, and the fault is open.
+
+**Operating points of the arrhenius bench.** With the second hebarr_core in the deck, four of the nine
+runs started at -20 C from a transient operating point, and the fast_hot run at 1.32 V stopped at 47 us
+with a time step too small at ibias. The same stop was seen at 78 us at typical and 1.32 V. Two faults
+were found by running the deck with ``op`` alone. The second core's ibint and irep pins were held by
+fixed sources at vdd - 0.3 V and vdd - 0.28 V, while the integrator's diodes hold them near vdd - 0.36 V
+and vdd - 0.28 V. Both pins now load the same PMOS diodes as in the integrator (two 0.5/4 um units on
+ibint, the self-cascoded 0.15/10 um pair on irep). This fixed every -20 C run, but slow_cold at 1.32 V
+then failed at 25 C. That operating point also failed from nodesets on all 168 nodes at the transient
+solution, so Newton could not meet the bench's reltol of 1e-4 even there. It converges with the default
+reltol, which the bench now uses. At 1.32 V the slope ratios at reltol 1e-3 and 1e-4 agree within 0.06%
+at all three corners. Every run now converges with dynamic gmin stepping, and none has a time step fault.
+The same fault later appeared in the supply bench (slow_cold at 1.32 V) and the loops bench (typical)
+when the 1 fF load on ndiode described above was added. A capacitor does not change the operating point,
+so those operating points had been on the edge of convergence under reltol=1e-4. The supply and loops
+benches now use the default reltol as well. The ota, packet and linearity benches keep reltol=1e-4 and
+converge at every corner. The linearity bench is kept there because its figure moved from 10.3% to 9.4%
+at typical under the default reltol, while the ramp slope moved by less than 0.01%.
 
 **Ramp slope against 2 I_DIV / C_F.** The arrhenius bench measures I_DIV from a second hebarr_core whose
 output is held at half supply and C_F from a reference cap_cmim ramped by 0.3 V, and prints the ratio of
-each ramp slope to 2 I_DIV / C_F. The worst deviation of each run is listed below. The runs marked with
-an asterisk started at -20 C from a transient operating point, and their -20 C ratios (0.95, 0.94 and
-0.73) come from the second core, whose I_DIV there differs from its value at the other supplies.
+each ramp slope to 2 I_DIV / C_F. The worst deviation of each run is listed below, from
+``signoff sim signoff/hebarr.toml arrhenius --corner CORNER --out build/w/integrator2/v5_arrhenius_CORNER``
+with the present cells.
 
 =========== =========== =========== ===========
 Corner      1.08 V      1.2 V       1.32 V
 =========== =========== =========== ===========
-typical     4.3%        4.9% *      6.0% *
-slow_cold   5.2%        4.6%        27.3% *
-fast_hot    4.5%        4.4%        no run *
+typical     4.3%        3.7%        3.1%
+slow_cold   5.1%        4.6%        4.0%
+fast_hot    4.4%        4.3%        4.2%
 =========== =========== =========== ===========
 
-At 25 C and 70 C the ratios are 1.012 to 1.045, so the ramps still run 1% to 5% fast. At fast_hot and
-1.32 V the run stopped at 47 us with a time step too small at node ibias. Both faults are open.
+The ratios are 1.010 to 1.052, so every ramp still runs fast. The worst points are -20 C at typical and
+slow_cold and 70 C at fast_hot. Most of the excess comes from the output common mode. A copy of the
+typical 1.2 V deck run at 25 C with the common modes saved shows the output common mode rising by 3.5 mV
+while v_d runs from -0.05 V to -0.30 V (596.4 mV to 599.9 mV), against 0.7 mV on the summing nodes. The
+input loop returns that charge through sumn alone, which moves v_d by twice the common-mode change, so
+2 x 3.5 mV over 0.25 V predicts 2.8% where 2.4% is measured. The ramp error and the linearity error have
+this one cause. Splitting the trim current of the input loop between sump and sumn was considered and
+not built, because any mismatch between two halves of a 2.5 nA trim enters the differential current
+directly, and I_DIV is 7.6 pA at slow_cold and -20 C. The fix is open, and no circuit change for it
+has been simulated. It needs a CMFB whose sensed level does not move with v_d.
 
-**Operating points.** The ramp benches needed source stepping at 1.32 V. Nodesets of half supply on the
-outputs, summing nodes and vcm fix the supply and linearity benches at every corner. In the arrhenius bench
-the operating point at -20 C still fails with the second core in the deck, at typical with 1.2 V and
-1.32 V and at slow_cold and fast_hot with 1.32 V. Nodesets on the outputs alone, on the outputs and
-summing nodes, on the packet sink nodes, and a solved operating point at 25 C before the -20 C run were
-tried, and none converged. A 1e15 Ohm rshunt on every node moved the failures to other supplies (fast_hot
-and slow_cold at 1.2 V, slow_cold and typical at 1.32 V) and left four of nine runs failing, so it was not
-kept. Without the second core the operating point converges, so the fix is open.
+**Linearity at typical and fast_hot.** At fast_hot the linearity measurement failed with "the ramp never
+reaches 0.000207 V". There v_d sits at +5.7 mV before the release of clear and the ramp runs negative,
+so the magnitude of v_d falls through zero before it rises, and a copy of the fast_hot deck with the
+cells from before the packet sink change failed in the same way. The measurement now starts the ramp at
+its smallest magnitude. From ``signoff sim signoff/hebarr.toml linearity --corner CORNER --out
+build/w/integrator2/v3_linearity_CORNER`` the linearity error is 10.3% at typical, 11.8% at slow_cold and
+8.1% at fast_hot, against 3%. The ota bench shows the same common-mode rise at every corner, and the
+fix is open.
+
+The other benches were rerun with the present cells, each from ``signoff sim signoff/hebarr.toml BENCH
+--corner CORNER --out build/w/integrator2/vN_BENCH_CORNER``. The results are listed below.
+
+================================ ========== ========== ==========
+Figure                           typical    slow_cold  fast_hot
+================================ ========== ========== ==========
+ota gain_db                      60.7       60.2       60.7
+ota phase_margin_deg             75.5       75.8       75.4
+ota cm_phase_margin_deg          66.3       59.3       67.8
+loops phase_margin_deg           70.6       80.6       64.6
+supply slope_change_pct          0.35       0.43       0.09
+startup settle_ms                0.44       2.57       0.23
+power analog_nw                  304        249        406
+================================ ========== ========== ==========
+
+No run of these benches, of packet or of arrhenius logs a transient operating point or a time step
+fault.
 
 **Supply current.** The CMFB tails take 15 nA against 10 nA before, the input loop 10 nA plus I_DIV against
 twice I_DIV before, and the NMOS reference 5 nA more. The integrator was already at 170 nA against its
-110 to 150 nA budget, and the power bench was not rerun.
+110 to 150 nA budget. The power bench figures are in the table of rerun results above.
 
 1.5 Layout
 ----------
