@@ -1,5 +1,5 @@
 * ==============================================================================
-* divider.sp    Divider output current from a supply ramp
+* divider.sp    Divider output current at 25 C
 * ==============================================================================
 
 .include ../cells/hebarr_core.sp
@@ -7,10 +7,14 @@
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
-* The supply and the bias ramp together in 10 us, as they do at power-up.
-Vsupply  vdd      0      pwl(0 0 10u {vdd})
-Ibias    0        ibias  pwl(0 0 10u 20n)
-Rbias    ibias    0      1g
+* Steady supply and bias. A start from zero supply left every node without
+* current, and the operating point at slow_cold fell back to a transient one.
+* The startup bench covers power-up.
+Vsupply  vdd      0      {vdd}
+Vbias    bsup     0      1.2
+Ibias    bsup     ibias  20n
+Rbias    ibias    0      20g
+Cbias    ibias    0      1p
 
 * ------------------------------------------------------------------------------
 * Next-stage loads

@@ -178,6 +178,13 @@ keeps the later of two equal time points and still refuses time that runs backwa
 follow-on lines then raised ngspice errors, which void the gain and the differential margin as well.
 The bench now prints each figure as it is measured and guards the lines that need a missing one.
 
+**Divider bench from zero supply.** The divider bench started its supply and bias from zero, so every
+node of the core began without current. At slow_cold, and at ss with bcs passives and with 1.32 V,
+gmin and source stepping failed and the run began from a transient operating point. The bench now
+applies a steady supply and the bias source of the other benches (20 nA with 20 GOhm and 1 pF), and
+its operating point converges at typical, slow_cold and fast_hot. Power-up stays with the startup
+bench.
+
 **Temperature option in the characterisation.** ``option temp=$temp`` in a loop variable named temp gave
 "bad type given for option temp". The loop variable was renamed and the temperature is set with
 ``set temp``.
@@ -726,3 +733,67 @@ V/s against 124.8 V/s, while the slopes at -20 C and 70 C differ by 1.3% and 0.7
 I_DIV within 1.3% of the schematic at all three temperatures, so the extra drop at 25 C in the whole run
 is not a DC shift of the core. The cause is open.
 
+
+2 Crossings of the ranges
+=========================
+
+Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges
+with ``make crossings`` on commit 4648b61, on the extracted core: ss at 1.32 V and -20 C with wcs
+passives (slow_cold_high), ff at 1.08 V and 70 C with bcs passives (fast_hot_low), ss at 1.08 V and
+-20 C with bcs passives (slow_bcs) and ff at 1.32 V and 70 C with wcs passives (fast_wcs). The figures
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_high
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - divider.current_na
+     - 0.0126
+     - 2.199
+     - 0.0105
+     - 2.213
+   * - loops.phase_margin_deg
+     - 79.3
+     - 64.6
+     - 79.5
+     - 65.4
+   * - ota.gain_db (worst of v_d = 0 and 0.6 V)
+     - 62.3
+     - **53.6**
+     - 60.2
+     - 60.7
+   * - ota.phase_margin_deg
+     - 75.7
+     - 75.1
+     - 74.0
+     - 77.0
+   * - ota.cm_phase_margin_deg
+     - 60.8
+     - 66.0
+     - 55.3
+     - 71.5
+   * - packet.sink_na
+     - 20.6
+     - 21.1
+     - 20.2
+     - 21.6
+   * - comparator.errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - startup.settle_ms
+     - 3.73
+     - 0.213
+     - 3.87
+     - 0.206
+
+No run logged a transient operating point. One row is missed. At ff, 1.08 V and 70 C the OTA's gain at
+v_d = 0.6 V falls to 53.6 dB (60.3 dB at v_d = 0), with the output common mode 12.7 mV above vcm at
+that bias point. Its cause was not examined. It is not mended yet and stands on the pending list as
+crossing_ota_gain. The mismatch row was not run at the crossings
+(``--samples 0``).
