@@ -284,24 +284,6 @@ def packet_steps(times, values, packets, begin, guard):
     return steps
 
 
-def charge(times, currents, start, end):
-    """Trapezoidal integral of currents from start to end."""
-    if end <= start:
-        raise MeasureError("a charge needs an end after its start")
-    total = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], end)
-        if right <= left:
-            continue
-        span = times[index] - times[index - 1]
-        at_left = currents[index - 1] + (currents[index] - currents[index - 1]) * (left - times[index - 1]) / span
-        at_right = currents[index - 1] + (currents[index] - currents[index - 1]) * (right - times[index - 1]) / span
-        total += (at_left + at_right) / 2 * (right - left)
-    if times[0] > start or times[-1] < end:
-        raise MeasureError("the charge window runs outside the table")
-    return total
-
-
 # ------------------------------------------------------------------------------
 # Start-up
 # ------------------------------------------------------------------------------

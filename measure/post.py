@@ -135,7 +135,7 @@ def whole(folder):
         measured = measure.packet_steps(times, measure.column(data, "vd"), packets, begin, PACKET_GUARD)
         if measured:
             step = sum(value for _, value in measured) / len(measured)
-            sink_charge = sum(measure.charge(times, sink, packets[index][0] - SINK_MARGIN[0],
+            sink_charge = sum(measure.integral(times, sink, packets[index][0] - SINK_MARGIN[0],
                                              packets[index][1] + SINK_MARGIN[1]) for index, _ in measured) / len(measured)
             expected = 2 * sink_charge / capacitance
             steps[key] = step

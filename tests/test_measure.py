@@ -197,12 +197,12 @@ def test_packet_step_skips_packets_without_idle_on_both_sides():
 def test_charge_known_answer_and_window():
     times = [index * 1e-6 for index in range(101)]
     current = [20e-9 if 10e-6 <= time < 40.5e-6 else 0.0 for time in times]
-    assert measure.charge(times, [20e-9] * 101, 10e-6, 40.5e-6) == pytest.approx(0.61e-12, rel=1e-9)
-    assert measure.charge(times, current, 5e-6, 60e-6) == pytest.approx(0.61e-12, rel=0.05)
+    assert measure.integral(times, [20e-9] * 101, 10e-6, 40.5e-6) == pytest.approx(0.61e-12, rel=1e-9)
+    assert measure.integral(times, current, 5e-6, 60e-6) == pytest.approx(0.61e-12, rel=0.05)
     with pytest.raises(measure.MeasureError):
-        measure.charge(times, current, 50e-6, 20e-6)
+        measure.integral(times, current, 50e-6, 20e-6)
     with pytest.raises(measure.MeasureError):
-        measure.charge(times, current, 50e-6, 200e-6)
+        measure.integral(times, current, 50e-6, 200e-6)
 
 
 # ------------------------------------------------------------------------------
