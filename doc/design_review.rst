@@ -129,21 +129,26 @@ results table gives the figures of the last sign-off run.
      - At fast_hot an output went 121 mV past a rail, from the comparator's kickback, and the bcs packet
        step of 0.452 V exceeded the 0.45 V top of the window.
      - serious
-     - A smaller comparator input pair, and a window set by the bcs step.
+     - A comparator input pair of 0.3/0.5 um, and the integrator's new CMFB and input loop. The outputs
+       keep more than 400 mV of headroom at fast_hot. v_d still reaches about 0.53 V there, above the
+       plan's window, which stays on the pending list.
      - comparator (kickback printed), whole (headroom and excursion at every corner)
    * - 16
      - The operating point failed in whole at slow_cold and -20 C and at typical and 25 C, and in
        arrhenius at typical and 1.08 V, and the slow_cold run stopped at 13.5 us.
      - serious
-     - The whole bench starts in clear with the sequencer's decision latch set and nodesets on the
-       comparator. Every bench's log is searched for a transient operating point.
+     - The sequencer's wrapper brings clear out inverted, so the operating point sees clear asserted
+       before Icarus first runs. The comparator's SR latch gets an initial state and x1 a nodeset. The
+       arrhenius bench loads its second core's pins as the integrator does, and the divider bench runs
+       from a steady supply.
      - every bench's log at every corner
    * - 17
      - The whole bench took 0.8 s a clock period on an idle core with a 1 us step limit, and two packets at
        slow_cold and -20 C need about 2700 periods.
      - serious
      - The false packets came from a decision taken at the edge that ends a packet. That decision is
-       dropped and the step limit removed.
+       dropped and the step limit removed. The bench takes 0.5 s a period at typical and slow_cold and
+       about 1 s at fast_hot, which keeps reltol = 1e-4, and stays on the pending list.
      - whole (CPU time a period printed), CI CPU time in the README
    * - 18
      - The loops bench opened the log loop inside the divider, a break that does not exist in the flat
