@@ -49,44 +49,67 @@ The ports of hebarr_analog are listed below.
 
 ## 2 Results
 
-Every figure below comes from the transistor-level schematic, with estimated wire loads, in the
-`signoff run` of `.ci/run` on commit d0be670 at the corners of the locked limits: typical (tt, 1.2 V,
-25 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 70 C). The whole bench's figures were then
-taken again from that run's waveforms with the packet guard of the present measurement code (8 us in
-place of 40 us), which touches no simulation. No layout exists yet, so no figure is extracted, and no
-model exists yet. Met means met at every corner that the row names.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 4648b61, at the
+corners of the locked limits: typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives)
+and fast_hot (ff, 1.32 V, 70 C, bcs passives). The core (taps and divider) was drawn, extracted with its
+capacitance and simulated as extracted in every row. The integrator and comparator are schematics with
+estimated wire loads, so the rows that use them are marked "extracted core". No model exists yet. Met
+means met at every corner that the row names.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| energy | 0.307 eV within 15% | 0.271 eV (fast_hot, 1.32 V) to 0.326 eV (slow_cold, 1.08 V) | schematic | met |
-| energy_stretch | 0.307 eV within 5% | 0.271 to 0.326 eV, 4 of 9 outside | schematic | missed, gates nothing |
-| supply | 5% at most | 7.24% typical, 6.60% slow_cold, 3.79% fast_hot | schematic | missed, pending |
-| mismatch | sigma/mean 25% at most | 6.5% over 30 samples at 25 C | schematic | met |
-| ota_gain | 60 dB at least | 29.5 dB at slow_cold and v_d = 0.6 V; 61.9 to 63.2 dB at v_d = 0 | schematic | missed, pending |
-| ota_phase_margin | 60 degrees at least | 93.4 to 94.5 degrees | schematic | met |
-| ota_cm_phase_margin | 50 degrees at least | 88.4 degrees at v_d = 0 at typical, none at v_d = 0.6 V | schematic | missed, pending |
-| linearity | 3% at most | 30.3% at slow_cold | schematic | missed, pending |
-| function_typical | 5% at most | 0.46% | schematic | met |
-| function | 5% at most | 0.46% typical, 21.1% fast_hot, no figure at slow_cold | schematic | missed, pending |
-| packets_typical | 2 at least | 2 (at -20 C; 4 at 25 C and 70 C) | schematic | met |
-| packets | 2 at least | 2 typical, 2 fast_hot, no figure at slow_cold | schematic | missed, pending |
-| power | 500 nW at most | 299 nW for the analog part with its bias; logic not routed | schematic | pending |
-| loop_phase_margin | 45 degrees at least | log loop 81.0 to 90.8 degrees; input common-mode loop not measured | schematic | pending |
-| startup | 10 ms at most | 0.14 to 0.79 ms | schematic | met |
+| energy | 0.307 eV within 15% | 0.300 eV typical, 0.324 eV slow_cold, 0.270 to 0.271 eV fast_hot, at 1.08, 1.2 and 1.32 V | extracted core | met |
+| energy_stretch | 0.307 eV within 5% | 0.270 to 0.324 eV, 6 of 9 outside | extracted core | missed, gates nothing |
+| supply | 5% at most | 0.19% typical, 0.43% slow_cold, 0.03% fast_hot | extracted core | met |
+| mismatch | sigma/mean 25% at most | 8.0% over 30 samples at 25 C | extracted core | met |
+| ota_gain | 60 dB at least | 60.7, 60.2 and 60.7 dB (worst of v_d = 0 and 0.6 V) | schematic | met |
+| ota_phase_margin | 60 degrees at least | 75.4 to 75.8 degrees | schematic | met |
+| ota_cm_phase_margin | 50 degrees at least | 66.3, 59.3 and 67.8 degrees (worst of v_d = 0 and 0.6 V) | schematic | met |
+| linearity | 3% at most | 11.8% at slow_cold | schematic | missed, pending |
+| function_typical | 5% at most | 4.74% | extracted core | met |
+| function | 5% at most | 4.74% typical, 4.91% slow_cold, 0.81% fast_hot | extracted core | met |
+| packets_typical | 2 at least | 2 (at -20 C; 4 at 25 C and 70 C) | extracted core | met |
+| packets | 2 at least | 2 at every corner | extracted core | met |
+| power | 500 nW at most | 310 nW for the analog part with its bias at typical; logic not routed | extracted core | pending |
+| loop_phase_margin | 45 degrees at least | 68.2, 79.4 and 64.5 degrees (log loop and input common-mode loop) | extracted core | met |
+| startup | 10 ms at most | 0.41, 3.93 and 0.22 ms | extracted core | met |
 | model_slope, model_week | 5%, 3% | none | model | not built, pending |
 | logic_failures, logic_unknown | 0 | none | RTL | not built, pending |
 | flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | none | routed netlist | not built, pending |
 
-At typical the whole circuit, with the sequencer in d_cosim, gave idle slopes of 16.3, 125.5 and
-569.7 V/s at -20, 25 and 70 C, an energy of 0.295 eV from those three slopes, and at least 142 mV of
-output headroom. The summing nodes' common mode moved by up to 171 mV from vcmi, mostly in the
-kickback of the comparator at each clock edge.
+The project's own rows are listed below, from the same run.
 
-The CPU time of the whole bench was measured in the same run with one thread for each ngspice run.
-At slow_cold it took 0.77 s a clock period at 25 C (662.7 s for 26.4 ms) and 0.81 s at 70 C, and its
--20 C run stopped after 13.5 us. At typical the -20 C run took 707.6 s for 26.6 ms, 0.81 s a clock
-period. The plan's budget of section 7 was 6 minutes for the three temperatures of one corner, about
-0.2 s a period, so the slow_cold run at -20 C, about 1700 periods, will take about 23 minutes.
+| Configuration | Row | Limit | Figure | Status |
+|---|---|---|---|---|
+| hebarr | comparator_decisions | 0 wrong decisions | 0 at every corner | met |
+| core | core_energy, the core alone with its outputs held at vdd/2 | 0.26095 to 0.35305 eV | 0.269 eV worst, at fast_hot | met |
+| core | DRC, LVS, extraction | no error, match | no error, match | met |
+
+The core measures 236.2 um by 124.6 um, 29443 um2. Its picture, drawn by `make picture`, is
+doc/hebarr_core_layout.png. The planted faults, a swapped comparator input pair and a generator drawn at
+half its length, were caught by the comparator row and by LVS.
+
+The whole circuit, with the sequencer in d_cosim, gave the figures below in the same run. The packet
+step is the settled step of v_d at each packet, against 2 Q_snk / C_F from the sump sink's charge and
+the corner's measured C_F.
+
+| Corner | Idle slope at -20, 25, 70 C (V/s) | Headroom (mV) | Summing-node excursion (mV) | Step against 2 Q_snk / C_F | CPU a period (s) |
+|---|---|---|---|---|---|
+| typical | 15.7, 123.0, 611.4 | 396 | 15.7 | -1.0% to -2.0% | 0.41 to 0.48 |
+| slow_cold | 4.31, 39.6, 222.2 | 351 | 11.2 | -0.7% to -2.4% | 0.38 to 0.39 |
+| fast_hot | 62.5, 408.6, 1655.5 | 426 | 19.8 | -0.7% to -1.8% | 0.86 to 0.99 |
+
+The arrhenius bench's ramps run 3.1% to 5.2% faster than 2 I_DIV / C_F, with I_DIV taken from a second
+core in the same deck. The output common mode rises by a few millivolts over a ramp, and the input
+common-mode loop returns that charge through sumn alone. The same fault sets the linearity row. Both
+stand on the pending list, with the crossing at ff, 1.08 V and 70 C, where the OTA's gain at
+v_d = 0.6 V is 53.6 dB (`make crossings`, design notes section 2).
+
+`.ci/run` on that clean clone took 19 min 35 s of wall time on 8 cores and 55.6 min of CPU time (user
+3317 s plus system 21 s, from /usr/bin/time). The whole bench at slow_cold and -20 C is the longest
+single run, about 17 min of CPU. No run was made on two cores. From the CPU time, such a machine should
+need about 30 to 40 min of wall time, within CI's 120 min, and the CPU time stays under the 100 min
+budget.
 
 ## 3 Device characterisation
 
