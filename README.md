@@ -49,7 +49,7 @@ The ports of hebarr_analog are listed below.
 
 ## 2 Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 4648b61, at the
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit b840722, at the
 corners of the locked limits: typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives)
 and fast_hot (ff, 1.32 V, 70 C, bcs passives). The core (taps and divider) was drawn, extracted with its
 capacitance and simulated as extracted in every row. The integrator and comparator are schematics with
@@ -95,9 +95,9 @@ the corner's measured C_F.
 
 | Corner | Idle slope at -20, 25, 70 C (V/s) | Headroom (mV) | Summing-node excursion (mV) | Step against 2 Q_snk / C_F | CPU a period (s) |
 |---|---|---|---|---|---|
-| typical | 15.7, 123.0, 611.4 | 396 | 15.7 | -1.0% to -2.0% | 0.41 to 0.48 |
-| slow_cold | 4.31, 39.6, 222.2 | 351 | 11.2 | -0.7% to -2.4% | 0.38 to 0.39 |
-| fast_hot | 62.5, 408.6, 1655.5 | 426 | 19.8 | -0.7% to -1.8% | 0.86 to 0.99 |
+| typical | 15.7, 123.0, 611.4 | 396 | 15.7 | -1.0% to -2.0% | 0.37 to 0.39 |
+| slow_cold | 4.31, 39.6, 222.2 | 351 | 11.2 | -0.7% to -2.4% | 0.31 to 0.33 |
+| fast_hot | 62.5, 408.6, 1655.5 | 426 | 19.8 | -0.7% to -1.8% | 0.71 to 0.82 |
 
 The arrhenius bench's ramps run 3.1% to 5.2% faster than 2 I_DIV / C_F, with I_DIV taken from a second
 core in the same deck. The output common mode rises by a few millivolts over a ramp, and the input
@@ -105,9 +105,11 @@ common-mode loop returns that charge through sumn alone. The same fault sets the
 stand on the pending list, with the crossing at ff, 1.08 V and 70 C, where the OTA's gain at
 v_d = 0.6 V is 53.6 dB (`make crossings`, design notes section 2).
 
-`.ci/run` on that clean clone took 19 min 35 s of wall time on 8 cores and 55.6 min of CPU time (user
-3317 s plus system 21 s, from /usr/bin/time). The whole bench at slow_cold and -20 C is the longest
-single run, about 17 min of CPU. No run was made on two cores. From the CPU time, such a machine should
+`.ci/run` on that clean clone took 15 min 26 s of wall time on 8 cores and 45.4 min of CPU time (user
+2705 s plus system 17 s, from /usr/bin/time). An earlier clean-clone run of commit 4648b61, with the same
+figures but for the mismatch row (8.0% there too), took 19 min 35 s and 55.6 min of CPU on a busier
+machine, so the CPU time a clock period varies by about 25% with load. The whole bench at slow_cold and
+-20 C is the longest single run, 13 to 17 min of CPU. No run was made on two cores. From the CPU time, such a machine should
 need about 30 to 40 min of wall time, within CI's 120 min, and the CPU time stays under the 100 min
 budget.
 
