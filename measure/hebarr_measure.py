@@ -216,18 +216,23 @@ def pulses(times, logic, threshold):
     return found
 
 
+def idle_stretches(times, packets, begin):
+    """(left, right) of the idle time before each packet and after the last complete one."""
+    stretches = []
+    left = begin
+    for start, end in packets:
+        stretches.append((left, start))
+        if end is None:
+            return stretches
+        left = end
+    stretches.append((left, times[-1]))
+    return stretches
+
+
 def idle_slope(times, values, packets, begin, guard):
     """Magnitude of the slope of values over the idle stretches between packets, each trimmed by guard seconds."""
-    edges = [begin]
-    for start, end in packets:
-        edges.append(start)
-        if end is None:
-            break
-        edges.append(end)
-    else:
-        edges.append(times[-1])
     total_change = total_time = 0.0
-    for left, right in zip(edges[0::2], edges[1::2]):
+    for left, right in idle_stretches(times, packets, begin):
         left, right = left + guard, right - guard
         if right - left < 2 * guard:
             continue
@@ -240,19 +245,6 @@ def idle_slope(times, values, packets, begin, guard):
     if total_time == 0:
         raise MeasureError("no idle stretch between packets is long enough for a slope")
     return abs(total_change / total_time)
-
-
-def idle_stretches(times, packets, begin):
-    """(left, right) of the idle time before each packet and after the last complete one."""
-    stretches = []
-    left = begin
-    for start, end in packets:
-        stretches.append((left, start))
-        if end is None:
-            return stretches
-        left = end
-    stretches.append((left, times[-1]))
-    return stretches
 
 
 def settled_line(times, values, left, right, guard):
