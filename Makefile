@@ -15,11 +15,18 @@ all: rtl layout
 # Logic
 # ------------------------------------------------------------------------------
 
+RTL       := rtl/hebarr_sequencer.sv rtl/hebarr_counter.sv rtl/hebarr_logic.sv
+CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_LIBS := -l $(CELLS_V)/sg13g2_stdcell.v -l $(CELLS_V)/sg13g2_udp.v
+
 rtl: $(BUILD)/rtl/hebarr_sequencer.vvp
 
-$(BUILD)/rtl/hebarr_sequencer.vvp: rtl/hebarr_sequencer.sv rtl/hebarr_sequencer_cosim.sv
+# Icarus prints a 'sorry' line for every ifnone path of the cell library, so
+# its messages go to a log that is shown only when the compile fails.
+$(BUILD)/rtl/hebarr_sequencer.vvp: $(RTL) rtl/hebarr_sequencer_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s hebarr_sequencer_cosim $^
+	iverilog -g2012 -o $@ -s hebarr_sequencer_cosim $^ $(CELL_LIBS) 2> $(BUILD)/rtl/iverilog.log || \
+	  { cat $(BUILD)/rtl/iverilog.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -1,5 +1,5 @@
 // ==============================================================================
-// hebarr_sequencer.sv    Charge packet timing and packet counter
+// hebarr_sequencer.sv    Charge packet timing
 // ==============================================================================
 
 `timescale 1ns / 1ps
@@ -10,7 +10,7 @@ module hebarr_sequencer (
     input  logic        below,
     output logic        packet,
     output logic        clear,
-    output logic [39:0] count
+    output logic        packet_start
 );
 
   // ----------------------------------------------------------------------------
@@ -59,7 +59,7 @@ module hebarr_sequencer (
   end
 
   // ----------------------------------------------------------------------------
-  // Packet and count
+  // Packet
   // ----------------------------------------------------------------------------
 
   always_ff @(posedge clk or posedge clear) begin
@@ -69,11 +69,6 @@ module hebarr_sequencer (
       packet <= decision;
   end
 
-  always_ff @(posedge clk or posedge clear) begin
-    if (clear)
-      count <= '0;
-    else if (decision && count != '1)
-      count <= count + 40'd1;
-  end
+  assign packet_start = decision;
 
 endmodule

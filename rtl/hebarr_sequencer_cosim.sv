@@ -1,5 +1,5 @@
 // ==============================================================================
-// hebarr_sequencer_cosim.sv    Sequencer with vector ports for d_cosim
+// hebarr_sequencer_cosim.sv    Logic with vector ports for d_cosim
 // ==============================================================================
 
 `timescale 1ns / 1ps
@@ -10,7 +10,8 @@
 //
 // clear leaves inverted. d_cosim reads every output as 0 until Icarus first
 // runs, which is after the operating point, so an active-low clear_n puts the
-// integrator in clear there, as the sequencer's reset does.
+// integrator in clear there, as the sequencer's reset does. The limit is held
+// at its top, because the whole bench counts packets and not the alarm.
 module hebarr_sequencer_cosim (
     input  wire [2:0]  inputs,
     output wire [17:0] outputs
@@ -20,13 +21,16 @@ module hebarr_sequencer_cosim (
   wire        clear;
   wire [39:0] count;
 
-  hebarr_sequencer sequencer (
-      .clk    (inputs[2]),
-      .rst_n  (inputs[1]),
-      .below  (inputs[0]),
-      .packet (packet),
-      .clear  (clear),
-      .count  (count)
+  hebarr_logic logic_block (
+      .clk      (inputs[2]),
+      .rst_n    (inputs[1]),
+      .below    (inputs[0]),
+      .limit    (16'hffff),
+      .packet   (packet),
+      .clear    (clear),
+      .count    (count),
+      .alarm    (),
+      .overflow ()
   );
 
   assign outputs = {packet, ~clear, count[15:0]};
