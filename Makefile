@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hebarr.toml
 BUILD   := build
 
-.PHONY: all rtl layout picture test whole whole_plus3sigma bench devchar crossings signoff clean
+.PHONY: all rtl layout picture plots test whole whole_plus3sigma bench devchar crossings signoff clean
 
 all: rtl layout
 
@@ -85,6 +85,17 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_bcs,fast_wcs
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml divider loops ota packet comparator startup \
 	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
+
+# Datasheet curves, from fresh runs at the corners, outside CI
+PLOTS := $(BUILD)/plots
+plots: all
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+	for corner in slow_cold typical fast_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) arrhenius --corner $$corner --at vdd=1.2 --out $(PLOTS)/arrhenius_$$corner || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) whole --corner typical --out $(PLOTS)/whole_typical
+	$(PYTHON) doc/plots.py $(PLOTS) doc
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
