@@ -114,6 +114,7 @@ module hebarr_logic_tb #(
     COUNT_RATE,
     COUNT_NO_WRAP,
     COUNT_CARRY,
+    COUNT_CLOCK_GATED,
     SATURATION,
     OVERFLOW,
     ALARM,
@@ -207,6 +208,11 @@ module hebarr_logic_tb #(
 
   always @(negedge rst_n) low_seen = 1'b1;
 
+  // Rising edges of the counter's gated clock since the last sample
+  int gated_edges = 0;
+
+  always @(posedge dut.counter.count_clock) gated_edges = gated_edges + 1;
+
   always @(posedge clk)
     if (in_rate_run && (model.v_d <= V_D_LOW_V || model.v_d >= V_D_HIGH_V))
       clipped = 1'b1;
@@ -264,6 +270,8 @@ module hebarr_logic_tb #(
         if (packet === 1'b1)
           saturated_packets = saturated_packets + 1;
       end
+      check(COUNT_CLOCK_GATED, gated_edges == ((packet === 1'b1 && base !== FULL) ? 1 : 0),
+            $sformatf("%0d edges of the count clock, %s", gated_edges, state));
       expected_alarm = alarm_last || (base[39:24] >= limit_last);
       check(ALARM, alarm === expected_alarm,
             $sformatf("expected alarm %b with limit %h, %s", expected_alarm, limit_last, state));
@@ -282,6 +290,7 @@ module hebarr_logic_tb #(
     limit_last    = limit;
     low_seen      = 1'b0;
     preloaded     = 1'b0;
+    gated_edges   = 0;
     history       = 1'b1;
   endtask
 
@@ -293,9 +302,13 @@ module hebarr_logic_tb #(
     repeat (number) @(negedge clk);
   endtask
 
-  // rst_n moves a quarter period after a falling edge, away from every clock edge
-  task automatic reset_release();
-    @(negedge clk);
+  // rst_n moves a quarter period after a clock edge, away from every edge, with
+  // the clock low unless clock_high is set
+  task automatic reset_release(input bit clock_high = 1'b0);
+    if (clock_high)
+      @(posedge clk);
+    else
+      @(negedge clk);
     #(QUARTER_NS);
     rst_n = 1'b1;
     @(posedge clk);
@@ -392,7 +405,7 @@ module hebarr_logic_tb #(
       check(RESET_MID_PACKET, packet === 1'b0 && clear === 1'b1 && count === '0,
             $sformatf("packet %b clear %b count %h after rst_n fell", packet, clear, count));
       periods(2);
-      reset_release();
+      reset_release(index == 0);
       #(QUARTER_NS);
       check(RESET_MID_PACKET, count === '0, $sformatf("count %h just after reset", count));
       periods(50);
