@@ -69,6 +69,12 @@ CORNER ?= typical
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The self-checking logic bench and the reset test, which compile their own
+# testbenches
+.PHONY: logic
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner typical --out $(BUILD)/logic
+
 # Device characterisation outside sign-off, at one process corner (tt, ss or ff)
 PROCESS ?= tt
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
