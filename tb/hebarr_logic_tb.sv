@@ -35,7 +35,7 @@ module hebarr_logic_tb #(
   // ----------------------------------------------------------------------------
 
   logic        clk   = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n;
   logic [15:0] limit = LIMIT[15:0];
   wire         below;
   wire         packet;
@@ -363,6 +363,9 @@ module hebarr_logic_tb #(
 
   initial begin
     $timeformat(-9, 3, " ns", 0);
+
+    // rst_n falls from x at time zero, so the resets act before the first edge
+    rst_n = 1'b0;
     model.temperature_c = TEMPERATURE_C;
 
     // Reset with the clock running
