@@ -733,6 +733,160 @@ V/s against 124.8 V/s, while the slopes at -20 C and 70 C differ by 1.3% and 0.7
 I_DIV within 1.3% of the schematic at all three temperatures, so the extra drop at 25 C in the whole run
 is not a DC shift of the core. The cause is open.
 
+1.7 Logic
+---------
+
+The logic bench is a command bench with no corner. It compiles two SystemVerilog testbenches in Icarus
+with the RTL (hebarr_sequencer, hebarr_counter and hebarr_logic) and the kit's Verilog models of
+sg13g2_lgcp_1. The self-checking testbench drives hebarr_logic from the below output of hebarr_model,
+which integrates the packets and the clear that the logic returns. The reset test drives the logic alone.
+The bench prints logic.failures, the sum of failed checks over the model cases, and
+logic.unknown_outputs from the reset test. It exits non-zero and prints neither figure when a compile or
+a simulation fails, when the model is missing, or when a testbench log lacks its summary. A check that
+never ran is counted as one failure. The environment variable HEBARR_MODEL names a model file outside
+the tree, to try a model before it is committed.
+
+The testbench samples every output 1 ns after each falling edge and holds each period to the rules
+below. Hierarchical forces preload the count while the clock is low, to reach the alarm limit, the carry
+into bit 39 and saturation in a few periods. The product has no preload input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Rule
+   * - CLEAR_IN_RESET
+     - clear is high, packet, count, alarm and overflow are 0 at once when rst_n falls and while it is low
+   * - CLEAR_RELEASE
+     - clear falls at the second rising edge after rst_n rises, released with the clock low and high
+   * - PACKET_WIDTH
+     - Every packet starts at a rising edge and ends at the next one
+   * - PACKET_START
+     - A packet starts exactly when below was high at the falling edge before, outside clear and the two
+       cases below
+   * - DECISION_IN_PACKET
+     - below high at a falling edge inside a packet starts no packet
+   * - DECISION_AT_PACKET_END
+     - below high at the falling edge after a packet starts no packet
+   * - COUNT_PACKETS
+     - The count rises by one for every period with packet high, and stops at all ones
+   * - COUNT_RATE
+     - Over the run at the case's temperature, the count is within the v_d window (in packets, plus 2) of
+       the charge of I_DIV over Q_PACKET_C, and v_d never clips
+   * - COUNT_NO_WRAP
+     - The count never falls outside reset
+   * - COUNT_CARRY
+     - The count carries from 0x7ffffffffd into bit 39 with overflow low
+   * - COUNT_CLOCK_GATED
+     - The counter's gated clock pulses once for each packet and never while saturated
+   * - SATURATION
+     - From 0xfffffffffd the count stops at 0xffffffffff and stays there for at least four more packets
+   * - OVERFLOW
+     - overflow is high exactly when the count is all ones
+   * - ALARM
+     - alarm is set at a rising edge when count[39:24] was at or above limit just before it, and held
+   * - ALARM_AT_LIMIT
+     - From two below limit x 2^24, alarm is low until the count reaches it and high one period later
+   * - ALARM_HELD
+     - A limit raised to 0xffff after the alarm leaves it set
+   * - RESET_MID_PACKET
+     - rst_n asserted a quarter and three quarters into a packet ends the packet at once and leaves a count
+       of 0, with no part of that packet counted after release
+
+Each case runs a reset with the clock running, the run at its temperature, an overload at a higher
+temperature where below stays high and packets come every third period, two resets inside a packet,
+the alarm, the carry, saturation and a last reset. The model parameters of the two cases are test inputs
+written for the logic, not figures from block simulations, and are kept in the project's test cases. Both
+cases are raised far above 70 C so that packets come every few periods. They are listed below.
+
+============================== =============== ===============
+Parameter                      typical_hot     large_offset
+============================== =============== ===============
+ENERGY_EV                      0.307           0.307
+I_DIV_25C_A                    0.185 nA        0.3 nA
+C_F_F                          3.0 pF          2.7 pF
+SLOPE_GAIN                     1.0             1.03
+Q_PACKET_C (current)           20 nA           22 nA
+OFFSET_V                       0               0.1 V
+v_d window                     -0.3 to 0.45 V  -0.3 to 0.45 V
+Temperature, overload          130 C, 180 C    100 C, 200 C
+limit                          0x0003          0x1234
+Periods at the temperature     2000            3000
+============================== =============== ===============
+
+The reset test starts with every register at x and checks that at time zero (the sequencer's five
+registers, the count, the alarm and the clock gate's latch). A register that starts known stops the
+bench, because an initial value would hide a missing reset. rst_n is first asserted with the clock
+stopped and below unknown, then the clock runs for four periods in reset. After release, below takes
+seeded random values, and packet, clear, count, alarm and overflow are sampled 1 ns after every clock
+edge from one period after rst_n rises, for 400 periods.
+
+**Results.** ``HEBARR_MODEL=build/w/logic/model_real/hebarr_model.sv signoff sim signoff/hebarr.toml
+logic --corner typical --out build/w/logic/run1`` on commit 40f4033, with hebarr_model.sv of commit
+120ae14 copied into the run folder, printed the figures below. The command took 1.6 s of wall time and
+2.1 s of CPU time.
+
+============================== =============== ===============
+Figure                         typical_hot     large_offset
+============================== =============== ===============
+Checks                         16,925          23,128
+Failures                       0               0
+Packets                        577             614
+Packets in the run, expected   416, 415.8      465, 465.3
+Packets while saturated        4               4
+============================== =============== ===============
+
+The bench printed checks = 40053, failures = 0, reset_samples = 797 and unknown_outputs = 0.
+
+**Planted fault.** The patch of the planted logic fault clocks the decision register on the rising edge.
+It was applied with ``patch -p1`` to a copy of commit 40f4033 made by ``git archive`` under
+build/w/logic/faultcopy, and the same ``signoff sim`` command was run there with the same model. It
+printed failures = 1918 (PACKET_WIDTH, PACKET_START, DECISION_IN_PACKET and COUNT_RATE in both cases,
+and DECISION_AT_PACKET_END never ran in typical_hot), and the logic_failures row was missed. Each packet
+then lasts two periods, because the register reads packet before the edge that raises it.
+``signoff run --only faults`` was not run.
+
+**Saturation of the 40-bit count.** The saturation case holds the count at 0xffffffffff for four packets
+in each case, with overflow high, COUNT_NO_WRAP and SATURATION without failure and the alarm set from
+count[39:24]. The idle slopes of the whole bench in the clean-clone sign-off run of commit b840722, the
+sump sink currents of the packet bench on commit e0dd415 and C_F of 3 pF (2.7 pF at bcs) give the packet
+rates below by hand. The 40-bit count outlasts a two-year life by a factor of 5 even at fast_hot and
+70 C without a break.
+
+================ ============= ================= ================== ==================
+Corner, temp.    Packets (1/s) 32-bit count full 40-bit count full  One limit step
+================ ============= ================= ================== ==================
+typical, 25 C    295           169 days          118 years          15.8 h
+typical, 70 C    1466          34 days           23.8 years         3.2 h
+fast_hot, 70 C   3390          14.7 days         10.3 years         1.4 h
+================ ============= ================= ================== ==================
+
+**Slips tried on the RTL.** Thirteen slips were made by a script in scratch copies of rtl/ and run
+through the self-checking testbench of commit 40f4033 with the typical_hot case and the same model,
+outside the bench. Every one failed at least one check: the decision register on the rising edge, no
+drop of the decision at the end of a packet, no ignore of decisions inside a packet, the alarm compared
+with count[31:16], with ">" for ">=", and not held, no saturation term in the gate, the clock gate held
+open with the enable moved to the count register (COUNT_CLOCK_GATED alone), a one-stage reset release,
+a release stage without reset, the count reset synchronous to its gated clock, packet without its
+asynchronous clear and overflow taken from count[38:0]. Four slips went through the reset test. The
+alarm and the count without reset gave unknown outputs, and an initial value on the alarm stopped the
+bench. A release stage without reset leaves clear unknown only within the first period after release,
+which the reset test does not sample, and CLEAR_RELEASE fails there.
+
+**Unknown packet edges at the first reset.** The first runs failed RESET_MID_PACKET at 15.26 us, where
+packet leaves x at the first rising edge of the initial reset and the testbench took that as a packet
+cut by reset. Only edges of packet and clear from a known level are checked now.
+
+**Model stopped at the start.** With the model of commit 1b89b5c the testbench, which set temperature_c
+1 ns after time zero, stopped with "temperature_c not set at 1.000 ns". The model integrates v_d from time
+zero to its first input event, and clear was still unknown, because rst_n started low by its declaration
+and the resets acted only at the first rising edge. The testbench now sets the temperature at time zero
+and drives rst_n from x to 0 there, so the logic and the model are in reset before the first edge.
+
+**Overflow untested below the top.** The first version reached all ones only from 0xfffffffffd, and
+overflow taken from count[38:0] passed every check. The carry case from 0x7ffffffffd was added and
+catches it.
+
 
 2 Crossings of the ranges
 =========================
