@@ -358,7 +358,6 @@ module hebarr_logic_tb #(
   int          index;
   int          total;
   int          failed;
-  int          limit_index;
   bit          found;
 
   initial begin
@@ -417,7 +416,6 @@ module hebarr_logic_tb #(
     // Alarm at the limit, from a count two below it
     preload({limit, 24'd0} - 40'd2);
     found = 1'b0;
-    limit_index = 0;
     for (index = 0; index < 500 && !found; index++) begin
       @(negedge clk);
       #2;
