@@ -822,9 +822,9 @@ seeded random values, and packet, clear, count, alarm and overflow are sampled 1
 edge from one period after rst_n rises, for 400 periods.
 
 **Results.** ``HEBARR_MODEL=build/w/logic/model_real/hebarr_model.sv signoff sim signoff/hebarr.toml
-logic --corner typical --out build/w/logic/run1`` on commit 40f4033, with hebarr_model.sv of commit
+logic --corner typical --out build/w/logic/run1`` on commit 9b1104c, with hebarr_model.sv of commit
 120ae14 copied into the run folder, printed the figures below. The command took 1.6 s of wall time and
-2.1 s of CPU time.
+2.2 s of CPU time.
 
 ============================== =============== ===============
 Figure                         typical_hot     large_offset
@@ -839,7 +839,7 @@ Packets while saturated        4               4
 The bench printed checks = 40053, failures = 0, reset_samples = 797 and unknown_outputs = 0.
 
 **Planted fault.** The patch of the planted logic fault clocks the decision register on the rising edge.
-It was applied with ``patch -p1`` to a copy of commit 40f4033 made by ``git archive`` under
+It was applied with ``patch -p1`` to a copy of commit 9b1104c made by ``git archive`` under
 build/w/logic/faultcopy, and the same ``signoff sim`` command was run there with the same model. It
 printed failures = 1918 (PACKET_WIDTH, PACKET_START, DECISION_IN_PACKET and COUNT_RATE in both cases,
 and DECISION_AT_PACKET_END never ran in typical_hot), and the logic_failures row was missed. Each packet
@@ -862,7 +862,7 @@ fast_hot, 70 C   3390          14.7 days         10.3 years         1.4 h
 ================ ============= ================= ================== ==================
 
 **Slips tried on the RTL.** Thirteen slips were made by a script in scratch copies of rtl/ and run
-through the self-checking testbench of commit 40f4033 with the typical_hot case and the same model,
+through the self-checking testbench of commit 9b1104c with the typical_hot case and the same model,
 outside the bench. Every one failed at least one check: the decision register on the rising edge, no
 drop of the decision at the end of a packet, no ignore of decisions inside a packet, the alarm compared
 with count[31:16], with ">" for ">=", and not held, no saturation term in the gate, the clock gate held
