@@ -98,7 +98,7 @@ def test_worst_error_both_orders():
 # ------------------------------------------------------------------------------
 
 def comparator_record(threshold, levels, period=30.5e-6, points=40, glitch=None):
-    """Clock, input and below of a comparator whose input steps at each falling edge.
+    """Clock, input and below of a comparator whose input steps a quarter period after each rising edge.
 
     below changes a microsecond after each rising edge to the decision on the input there. A read
     of the input at the falling edge would see the next level.
@@ -116,7 +116,7 @@ def comparator_record(threshold, levels, period=30.5e-6, points=40, glitch=None)
             following = levels[index + 1] if index + 1 < len(levels) else level
             times.append(time)
             clock.append(1.2 if high else 0.0)
-            inputs.append(level if high else following)
+            inputs.append(level if point < points // 4 else following)
             below.append(decision)
     return times, clock, inputs, below
 
