@@ -178,7 +178,7 @@ def main():
         "slope_gain":          values["SLOPE_GAIN"],
         "q_snk_fc":            1e15 * values["Q_PACKET_C"],
         "offset_mv":           1e3 * values["OFFSET_V"],
-        "offset_inconsistent": inconsistent,
+        "offset_stray_decisions": inconsistent,
         "cf_pf":               1e12 * values["C_F_F"],
         "v_d_low_v":           values["V_D_LOW_V"],
         "v_d_high_v":          values["V_D_HIGH_V"],

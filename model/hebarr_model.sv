@@ -120,6 +120,19 @@ module hebarr_model #(
     temperature_c = celsius;
   endtask
 
+  // Inputs that hold their first value raise no event, so the state is also
+  // taken a picosecond after time zero, once every initial value is in place.
+  initial begin
+    #0.001;
+    advance();
+    temperature_held = temperature_c;
+    packet_held      = packet;
+    clear_held       = clear;
+    clk_held         = clk;
+    if (clear === 1'b1)
+      v_d = 0.0;
+  end
+
   always @(temperature_c) begin
     advance();
     temperature_held = temperature_c;

@@ -325,3 +325,45 @@ def test_model_loop_counts_the_ramp_charge(tmp_path):
             assert abs(figures["packets"] - expected) <= 2
             assert -offset - 2.5 * per_period < figures["low"] < -offset
             assert figures["high"] < -offset + 2 * 0.625e-12 / 3e-12 + per_period
+
+
+CLEAR_BENCH = """
+`timescale 1ns / 1ps
+module clear_bench;
+  logic clk = 0, packet = 0, clear = 1, below;
+  hebarr_model #(.ENERGY_EV(0.307), .I_DIV_25C_A(200e-12), .C_F_F(3e-12), .SLOPE_GAIN(1.0),
+                 .Q_PACKET_C(0.625e-12), .OFFSET_V(0.0), .V_D_LOW_V(-0.05), .V_D_HIGH_V(1.1))
+      model (.clk, .packet, .clear, .below);
+  always #(0.5e9 / 32768.0) clk = ~clk;
+  initial begin
+    model.temperature_c = 25.0;
+    #100000 $display("held = %g", model.v_d);
+    clear = 0;
+    repeat (3) @(posedge clk);
+    #1 $display("ramp = %g", model.v_d);
+    repeat (40) @(posedge clk);
+    #1 $display("clipped = %g", model.v_d);
+    packet = 1;
+    @(posedge clk);
+    #1 $display("packet = %g", model.v_d);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_model_holds_clears_clips_and_steps(tmp_path):
+    import subprocess
+    source = tmp_path / "clear_bench.sv"
+    source.write_text(CLEAR_BENCH)
+    compiled = tmp_path / "clear.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(source), str(ROOT / "model" / "hebarr_model.sv")],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, check=True)
+    figures = fit.read_figures(result.stdout, ["held", "ramp", "clipped", "packet"], "the clear bench")
+    slope = 2 * 200e-12 / 3e-12
+    # clear is high from time zero, which raises no event
+    assert figures["held"] == 0.0
+    assert -figures["ramp"] > 2 * slope / 32768 and -figures["ramp"] < 3 * slope / 32768
+    assert figures["clipped"] == pytest.approx(-0.05, abs=1e-12)
+    assert figures["packet"] == pytest.approx(-0.05 + (2 * 0.625e-12 / 3e-12) - slope / 32768, rel=1e-3)
