@@ -185,6 +185,7 @@ def main():
     }
     for key in keys:
         figures[f"idiv_{key}_pa"] = ramps[f"idiv_{key}_pa"]
+        figures[f"slope_gain_{key}"] = ramps[f"slope_ratio_{key}"]
         figures[f"slope_{key}_v_per_s"] = transistor_slopes[key]
         figures[f"model_slope_{key}_v_per_s"] = model_slopes[key]
         figures[f"slope_error_{key}_pct"] = 100 * abs(model_slopes[key] / transistor_slopes[key] - 1)
