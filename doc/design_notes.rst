@@ -733,6 +733,138 @@ V/s against 124.8 V/s, while the slopes at -20 C and 70 C differ by 1.3% and 0.7
 I_DIV within 1.3% of the schematic at all three temperatures, so the extra drop at 25 C in the whole run
 is not a DC shift of the core. The cause is open.
 
+1.6 Model
+---------
+
+The real-number model (``model/hebarr_model.sv``) stands for the divider, integrator and comparator in
+Icarus. It steps at the clock edges and at every change of packet, clear or temperature, and v_d is exact
+and piecewise linear between those events. Its equations are listed below, with T in kelvin and f_clk the
+clock frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Model
+   * - Divider current
+     - I_DIV(T) = I_DIV,25 exp(-(E_A / k) (1/T - 1/T_25))
+   * - Idle ramp of v_d
+     - dv_d/dt = -G 2 I_DIV(T) / C_F
+   * - Packet
+     - dv_d/dt rises by 2 Q_snk f_clk / C_F while packet is high, so a packet adds 2 Q_snk / C_F
+   * - Clear
+     - v_d is held at 0 while clear is high
+   * - Clipping
+     - v_d is limited to V_D,low and V_D,high
+   * - Decision
+     - below is set 100 ns after each rising edge to v_d + V_OS < 0 at that edge
+
+A long record such as the week profile is stepped in whole charge packets. Each interval adds
+I_DIV(T) times its length to the charge carried from the interval before, the whole packets of Q_snk in
+that charge are counted, and the remainder is carried on. A segment of the profile runs linearly in 1/T
+and is split into one-minute intervals, each at the temperature of its midpoint in 1/T.
+
+The model bench (``benches/model.py``) takes every parameter from block runs at the corner it runs at,
+through the sign-off header and netlist, as listed below. Its arrhenius and packet decks are built from
+the templates of those benches, and it reads no other bench's results. It writes the parameters into a command file
+of ``+parameter+`` lines in its run folder and compiles the model with them. A parameter left at its
+default stops the run with ``$fatal``. Zero is a legal offset, so the testbench's default offset is 1e9 V,
+which the model refuses as outside the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - E_A, I_DIV,25
+     - Least-squares line of ln I_DIV against 1/kT, fitted to the replica core's current of the arrhenius
+       deck at -20, 25 and 70 C, each the mean over the 0.05 V to 0.30 V ramp window
+   * - C_F
+     - The arrhenius deck's reference cap_cmim at 25 C
+   * - G
+     - The arrhenius deck's ramp slope over 2 I_DIV / C_F at 25 C
+   * - Q_snk
+     - The packet deck's charge of the sump sink over one packet, at the corner's temperature
+   * - V_OS
+     - The comparator offset deck (``benches/model_offset.sp``)
+   * - V_D,low, V_D,high
+     - The level at which the 25 C ramp of the arrhenius deck ends, and its mirror, since the integrator is
+       symmetric
+   * - f_clk
+     - 32.768 kHz
+
+G is taken at 25 C alone, so the model's slopes at -20 C and 70 C test the Arrhenius law of I_DIV and the
+temperature dependence of the gain together. At 25 C the slope error is the distance of the measured
+I_DIV from the fitted line. model.slope_error_pct is the largest of the three.
+
+The comparator offset deck ramps v_d from -4 mV to +4 mV and back over 64 clock periods, 0.25 mV a
+period, through the 100 kOhm and 3 pF of the comparator bench. Each decision is paired with the input just
+before its rising edge, and the switching level is placed so that as many inputs lie under it as
+decisions were high. V_OS is minus that level.
+
+The week profile (``tests/cases/week_profile.txt``) is a cold chain over 168 hours: 6 h at 25 C for
+packing, 30 h of cold store at 4 C, 40 h of freezer at -20 C, 20 h at 4 C, a day at 40 C on a truck and
+32 h at 4 C in a shop, joined by ramps of 2 h to 4 h. model.week_error_pct is the model's count against
+the closed-form integral of I_DIV(T) over the profile divided by Q_snk, with the same parameters. It tests
+the stepping and the carry, not the circuit, so its figures near 2e-5% come from the midpoint rule and
+stay far inside 3%. The bench lists it in as_printed for that reason.
+
+The runs below were made on commit 0abe1c9 with ``signoff sim signoff/hebarr.toml model --corner CORNER
+--out build/w/model/CORNER``, with the extracted core and the schematic integrator and comparator. No
+log of the three decks shows a transient operating point, and the bench fails if one does.
+
+=========================== =============== =============== ===============
+Figure                      typical         slow_cold       fast_hot
+=========================== =============== =============== ===============
+energy_ev                   0.3013          0.3267          0.2692
+idiv_25c_pa (fitted)        192.5           68.32           562.1
+idiv_m20_pa                 24.15           7.191           87.32
+idiv_25_pa                  188.3           66.87           561.8
+idiv_70_pa                  907.4           366.6           2221
+slope_gain (G)              1.0240          1.0313          1.0180
+slope_gain_m20              1.0378          1.0524          1.0251
+slope_gain_70               1.0166          1.0143          1.0419
+cf_pf                       3.005           3.305           2.705
+q_snk_fc                    625.0           615.1           657.8
+offset_mv                   -0.126          0.000           0.000
+offset_stray_decisions      2               6               6
+v_d_low_v                   -1.103          -0.993          -1.218
+slope_error_m20_pct         1.97            2.64            0.43
+slope_error_25_pct          2.21            2.18            0.05
+slope_error_70_pct          0.53            0.41            2.32
+slope_error_pct             2.21            2.64            2.32
+week_count                  1.0671745e+08   37928295        3.0370899e+08
+week_error_pct              1.9e-5          2.4e-5          1.6e-5
+CPU time (s)                89              79              100
+=========================== =============== =============== ===============
+
+The CPU time is the user and system time of the ``signoff sim`` command, taken with ``/usr/bin/time``
+while other benches shared the machine. The arrhenius deck takes about four fifths of it.
+
+Both rows are met at the three corners (model_slope at most 5%, model_week at most 3%).
+
+**Count of the clocked model.** Clocked period by period, the model removes the ramp's charge, so its
+packet rate is G I_DIV / Q_snk. The week stepping follows the charge balance of sump, I_DIV / Q_snk, as
+the count of the circuit does. The two differ by G, 1.8% to 3.1% at 25 C over the corners. A logic bench
+that counts the clocked model's packets must expect the higher rate. Which of the two the circuit's
+count follows over many packets was not measured, because the whole bench counts only two to four.
+
+**Plus sign in the parameter file.** Icarus reads ``+`` as a separator in a command file, so the first
+run stopped with "unable to parse line 4" at an exponent written as ``e+00``. The bench now writes
+exponents without their sign.
+
+**Inputs that never change.** A testbench whose clear is high from time zero raises no event on it, so
+the first model ramped v_d under clear (by -12.2 mV in the first 100 us of a scratch bench at 25 C). The
+model now also takes its inputs a picosecond after time zero, and a test holds it to that.
+
+**Stray comparator decisions.** Within about 0.75 mV of zero the comparator's decisions do not follow the
+input (2 of 65 at typical, 6 at slow_cold and at fast_hot). A scratch run of the offset deck at typical
+gave below high at +0.75 mV between two low decisions at +0.5 mV and +1 mV, so a level taken at the first
+change of decision would depend on where the stray decisions fall. The level is placed by counting
+decisions instead, so each stray decision moves it by one step at most, and the bench prints their
+number. The offset is within 0.13 mV of zero at every corner. Whether the stray decisions are a dead band
+of the latch or an artefact of the time step across its regeneration was not studied.
+
 
 2 Crossings of the ranges
 =========================
