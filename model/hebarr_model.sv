@@ -57,7 +57,8 @@ module hebarr_model #(
   // ----------------------------------------------------------------------------
 
   // Every parameter must come from the block simulations. Zero is not a legal
-  // value for any of these, so a parameter left at its default stops the run.
+  // value for any of these but the offset, so a parameter left at its default
+  // stops the run. The offset need only lie inside the window.
   initial begin
     if (!(ENERGY_EV > 0.0))   $fatal(1, "hebarr_model: ENERGY_EV not given (%g)", ENERGY_EV);
     if (!(I_DIV_25C_A > 0.0)) $fatal(1, "hebarr_model: I_DIV_25C_A not given (%g)", I_DIV_25C_A);
