@@ -795,7 +795,9 @@ which the model refuses as outside the window.
 
 G is taken at 25 C alone, so the model's slopes at -20 C and 70 C test the Arrhenius law of I_DIV and the
 temperature dependence of the gain together. At 25 C the slope error is the distance of the measured
-I_DIV from the fitted line. model.slope_error_pct is the largest of the three.
+I_DIV from the fitted line. model.slope_error_pct is the largest of the three. Q_snk is taken at the
+corner's temperature alone and held constant over the week, so the sink's own temperature dependence is
+not in the model.
 
 The comparator offset deck ramps v_d from -4 mV to +4 mV and back over 64 clock periods, 0.25 mV a
 period, through the 100 kOhm and 3 pF of the comparator bench. Each decision is paired with the input just
