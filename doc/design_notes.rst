@@ -751,7 +751,7 @@ clock frequency.
    * - Idle ramp of v_d
      - dv_d/dt = -G 2 I_DIV(T) / C_F
    * - Packet
-     - dv_d/dt rises by 2 Q_snk f_clk / C_F while packet is high, so a packet adds 2 Q_snk / C_F
+     - dv_d/dt rises by G 2 Q_snk f_clk / C_F while packet is high, so a packet adds G 2 Q_snk / C_F
    * - Clear
      - v_d is held at 0 while clear is high
    * - Clipping
@@ -845,11 +845,15 @@ while other benches shared the machine. The arrhenius deck takes about four fift
 
 Both rows are met at the three corners (model_slope at most 5%, model_week at most 3%).
 
-**Count of the clocked model.** Clocked period by period, the model removes the ramp's charge, so its
-packet rate is G I_DIV / Q_snk. The week stepping follows the charge balance of sump, I_DIV / Q_snk, as
-the count of the circuit does. The two differ by G, 1.8% to 3.1% at 25 C over the corners. A logic bench
-that counts the clocked model's packets must expect the higher rate. Which of the two the circuit's
-count follows over many packets was not measured, because the whole bench counts only two to four.
+**Count of the clocked model.** The first model scaled the ramp by G and not the packet, so clocked
+period by period its packet rate was G I_DIV / Q_snk, 1.8% to 3.1% above the charge balance of sump at
+25 C. The whole circuit follows the charge balance. In ``signoff sim signoff/hebarr.toml whole --corner
+typical`` on commit 1b19c9b, the packets at 25 C came every 3.143 ms, against 3.166 ms from the sump
+sink's charge in that run (0.596 pC) over the replica core's I_DIV (188.3 pA), and at 70 C every
+0.671 ms against 0.671 ms. G comes from the output common mode, which follows v_d whatever moves it, so
+it scales the packet's step as it scales the ramp. The model now scales both, and its clocked count is
+I_DIV / Q_snk, the same as its week stepping. The model bench's figures do not change, because they come
+from the ramp and the week stepping alone.
 
 **Plus sign in the parameter file.** Icarus reads ``+`` as a separator in a command file, so the first
 run stopped with "unable to parse line 4" at an exponent written as ``e+00``. The bench now writes

@@ -87,9 +87,12 @@ module hebarr_model #(
     ramp_slope = -SLOPE_GAIN * 2.0 * i_div(celsius) / C_F_F;
   endfunction
 
-  // Rise of v_d in V/s that a packet adds on top of the ramp
+  // Rise of v_d in V/s that a packet adds on top of the ramp. The gain comes
+  // from the output common mode, which follows v_d whatever moves it, so it
+  // scales the packet as it scales the ramp, and the count over whole cycles
+  // stays the charge of I_DIV over Q_PACKET_C.
   function automatic real packet_slope();
-    packet_slope = 2.0 * Q_PACKET_C * CLOCK_HZ / C_F_F;
+    packet_slope = SLOPE_GAIN * 2.0 * Q_PACKET_C * CLOCK_HZ / C_F_F;
   endfunction
 
   // ----------------------------------------------------------------------------

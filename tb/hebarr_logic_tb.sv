@@ -345,7 +345,7 @@ module hebarr_logic_tb #(
   function automatic real packet_rate(input real temperature);
     real i_div;
     i_div = I_DIV_25C_A * $exp(ENERGY_EV / BOLTZMANN * (1.0 / 298.15 - 1.0 / (temperature + 273.15)));
-    return SLOPE_GAIN * i_div / Q_PACKET_C;
+    return i_div / Q_PACKET_C;
   endfunction
 
   // ----------------------------------------------------------------------------

@@ -315,16 +315,17 @@ def run_loop(folder, temperature, offset):
 
 
 def test_model_loop_counts_the_ramp_charge(tmp_path):
-    # Clocked one period at a time, the loop removes the ramp's charge, which is the
-    # slope gain times the charge of I_DIV. The offset moves the window, not the count.
+    # Clocked one period at a time, the loop removes the charge of I_DIV, because the
+    # slope gain scales the packet's step as it scales the ramp. The offset moves the
+    # window, not the count.
     for temperature in (25.0, 70.0):
         for offset in (0.0, 20e-3):
             figures = run_loop(tmp_path, temperature, offset)
-            expected = 1.03 * current(temperature) / 0.625e-12
+            expected = current(temperature) / 0.625e-12
             per_period = 2 * 1.03 * current(temperature) / 3e-12 / 32768
             assert abs(figures["packets"] - expected) <= 2
             assert -offset - 2.5 * per_period < figures["low"] < -offset
-            assert figures["high"] < -offset + 2 * 0.625e-12 / 3e-12 + per_period
+            assert figures["high"] < -offset + 1.03 * 2 * 0.625e-12 / 3e-12 + per_period
 
 
 CLEAR_BENCH = """
