@@ -3,37 +3,43 @@ Hebarr packet bench: charge of the packet sink on sump over one clock period
 * packet.sp    Packet sink current and charge on the integrator
 * ==============================================================================
 
-.include ../cells/hebarr_integrator.sp
-
-.param idiv = 200p
+.include ../cells/hebarr_analog.sp
 
 * ------------------------------------------------------------------------------
-* Integrator with its bias currents
+* Supply and bias
 * ------------------------------------------------------------------------------
 
-Vdd     vdd     0       {vdd}
-Iib     ibint   0       20n
-Rib     ibint   0       1G
-Iirep   irep    0       {idiv}
-Isrc    vdd     sump    {idiv}
-Ccp     outp    0       5f
-Ccn     outn    0       5f
-Xdut    vdd 0 ibint irep sump sumn outp outn packet clear hebarr_integrator
-
-.nodeset v(sump)={vdd/2} v(sumn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-+        v(xdut.vcm)={vdd/2}
+* The integrator takes its bias and I_DIV from the core, because the sink
+* mirrors ibint. A bench source of 20 nA with 1 GOhm beside it fed the bias
+* 20.9 nA and gave a sink 4.6% above the whole circuit's at typical.
+Vdd    vdd   0 {vdd}
+* bias source with its output resistance and the pin's line capacitance
+Vbias  bsup  0 1.2
+Ibias  bsup  ibias 20n
+Rbias  ibias 0 20G
+Cbias  ibias 0 1p
 
 * ------------------------------------------------------------------------------
-* Clear released at 50 us, one packet of 2^-15 s from 100 us
+* Clock idle, clear released at 50 us, one packet of 2^-15 s from 100 us
 * ------------------------------------------------------------------------------
 
+* v_d also ramps with I_DIV here, so the step is taken from the whole bench.
 * Edges of 2^-29 s and times on binary fractions of a second, as the clock of
 * the whole circuit.
+Vclk    clk_src    0 0
+Rclk    clk_src    clk 1k
 Vclear  clear_src  0 pwl(0 {vdd} 50u {vdd} 50.001862645u 0)
 Rclear  clear_src  clear 1k
 Vpacket packet_src 0 pwl(0 0 100u 0 100.001862645u {vdd} 130.517578125u {vdd}
 +                        130.519440770u 0)
 Rpacket packet_src packet 1k
+
+xdut vdd 0 ibias clk packet clear below hebarr_analog
+Cbelow below 0 5f
+
+* The outputs start at half supply, where the CMFB holds them, as in the
+* arrhenius bench.
+.nodeset v(xdut.outp)={vdd/2} v(xdut.outn)={vdd/2}
 
 .option method=gear reltol=1e-4
 
@@ -42,17 +48,13 @@ Rpacket packet_src packet 1k
 * ------------------------------------------------------------------------------
 
 .control
-save @n.xdut.xqk5.nsg13_lv_nmos[ids] v(outp) v(outn)
+save @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids]
 tran 0.1u 250u 0 0.2u
-let isink = @n.xdut.xqk5.nsg13_lv_nmos[ids]
-let vd = v(outp) - v(outn)
+let isink = @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids]
 meas tran charge_fc integ isink from=95u to=140u
-meas tran vd_before find vd at=95u
-meas tran vd_after  find vd at=240u
 let packet_fc   = charge_fc*1e15
 let sink_na     = charge_fc/30.517578125u*1e9
-let step_v      = vd_after - vd_before
-print packet_fc sink_na step_v
+print packet_fc sink_na
 .endc
 
 .end

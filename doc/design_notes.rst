@@ -579,6 +579,15 @@ power analog_nw                  304        249        406
 No run of these benches, of packet or of arrhenius logs a transient operating point or a time step
 fault.
 
+**Packet bench bias.** The packet bench fed ibint from a bench source of 20 nA with 1 GOhm beside it,
+which drew another 0.87 nA from the integrator's bias diode at 0.87 V. The bench's sink then carried
+20.46 nA at typical, while the whole circuit's sink carried 19.51 nA (``signoff sim signoff/hebarr.toml
+whole --corner typical`` on commit 1b19c9b, the current of the sump steering device during a packet).
+The packet bench now takes its bias and I_DIV from the core through hebarr_analog, with the clock idle.
+``signoff sim signoff/hebarr.toml packet --corner CORNER`` then gives 19.52 nA at typical, 18.78 nA at
+slow_cold and 21.19 nA at fast_hot. v_d also ramps with I_DIV in that bench, so it no longer prints a
+step, and the settled step is the whole bench's.
+
 **Supply current.** The CMFB tails take 15 nA against 10 nA before, the input loop 10 nA plus I_DIV against
 twice I_DIV before, and the NMOS reference 5 nA more. The integrator was already at 170 nA against its
 110 to 150 nA budget. The power bench figures are in the table of rerun results above.
