@@ -101,6 +101,7 @@ plots: all
 	  $(SIGNOFF) sim $(CONFIG) arrhenius --corner $$corner --at vdd=1.2 --out $(PLOTS)/arrhenius_$$corner || exit 1; \
 	done
 	$(SIGNOFF) sim $(CONFIG) whole --corner typical --out $(PLOTS)/whole_typical
+	$(SIGNOFF) sim $(CONFIG) model --corner typical --out $(PLOTS)/model_typical
 	$(PYTHON) doc/plots.py $(PLOTS) doc
 
 signoff: all

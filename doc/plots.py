@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import hebarr_measure as measure  # noqa: E402
+import hebarr_model_fit as fit  # noqa: E402
 import post  # noqa: E402
 
 CORNERS = ["slow_cold", "typical", "fast_hot"]
@@ -80,7 +81,49 @@ def whole_plot(runs, target):
     plt.close(figure)
 
 
-PLOTS = {"arrhenius": arrhenius_plot, "whole": whole_plot}
+# ------------------------------------------------------------------------------
+# Week profile on the model
+# ------------------------------------------------------------------------------
+
+def model_parameters(folder):
+    """The model's parameters from the command file that the model bench wrote."""
+    values = {}
+    for line in Path(folder, "model_parameters.cf").read_text().split():
+        key, _, value = line.partition("=")
+        values[key.rpartition(".")[2]] = float(value)
+    return values
+
+
+def week_plot(runs, target):
+    folder = run_folder(Path(runs, "model_typical"), "model", "typical")
+    values = model_parameters(folder)
+    segments = fit.read_profile(ROOT / "tests" / "cases" / "week_profile.txt")
+    log = Path(folder, "vvp.log").read_text()
+    names = [f"week_count_after_{index + 1}" for index in range(len(segments))]
+    printed = fit.read_figures(log, names, "the model bench")
+    hours, temps, model_counts, closed_counts = [0.0], [segments[0][1]], [0.0], [0.0]
+    for index, segment in enumerate(segments):
+        seconds, first_c, last_c = segment
+        hours.append(hours[-1] + seconds / 3600)
+        temps.append(last_c)
+        model_counts.append(printed[names[index]])
+        closed_counts.append(fit.profile_count(segments[:index + 1], values["ENERGY_EV"],
+                                               values["I_DIV_25C_A"], values["Q_PACKET_C"]))
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [1, 2]})
+    top.plot(hours, temps, lw=0.8)
+    top.set_ylabel("T (C)")
+    top.set_title("Week profile at typical, model against the closed form")
+    bottom.plot(hours, [1e-6 * count for count in closed_counts], "-", lw=0.8, label="closed form")
+    bottom.plot(hours, [1e-6 * count for count in model_counts], "o", ms=3, label="model")
+    bottom.set_ylabel("count (millions)")
+    bottom.set_xlabel("time (h)")
+    bottom.legend()
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+PLOTS = {"arrhenius": arrhenius_plot, "whole": whole_plot, "week": week_plot}
 
 
 def main():

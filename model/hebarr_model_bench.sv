@@ -99,6 +99,7 @@ module hebarr_model_bench #(
         $fatal(1, "hebarr_model_bench: garbled segment '%s' in %s", line, path);
       model.run_segment(3600.0 * hours, first_c, last_c, $rtoi(60.0 * hours + 0.5) > 0 ? $rtoi(60.0 * hours + 0.5) : 1);
       segments = segments + 1;
+      $display("week_count_after_%0d = %0d", segments, model.reset_count);
     end
     $fclose(file);
     $display("week_segments = %0d", segments);
