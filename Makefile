@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hebarr.toml
 BUILD   := build
 
-.PHONY: all rtl layout picture test whole whole_plus3sigma bench devchar crossings signoff clean
+.PHONY: all rtl layout picture test whole whole_plus3sigma bench devchar crossings signoff clean flow
 
 all: rtl layout
 
@@ -27,6 +27,28 @@ $(BUILD)/rtl/hebarr_sequencer.vvp: $(RTL) rtl/hebarr_sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s hebarr_sequencer_cosim $^ $(CELL_LIBS) 2> $(BUILD)/rtl/iverilog.log || \
 	  { cat $(BUILD)/rtl/iverilog.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Logic through the stock flow
+# ------------------------------------------------------------------------------
+
+FLOW_HOME    ?= /opt/orfs/flow
+FLOW_ARGS    := DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=1
+FLOW_SOURCES := $(RTL) flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl
+FLOW_FINAL   := $(BUILD)/flow/results/ihp-sg13g2/hebarr_logic/base/6_final.odb
+
+flow: $(FLOW_FINAL)
+
+# The flow tracks its own steps but not its configuration, so every change
+# starts it afresh. Its lvs target fails as installed, and it stops at the
+# KLayout DRC of the final GDS.
+$(FLOW_FINAL): $(FLOW_SOURCES)
+	rm -rf $(BUILD)/flow
+	mkdir -p $(BUILD)/flow
+	/usr/bin/time -f 'flow cpu: %U s user, %S s system' -o $(BUILD)/flow/cpu.txt \
+	  $(MAKE) -C $(FLOW_HOME) $(FLOW_ARGS) finish drc > $(BUILD)/flow/flow.log 2>&1 || \
+	  { tail -40 $(BUILD)/flow/flow.log; rm -f $@; exit 1; }
+	cat $(BUILD)/flow/cpu.txt
 
 # ------------------------------------------------------------------------------
 # Layout
