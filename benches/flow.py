@@ -51,6 +51,7 @@ if {$category == "NULL" || $category == ""} {
   puts "markers DRC [$category getMarkerCount]"
 }
 check_antennas
+puts "clock gates [llength [get_cells -filter "ref_name == sg13g2_lgcp_1" *]]"
 """
 
 
@@ -68,7 +69,7 @@ def openroad(folder, name, script):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     odb, spef, lyrdb = flow.built_files(ROOT, [flow.FLOW_RESULTS / "6_final.odb",
                                                flow.FLOW_RESULTS / "6_final.spef",
                                                flow.FLOW_REPORTS / "6_drc.lyrdb"])
@@ -89,6 +90,9 @@ def main():
         if corner == "slow":
             route = flow.marker_count(text, "DRC")
             antenna = flow.antenna_violations(text)
+            # Synthesis must keep the count clock gate of the RTL
+            if flow.single(text, r"^clock gates (\d+)\s*$", "clock gate count") != 1:
+                raise MeasureError("the routed logic does not hold exactly one sg13g2_lgcp_1")
 
     rules, density = flow.klayout_items(lyrdb.read_text(errors="replace"))
 

@@ -120,7 +120,7 @@ def logic_power(folder):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     analog_nw, bias_nw = analog_power(folder)
     groups, fill_power, fill_cells = logic_power(folder)
     internal, switching, leakage, total = (1e9 * value for value in groups["Total"])
