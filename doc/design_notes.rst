@@ -733,6 +733,125 @@ V/s against 124.8 V/s, while the slopes at -20 C and 70 C differ by 1.3% and 0.7
 I_DIV within 1.3% of the schematic at all three temperatures, so the extra drop at 25 C in the whole run
 is not a DC shift of the core. The cause is open.
 
+1.8 Flow and power
+------------------
+
+The logic (hebarr_logic with the sequencer and the counter) goes through the stock OpenROAD flow for
+ihp-sg13g2, run from ``$FLOW_HOME`` with the settings of ``flow/config.mk`` and the constraints of
+``flow/constraint.sdc``. ``make flow`` empties build/flow, where the flow keeps all its outputs, and runs
+its ``finish`` and ``drc`` targets on one thread. The flow does not track its own configuration, so a
+changed setting left the old database in place until the target was made to start afresh. The flow's
+``lvs`` target fails as installed and is not run.
+
+The settings that differ from the platform's are listed below.
+
+============================== ================================ ==============================================
+Setting                        Value                            Reason
+============================== ================================ ==============================================
+CORNERS                        slow fast                        The flow repairs both corners, not one
+SLOW_LIB_FILES, FAST_LIB_FILES kit's slow_1p08V_125C and        The corners of the specification's slack rows
+                               fast_1p32V_m40C
+LIB_FILES                      kit's slow Liberty               Synthesis maps for the slow corner
+Derate (SDC)                   0.95 early, 1.05 late, cells     The specification's 5% derate
+                               and nets
+Clock (SDC)                    30517.578 ns, uncertainty        32.768 kHz
+                               0.2 ns setup, 0.05 ns hold
+HOLD_SLACK_MARGIN              0.1 ns                           Hold repair overfixes by 100 ps
+FILL_CELLS                     sg13g2_fill_1, sg13g2_fill_2     No decap cells, which leak 0.4 to 0.8 nW each
+CTS_CLUSTER_SIZE               8                                Liberty fanout limit of 8 on the tree too
+CTS_BUF_DISTANCE               100 um                           Root buffer spacing under the same limit
+CTS_BUF_LIST                   sg13g2_buf_2                     0.64 nW of internal power a buffer at the full
+                                                                clock rate, against 1.19 nW for buf_4
+MAKE_TRACKS                    0.48 um in x, 0.42 um in y on    The platform's tracks miss the cells' grid
+                               Metal1 to Metal5
+FASTROUTE_TCL                  layer adjustment 0.3             Routing capacity for the tracks above
+CORE_UTILIZATION               40%                              Small block, no congestion
+SYNTH_HDL_FRONTEND             slang                            SystemVerilog sources
+============================== ================================ ==============================================
+
+below has a maximum input delay of 5 us after the rising edge, because the comparator resolves within
+a few microseconds and the decision register samples on the falling edge. rst_n and limit have
+maximum input delays of 20% of the period and no hold check. rst_n is asynchronous, clear is released
+through two stages, and the count clock stays gated until a packet follows, so the release of the
+counter and alarm registers has no removal requirement. limit is quasi-static from the firmware's own
+clock. Outputs have 20% of the period and 10 fF. Synthesis keeps the instance of sg13g2_lgcp_1,
+although the platform lists that cell as dont_use, and both benches fail if the routed netlist does
+not hold exactly one.
+
+The routed block has 308 cells besides 1457 fill cells: 46 sg13g2_dfrbpq_1, the clock gate, 155
+combinational cells, 15 inverters, 20 clock buffers, 71 port and repair buffers and 2 hold buffers.
+The die is 135.6 um square with 4757 um2 of cells. ``make flow`` took 110.5 s user and 11.6 s system
+time in its last run, and 92.3 s plus 8.9 s in an earlier one.
+
+The flow bench (``signoff sim signoff/hebarr.toml flow --corner typical --out build/w/flow/flow1``)
+reads the DRC markers that the detailed router leaves in the final database, runs check_antennas on
+it and reads the KLayout report of the final GDS. It then times the database in one OpenSTA session
+for each corner, with the committed SDC, the flow's SPEF and the derate set again. Its figures are
+listed below.
+
+========================================== =========== ===========
+Figure                                     slow        fast
+========================================== =========== ===========
+Detailed-route DRC markers                 0
+Antenna violations (nets and pins)         0
+KLayout rule items, besides density        0
+KLayout density and coverage items         15
+Worst setup slack                          10258.8 ns  10258.7 ns
+Worst hold slack                           0.3891 ns   0.1338 ns
+========================================== =========== ===========
+
+The worst hold path at the fast corner runs from a count register to its own D input. The 15
+KLayout items are the global density and coverage rules of Activ, GatPoly, Metal1 to Metal5 and
+both top metals, which the block cannot meet without the chip's fill, so they are printed apart and
+not counted as violations. They are open until the block is placed in a chip with fill.
+
+**Parasitics at both corners.** The flow's extraction rules hold one set of wire parasitics, so both
+corners are timed with the same SPEF and not with maximum and minimum RC.
+
+**Dummy clock load.** report_check_types shows a min capacitance item on the tree's dummy load
+clkload0 at both corners, a buffer with no load on its output. It is not among the figures and is open.
+
+The power bench (``signoff sim signoff/hebarr.toml power --corner typical --out build/w/flow/power1``)
+runs the analog transient of the power deck at the corner over 32 whole clock periods, through the
+sign-off header and netlist, and reports the logic's power with OpenSTA on the routed database with
+the flow's SPEF and the kit's typ_1p20V_25C Liberty. The activities are set for one packet in 8 clock
+periods, as listed below, and every other net takes the activity that OpenSTA propagates.
+
+==================== ========================= ==========
+Net                  Transitions a clk period  Duty
+==================== ========================= ==========
+clk                  2 (its clock definition)  0.5
+below                0.25                      0.125
+Gated count clock    0.25                      0.0625
+count bit k          0.125 / 2^k               0.5
+rst_n, limit         0                         1, 0.5
+==================== ========================= ==========
+
+The logic power by group is listed below, in nW. The fill is included in the leakage, and the
+1457 fill cells carry none, because sg13g2_fill_1 and sg13g2_fill_2 hold no devices.
+
+============== ========== ========== ========== ==========
+Group          Internal   Switching  Leakage    Total
+============== ========== ========== ========== ==========
+Sequential     22.19      0.35       24.90      47.45
+Combinational  0.70       0.45       28.97      30.12
+Clock          8.60       5.06       4.24       17.90
+Total          31.50      5.86       58.11      95.47
+============== ========== ========== ========== ==========
+
+The analog part takes 309.92 nW with 24.0 nW of bias, so the total is 405.38 nW against the
+specification's 500 nW, and the logic stays within its 100 nW budget.
+
+**Logic over its budget.** The first routed block took about 108 nW at typical in a scratch OpenSTA
+session with the same activities. Hold repair had put 12 delay cells of 0.4 nW leakage each on the
+paths from limit and rst_n, whose minimum input delay of 0 ns met 0.3 to 0.9 ns of clock latency, and
+the tree used sg13g2_buf_4. The SDC now states that rst_n and limit have no hold requirement, and the tree
+takes sg13g2_buf_2, which gave the 95.47 nW above.
+
+**Delay buffers on the clock.** The tree still holds four delay buffers on clk that balance the
+ungated branch against the gated one, at the full clock rate. At 32.768 kHz that balance is not
+needed, and ``-delay_buffer_derate 0`` did not remove them. This is open.
+
 
 2 Crossings of the ranges
 =========================
