@@ -762,6 +762,8 @@ CTS_CLUSTER_SIZE               8                                Liberty fanout l
 CTS_BUF_DISTANCE               100 um                           Root buffer spacing under the same limit
 CTS_BUF_LIST                   sg13g2_buf_2                     0.64 nW of internal power a buffer at the full
                                                                 clock rate, against 1.19 nW for buf_4
+CTS_ARGS                       the stock arguments and          No delay buffers that match the ungated branch
+                               -no_insertion_delay              to the clock gate's insertion delay
 MAKE_TRACKS                    0.48 um in x, 0.42 um in y on    The platform's tracks miss the cells' grid
                                Metal1 to Metal5
 FASTROUTE_TCL                  layer adjustment 0.3             Routing capacity for the tracks above
@@ -778,10 +780,10 @@ clock. Outputs have 20% of the period and 10 fF. Synthesis keeps the instance of
 although the platform lists that cell as dont_use, and both benches fail if the routed netlist does
 not hold exactly one.
 
-The routed block has 308 cells besides 1457 fill cells: 46 sg13g2_dfrbpq_1, the clock gate, 155
-combinational cells, 15 inverters, 20 clock buffers, 71 port and repair buffers and 2 hold buffers.
-The die is 135.6 um square with 4757 um2 of cells. ``make flow`` took 110.5 s user and 11.6 s system
-time in its last run, and 92.3 s plus 8.9 s in an earlier one.
+The routed block has 301 cells besides 1474 fill cells: 46 sg13g2_dfrbpq_1, the clock gate, 155
+combinational cells, 16 inverters (two of them on the clock), 12 clock buffers and 71 port and repair
+buffers, of which 2 are hold buffers. The die is 135.6 um square with 4692 um2 of cells. ``make flow``
+took 109.3 s user and 10.8 s system time in its last run, and 92.3 s plus 8.9 s in an earlier one.
 
 The flow bench (``signoff sim signoff/hebarr.toml flow --corner typical --out build/w/flow/flow1``)
 reads the DRC markers that the detailed router leaves in the final database, runs check_antennas on
@@ -796,20 +798,22 @@ Detailed-route DRC markers                 0
 Antenna violations (nets and pins)         0
 KLayout rule items, besides density        0
 KLayout density and coverage items         15
-Worst setup slack                          10258.8 ns  10258.7 ns
-Worst hold slack                           0.3891 ns   0.1338 ns
+Worst setup slack                          10258.3 ns  10258.5 ns
+Worst hold slack                           0.3890 ns   0.1338 ns
 ========================================== =========== ===========
 
-The worst hold path at the fast corner runs from a count register to its own D input. The 15
-KLayout items are the global density and coverage rules of Activ, GatPoly, Metal1 to Metal5 and
-both top metals, which the block cannot meet without the chip's fill, so they are printed apart and
-not counted as violations. They are open until the block is placed in a chip with fill.
+The worst hold path at the fast corner runs from a count register to its own D input, and the worst
+removal path, from clear to the packet register, has 0.1565 ns. The 15 KLayout items are the global
+density and coverage rules of Activ, GatPoly, Metal1 to Metal5 and both top metals, which the block
+cannot meet without the chip's fill, so they are printed apart and not counted as violations. They
+are open until the block is placed in a chip with fill.
 
 **Parasitics at both corners.** The flow's extraction rules hold one set of wire parasitics, so both
 corners are timed with the same SPEF and not with maximum and minimum RC.
 
 **Dummy clock load.** report_check_types shows a min capacitance item on the tree's dummy load
-clkload0 at both corners, a buffer with no load on its output. It is not among the figures and is open.
+clkload0 at both corners, an inverter with no load on its output. It is not among the figures and is
+open.
 
 The power bench (``signoff sim signoff/hebarr.toml power --corner typical --out build/w/flow/power1``)
 runs the analog transient of the power deck at the corner over 32 whole clock periods, through the
@@ -828,29 +832,32 @@ rst_n, limit         0                         1, 0.5
 ==================== ========================= ==========
 
 The logic power by group is listed below, in nW. The fill is included in the leakage, and the
-1457 fill cells carry none, because sg13g2_fill_1 and sg13g2_fill_2 hold no devices.
+1474 fill cells carry none, because sg13g2_fill_1 and sg13g2_fill_2 hold no devices.
 
 ============== ========== ========== ========== ==========
 Group          Internal   Switching  Leakage    Total
 ============== ========== ========== ========== ==========
-Sequential     22.19      0.35       24.90      47.45
-Combinational  0.70       0.45       28.97      30.12
-Clock          8.60       5.06       4.24       17.90
-Total          31.50      5.86       58.11      95.47
+Sequential     22.15      0.36       24.90      47.41
+Combinational  0.70       0.45       28.97      30.11
+Clock          3.74       4.21       2.91       10.86
+Total          26.59      5.01       56.78      88.38
 ============== ========== ========== ========== ==========
 
-The analog part takes 309.92 nW with 24.0 nW of bias, so the total is 405.38 nW against the
-specification's 500 nW, and the logic stays within its 100 nW budget.
+The analog part takes 309.92 nW with 24.0 nW of bias, so the total is 398.30 nW against the
+specification's 500 nW, and the logic stays within its 100 nW budget. Leakage is about two thirds of
+the logic's power, and the sequential group takes 24.9 nW of it.
 
-**Logic over its budget.** The first routed block took about 108 nW at typical in a scratch OpenSTA
-session with the same activities. Hold repair had put 12 delay cells of 0.4 nW leakage each on the
-paths from limit and rst_n, whose minimum input delay of 0 ns met 0.3 to 0.9 ns of clock latency, and
-the tree used sg13g2_buf_4. The SDC now states that rst_n and limit have no hold requirement, and the tree
-takes sg13g2_buf_2, which gave the 95.47 nW above.
+**Logic over its budget.** The first routed block took about 108 nW in a scratch OpenSTA session
+with the typical Liberty and the same activities. Hold repair had put 12 delay cells of 0.4 nW leakage
+each on the paths from limit and rst_n, whose minimum input delay of 0 ns met 0.3 to 0.9 ns of clock
+latency, and the tree used sg13g2_buf_4. The SDC now states that rst_n and limit have no hold
+requirement, and the tree takes sg13g2_buf_2. The power bench then gave 95.47 nW for the logic and
+405.38 nW in all (the same command at typical, before the change below).
 
-**Delay buffers on the clock.** The tree still holds four delay buffers on clk that balance the
-ungated branch against the gated one, at the full clock rate. At 32.768 kHz that balance is not
-needed, and ``-delay_buffer_derate 0`` did not remove them. This is open.
+**Delay buffers on the clock.** The tree then still held four delay buffers on clk, at the full
+clock rate, that matched the ungated branch to the insertion delay of the clock gate.
+``-delay_buffer_derate 0`` left them in place. With ``-no_insertion_delay`` the tree has none, the
+clock group fell from 17.90 nW to 10.86 nW and the worst hold slack stayed at 0.1338 ns.
 
 
 2 Crossings of the ranges

@@ -58,4 +58,12 @@ export CTS_BUF_DISTANCE = 100
 # is about twice that of buf_2
 export CTS_BUF_LIST = sg13g2_buf_2
 
+# The stock arguments, and no delay buffers that match the ungated branch to
+# the clock gate's insertion delay. They ran at the full clock rate, and at
+# 32.768 kHz the skew they remove costs no slack.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                  -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                  -buf_list $(CTS_BUF_LIST) -no_insertion_delay
+
 export FASTROUTE_TCL = $(HEBARR_ROOT)/flow/fastroute.tcl
