@@ -42,8 +42,8 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(HEBARR_ROOT)/flow/make_tracks.tcl
 
-# The platform fills with decap cells as well, which leak about 0.4 nW each at
-# typical. The always-on budget takes fill cells alone.
+# The platform fills with decap cells as well, which leak 0.4 to 0.8 nW each
+# at typical. The always-on budget takes fill cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ------------------------------------------------------------------------------
