@@ -783,7 +783,8 @@ not hold exactly one.
 The routed block has 301 cells besides 1474 fill cells: 46 sg13g2_dfrbpq_1, the clock gate, 155
 combinational cells, 16 inverters (two of them on the clock), 12 clock buffers and 71 port and repair
 buffers, of which 2 are hold buffers. The die is 135.6 um square with 4692 um2 of cells. ``make flow``
-took 109.3 s user and 10.8 s system time in its last run, and 92.3 s plus 8.9 s in an earlier one.
+took 116.5 s user and 13.5 s system time in its last run, 130 s in all on one thread, and 90 s to
+122 s in five earlier runs with this or earlier settings.
 
 The flow bench (``signoff sim signoff/hebarr.toml flow --corner typical --out build/w/flow/flow1``)
 reads the DRC markers that the detailed router leaves in the final database, runs check_antennas on
