@@ -37,9 +37,10 @@ Rpacket packet_src packet 1k
 xdut vdd 0 ibias clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
-* The outputs start at half supply, where the CMFB holds them, as in the
-* arrhenius bench.
-.nodeset v(xdut.outp)={vdd/2} v(xdut.outn)={vdd/2}
+* The summing nodes and outputs start at half supply, where both
+* common-mode loops hold them, as in the linearity bench.
+.nodeset v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2} v(xdut.outp)={vdd/2}
++        v(xdut.outn)={vdd/2} v(xdut.xintegrator.vcm)={vdd/2}
 
 .option method=gear reltol=1e-4
 

@@ -586,7 +586,11 @@ whole --corner typical`` on commit 1b19c9b, the current of the sump steering dev
 The packet bench now takes its bias and I_DIV from the core through hebarr_analog, with the clock idle.
 ``signoff sim signoff/hebarr.toml packet --corner CORNER`` then gives 19.52 nA at typical, 18.78 nA at
 slow_cold and 21.19 nA at fast_hot. v_d also ramps with I_DIV in that bench, so it no longer prints a
-step, and the settled step is the whole bench's.
+step, and the settled step is the whole bench's. In the clean-clone sign-off run of commit 4c1e1b6 the
+operating point of that bench failed at typical under the planted fault of a fifth sink unit, and a
+transient operating point was used. The bench now starts the summing nodes, the outputs and vcm at half
+supply, as the linearity bench does, and the faulted runs converge at all three corners while the
+figures of the unfaulted runs are unchanged.
 
 **Supply current.** The CMFB tails take 15 nA against 10 nA before, the input loop 10 nA plus I_DIV against
 twice I_DIV before, and the NMOS reference 5 nA more. The integrator was already at 170 nA against its
