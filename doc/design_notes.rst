@@ -586,7 +586,7 @@ whole --corner typical`` on commit 1b19c9b, the current of the sump steering dev
 The packet bench now takes its bias and I_DIV from the core through hebarr_analog, with the clock idle.
 ``signoff sim signoff/hebarr.toml packet --corner CORNER`` then gives 19.52 nA at typical, 18.78 nA at
 slow_cold and 21.19 nA at fast_hot. v_d also ramps with I_DIV in that bench, so it no longer prints a
-step, and the settled step is the whole bench's. In the clean-clone sign-off run of commit 4c1e1b6 the
+step, and the settled step is the whole bench's. In the clean-clone sign-off run of commit 9401ee2 the
 operating point of that bench failed at typical under the planted fault of a fifth sink unit, and a
 transient operating point was used. The bench now starts the summing nodes, the outputs and vcm at half
 supply, as the linearity bench does, and the faulted runs converge at all three corners while the
