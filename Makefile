@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hebarr.toml
 BUILD   := build
 
-.PHONY: all rtl layout flow picture plots test whole whole_plus3sigma bench devchar crossings signoff clean
+.PHONY: all rtl layout flow picture plots noise test whole whole_plus3sigma bench devchar crossings signoff clean
 
 all: rtl layout flow
 
@@ -125,6 +125,11 @@ plots: all
 	$(SIGNOFF) sim $(CONFIG) whole --corner typical --out $(PLOTS)/whole_typical
 	$(SIGNOFF) sim $(CONFIG) model --corner typical --out $(PLOTS)/model_typical
 	$(PYTHON) doc/plots.py $(PLOTS) doc
+
+# Noise of the counted currents at the three corners, an estimate from .noise
+# for the datasheet, outside CI
+noise: all
+	$(SIGNOFF) sim $(CONFIG) noise --corner typical,slow_cold,fast_hot --out $(BUILD)/noise
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -22,37 +22,22 @@ Rbias    ibias    0      20g
 Cbias    ibias    0      1p
 
 * ------------------------------------------------------------------------------
-* I_DIV into the summing-node level
+* Core and integrator, each counted current into the summing-node level
 * ------------------------------------------------------------------------------
 
+* The core biases the integrator as in hebarr_analog, but its I_DIV goes into
+* a source of its own. Clear is released and both summing nodes are held, so
+* no DC current but the packet sink's reaches the sump source. The OTA outputs
+* then rest against a rail, which the cascoded sink does not see.
 Vsum     nsum     0      {vdd/2}
-Xcore    vdd 0 ibias nsum rep ibint x1 x1 hebarr_core
-
-* ibint diode, two 10 nA units
-Xint_a   ibint    ibint  vdd     vdd  sg13_lv_pmos w=0.5u  l=4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-Xint_b   ibint    ibint  vdd     vdd  sg13_lv_pmos w=0.5u  l=4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-
-* irep diode, self-cascoded
-Xrep_a   repmid   rep    vdd     vdd  sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xrep_b   rep      rep    repmid  vdd  sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* ------------------------------------------------------------------------------
-* Packet sink on, into the summing-node level
-* ------------------------------------------------------------------------------
-
-* Clear is released and both summing nodes are held, so no DC current but the
-* sink's reaches the sump source. The OTA outputs then rest against a rail,
-* which the cascoded sink does not see.
-Iib      ibint2   0      20n
-Rib      ibint2   0      1G
-Iirep    irep2    0      300p
 Vsump    nsump    0      {vdd/2}
 Vsumn    nsumn    0      {vdd/2}
 Vpacket  packet   0      {vdd}
 Vclear   clear    0      0
 Ccp      outp     0      5f
 Ccn      outn     0      5f
-Xint     vdd 0 ibint2 irep2 nsump nsumn outp outn packet clear hebarr_integrator
+Xcore    vdd 0 ibias nsum rep ibint x1 x1 hebarr_core
+Xint     vdd 0 ibint rep nsump nsumn outp outn packet clear hebarr_integrator
 
 * ------------------------------------------------------------------------------
 * Currents as voltages for .noise
