@@ -66,12 +66,17 @@ the run, that covers the finding in this project.
      - Clock power, leakage and decap fill of the logic take the total to 560 to 585 nW.
      - serious
      - Fill cells only, a clock-gated counter and a 100 nW logic budget taken from the routed database.
-     - power (logic part not built yet)
+     - power: 398.3 nW at typical, of which the routed logic takes 88.4 nW (56.8 nW leakage) with 1474
+       fill cells and no decap (clean-clone sign-off run of commit 9401ee2). The logic bench checks that
+       the count clock pulses once a packet and never while saturated.
    * - 9
      - A 32-bit count saturates after 69 days at the fast corner.
      - minor
      - A 40-bit count, with the limit compared against count[39:24].
-     - logic bench saturation case (not built yet)
+     - logic bench: the count is preloaded near the top, holds at all ones over four packets with
+       overflow high and never wraps, and a carry from 0x7ffffffffd reaches bit 39 (0 failures in the
+       run of commit 9401ee2). At 3390 packets a second at fast_hot and 70 C the count fills after
+       10.3 years.
    * - 10
      - An integrator OTA with a 40 nA tail delivers at most 20 nA at each output, no more than a packet
        needs. With packet mirrors 10% high and the tail 10% low, about 120 fC is lost in each packet, the
@@ -110,7 +115,8 @@ results table gives the figures of the last sign-off run.
      - minor
      - The sink's drains swung 0.35 V to 0.7 V above its reference diode. It is cascoded and its
        reference is fed from whole 10 nA units.
-     - packet (packet.sink_na at each corner), whole (packet step against 2 Q_snk / C_F)
+     - packet (the packet_charge row, 18 nA to 22 nA, with the sink biased from the core), whole (packet
+       step against 2 Q_snk / C_F), model (Q_snk from the packet bench's circuit)
    * - 13
      - The CMFB held the shorted summing nodes at vcmo during clear while the input loop balanced 30 to
        50 mV lower, so each release of clear moved v_d by about 80 mV over about 2 ms.

@@ -1,0 +1,504 @@
+=========================
+Hebarr Shelf-Life Monitor
+=========================
+
+1 Description
+=============
+
+Hebarr is a shelf-life monitor for the always-on domain of a low-power microcontroller in cold-chain
+tags. Subthreshold currents of sg13_lv PMOS devices in a log-antilog translinear divider form a current
+I_DIV whose temperature law is an Arrhenius rate with an activation energy of 0.307 eV. A fully
+differential integrator accumulates I_DIV on 3 pF cap_cmim feedback capacitors, a StrongARM comparator
+decides at each rising edge of a 32.768 kHz clock, and the sequencer removes the charge again in packets
+of 20 nA for one clock period. The number of packets is the emulated reaction's progress. A 40-bit
+counter holds it, and an alarm is raised when its upper 16 bits reach a limit set on pins.
+
+The IP is built in IHP SG13G2 with sg13_lv devices for a supply of 1.08 V to 1.32 V and a temperature
+range of -20 C to 70 C. The principle follows T. Hirose et al., "Watch-Dog Circuit for Quality Guarantee
+with Subthreshold MOSFET Current", IEICE Transactions on Electronics, vol. E87-C, no. 11, 2004, sections
+2.1 and 2.3.
+
+2 Block diagram
+===============
+
+The blocks and their connections are shown below. The tap string and the divider form the drawn core,
+hebarr_core. The integrator, comparator and logic are placed beside it.
+
+::
+
+   ibias --> hebarr_taps --vg1 vg2 vcas--> hebarr_divider --sump irep--> hebarr_integrator --outp outn--> hebarr_comparator
+                |  ibint                                                  ^       ^                              | below
+                +---------------------------------------------------------+       |                              v
+   clk ----------------------------------------------------------------> packet clear <------- hebarr_logic --> count, alarm
+
+3 Pins
+======
+
+The pins of the analog part, hebarr_analog, are listed below. Digital pins swing from vss to vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+   * - ibias
+     - input
+     - 20 nA into the pin from the microcontroller's bias, independent of temperature
+   * - clk
+     - input
+     - 32.768 kHz clock
+   * - packet
+     - input
+     - Asserted for one clock period to remove one charge packet
+   * - clear
+     - input
+     - Asserted while reset is asserted, shorts the feedback capacitors
+   * - below
+     - output
+     - Asserted when v(outp) - v(outn) was below zero at the last rising clock edge
+
+The pins of the logic, hebarr_logic, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 32.768 kHz clock, the same as the analog part's
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - below
+     - input
+     - Comparator decision from hebarr_analog
+   * - limit[15:0]
+     - input
+     - Alarm limit, compared with count[39:24]
+   * - packet, clear
+     - output
+     - To hebarr_analog
+   * - count[39:0]
+     - output
+     - Number of packets since reset, saturating at all ones
+   * - alarm
+     - output
+     - Asserted once count[39:24] reaches limit, held until rst_n is asserted
+   * - overflow
+     - output
+     - Asserted while the count is saturated
+
+4 Operation
+===========
+
+4.1 Charge balance
+------------------
+
+I_DIV is sourced into the summing node sump through a PMOS cascode, and a replica of it is sunk from
+sumn, so the differential output v_d = v(outp) - v(outn) falls at 2 I_DIV / C_F. While packet is asserted,
+a 20 nA sink draws charge from sump and a 20 nA source feeds sumn, which raises v_d by 2 Q_snk / C_F, where
+Q_snk is the sink's charge over one period. The integrator keeps integrating I_DIV during a packet, so no
+charge is lost. When idle, both packet currents are steered to the rails, so their mirrors never turn
+off.
+
+An input common-mode loop holds the summing nodes at vcmi and removes every net common-mode charge
+through the sink on sumn. Over whole cycles the charge balance of sump alone therefore sets the count,
+which is the charge of I_DIV divided by Q_snk. The replica, the packet source and C_F shape only the
+waveform. An output common-mode loop holds the outputs at vcmo.
+
+4.2 Sequencer timing
+--------------------
+
+The comparator resolves just after each rising clock edge. The decision is registered at the falling
+edge, and a packet runs from the next rising edge to the one after. Decisions are ignored while a packet
+runs and at the edge that ends it, so at most one packet comes in three periods and the loop carries up
+to 6.7 nA. Comparator offset and metastability move the window of v_d or delay a packet by one period,
+and never change the long-run count.
+
+After rst_n is released, clear stays asserted for two rising clock edges and falls at a rising edge, so
+the first period after reset is whole.
+
+4.3 Count and alarm
+-------------------
+
+The counter's clock is gated by the kit's sg13g2_lgcp_1, so the 40 count registers toggle only at the
+rising edge that starts a packet. The count saturates at all ones and never wraps, and overflow is then
+asserted. The alarm register is clocked by clk. It is set when count[39:24] is at or above limit and
+stays set until rst_n is asserted. A limit of zero therefore asserts the alarm in the first period after
+reset.
+
+At 25 C and the typical corner a packet comes every 3.14 ms in the whole bench, so one step of
+count[39:24] (2^24 packets) takes about 15 hours, and the count saturates after about 110 years.
+
+5 Electrical characteristics
+============================
+
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 9401ee2. The
+corners are typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff,
+1.32 V, 70 C, bcs passives). The core is simulated as drawn and extracted with its capacitance, and the
+integrator and comparator as schematics with estimated wire loads. A row whose figure is given at one
+corner is stated at that corner alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 14 14 20
+
+   * - Parameter
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Emulated energy, 1.08 V to 1.32 V (eV)
+     - 0.26095 to 0.35305
+     - 0.300
+     - 0.324
+     - 0.270 to 0.271
+     - extracted core
+   * - Emulated energy, stretch (eV)
+     - 0.29165 to 0.32235
+     - 0.300
+     - 0.324
+     - 0.270 to 0.271
+     - extracted core, missed
+   * - Slope change, 1.08 V to 1.32 V at 25 C (%)
+     - 5 at most
+     - 0.19
+     - 0.43
+     - 0.03
+     - extracted core
+   * - I_DIV spread at 25 C, sigma/mean of 30 samples (%)
+     - 25 at most
+     - 8.0
+     -
+     -
+     - extracted core
+   * - OTA DC gain, worst of v_d = 0 and 0.6 V (dB)
+     - 60 at least
+     - 60.7
+     - 60.2
+     - 60.7
+     - schematic
+   * - OTA differential phase margin (deg)
+     - 60 at least
+     - 75.5
+     - 75.8
+     - 75.4
+     - schematic
+   * - OTA common-mode phase margin (deg)
+     - 50 at least
+     - 66.3
+     - 59.3
+     - 67.8
+     - schematic
+   * - Slope linearity, 0 to 0.6 V (%)
+     - 3 at most
+     -
+     - 11.8
+     -
+     - extracted core, missed
+   * - Whole circuit, 25 C slope off the line (%)
+     - 5 at most
+     - 4.74
+     - 4.91
+     - 0.81
+     - extracted core
+   * - Whole circuit, fewest packets at any temperature
+     - 2 at least
+     - 2
+     - 2
+     - 2
+     - extracted core
+   * - Power at 1.2 V and 25 C (nW)
+     - 500 at most
+     - 398.3
+     -
+     -
+     - extracted core, routed logic
+   * - Loop phase margin, worst of log and input common-mode loops (deg)
+     - 45 at least
+     - 68.2
+     - 79.4
+     - 64.5
+     - extracted core
+   * - Start-up to I_DIV within 2% and common mode within 20 mV (ms)
+     - 10 at most
+     - 0.41
+     - 3.93
+     - 0.22
+     - extracted core
+   * - Model slope against the transistors (%)
+     - 5 at most
+     - 2.21
+     - 2.64
+     - 2.32
+     - model
+   * - Model week count against the closed form (%)
+     - 3 at most
+     - 1.9e-5
+     - 2.4e-5
+     - 1.6e-5
+     - model
+   * - Logic bench failures
+     - 0
+     - 0
+     -
+     -
+     - RTL and model
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - Routing violations
+     - 0
+     - 0
+     -
+     -
+     - routed logic
+   * - Setup and hold slack, worst of slow and fast Liberty with 5% derate (ns)
+     - 0 at least
+     - 10258.3 and 0.134
+     -
+     -
+     - routed logic
+   * - Packet sink on sump, mean over one period (nA)
+     - 18 to 22
+     - 19.5
+     - 18.8
+     - 21.2
+     - extracted core
+   * - Comparator wrong decisions, inputs down to 2 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+
+The whole bench gives the operating figures below in the same run. The packet step is the settled step
+of v_d at each packet, and the headroom is each output's smallest distance from a rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Idle slope of v_d at -20, 25 and 70 C (V/s)
+     - 15.7, 123.0, 611.4
+     - 4.31, 39.6, 222.2
+     - 62.5, 408.6, 1655.5
+   * - Packet step at 25 C (V)
+     - 0.389
+     - 0.347
+     - 0.448
+   * - Output headroom (mV)
+     - 396
+     - 351
+     - 426
+   * - Summing-node common-mode excursion (mV)
+     - 15.7
+     - 11.2
+     - 19.8
+   * - Power of the analog part with its bias (nW)
+     - 309.9
+     -
+     -
+
+The logic's 88.4 nW is taken by OpenSTA's report_power from the routed database with its parasitics and
+the typical Liberty, with one packet in eight clock periods. It holds 56.8 nW of leakage, 26.6 nW of
+internal power and 5.0 nW of switching power. The 1474 fill cells hold no devices.
+
+6 Typical curves
+================
+
+The curves below were drawn by ``make plots``, which runs the arrhenius bench at 1.2 V and the whole and
+model benches at typical, each through ``signoff sim``, and then doc/plots.py.
+
+The integrator's ramp slope follows one Arrhenius line at each corner. The slope of each fit gives the
+emulated energy in the legend.
+
+.. image:: arrhenius.png
+
+The whole circuit at typical and 25 C ramps v_d down at 2 I_DIV / C_F and raises it by one packet step
+when the comparator finds it below zero. Clear is released at the start of the run.
+
+.. image:: whole.png
+
+The model steps the week profile of the test cases in whole charge packets, and its count follows the
+closed-form integral of its rate equation.
+
+.. image:: week.png
+
+7 Noise
+=======
+
+ngspice has no periodic noise analysis, so the noise of the clocked loop is not simulated. The figures
+below are an estimate from ``.noise`` at the operating point, made by ``make noise`` on commit d823546.
+The count is the charge of I_DIV on sump over the charge of the packet sink, so the bench takes the
+current noise of those two currents, each into a source at the summing-node level, with the core biasing
+the integrator as in the product. The relative noise of a one-hour mean weights the spectrum by the sinc
+function of a one-hour average, from 1 uHz to 16.4 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 14
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+   * - I_DIV at the corner's temperature (pA)
+     - 188
+     - 7.18
+     - 2219
+   * - I_DIV noise density at 1 Hz (fA/sqrt(Hz))
+     - 150
+     - 6.8
+     - 1552
+   * - I_DIV noise density at 1 kHz, over that of 2 q I_DIV
+     - 8.2
+     - 3.2
+     - 27.9
+   * - I_DIV relative noise of a one-hour mean (ppm)
+     - 1756
+     - 1940
+     - 1550
+   * - Packet sink noise density at 1 Hz (pA/sqrt(Hz))
+     - 10.5
+     - 11.0
+     - 10.0
+   * - Packet sink relative noise of a one-hour mean (ppm)
+     - 1192
+     - 1299
+     - 1050
+
+Both are flicker noise at low frequency and stay near 0.2% of a one-hour mean. The sink's charge counts
+only while a packet runs, and the figure takes it as always on. The noise of the integrator OTA and the
+comparator was not estimated. It moves the level of v_d at which a packet starts, which shifts the window
+and not the long-run count (section 4.2).
+
+8 Model
+=======
+
+The real-number model (model/hebarr_model.sv) stands for the divider, integrator and comparator in
+Icarus. The equations are listed below, with T in kelvin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 60
+
+   * - Quantity
+     - Model
+   * - Divider current
+     - I_DIV(T) = I_DIV,25 exp(-(E_A / k) (1/T - 1/T_25))
+   * - Idle ramp
+     - dv_d/dt = -G 2 I_DIV(T) / C_F
+   * - Packet
+     - v_d rises by G 2 Q_snk / C_F over the period with packet high
+   * - Clear and clipping
+     - v_d is held at 0 while clear is high, and limited to V_D,low and V_D,high
+   * - Decision
+     - below is set just after each rising clock edge to v_d + V_OS < 0
+   * - Long records
+     - The count over an interval is the charge of I_DIV over Q_snk, with the fraction carried on
+
+The model bench takes every parameter from block runs at the corner it runs at. The parameters of the
+clean-clone run of commit 9401ee2 are listed below. G is the ratio of the ramp slope to 2 I_DIV / C_F at
+25 C, and the model's slopes at -20 C and 70 C are compared with the transistor ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 14
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+   * - E_A (eV)
+     - 0.3013
+     - 0.3267
+     - 0.2692
+   * - I_DIV,25 from the fit (pA)
+     - 192.5
+     - 68.3
+     - 562.1
+   * - C_F (pF)
+     - 3.005
+     - 3.305
+     - 2.705
+   * - G
+     - 1.024
+     - 1.031
+     - 1.018
+   * - Q_snk (fC)
+     - 595.8
+     - 573.3
+     - 646.7
+   * - V_OS (mV)
+     - -0.13
+     - 0.00
+     - 0.00
+   * - Week count, 168 h
+     - 111939960
+     - 40698536
+     - 308954740
+
+9 Layout
+========
+
+The core (taps and divider) is drawn by layout/hebarr_core.py with the kit's PCells and measures
+236.2 um by 124.6 um (29443 um2). The generators, anti-log and replica PMOS form one common-centroid
+array with dummies at the ends, the two log groups are interdigitated with dummies, and every PMOS sits in
+the n-well of its own source node with its own tie. DRC shows no error and LVS matches 124 devices and
+8 ports. The integrator, comparator and logic are not drawn yet. The routed logic, from the stock
+OpenROAD flow with sg13g2_stdcell, holds 1474 fill cells and no decap.
+
+.. image:: hebarr_core_layout.png
+
+10 Not yet met
+==============
+
+The items below stand on the sign-off's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 64
+
+   * - Item
+     - State
+   * - Linearity
+     - 11.8% at slow_cold against 3%. The CMFB senses the outputs on the n-wells of PMOS pairs, whose
+       body effect is not odd about vcmo, so the output common mode rises by 9 to 12 mV from v_d = 0 to
+       0.6 V. The input loop returns that charge through sumn alone, which bends the ramp. Three
+       recorded CMFB arrangements did not remove it.
+   * - Ramp slope
+     - The ramps run 1.0% to 5.2% faster than 2 I_DIV / C_F, against a target of 3%, from the same
+       common-mode rise.
+   * - Energy, stretch
+     - 0.270 eV at fast_hot and 0.324 eV at slow_cold against 0.307 eV within 5%. The energy follows
+       V_X, which moves by 8.5% between ss and ff.
+   * - Packet sink
+     - 19.5, 18.8 and 21.2 nA against a design value of 20 nA. The spread follows ibint.
+   * - Window at fast_hot
+     - The packet step with bcs capacitors is 0.44 to 0.48 V, above the plan's 0.45 V top of the window.
+       The outputs keep 426 mV or more of headroom there.
+   * - OTA gain at a crossing
+     - 53.6 dB at v_d = 0.6 V at ff, 1.08 V and 70 C, against 60 dB.
+   * - Whole-bench CPU time
+     - 0.47 to 1.29 s a clock period in CI, against an aim of 0.25 s.
+   * - Flow checks
+     - The flow's 15 global density and coverage items are met only inside a chip with its fill, both
+       corners are timed with one RC extraction, and the clock tree's dummy load has a minimum
+       capacitance item.

@@ -6,7 +6,7 @@ an activation energy of 0.307 eV. A fully differential integrator accumulates th
 comparator clocked at 32.768 kHz decides, and a sequencer removes the charge in fixed packets of
 20 nA for one clock period and counts them. Firmware reads the count, so it knows how much of a product's
 life its thermal history has used. The process is IHP SG13G2, the supply 1.08 V to 1.32 V and the
-temperature range -20 C to 70 C.
+temperature range -20 C to 70 C. The datasheet is doc/datasheet.rst.
 
 The principle follows T. Hirose et al., "Watch-Dog Circuit for Quality Guarantee with Subthreshold MOSFET
 Current", IEICE Transactions on Electronics, vol. E87-C, no. 11, 2004, sections 2.1 and 2.3, and
@@ -19,7 +19,7 @@ translated from Japanese), System LSI Workshop 2005.
  ibias --> hebarr_taps --vg1 vg2 vcas--> hebarr_divider --idiv_src irep--> hebarr_integrator --outp outn--> hebarr_comparator
               |  ibint                                                     ^      ^                              | below
               +------------------------------------------------------------+      |                              v
- clk ---------------------------------------------------------------------> packet clear <-- hebarr_sequencer --> count
+ clk ---------------------------------------------------------------------> packet clear <-- hebarr_logic --> count, alarm
 ```
 
 | Block | File | Function |
@@ -34,7 +34,10 @@ translated from Japanese), System LSI Workshop 2005.
 | hebarr_integrator | cells/hebarr_integrator.sp | 3 pF cap_cmim pair, packet steering, clear switches, drivers |
 | hebarr_comparator | cells/hebarr_comparator.sp | StrongARM latch with a 0.3/0.5 um input pair and a NOR SR latch |
 | hebarr_analog | cells/hebarr_analog.sp | The analog top level that the benches include |
-| hebarr_sequencer | rtl/hebarr_sequencer.sv | Decision register, packet timing and 40-bit packet counter; the decision taken at the edge that ends a packet is dropped |
+| hebarr_sequencer | rtl/hebarr_sequencer.sv | Reset release, decision register and packet timing; the decision taken at the edge that ends a packet is dropped |
+| hebarr_counter | rtl/hebarr_counter.sv | 40-bit saturating packet count on a clock gated by sg13g2_lgcp_1, limit alarm and overflow |
+| hebarr_logic | rtl/hebarr_logic.sv | The logic top level, routed by the OpenROAD flow |
+| hebarr_model | model/hebarr_model.sv | Real-number model of the divider, integrator and comparator, with parameters from block runs |
 
 The ports of hebarr_analog are listed below.
 
@@ -47,13 +50,27 @@ The ports of hebarr_analog are listed below.
 | clear | input | High while reset is asserted, shorts the feedback capacitors |
 | below | output | High when v(outp) - v(outn) was below zero at the last rising clock edge |
 
+The ports of hebarr_logic are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 32.768 kHz, the analog part's clock |
+| rst_n | input | Asynchronous reset, active low |
+| below | input | The analog part's decision |
+| limit[15:0] | input | Alarm limit, compared with count[39:24] |
+| packet, clear | output | To the analog part |
+| count[39:0] | output | Packets since reset, saturating at all ones and never wrapping |
+| alarm | output | High once count[39:24] reaches limit, until rst_n falls |
+| overflow | output | High while the count is saturated |
+
 ## 2 Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit b840722, at the
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 9401ee2, at the
 corners of the locked limits: typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives)
 and fast_hot (ff, 1.32 V, 70 C, bcs passives). The core (taps and divider) was drawn, extracted with its
-capacitance and simulated as extracted in every row. The integrator and comparator are schematics with
-estimated wire loads, so the rows that use them are marked "extracted core". No model exists yet. Met
+capacitance and simulated as extracted in every row that uses it. The integrator and comparator are
+schematics with estimated wire loads, and signoff reports such rows as met on the schematic. The table
+marks them "extracted core". The model's parameters come from the same block runs at each corner. Met
 means met at every corner that the row names.
 
 | Row | Limit | Figure | Source | Status |
@@ -63,55 +80,66 @@ means met at every corner that the row names.
 | supply | 5% at most | 0.19% typical, 0.43% slow_cold, 0.03% fast_hot | extracted core | met |
 | mismatch | sigma/mean 25% at most | 8.0% over 30 samples at 25 C | extracted core | met |
 | ota_gain | 60 dB at least | 60.7, 60.2 and 60.7 dB (worst of v_d = 0 and 0.6 V) | schematic | met |
-| ota_phase_margin | 60 degrees at least | 75.4 to 75.8 degrees | schematic | met |
+| ota_phase_margin | 60 degrees at least | 75.5, 75.8 and 75.4 degrees | schematic | met |
 | ota_cm_phase_margin | 50 degrees at least | 66.3, 59.3 and 67.8 degrees (worst of v_d = 0 and 0.6 V) | schematic | met |
-| linearity | 3% at most | 11.8% at slow_cold | schematic | missed, pending |
+| linearity | 3% at most | 11.8% at slow_cold | extracted core | missed, pending |
 | function_typical | 5% at most | 4.74% | extracted core | met |
 | function | 5% at most | 4.74% typical, 4.91% slow_cold, 0.81% fast_hot | extracted core | met |
 | packets_typical | 2 at least | 2 (at -20 C; 4 at 25 C and 70 C) | extracted core | met |
 | packets | 2 at least | 2 at every corner | extracted core | met |
-| power | 500 nW at most | 310 nW for the analog part with its bias at typical; logic not routed | extracted core | pending |
+| power | 500 nW at most | 398.3 nW at typical: analog 309.9 nW with its bias, logic 88.4 nW | extracted core and routed logic | met |
 | loop_phase_margin | 45 degrees at least | 68.2, 79.4 and 64.5 degrees (log loop and input common-mode loop) | extracted core | met |
 | startup | 10 ms at most | 0.41, 3.93 and 0.22 ms | extracted core | met |
-| model_slope, model_week | 5%, 3% | none | model | not built, pending |
-| logic_failures, logic_unknown | 0 | none | RTL | not built, pending |
-| flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | none | routed netlist | not built, pending |
+| model_slope | 5% at most | 2.21%, 2.64% and 2.32% | model against the extracted core | met |
+| model_week | 3% at most | 1.9e-5%, 2.4e-5% and 1.6e-5% | model | met |
+| logic_failures | 0 | 0 failed checks of 40090, in two model cases | RTL and model | met |
+| logic_unknown | 0 | 0 unknown outputs in 797 samples | RTL | met |
+| flow_violations | 0 | 0 routed DRC and antenna violations, 0 KLayout rule items | routed logic | met |
+| setup_slack | 0 ns at least | 10258.3 ns, worst of slow and fast with 5% derate | routed logic | met |
+| hold_slack | 0 ns at least | 0.134 ns, worst of slow and fast with 5% derate | routed logic | met |
 
 The project's own rows are listed below, from the same run.
 
 | Configuration | Row | Limit | Figure | Status |
 |---|---|---|---|---|
+| hebarr | packet_charge | 18 nA to 22 nA | 19.5, 18.8 and 21.2 nA | met |
 | hebarr | comparator_decisions | 0 wrong decisions | 0 at every corner | met |
 | core | core_energy, the core alone with its outputs held at vdd/2 | 0.26095 to 0.35305 eV | 0.269 eV worst, at fast_hot | met |
-| core | DRC, LVS, extraction | no error, match | no error, match | met |
+| core | DRC, LVS, extraction | no error, match | no error, 124 devices and 8 ports match | met |
+
+The power bench takes the logic's power from OpenSTA's report_power on the routed database with its
+parasitics and the typical Liberty, with the activity of one packet in eight clock periods. Of the
+88.4 nW, 56.8 nW is leakage, 26.6 nW internal and 5.0 nW switching. The 1474 fill cells hold no devices
+and add nothing. The analog part is the mean supply and bias power of a transient over 32 clock periods.
 
 The core measures 236.2 um by 124.6 um, 29443 um2. Its picture, drawn by `make picture`, is
-doc/hebarr_core_layout.png. The planted faults, a swapped comparator input pair and a generator drawn at
-half its length, were caught by the comparator row and by LVS.
+doc/hebarr_core_layout.png. The four planted faults were caught: a swapped comparator input pair by
+comparator_decisions, a fifth packet sink unit by packet_charge, the decision register clocked on the
+rising edge by logic_failures, and a generator drawn at half its length by LVS.
 
-The whole circuit, with the sequencer in d_cosim, gave the figures below in the same run. The packet
-step is the settled step of v_d at each packet, against 2 Q_snk / C_F from the sump sink's charge and
-the corner's measured C_F.
+The whole circuit, with the logic in d_cosim, gave the figures below in the same run. The packet step is
+the settled step of v_d at each packet, against 2 Q_snk / C_F from the sump sink's charge and the
+corner's measured C_F.
 
 | Corner | Idle slope at -20, 25, 70 C (V/s) | Headroom (mV) | Summing-node excursion (mV) | Step against 2 Q_snk / C_F | CPU a period (s) |
 |---|---|---|---|---|---|
-| typical | 15.7, 123.0, 611.4 | 396 | 15.7 | -1.0% to -2.0% | 0.37 to 0.39 |
-| slow_cold | 4.31, 39.6, 222.2 | 351 | 11.2 | -0.7% to -2.4% | 0.31 to 0.33 |
-| fast_hot | 62.5, 408.6, 1655.5 | 426 | 19.8 | -0.7% to -1.8% | 0.71 to 0.82 |
+| typical | 15.7, 123.0, 611.4 | 396 | 15.7 | -1.0% to -2.0% | 0.54 to 0.60 |
+| slow_cold | 4.31, 39.6, 222.2 | 351 | 11.2 | -0.7% to -2.4% | 0.47 to 0.52 |
+| fast_hot | 62.5, 408.6, 1655.5 | 426 | 19.8 | -0.7% to -1.8% | 1.08 to 1.29 |
 
-The arrhenius bench's ramps run 3.1% to 5.2% faster than 2 I_DIV / C_F, with I_DIV taken from a second
-core in the same deck. The output common mode rises by a few millivolts over a ramp, and the input
+The arrhenius bench's ramps run 1.0% to 5.2% faster than 2 I_DIV / C_F, with I_DIV taken from a second
+core in the same deck. The output common mode rises by 9 to 12 mV from v_d = 0 to 0.6 V, and the input
 common-mode loop returns that charge through sumn alone. The same fault sets the linearity row. Both
 stand on the pending list, with the crossing at ff, 1.08 V and 70 C, where the OTA's gain at
 v_d = 0.6 V is 53.6 dB (`make crossings`, design notes section 2).
 
-`.ci/run` on that clean clone took 15 min 26 s of wall time on 8 cores and 45.4 min of CPU time (user
-2705 s plus system 17 s, from /usr/bin/time). An earlier clean-clone run of commit 4648b61, with the same
-figures but for the mismatch row (8.0% there too), took 19 min 35 s and 55.6 min of CPU on a busier
-machine, so the CPU time a clock period varies by about 25% with load. The whole bench at slow_cold and
--20 C is the longest single run, 13 to 17 min of CPU. No run was made on two cores. From the CPU time, such a machine should
-need about 30 to 40 min of wall time, within CI's 120 min, and the CPU time stays under the 100 min
-budget.
+`.ci/run` on that clean clone took 27 min 30 s of wall time on 8 cores and 77.3 min of CPU time (user
+4595 s plus system 42 s, from /usr/bin/time), while other simulations shared the machine. The CPU time a
+clock period of the whole bench was about half again as long as in an earlier run on a quieter machine
+(0.31 to 0.39 s at typical and slow_cold), so the CPU time varies with load. The whole bench at slow_cold
+and -20 C is the longest single run, 20 min of CPU here. No run was made on two cores. From the CPU time,
+such a machine should need about 40 to 50 min of wall time, within CI's 120 min, and the CPU time stays
+under the 100 min budget.
 
 ## 3 Device characterisation
 
@@ -144,36 +172,43 @@ spanning string that keeps the fed diodes' current constant at the fast corner.
 ## 4 Set-up and use
 
 The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog 13, Python 3 with pytest (which `make test` installs where it is missing) and a Python with the
-klayout module in `$PYTHON_EXE` for the layout. `signoff` is the project's sign-off. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending
+Verilog 13 (`iverilog` and `vvp`), OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys, Python 3.11
+or later with pytest (which `make test` installs where it is missing) and a Python with the klayout module
+in `$PYTHON_EXE` for the layout. `signoff` is the project's sign-off. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending
 list, signoff/pending.
 
 On a fresh machine, these two commands do all the set-up:
 
 ```
-make whole      # builds the sequencer and the core's GDS, runs the whole circuit at the typical corner
-make test       # the measurement tests
+make whole      # builds the logic, the core's GDS and the routed logic, runs the whole circuit at typical
+make test       # the measurement and model tests
 ```
 
 `make bench BENCH=arrhenius CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the
 whole sign-off. `make layout` draws build/layout/hebarr_core.gds and `make picture` draws
-doc/hebarr_core_layout.png from it. `make crossings` runs each block's shortest bench at the crossings of
-the specification's ranges (benches/crossings.toml), and `make whole_plus3sigma` runs the whole circuit at
-fast_hot with I_DIV raised by three sigma. Neither runs in CI, and the design notes keep their results.
-`.ci/run` installs what it uses, runs the tests, builds the sequencer and the layout and runs
-`signoff run` on every configuration in signoff/: hebarr.toml for every locked row on the extracted core,
-and core.toml for the drawn core's DRC, LVS and its own energy row.
+doc/hebarr_core_layout.png from it. `make flow` runs the logic through the stock OpenROAD flow into
+build/flow, and `make logic` runs the self-checking logic bench and the reset test. Outside CI, `make
+crossings` runs each block's shortest bench at the crossings of the specification's ranges
+(benches/crossings.toml), `make whole_plus3sigma` runs the whole circuit at fast_hot with I_DIV raised by
+three sigma, `make noise` runs the noise estimate and `make plots` draws the datasheet's curves (it
+installs matplotlib where it is missing). The design notes and the datasheet keep their results.
+`.ci/run` installs what it uses, runs the tests, builds the logic, the layout and the routed logic, and
+runs `signoff run` on every configuration in signoff/: hebarr.toml for every locked row, and core.toml
+for the drawn core's DRC, LVS and its own energy row.
 
 ## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit for each block |
-| rtl/ | Sequencer in SystemVerilog and its d_cosim wrapper |
+| rtl/ | Sequencer, counter and logic top level in SystemVerilog, and the d_cosim wrapper |
+| model/ | Real-number model and the model bench's Icarus testbench |
+| tb/ | Self-checking logic testbench and the reset test |
+| flow/ | Configuration and constraints of the stock OpenROAD flow |
 | benches/ | ngspice decks, one for each bench of the sign-off configuration, and the whole-circuit runner |
-| measure/ | Slope, Arrhenius, linearity, packet and settling measurements that the benches' scripts use |
+| measure/ | Slope, Arrhenius, linearity, packet, settling, model-fit, logic-report and flow-report measurements that the benches' scripts use |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Tests of the measurements, with cases that the project writes in tests/cases/, and the planted faults in tests/faults/ |
 | layout/ | klayout.db script of the drawn core and its picture |
-| doc/ | Design review table, design notes and the core's layout picture |
+| doc/ | Datasheet, design review table, design notes, the plots' script and the PNG curves |
