@@ -75,8 +75,8 @@ the run, that covers the finding in this project.
      - A 40-bit count, with the limit compared against count[39:24].
      - logic bench: the count is preloaded near the top, holds at all ones over four packets with
        overflow high and never wraps, and a carry from 0x7ffffffffd reaches bit 39 (0 failures in the
-       run of commit 9401ee2). At 3390 packets a second at fast_hot and 70 C the count fills after
-       10.3 years.
+       run of commit 9401ee2). With I_DIV and Q_snk from that run's model bench, fast_hot at 70 C gives
+       about 3400 packets a second, which fill the count after about 10 years.
    * - 10
      - An integrator OTA with a 40 nA tail delivers at most 20 nA at each output, no more than a packet
        needs. With packet mirrors 10% high and the tail 10% low, about 120 fC is lost in each packet, the
