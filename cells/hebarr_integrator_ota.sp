@@ -75,6 +75,20 @@ Xtvn4 tailvn pbias tvn3   vdd sg13_lv_pmos w=0.15u l=7.8u as=0.051p ad=0.051p ps
 * fixed unit, sets the balance at v_d = 0
 Xtf   cmfb   pbias vdd    vdd sg13_lv_pmos w=0.15u l=9.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* Rail pairs. Each steers 5 nA into sense once its output falls to about
+* 0.1 V, which lifts the common mode so that the high output clips at vdd.
+* Without them v_d crept into a soft rail for several milliseconds. The 10:1
+* width ratio moves the threshold off vss, and the reference side dumps to
+* vss so the pairs add nothing to the balance in the linear range.
+Xtrp1 tailrp pbias  vdd    vdd    sg13_lv_pmos w=0.15u l=4.8u as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+Xtrp2 tailrp pbias  vdd    vdd    sg13_lv_pmos w=0.15u l=4.8u as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+Xtrn1 tailrn pbias  vdd    vdd    sg13_lv_pmos w=0.15u l=4.8u as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+Xtrn2 tailrn pbias  vdd    vdd    sg13_lv_pmos w=0.15u l=4.8u as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+Xrp1  sense  sensep tailrp tailrp sg13_lv_pmos w=1.5u  l=2u   as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+Xrp2  vss    vss    tailrp tailrp sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+Xrn1  sense  sensen tailrn tailrn sg13_lv_pmos w=1.5u  l=2u   as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+Xrn2  vss    vss    tailrn tailrn sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+
 * well-input pairs, each device in its own well
 Xcp1 sense sense tailcp sensep sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcp2 cmfb  sense tailcp vcmo   sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -119,5 +133,7 @@ Cw_tailhp tailhp vss 1f
 Cw_tailhn tailhn vss 1f
 Cw_tailvp tailvp vss 1f
 Cw_tailvn tailvn vss 1f
+Cw_tailrp tailrp vss 1f
+Cw_tailrn tailrn vss 1f
 
 .ends hebarr_integrator_ota
