@@ -592,6 +592,142 @@ step, and the settled step is the whole bench's.
 twice I_DIV before, and the NMOS reference 5 nA more. The integrator was already at 170 nA against its
 110 to 150 nA budget. The power bench figures are in the table of rerun results above.
 
+**Unequal outer pairs (fourth CMFB attempt).** The weights of the CMFB pairs were first swept with plain
+ngspice operating points of the ota bench's open integrator, with v_d forced from 0 to 0.6 V in 0.1 V
+steps (scratch decks under build/, not kept). With the vcml and vcmh pairs unequal and nothing else
+changed, a vcmh pair twice as strong moved the balance at v_d = 0 by +36 mV and cut the rise only from
+15.1 mV to 14.2 mV at slow_cold. The centre pair then sits off its own balance, and its curvature undoes
+most of what the outer pairs add. A fixed tail unit into cmfb restores the balance at v_d = 0, and with
+it a vcmh pair 1.5 times the vcml pair held the output common mode within 0.9 mV from v_d = 0 to 0.6 V
+at slow_cold. The same weights gave a rise of 3.5 mV at typical and 4.7 mV at fast_hot. The even term
+that a saturating pair adds falls roughly as 1/T in millivolts, while the body-effect term hardly moves
+with temperature, so no weighting of the three pairs holds at both ends of the range.
+
+**Weighted pairs with a vdd pair.** A fourth pair with its reference well on vdd sits far enough into
+saturation that its even term changes little from -20 C to 70 C. The weights of the five tails were
+found by a least-squares fit of the common-mode rise and of the balance level against the input loop, at
+seven points of process, supply and temperature, and then rounded to 0.15 um wide devices. In units of
+one 0.15/9.6 tail (1.25 nA at typical) they are 2 for the vcmo pair, 1.5 for vcml, 1.9 for vcmh, 0.3 for
+vdd (a stack of four 0.15/7.8 devices) and 1 for the fixed unit into cmfb. The table below gives the
+change of the output common mode of the final cell from v_d = 0, from the same operating-point sweeps at
+each corner's models with the supply and temperature given, its level at v_d = 0 against the input
+loop's own balance, and the rise of the first CMFB at v_d = 0.6 V.
+
+=========== ====== ====== ========== ========== ========== ========== ===============
+Corner      Supply Temp   CM, 0.2 V  CM, 0.4 V  CM, 0.6 V  Level      First CMFB, 0.6 V
+=========== ====== ====== ========== ========== ========== ========== ===============
+slow_cold   1.08 V -20 C  -0.16 mV   -0.50 mV   -0.57 mV   -0.53 mV   +15.1 mV
+slow_cold   1.32 V 70 C   +0.27 mV   +1.12 mV   +2.75 mV   -2.53 mV   +15.0 mV
+typical     1.2 V  25 C   +0.15 mV   +0.62 mV   +1.46 mV   -1.78 mV   +15.1 mV
+typical     1.2 V  -20 C  -0.18 mV   -0.59 mV   -1.02 mV   +0.76 mV   +13.5 mV
+typical     1.2 V  70 C   +0.39 mV   +1.57 mV   +3.91 mV   -3.82 mV   +16.2 mV
+fast_hot    1.32 V 70 C   +0.33 mV   +1.30 mV   +2.83 mV   -1.25 mV   +14.6 mV
+fast_hot    1.08 V -20 C  +0.00 mV   +0.03 mV   -0.28 mV   -1.38 mV   +15.3 mV
+=========== ====== ====== ========== ========== ========== ========== ===============
+
+At typical the level moves by 4.6 mV from -20 C to 70 C against the input loop, where the first CMFB's
+moved by less than 0.1 mV and lay between -2.6 mV and +0.6 mV at all seven points. The vdd pair's offset
+follows the temperature while the fixed unit does not. The level at slow_cold and -20 C was set close to
+the input loop's, because the linearity row is taken there and the difference enters the first 50 mV
+step.
+
+**OTA gain at v_d = 0.6 V.** Once the common mode stopped rising, the gain at v_d = 0.6 V fell from 60.2
+dB to 58.3 dB at slow_cold (``signoff sim signoff/hebarr.toml ota --corner slow_cold --out
+build/w/cmfb/a4_ota_slow_cold``). The 15 mV rise had been lifting outn, and without it the NMOS cascode
+on outn sat at a V_DS of 88 mV against 91 mV of saturation voltage, while the folding sink had 50 mV to
+spare. A narrower NMOS cascode lowers the folding nodes, but the folding sink (1/8 um at 60 nA, 119 mV
+of saturation voltage at typical) then runs short at typical. At L = 2 um the best widths gave 60.15 to
+60.62 dB over the three corners, and 10/2 um NMOS with 10/2 um PMOS cascodes left the operating point of
+the ota bench at typical unconverged. A 2/8 um folding sink lowered the gain everywhere and moved the
+level at fast_hot to -21 mV. Cascodes on vcml instead of ncas moved the folding nodes too far with
+temperature (0.12 V at slow_cold, 0.32 V at fast_hot). Cascodes of L = 4 um raise the gain at v_d = 0 by
+about 2 dB. At 24/4 um the NMOS pair left the cascode in triode at slow_cold (52.9 dB), and 11/4 um NMOS
+with 20/4 um PMOS balance the headroom. The results of ``signoff sim signoff/hebarr.toml ota --corner
+CORNER --out build/w/cmfb/f5_ota_CORNER`` with the final cell are listed below, with the common-mode
+levels against vcm, and the crossing from ``signoff sim benches/crossings.toml ota --corner fast_hot_low
+--samples 0 --out build/w/cmfb/f6_ota_fast_hot_low``.
+
+============ =========== =========== ============ ========== ============= =============
+Corner       Gain at 0 V Gain, 0.6 V Margin (deg) CM (deg)   CM at 0 V     CM at 0.6 V
+============ =========== =========== ============ ========== ============= =============
+typical      63.4 dB     61.5 dB     76.6         63.3       -3.6 mV       -2.1 mV
+slow_cold    64.7 dB     61.6 dB     76.7         57.9       -1.7 mV       -2.3 mV
+fast_hot     61.7 dB     60.9 dB     76.8         63.5       -7.0 mV       -4.2 mV
+fast_hot_low 60.5 dB     55.9 dB     76.4         61.4       -9.2 mV       -4.1 mV
+============ =========== =========== ============ ========== ============= =============
+
+At fast_hot_low the gain at v_d = 0.6 V is 55.9 dB against 53.6 dB before. Both output stacks still run
+out of headroom there, because 1.08 V at 70 C leaves 0.24 V under and over the outputs for two devices
+of about 0.12 V saturation voltage each, and that crossing stays open.
+
+**Soft rail at slow_cold.** With the common mode held, both outputs approached their rails together, and
+v_d crept into a soft limit. The model bench failed at slow_cold with "the ramp does not flatten at a
+rail before the end of the record" (``signoff sim signoff/hebarr.toml model --corner slow_cold --out
+build/w/cmfb/f3_model_slow_cold``). A copy of its 25 C deck run to 40 ms showed v_d at -0.990 V at 28 ms
+and settling at -1.008 V near 35 ms, after the end of the 31 ms record. The first CMFB let the common
+mode rise by 43 mV at the rail, which clipped outn hard at vdd and left v_d flat at -0.993 V from 25 ms.
+Two rail pairs now restore that behaviour. Each is a gate-input PMOS pair from a 5 nA tail, with a 1.5/2
+um device on its output against a 0.15/2 um device on vss, so that it steers its tail into sense only
+below about 0.1 V. The reference side dumps to vss, so the pairs leave the balance in the linear range
+alone. A first version that sent the reference side into cmfb, with a fixed unit into sense to cancel
+it, moved the level at fast_hot by 7 mV through the extra mirror current. A 5/2 um rail device against
+0.5/2 um lowered the common-mode margin at slow_cold from 58.7 to 56.0 degrees, and the 1.5/2 um device
+lowers it to 57.9 degrees. v_d now clips at -0.945 V at slow_cold, -1.076 V at typical and -1.217 V at
+fast_hot (model bench), and the rail pairs take 10 nA.
+
+**Linearity and ramp slope.** ``signoff sim signoff/hebarr.toml linearity --corner CORNER --out
+build/w/cmfb/f5_linearity_CORNER`` gives 1.16% at slow_cold, against 11.8% before. Beyond the first step
+the local slope stays within 0.7% of the mean there. At typical (6.29%) and fast_hot (7.27%) the error
+is the first 50 mV step. The balance levels of the CMFB and the input loop differ by 1.8 mV at typical,
+and the input loop removes that difference through sumn within the first step. At fast_hot v_d also
+starts at +5.2 mV and runs through zero, and the figure moves by several percent with the point at which
+the smallest magnitude is sampled. A rerun of that deck with a 0.2 us step gave 2.94% with the cell
+before the rail pairs and 7.24% with them, on ramps that agree within 0.3 mV. The slope ratio of
+``signoff sim signoff/hebarr.toml arrhenius --corner CORNER --out build/w/cmfb/f6_arrhenius_CORNER`` is
+listed below as the worst deviation of each run, against 3.1% to 5.2% before.
+
+=========== =========== =========== ===========
+Corner      1.08 V      1.2 V       1.32 V
+=========== =========== =========== ===========
+typical     1.30%       0.83%       0.30%
+slow_cold   2.04%       1.59%       1.13%
+fast_hot    1.00%       1.71%       2.43%
+=========== =========== =========== ===========
+
+**Other benches with the final cell.** The other benches were rerun with ``signoff sim
+signoff/hebarr.toml BENCH --corner CORNER --out build/w/cmfb/f6_BENCH_CORNER``. No log of these runs,
+nor of the ota and linearity runs above, has a transient operating point. The results are listed below.
+
+==================================== ========== ========== ==========
+Figure                               typical    slow_cold  fast_hot
+==================================== ========== ========== ==========
+arrhenius energy_ev                  0.2998     0.3243     0.2698
+supply slope_change_pct              0.22       0.18       0.72
+loops phase_margin_deg               68.2       79.4       64.5
+startup settle_ms                    0.41       3.93       0.22
+packet sink_na                       19.52      18.78      21.19
+model slope_error_pct                2.20       2.17       2.38
+power analog_nw                      321.5      371.6      437.2
+==================================== ========== ========== ==========
+
+The energy is the lowest of the three supplies at each corner (0.2998 to 0.3011 eV at typical, 0.3243 to
+0.3251 eV at slow_cold, 0.2698 to 0.2715 eV at fast_hot). The power bench stops after the analog run,
+because build/flow holds no routed database in this work tree, so its analog_nw is read from the bench's
+log and no total was printed. The analog part at typical is 321.5 nW, against 311.2 nW with the weighted
+pairs alone and 310 nW with the first CMFB. ``signoff sim signoff/hebarr.toml whole --corner typical
+--out build/w/cmfb/f6_whole_typical`` gave a line residual of 4.34% (4.74% before), 2, 4 and 4 packets
+at -20, 25 and 70 C and 399 to 413 mV of headroom. That run was held to two cores, so its CPU time (0.60
+to 0.69 s a period) is not comparable with earlier whole runs. An unpinned run of an earlier version of
+the cell, without the rail pairs, took 0.38 to 0.43 s a period.
+
+**Comparator held metastable in the power bench.** At slow_cold the power bench's analog figure was 394
+nW with an earlier version of this cell, against 255 nW with the first CMFB. The supply current was
+unchanged at DC (213 nA), but between 450 us and 620 us the comparator's latch sat at latch_p = latch_n
+= 0.555 V for whole half periods while v_d was within about 1 mV of zero, and the supply current rose to
+1.86 uA in those half periods. Whether v_d sits in that band at a clock edge depends on small
+differences in the slow ramp, so the slow_cold figure can move between cells that are equal at DC. No
+noise is simulated, so such a latch does not resolve. The slow_cold figure of the table above was not
+examined for the same effect. The fix belongs to the comparator and is open.
 1.5 Layout
 ----------
 
