@@ -728,8 +728,10 @@ unchanged at DC (213 nA), but between 450 us and 620 us the comparator's latch s
 differences in the slow ramp, so the slow_cold figure can move between cells that are equal at DC. No
 noise is simulated, so such a latch does not resolve. The slow_cold figure of the table above holds the
 same effect, since a rerun of that deck with the supply current saved gave 219 nA outside 400 us to 600
-us and 0.94 uA on average from 500 us to 600 us. The fix belongs to the comparator and is open. 1.5
-Layout ----------
+us and 0.94 uA on average from 500 us to 600 us. The fix belongs to the comparator and is open.
+
+1.5 Layout
+----------
 
 The core is drawn by one klayout.db script that places the kit's PCells (pmos, nmos, cmim, ntap1, ptap1)
 one at a time in seven rows. From the bottom they are the NMOS mirror stacks, the NMOS cascodes with the
