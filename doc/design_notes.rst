@@ -1364,6 +1364,10 @@ are listed below.
 
 No run logged a transient operating point. One row is missed. At ff, 1.08 V and 70 C the OTA's gain at
 v_d = 0.6 V falls to 53.6 dB (60.3 dB at v_d = 0), with the output common mode 12.7 mV above vcm at
-that bias point. Its cause was not examined. It is not mended yet and stands on the pending list as
-crossing_ota_gain. The mismatch row was not run at the crossings
-(``--samples 0``).
+that bias point. It is not mended yet and stands on the pending list as crossing_ota_gain. The mismatch
+row was not run at the crossings (``--samples 0``).
+
+With the fourth CMFB (section 1.4) the ota bench alone was rerun at this crossing, and the gain at
+v_d = 0.6 V is 55.9 dB (60.5 dB at v_d = 0). Both output stacks run out of headroom there, because
+1.08 V at 70 C leaves about 0.24 V under and over the outputs for two devices of about 0.12 V saturation
+voltage each. The other crossings were not rerun with that cell.
