@@ -141,7 +141,7 @@ count[39:24] (2^24 packets) takes about 15 hours, and the count saturates after 
 5 Electrical characteristics
 ============================
 
-The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 9401ee2. The
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 271360e. The
 corners are typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff,
 1.32 V, 70 C, bcs passives). The core is simulated as drawn and extracted with its capacitance, and the
 integrator and comparator as schematics with estimated wire loads. A row whose figure is given at one
@@ -159,21 +159,21 @@ corner is stated at that corner alone.
      - Source
    * - Emulated energy, 1.08 V to 1.32 V (eV)
      - 0.26095 to 0.35305
-     - 0.300
-     - 0.324
+     - 0.300 to 0.301
+     - 0.324 to 0.325
      - 0.270 to 0.271
      - extracted core
    * - Emulated energy, stretch (eV)
      - 0.29165 to 0.32235
-     - 0.300
-     - 0.324
+     - 0.300 to 0.301
+     - 0.324 to 0.325
      - 0.270 to 0.271
      - extracted core, missed
    * - Slope change, 1.08 V to 1.32 V at 25 C (%)
      - 5 at most
-     - 0.19
-     - 0.43
-     - 0.03
+     - 0.22
+     - 0.18
+     - 0.72
      - extracted core
    * - I_DIV spread at 25 C, sigma/mean of 30 samples (%)
      - 25 at most
@@ -183,33 +183,33 @@ corner is stated at that corner alone.
      - extracted core
    * - OTA DC gain, worst of v_d = 0 and 0.6 V (dB)
      - 60 at least
-     - 60.7
-     - 60.2
-     - 60.7
+     - 61.5
+     - 61.6
+     - 60.9
      - schematic
    * - OTA differential phase margin (deg)
      - 60 at least
-     - 75.5
-     - 75.8
-     - 75.4
+     - 76.6
+     - 76.7
+     - 76.8
      - schematic
    * - OTA common-mode phase margin (deg)
      - 50 at least
-     - 66.3
-     - 59.3
-     - 67.8
+     - 63.3
+     - 57.9
+     - 63.5
      - schematic
    * - Slope linearity, 0 to 0.6 V (%)
      - 3 at most
      -
-     - 11.8
+     - 1.16
      -
-     - extracted core, missed
+     - extracted core
    * - Whole circuit, 25 C slope off the line (%)
      - 5 at most
-     - 4.74
-     - 4.91
-     - 0.81
+     - 4.34
+     - 4.17
+     - 4.88
      - extracted core
    * - Whole circuit, fewest packets at any temperature
      - 2 at least
@@ -219,7 +219,7 @@ corner is stated at that corner alone.
      - extracted core
    * - Power at 1.2 V and 25 C (nW)
      - 500 at most
-     - 398.3
+     - 409.9
      -
      -
      - extracted core, routed logic
@@ -237,15 +237,15 @@ corner is stated at that corner alone.
      - extracted core
    * - Model slope against the transistors (%)
      - 5 at most
-     - 2.21
-     - 2.64
-     - 2.32
+     - 2.20
+     - 2.17
+     - 2.38
      - model
    * - Model week count against the closed form (%)
      - 3 at most
-     - 1.9e-5
-     - 2.4e-5
-     - 1.6e-5
+     - 2.0e-5
+     - 2.3e-5
+     - 1.5e-5
      - model
    * - Logic bench failures
      - 0
@@ -296,23 +296,23 @@ of v_d at each packet, and the headroom is each output's smallest distance from 
      - slow_cold
      - fast_hot
    * - Idle slope of v_d at -20, 25 and 70 C (V/s)
-     - 15.7, 123.0, 611.4
-     - 4.31, 39.6, 222.2
-     - 62.5, 408.6, 1655.5
+     - 16.3, 125.6, 612.1
+     - 4.44, 40.5, 223.2
+     - 72.3, 417.1, 1657.2
    * - Packet step at 25 C (V)
-     - 0.389
-     - 0.347
-     - 0.448
+     - 0.395
+     - 0.352
+     - 0.454
    * - Output headroom (mV)
-     - 396
-     - 351
-     - 426
+     - 399
+     - 354
+     - 430
    * - Summing-node common-mode excursion (mV)
-     - 15.7
-     - 11.2
-     - 19.8
+     - 16.4
+     - 14.2
+     - 19.6
    * - Power of the analog part with its bias (nW)
-     - 309.9
+     - 321.5
      -
      -
 
@@ -323,8 +323,8 @@ internal power and 5.0 nW of switching power. The 1474 fill cells hold no device
 6 Typical curves
 ================
 
-The curves below were drawn by ``make plots``, which runs the arrhenius bench at 1.2 V and the whole and
-model benches at typical, each through ``signoff sim``, and then doc/plots.py.
+The curves below were drawn by ``make plots`` on commit 271360e, which runs the arrhenius bench at
+1.2 V and the whole and model benches at typical, each through ``signoff sim``, and then doc/plots.py.
 
 The integrator's ramp slope follows one Arrhenius line at each corner. The slope of each fit gives the
 emulated energy in the legend.
@@ -345,7 +345,7 @@ closed-form integral of its rate equation.
 =======
 
 ngspice has no periodic noise analysis, so the noise of the clocked loop is not simulated. The figures
-below are an estimate from ``.noise`` at the operating point, made by ``make noise`` on commit d823546.
+below are an estimate from ``.noise`` at the operating point, made by ``make noise`` on commit 4f941ef.
 The count is the charge of I_DIV on sump over the charge of the packet sink, so the bench takes the
 current noise of those two currents, each into a source at the summing-node level, with the core biasing
 the integrator as in the product. The relative noise of a one-hour mean weights the spectrum by the sinc
@@ -361,7 +361,7 @@ function of a one-hour average, from 1 uHz to 16.4 kHz.
      - fast_hot
    * - I_DIV at the corner's temperature (pA)
      - 188
-     - 7.18
+     - 7.19
      - 2219
    * - I_DIV noise density at 1 Hz (fA/sqrt(Hz))
      - 150
@@ -372,7 +372,7 @@ function of a one-hour average, from 1 uHz to 16.4 kHz.
      - 3.2
      - 27.9
    * - I_DIV relative noise of a one-hour mean (ppm)
-     - 1756
+     - 1755
      - 1940
      - 1550
    * - Packet sink noise density at 1 Hz (pA/sqrt(Hz))
@@ -415,7 +415,7 @@ Icarus. The equations are listed below, with T in kelvin.
      - The count over an interval is the charge of I_DIV over Q_snk, with the fraction carried on
 
 The model bench takes every parameter from block runs at the corner it runs at. The parameters of the
-clean-clone run of commit 9401ee2 are listed below. G is the ratio of the ramp slope to 2 I_DIV / C_F at
+clean-clone run of commit 271360e are listed below. G is the ratio of the ramp slope to 2 I_DIV / C_F at
 25 C, and the model's slopes at -20 C and 70 C are compared with the transistor ramps.
 
 .. list-table::
@@ -427,7 +427,7 @@ clean-clone run of commit 9401ee2 are listed below. G is the ratio of the ramp s
      - slow_cold
      - fast_hot
    * - E_A (eV)
-     - 0.3013
+     - 0.3014
      - 0.3267
      - 0.2692
    * - I_DIV,25 from the fit (pA)
@@ -439,21 +439,25 @@ clean-clone run of commit 9401ee2 are listed below. G is the ratio of the ramp s
      - 3.305
      - 2.705
    * - G
-     - 1.024
-     - 1.031
-     - 1.018
+     - 1.001
+     - 1.005
+     - 1.000
    * - Q_snk (fC)
-     - 595.8
-     - 573.3
-     - 646.7
+     - 595.7
+     - 573.2
+     - 646.5
    * - V_OS (mV)
      - -0.13
      - 0.00
      - 0.00
+   * - V_D,low (V)
+     - -1.076
+     - -0.945
+     - -1.217
    * - Week count, 168 h
-     - 111939960
-     - 40698536
-     - 308954740
+     - 111966750
+     - 40702203
+     - 309006190
 
 9 Layout
 ========
@@ -478,26 +482,22 @@ The items below stand on the sign-off's pending list.
 
    * - Item
      - State
-   * - Linearity
-     - 11.8% at slow_cold against 3%. The CMFB senses the outputs on the n-wells of PMOS pairs, whose
-       body effect is not odd about vcmo, so the output common mode rises by 9 to 12 mV from v_d = 0 to
-       0.6 V. The input loop returns that charge through sumn alone, which bends the ramp. Three
-       recorded CMFB arrangements did not remove it.
-   * - Ramp slope
-     - The ramps run 1.0% to 5.2% faster than 2 I_DIV / C_F, against a target of 3%, from the same
-       common-mode rise.
    * - Energy, stretch
-     - 0.270 eV at fast_hot and 0.324 eV at slow_cold against 0.307 eV within 5%. The energy follows
+     - 0.270 eV at fast_hot and 0.325 eV at slow_cold against 0.307 eV within 5%. The energy follows
        V_X, which moves by 8.5% between ss and ff.
    * - Packet sink
      - 19.5, 18.8 and 21.2 nA against a design value of 20 nA. The spread follows ibint.
    * - Window at fast_hot
-     - The packet step with bcs capacitors is 0.44 to 0.48 V, above the plan's 0.45 V top of the window.
-       The outputs keep 426 mV or more of headroom there.
+     - The packet step with bcs capacitors is 0.45 to 0.48 V, above the plan's 0.45 V top of the window.
+       The outputs keep 430 mV or more of headroom there.
    * - OTA gain at a crossing
-     - 53.6 dB at v_d = 0.6 V at ff, 1.08 V and 70 C, against 60 dB.
+     - 55.9 dB at v_d = 0.6 V at ff, 1.08 V and 70 C, against 60 dB, because both output stacks run out
+       of headroom there.
+   * - Comparator at slow_cold
+     - In the power bench the latch sat balanced for whole half periods while v_d was within about 1 mV
+       of zero, and drew up to 1.9 uA then. The power row is stated at typical.
    * - Whole-bench CPU time
-     - 0.47 to 1.29 s a clock period in CI, against an aim of 0.25 s.
+     - 0.45 to 1.33 s a clock period in CI, against an aim of 0.25 s.
    * - Flow checks
      - The flow's 15 global density and coverage items are met only inside a chip with its fill, both
        corners are timed with one RC extraction, and the clock tree's dummy load has a minimum

@@ -29,7 +29,7 @@ translated from Japanese), System LSI Workshop 2005.
 | hebarr_divider | cells/hebarr_divider.sp | Generators, log devices and anti-log, cascoded source output and replica sink output |
 | hebarr_core | cells/hebarr_core.sp, layout/hebarr_core.py | Taps and divider, the part that is drawn, with the log loop's two sides x1 and x1_sense as pins |
 | hebarr_integrator_bias | cells/hebarr_integrator_bias.sp | Bias currents, cascode gates and the common-mode references vcml, vcm and vcmh |
-| hebarr_integrator_ota | cells/hebarr_integrator_ota.sp | Folded-cascode OTA whose CMFB senses the outputs on the n-wells of PMOS pairs |
+| hebarr_integrator_ota | cells/hebarr_integrator_ota.sp | Folded-cascode OTA whose CMFB senses the outputs on the n-wells of weighted PMOS pairs against vcml, vcmo, vcmh and vdd, with rail pairs that clip v_d hard |
 | hebarr_integrator_cmloop | cells/hebarr_integrator_cmloop.sp | Input common-mode loop, a cascoded pair with a fixed tail that trims the sink on sumn |
 | hebarr_integrator | cells/hebarr_integrator.sp | 3 pF cap_cmim pair, packet steering, clear switches, drivers |
 | hebarr_comparator | cells/hebarr_comparator.sp | StrongARM latch with a 0.3/0.5 um input pair and a NOR SR latch |
@@ -65,7 +65,7 @@ The ports of hebarr_logic are listed below.
 
 ## 2 Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 9401ee2, at the
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 271360e, at the
 corners of the locked limits: typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives)
 and fast_hot (ff, 1.32 V, 70 C, bcs passives). The core (taps and divider) was drawn, extracted with its
 capacitance and simulated as extracted in every row that uses it. The integrator and comparator are
@@ -75,23 +75,23 @@ means met at every corner that the row names.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| energy | 0.307 eV within 15% | 0.300 eV typical, 0.324 eV slow_cold, 0.270 to 0.271 eV fast_hot, at 1.08, 1.2 and 1.32 V | extracted core | met |
-| energy_stretch | 0.307 eV within 5% | 0.270 to 0.324 eV, 6 of 9 outside | extracted core | missed, gates nothing |
-| supply | 5% at most | 0.19% typical, 0.43% slow_cold, 0.03% fast_hot | extracted core | met |
+| energy | 0.307 eV within 15% | 0.300 to 0.301 eV typical, 0.324 to 0.325 eV slow_cold, 0.270 to 0.271 eV fast_hot, at 1.08, 1.2 and 1.32 V | extracted core | met |
+| energy_stretch | 0.307 eV within 5% | 0.270 to 0.325 eV, 6 of 9 outside | extracted core | missed, gates nothing |
+| supply | 5% at most | 0.22% typical, 0.18% slow_cold, 0.72% fast_hot | extracted core | met |
 | mismatch | sigma/mean 25% at most | 8.0% over 30 samples at 25 C | extracted core | met |
-| ota_gain | 60 dB at least | 60.7, 60.2 and 60.7 dB (worst of v_d = 0 and 0.6 V) | schematic | met |
-| ota_phase_margin | 60 degrees at least | 75.5, 75.8 and 75.4 degrees | schematic | met |
-| ota_cm_phase_margin | 50 degrees at least | 66.3, 59.3 and 67.8 degrees (worst of v_d = 0 and 0.6 V) | schematic | met |
-| linearity | 3% at most | 11.8% at slow_cold | extracted core | missed, pending |
-| function_typical | 5% at most | 4.74% | extracted core | met |
-| function | 5% at most | 4.74% typical, 4.91% slow_cold, 0.81% fast_hot | extracted core | met |
+| ota_gain | 60 dB at least | 61.5, 61.6 and 60.9 dB (worst of v_d = 0 and 0.6 V) | schematic | met |
+| ota_phase_margin | 60 degrees at least | 76.6, 76.7 and 76.8 degrees | schematic | met |
+| ota_cm_phase_margin | 50 degrees at least | 63.3, 57.9 and 63.5 degrees (worst of v_d = 0 and 0.6 V) | schematic | met |
+| linearity | 3% at most | 1.16% at slow_cold | extracted core | met |
+| function_typical | 5% at most | 4.34% | extracted core | met |
+| function | 5% at most | 4.34% typical, 4.17% slow_cold, 4.88% fast_hot | extracted core | met |
 | packets_typical | 2 at least | 2 (at -20 C; 4 at 25 C and 70 C) | extracted core | met |
 | packets | 2 at least | 2 at every corner | extracted core | met |
-| power | 500 nW at most | 398.3 nW at typical: analog 309.9 nW with its bias, logic 88.4 nW | extracted core and routed logic | met |
+| power | 500 nW at most | 409.9 nW at typical: analog 321.5 nW with its bias, logic 88.4 nW | extracted core and routed logic | met |
 | loop_phase_margin | 45 degrees at least | 68.2, 79.4 and 64.5 degrees (log loop and input common-mode loop) | extracted core | met |
 | startup | 10 ms at most | 0.41, 3.93 and 0.22 ms | extracted core | met |
-| model_slope | 5% at most | 2.21%, 2.64% and 2.32% | model against the extracted core | met |
-| model_week | 3% at most | 1.9e-5%, 2.4e-5% and 1.6e-5% | model | met |
+| model_slope | 5% at most | 2.20%, 2.17% and 2.38% | model against the extracted core | met |
+| model_week | 3% at most | 2.0e-5%, 2.3e-5% and 1.5e-5% | model | met |
 | logic_failures | 0 | 0 failed checks of 40090, in two model cases | RTL and model | met |
 | logic_unknown | 0 | 0 unknown outputs in 797 samples | RTL | met |
 | flow_violations | 0 | 0 routed DRC and antenna violations, 0 KLayout rule items | routed logic | met |
@@ -123,23 +123,23 @@ corner's measured C_F.
 
 | Corner | Idle slope at -20, 25, 70 C (V/s) | Headroom (mV) | Summing-node excursion (mV) | Step against 2 Q_snk / C_F | CPU a period (s) |
 |---|---|---|---|---|---|
-| typical | 15.7, 123.0, 611.4 | 396 | 15.7 | -1.0% to -2.0% | 0.54 to 0.60 |
-| slow_cold | 4.31, 39.6, 222.2 | 351 | 11.2 | -0.7% to -2.4% | 0.47 to 0.52 |
-| fast_hot | 62.5, 408.6, 1655.5 | 426 | 19.8 | -0.7% to -1.8% | 1.08 to 1.29 |
+| typical | 16.3, 125.6, 612.1 | 399 | 16.4 | -0.5% to +0.3% | 0.51 to 0.63 |
+| slow_cold | 4.44, 40.5, 223.2 | 354 | 14.2 | -0.6% to +0.2% | 0.45 to 0.52 |
+| fast_hot | 72.3, 417.1, 1657.2 | 430 | 19.6 | -0.3% to +0.9% | 1.15 to 1.33 |
 
-The arrhenius bench's ramps run 1.0% to 5.2% faster than 2 I_DIV / C_F, with I_DIV taken from a second
-core in the same deck. The output common mode rises by 9 to 12 mV from v_d = 0 to 0.6 V, and the input
-common-mode loop returns that charge through sumn alone. The same fault sets the linearity row. Both
-stand on the pending list, with the crossing at ff, 1.08 V and 70 C, where the OTA's gain at
-v_d = 0.6 V is 53.6 dB (`make crossings`, design notes section 2).
+The arrhenius bench's ramps lie within 1.2% below and 2.4% above 2 I_DIV / C_F, with I_DIV taken from a
+second core in the same deck. The CMFB's weighted well-input pairs hold the output common mode within
+about 4 mV from v_d = 0 to 0.6 V at every corner, where the first CMFB let it rise by 9 to 12 mV (design
+notes, section 1.4). At the crossing of ff, 1.08 V and 70 C the OTA's gain at v_d = 0.6 V is 55.9 dB,
+because both output stacks run out of headroom there, and that case stands on the pending list.
 
-`.ci/run` on that clean clone took 27 min 30 s of wall time on 8 cores and 77.3 min of CPU time (user
-4595 s plus system 42 s, from /usr/bin/time), while other simulations shared the machine. The CPU time a
+`.ci/run` on that clean clone took 25 min 50 s of wall time on 8 cores and 73.7 min of CPU time (user
+4384 s plus system 38 s, from /usr/bin/time), while other simulations shared the machine. The CPU time a
 clock period of the whole bench was about half again as long as in an earlier run on a quieter machine
 (0.31 to 0.39 s at typical and slow_cold), so the CPU time varies with load. The whole bench at slow_cold
-and -20 C is the longest single run, 20 min of CPU here. No run was made on two cores. From the CPU time,
-such a machine should need about 40 to 50 min of wall time, within CI's 120 min, and the CPU time stays
-under the 100 min budget.
+and -20 C is the longest single run, about 19 min of CPU here. No run was made on two cores. From the CPU
+time, such a machine should need about 40 to 50 min of wall time, within CI's 120 min, and the CPU time
+stays under the 100 min budget.
 
 ## 3 Device characterisation
 
