@@ -442,8 +442,8 @@ steadily from 4.81 V/s at 0.05 V to 5.29 V/s at 0.55 V. The well inputs have a b
 odd about vcmo, so the output common mode rises by about 15 mV from v_d = 0 to 0.6 V. The input loop then
 removes that common-mode charge through sumn alone, which moves v_d by about twice the common-mode change.
 Three arrangements gave the same rise of 14 to 18 mV (three equal pairs, the centre pair alone, and the
-present weighting), so the fix is open. It needs a CMFB whose sensed level does not move with v_d, or a
-trim that acts on both summing nodes.
+present weighting). The weighted pairs of the fourth CMFB, below, hold the level within about 4 mV and
+bring the linearity to 1.16%.
 
 **Test resistors.** The 14 kOhm rhigh resistors that gave the loops a test point are removed. The ota
 bench builds the integrator from its subcircuits and opens the differential loop at the OTA inputs and the
@@ -549,8 +549,8 @@ input loop returns that charge through sumn alone, which moves v_d by twice the 
 2 x 3.5 mV over 0.25 V predicts 2.8% where 2.4% is measured. The ramp error and the linearity error have
 this one cause. Splitting the trim current of the input loop between sump and sumn was considered and
 not built, because any mismatch between two halves of a 2.5 nA trim enters the differential current
-directly, and I_DIV is 7.6 pA at slow_cold and -20 C. The fix is open, and no circuit change for it
-has been simulated. It needs a CMFB whose sensed level does not move with v_d.
+directly, and I_DIV is 7.6 pA at slow_cold and -20 C. The fourth CMFB, below, removes most of the
+common-mode rise and brings the ratios within 1.2% below and 2.4% above 1.
 
 **Linearity at typical and fast_hot.** At fast_hot the linearity measurement failed with "the ramp never
 reaches 0.000207 V". There v_d sits at +5.7 mV before the release of clear and the ramp runs negative,
@@ -558,8 +558,8 @@ so the magnitude of v_d falls through zero before it rises, and a copy of the fa
 cells from before the packet sink change failed in the same way. The measurement now starts the ramp at
 its smallest magnitude. From ``signoff sim signoff/hebarr.toml linearity --corner CORNER --out
 build/w/integrator2/v3_linearity_CORNER`` the linearity error is 10.3% at typical, 11.8% at slow_cold and
-8.1% at fast_hot, against 3%. The ota bench shows the same common-mode rise at every corner, and the
-fix is open.
+8.1% at fast_hot, against 3%. The ota bench showed the same common-mode rise at every corner, which the
+fourth CMFB, below, removes.
 
 The other benches were rerun with the present cells, each from ``signoff sim signoff/hebarr.toml BENCH
 --corner CORNER --out build/w/integrator2/vN_BENCH_CORNER``. The results are listed below.
