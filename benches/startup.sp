@@ -6,8 +6,9 @@ Hebarr startup bench: supply ramp from 0 V with reset asserted
 .include ../cells/hebarr_analog.sp
 
 * The bias pin stopped the run with a time step too small at clock and clear
-* edges under the default reltol.
-.option reltol=1e-4
+* edges under the default reltol, and at ss, 1.32 V and -20 C under the default
+* abstol of 1 pA, which is above the cold currents of the divider.
+.option reltol=1e-4 abstol=1e-15
 
 * ------------------------------------------------------------------------------
 * Supply ramp and bias
