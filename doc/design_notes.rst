@@ -1367,7 +1367,66 @@ v_d = 0.6 V falls to 53.6 dB (60.3 dB at v_d = 0), with the output common mode 1
 that bias point. It is not mended yet and stands on the pending list as crossing_ota_gain. The mismatch
 row was not run at the crossings (``--samples 0``).
 
-With the fourth CMFB (section 1.4) the ota bench alone was rerun at this crossing, and the gain at
-v_d = 0.6 V is 55.9 dB (60.5 dB at v_d = 0). Both output stacks run out of headroom there, because
+With the fourth CMFB (section 1.4), ``make crossings`` was run again on commit 1754b2a. The startup
+bench then stopped at slow_cold_high with a time step too small at ibias, 45.7 us into the supply ramp.
+A copy of that deck with abstol at 1e-15 A finished, while a 2 us step limit or a 50 us supply ramp did
+not. The default abstol of 1 pA lies above the divider's currents in the cold, so the startup bench now
+sets abstol to 1e-15 A (commit 2435264), and it was rerun at the four crossings and the three corners. The figures are
+listed below, with the startup bench's from that rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_high
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - divider.current_na
+     - 0.0073
+     - 2.205
+     - 0.0072
+     - 2.220
+   * - loops.phase_margin_deg
+     - 79.4
+     - 64.6
+     - 79.7
+     - 65.4
+   * - ota.gain_db (worst of v_d = 0 and 0.6 V)
+     - 63.6
+     - **55.9**
+     - 61.6
+     - 60.9
+   * - ota.phase_margin_deg
+     - 76.8
+     - 76.4
+     - 75.1
+     - 78.1
+   * - ota.cm_phase_margin_deg
+     - 60.2
+     - 61.4
+     - 52.7
+     - 68.1
+   * - packet.sink_na
+     - 19.04
+     - 20.86
+     - 18.78
+     - 21.19
+   * - comparator.errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - startup.settle_ms
+     - 3.72
+     - 0.19
+     - 3.88
+     - 0.21
+
+No run logged a transient operating point. At fast_hot_low the gain at v_d = 0.6 V is 55.9 dB (60.5 dB
+at v_d = 0), against 53.6 dB with the third CMFB. Both output stacks run out of headroom there, because
 1.08 V at 70 C leaves about 0.24 V under and over the outputs for two devices of about 0.12 V saturation
-voltage each. The other crossings were not rerun with that cell.
+voltage each, and that case stays on the pending list. The common-mode margin at slow_bcs, 52.7 degrees,
+is the closest to its limit of 50 degrees. The three corners of the startup bench gave 0.40, 3.94 and
+0.19 ms with the new abstol (``signoff sim signoff/hebarr.toml startup --corner
+typical,slow_cold,fast_hot``).
