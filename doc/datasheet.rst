@@ -141,7 +141,7 @@ count[39:24] (2^24 packets) takes about 15 hours, and the count saturates after 
 5 Electrical characteristics
 ============================
 
-The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 271360e. The
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 4cf7b7b. The
 corners are typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff,
 1.32 V, 70 C, bcs passives). The core is simulated as drawn and extracted with its capacitance, and the
 integrator and comparator as schematics with estimated wire loads. A row whose figure is given at one
@@ -231,9 +231,9 @@ corner is stated at that corner alone.
      - extracted core
    * - Start-up to I_DIV within 2% and common mode within 20 mV (ms)
      - 10 at most
-     - 0.41
-     - 3.93
-     - 0.22
+     - 0.40
+     - 3.94
+     - 0.19
      - extracted core
    * - Model slope against the transistors (%)
      - 5 at most
@@ -415,7 +415,7 @@ Icarus. The equations are listed below, with T in kelvin.
      - The count over an interval is the charge of I_DIV over Q_snk, with the fraction carried on
 
 The model bench takes every parameter from block runs at the corner it runs at. The parameters of the
-clean-clone run of commit 271360e are listed below. G is the ratio of the ramp slope to 2 I_DIV / C_F at
+clean-clone run of commit 4cf7b7b are listed below. G is the ratio of the ramp slope to 2 I_DIV / C_F at
 25 C, and the model's slopes at -20 C and 70 C are compared with the transistor ramps.
 
 .. list-table::
@@ -497,7 +497,7 @@ The items below stand on the sign-off's pending list.
      - In the power bench the latch sat balanced for whole half periods while v_d was within about 1 mV
        of zero, and drew up to 1.9 uA then. The power row is stated at typical.
    * - Whole-bench CPU time
-     - 0.45 to 1.33 s a clock period in CI, against an aim of 0.25 s.
+     - 0.34 to 0.93 s a clock period in CI, against an aim of 0.25 s.
    * - Flow checks
      - The flow's 15 global density and coverage items are met only inside a chip with its fill, both
        corners are timed with one RC extraction, and the clock tree's dummy load has a minimum

@@ -67,7 +67,7 @@ the run, that covers the finding in this project.
      - serious
      - Fill cells only, a clock-gated counter and a 100 nW logic budget taken from the routed database.
      - power: 409.9 nW at typical, of which the routed logic takes 88.4 nW (56.8 nW leakage) with 1474
-       fill cells and no decap (clean-clone sign-off run of commit 271360e). The logic bench checks that
+       fill cells and no decap (clean-clone sign-off run of commit 4cf7b7b). The logic bench checks that
        the count clock pulses once a packet and never while saturated.
    * - 9
      - A 32-bit count saturates after 69 days at the fast corner.
@@ -75,7 +75,7 @@ the run, that covers the finding in this project.
      - A 40-bit count, with the limit compared against count[39:24].
      - logic bench: the count is preloaded near the top, holds at all ones over four packets with
        overflow high and never wraps, and a carry from 0x7ffffffffd reaches bit 39 (0 failures in the
-       run of commit 271360e). With I_DIV and Q_snk from that run's model bench, fast_hot at 70 C gives
+       run of commit 4cf7b7b). With I_DIV and Q_snk from that run's model bench, fast_hot at 70 C gives
        about 3400 packets a second, which fill the count after about 10 years.
    * - 10
      - An integrator OTA with a 40 nA tail delivers at most 20 nA at each output, no more than a packet
@@ -133,7 +133,7 @@ results table gives the figures of the last sign-off run.
        body effect is not odd about vcmo, so pairs on vcml, vcmo, vcmh and vdd are weighted to hold
        the output common mode within about 4 mV over v_d = 0 to 0.6 V.
      - ota at v_d of 0 and 0.6 V (61.6 dB at slow_cold), linearity (1.16% at slow_cold, clean-clone
-       sign-off run of commit 271360e)
+       sign-off run of commit 4cf7b7b)
    * - 15
      - At fast_hot an output went 121 mV past a rail, from the comparator's kickback, and the bcs packet
        step of 0.452 V exceeded the 0.45 V top of the window.

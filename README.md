@@ -65,7 +65,7 @@ The ports of hebarr_logic are listed below.
 
 ## 2 Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 271360e, at the
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 4cf7b7b, at the
 corners of the locked limits: typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives)
 and fast_hot (ff, 1.32 V, 70 C, bcs passives). The core (taps and divider) was drawn, extracted with its
 capacitance and simulated as extracted in every row that uses it. The integrator and comparator are
@@ -89,7 +89,7 @@ means met at every corner that the row names.
 | packets | 2 at least | 2 at every corner | extracted core | met |
 | power | 500 nW at most | 409.9 nW at typical: analog 321.5 nW with its bias, logic 88.4 nW | extracted core and routed logic | met |
 | loop_phase_margin | 45 degrees at least | 68.2, 79.4 and 64.5 degrees (log loop and input common-mode loop) | extracted core | met |
-| startup | 10 ms at most | 0.41, 3.93 and 0.22 ms | extracted core | met |
+| startup | 10 ms at most | 0.40, 3.94 and 0.19 ms | extracted core | met |
 | model_slope | 5% at most | 2.20%, 2.17% and 2.38% | model against the extracted core | met |
 | model_week | 3% at most | 2.0e-5%, 2.3e-5% and 1.5e-5% | model | met |
 | logic_failures | 0 | 0 failed checks of 40090, in two model cases | RTL and model | met |
@@ -123,9 +123,9 @@ corner's measured C_F.
 
 | Corner | Idle slope at -20, 25, 70 C (V/s) | Headroom (mV) | Summing-node excursion (mV) | Step against 2 Q_snk / C_F | CPU a period (s) |
 |---|---|---|---|---|---|
-| typical | 16.3, 125.6, 612.1 | 399 | 16.4 | -0.5% to +0.3% | 0.51 to 0.63 |
-| slow_cold | 4.44, 40.5, 223.2 | 354 | 14.2 | -0.6% to +0.2% | 0.45 to 0.52 |
-| fast_hot | 72.3, 417.1, 1657.2 | 430 | 19.6 | -0.3% to +0.9% | 1.15 to 1.33 |
+| typical | 16.3, 125.6, 612.1 | 399 | 16.4 | -0.5% to +0.3% | 0.39 to 0.43 |
+| slow_cold | 4.44, 40.5, 223.2 | 354 | 14.2 | -0.6% to +0.2% | 0.34 to 0.38 |
+| fast_hot | 72.3, 417.1, 1657.2 | 430 | 19.6 | -0.3% to +0.9% | 0.79 to 0.93 |
 
 The arrhenius bench's ramps lie within 1.2% below and 2.4% above 2 I_DIV / C_F, with I_DIV taken from a
 second core in the same deck. The CMFB's weighted well-input pairs hold the output common mode within
@@ -133,13 +133,13 @@ about 4 mV from v_d = 0 to 0.6 V at every corner, where the first CMFB let it ri
 notes, section 1.4). At the crossing of ff, 1.08 V and 70 C the OTA's gain at v_d = 0.6 V is 55.9 dB,
 because both output stacks run out of headroom there, and that case stands on the pending list.
 
-`.ci/run` on that clean clone took 25 min 50 s of wall time on 8 cores and 73.7 min of CPU time (user
-4384 s plus system 38 s, from /usr/bin/time), while other simulations shared the machine. The CPU time a
-clock period of the whole bench was about half again as long as in an earlier run on a quieter machine
-(0.31 to 0.39 s at typical and slow_cold), so the CPU time varies with load. The whole bench at slow_cold
-and -20 C is the longest single run, about 19 min of CPU here. No run was made on two cores. From the CPU
-time, such a machine should need about 40 to 50 min of wall time, within CI's 120 min, and the CPU time
-stays under the 100 min budget.
+`.ci/run` on that clean clone took 19 min 58 s of wall time on 8 cores and 55.9 min of CPU time (user
+3329 s plus system 24 s, from /usr/bin/time). A clean-clone run of commit 271360e, with the same figures
+but for the startup row, took 25 min 50 s and 73.7 min of CPU while other simulations shared the machine,
+so the CPU time varies with load by about a third. The whole bench at slow_cold and -20 C is the longest
+single run, 16 to 19 min of CPU. No run was made on two cores. From the CPU time, such a machine should
+need about 30 to 45 min of wall time, within CI's 120 min, and the CPU time stays under the 100 min
+budget.
 
 ## 3 Device characterisation
 
