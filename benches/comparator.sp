@@ -11,9 +11,7 @@ Hebarr comparator bench: decisions and kickback at 32.768 kHz
 
 Vdd     vdd      0        {vdd}
 
-* Binary-fraction period and edges, as in the whole bench
-Vclk    clk_src  0        pulse(0 {vdd} 7.62939453125u 1.86264514923095703125n 1.86264514923095703125n 15.2569171786308288574u 30.517578125u)
-Rclk    clk_src  clk      1k
+.include benches/include/clock.inc
 
 * ------------------------------------------------------------------------------
 * Inputs

@@ -13,16 +13,13 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "measure"))
 
 import hebarr_model_fit as fit  # noqa: E402
+import hebarr_spice as spice  # noqa: E402
 import post  # noqa: E402
 
 CLOCK_HZ = 32768
 PROFILE = ROOT / "tests" / "cases" / "week_profile.txt"
 MODEL_SOURCES = [ROOT / "model" / "hebarr_model.sv", ROOT / "model" / "hebarr_model_bench.sv"]
 BENCH_TOP = "hebarr_model_bench"
-
-# A failed operating point is a bench fault here, not a warning.
-ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|transient op started|"
-                    r"unable to open|undefined parameter|no such command", re.I | re.M)
 
 # Decks of the block runs, each built from its template
 DECKS = {
@@ -32,62 +29,18 @@ DECKS = {
 }
 
 
-class BenchError(Exception):
-    pass
+BenchError = post.measure.MeasureError
 
 
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
 
-def deck(template, analog, header, netlist):
-    """The sign-off header and cells, then the template without its own cell includes."""
-    lines = template.split("\n")
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".include ../cells/hebarr_analog.sp"):
-            body.append(analog)
-        elif line.startswith(".include ../cells/"):
-            continue
-        else:
-            body.append(line)
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"'] + body) + "\n"
-
-
-def start(folder, name, text):
-    path = folder / f"model_{name}.sp"
-    path.write_text(text)
-    log = open(folder / f"model_{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return process, log
-
-
-def finish(folder, name, process, log):
-    """Wait for one run, return its CPU seconds and log, and fail on any error in the log."""
-    _, status, usage = os.wait4(process.pid, 0)
-    log.close()
-    code = os.waitstatus_to_exitcode(status)
-    text = (folder / f"model_{name}.log").read_text(errors="replace")
-    problems = [match.group(0) for match in ERRORS.finditer(text)]
-    if code or problems:
-        raise BenchError(f"the {name} run failed (exit {code}): {'; '.join(problems[:3])}")
-    return usage.ru_utime + usage.ru_stime, text
-
-
 def block_runs(folder, header, netlist):
-    analog = "\n".join(line for line in (ROOT / "cells" / "hebarr_analog.sp").read_text().split("\n")
-                       if not line.startswith(".include"))
-    texts = {name: deck((ROOT / path).read_text(), analog, header, netlist) for name, path in DECKS.items()}
-
-    # The ramps take longest, so the two short runs follow each other beside them.
-    cpu, logs = {}, {}
-    ramps = start(folder, "arrhenius", texts["arrhenius"])
-    try:
-        for name in ("packet", "offset"):
-            cpu[name], logs[name] = finish(folder, name, *start(folder, name, texts[name]))
-    finally:
-        cpu["arrhenius"], logs["arrhenius"] = finish(folder, "arrhenius", *ramps)
-    return cpu, logs
+    decks = {f"model_{name}": spice.frame((ROOT / path).read_text(), header, netlist) for name, path in DECKS.items()}
+    cpu, logs = spice.run_all(folder, decks)
+    return ({name[len("model_"):]: seconds for name, seconds in cpu.items()},
+            {name[len("model_"):]: text for name, text in logs.items()})
 
 
 # ------------------------------------------------------------------------------

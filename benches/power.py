@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,13 +12,11 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "measure"))
 
 import hebarr_flow as flow  # noqa: E402
+import hebarr_spice as spice  # noqa: E402
 from hebarr_measure import MeasureError  # noqa: E402
 
 TYPICAL_LIB = (Path(os.environ.get("PDK_ROOT", "/nonexistent"))
                / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
-
-ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                    r"unable to open|undefined parameter|no such command|Transient op started", re.I | re.M)
 
 # ------------------------------------------------------------------------------
 # Logic activity
@@ -66,27 +63,10 @@ exit
 """
 
 
-def analog_deck(header, netlist):
-    """The power deck with the sign-off models and cells in place of its own include."""
-    template = (ROOT / "benches" / "power.sp").read_text().split("\n")
-    analog = "\n".join(line for line in (ROOT / "cells" / "hebarr_analog.sp").read_text().split("\n")
-                       if not line.startswith(".include"))
-    body = [analog if line.startswith(".include ../cells/") else line for line in template[1:]]
-    if analog not in body:
-        raise MeasureError("benches/power.sp does not include the analog top level")
-    return "\n".join([template[0], f'.include "{header}"', f'.include "{netlist}"'] + body) + "\n"
-
-
 def analog_power(folder):
-    deck = folder / "power.sp"
-    deck.write_text(analog_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    log = folder / "power.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    problems = [match.group(0) for match in ERRORS.finditer(text)]
-    if result.returncode or problems:
-        raise MeasureError(f"ngspice failed (exit {result.returncode}): {'; '.join(problems[:3])}, see {log}")
+    header, netlist = spice.sign_off_files()
+    _, logs = spice.run_all(folder, {"power": spice.frame(spice.template("power.sp"), header, netlist)})
+    text = logs["power"]
     return (flow.single(text, rf"^analog_nw\s*=\s*{flow.NUMBER}\s*$", "analog_nw"),
             flow.single(text, rf"^bias_nw\s*=\s*{flow.NUMBER}\s*$", "bias_nw"))
 

@@ -4,7 +4,7 @@ Hebarr whole bench: the IP with its sequencer, counting charge packets
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
-.include include/sequencer_cosim.inc
+.include benches/include/sequencer_cosim.inc
 
 * ------------------------------------------------------------------------------
 * Supply and bias
