@@ -37,13 +37,38 @@ Rpacket packet_src packet 1k
 xdut vdd 0 ibias clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
+* ------------------------------------------------------------------------------
+* Reference core on a steady supply
+* ------------------------------------------------------------------------------
+
+* A second core powered from the start holds the replica node's settled
+* level, so a power-up that ends in a wrong state fails the settling figure
+* instead of settling to itself. Its pins see the integrator's diodes, as in
+* the arrhenius bench.
+Vdd2    vdd2  0 {vdd}
+Vbias2  bsup2 0 1.2
+Ibias2  bsup2 ibias2 20n
+Rbias2  ibias2 0 20G
+Cbias2  ibias2 0 1p
+Vhold   hold  0 {vdd/2}
+xcore2  vdd2 0 ibias2 hold rep2 int2 x12 x12 hebarr_core
+
+* ibint diode, two 10 nA units
+Xint2a  int2    int2 vdd2    vdd2 sg13_lv_pmos w=0.5u  l=4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+Xint2b  int2    int2 vdd2    vdd2 sg13_lv_pmos w=0.5u  l=4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* irep diode, self-cascoded
+Xrep2a  repmid2 rep2 vdd2    vdd2 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xrep2b  rep2    rep2 repmid2 vdd2 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.irep xdut.sump xdut.sumn vdd
+save xdut.irep xdut.sump xdut.sumn vdd rep2
 tran 2u 25m 0 20u
 let vrep = v(xdut.irep)
+let vrep_ref = v(rep2)
 let sumcm = (v(xdut.sump) + v(xdut.sumn)) / 2
-wrdata startup.txt vrep sumcm
+wrdata startup.txt vrep vrep_ref sumcm
 .endc
 .end

@@ -280,11 +280,11 @@ def packet_steps(times, values, packets, begin, guard):
 # Start-up
 # ------------------------------------------------------------------------------
 
-def settle_time(times, values, tolerance, begin=0.0):
-    """Last time after begin at which values lie outside tolerance of their final value."""
+def settle_time(times, values, tolerance, begin=0.0, target=None):
+    """Last time after begin at which values lie outside tolerance of target, by default their final value."""
     if tolerance <= 0:
         raise MeasureError("the tolerance must be positive")
-    final = values[-1]
+    final = values[-1] if target is None else target
     last = begin
     for time, value in zip(times, values):
         if time >= begin and abs(value - final) > tolerance:

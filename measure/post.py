@@ -164,9 +164,13 @@ def startup(folder):
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     # I_DIV is read from the replica diode's gate, whose voltage moves by eta V_T ln(1.02) for 2%
     tolerance = STARTUP_ETA * measure.BOLTZMANN_EV * (temp_c + measure.KELVIN) * math.log(1.02)
-    divider = measure.settle_time(times, measure.column(data, "vrep"), tolerance)
+    # The replica node settles to the level of a reference core powered from the start.
+    replica, reference = measure.column(data, "vrep"), measure.column(data, "vrep_ref")[-1]
+    divider = measure.settle_time(times, replica, tolerance, target=reference)
     common = measure.settle_time(times, measure.column(data, "sumcm"), 0.020)
-    return {"divider_settle_ms": 1000 * divider, "cm_settle_ms": 1000 * common, "settle_ms": 1000 * max(divider, common)}
+    final_error = math.expm1(abs(replica[-1] - reference) * math.log(1.02) / tolerance)
+    return {"divider_settle_ms": 1000 * divider, "cm_settle_ms": 1000 * common, "settle_ms": 1000 * max(divider, common),
+            "final_error_pct": 100 * final_error}
 
 
 BENCHES = {"arrhenius": arrhenius, "supply": supply, "linearity": linearity, "whole": whole, "startup": startup}

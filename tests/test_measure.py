@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -323,6 +324,16 @@ def test_settle_time_known_answer_and_direction():
     assert measure.settle_time(times, falling, 0.02) == pytest.approx(expected, rel=0.01)
 
 
+def test_settle_time_to_a_target():
+    times = [index * 1e-5 for index in range(1001)]
+    rising = [1 - math.exp(-time / 1e-3) for time in times]
+    expected = -1e-3 * math.log(0.02)
+    assert measure.settle_time(times, rising, 0.02, target=1.0) == pytest.approx(expected, rel=0.01)
+    # settled to itself, but 5% off the target
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, [0.95 * value for value in rising], 0.02, target=1.0)
+
+
 def test_settle_time_that_never_settles_fails():
     times = [index * 1e-5 for index in range(1001)]
     with pytest.raises(measure.MeasureError):
@@ -379,3 +390,44 @@ def test_post_arrhenius_prints_worst_ratio(tmp_path):
     assert float(figures["slope_ratio_m20"]) == pytest.approx(1.02, rel=2e-3)
     assert float(figures["slope_ratio_25"]) == pytest.approx(0.95, rel=2e-3)
     assert float(figures["slope_ratio_error_pct"]) == pytest.approx(5.0, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Start-up against a reference core
+# ------------------------------------------------------------------------------
+
+def startup_table(folder, offset_v, columns=None):
+    names = ["time", "vrep", "vrep_ref", "sumcm"]
+    rows = [(index * 1e-5, 0.7 - offset_v * (1 - math.exp(-index * 1e-5 / 1e-3)) - 0.1 * math.exp(-index * 1e-5 / 1e-3),
+             0.7 - offset_v, 0.6) for index in range(2501)]
+    keep = columns or names
+    write_table(folder / "startup.txt", keep, [[row[names.index(name)] for name in keep] for row in rows])
+
+
+def startup(folder):
+    return subprocess.run([sys.executable, str(POST), "startup", str(folder)], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_TEMP": "25"})
+
+
+def test_post_startup_known_answer(tmp_path):
+    startup_table(tmp_path, 0.0)
+    result = startup(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    # 0.1 V decaying with 1 ms into a band of 1.3 V_T ln(1.02)
+    band = 1.3 * measure.BOLTZMANN_EV * 298.15 * math.log(1.02)
+    assert figures["divider_settle_ms"] == pytest.approx(-math.log(band / 0.1), rel=0.02)
+    assert figures["final_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_post_startup_fails_a_wrong_final_state(tmp_path):
+    # the replica settles 10 mV away from the reference core, about 35% of current
+    names = ["time", "vrep", "vrep_ref", "sumcm"]
+    rows = [(index * 1e-5, 0.69 - 0.1 * math.exp(-index * 1e-5 / 1e-3), 0.7, 0.6) for index in range(2501)]
+    write_table(tmp_path / "startup.txt", names, rows)
+    assert startup(tmp_path).returncode != 0
+
+
+def test_post_startup_fails_without_the_reference(tmp_path):
+    startup_table(tmp_path, 0.0, ["time", "vrep", "sumcm"])
+    assert startup(tmp_path).returncode != 0
