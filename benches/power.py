@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# power.py    Analog transient power plus routed logic power
+# power.py    Analog power with the loop running, plus routed logic
 # ==============================================================================
 
 import os
@@ -12,21 +12,29 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "measure"))
 
 import hebarr_flow as flow  # noqa: E402
+import hebarr_measure as measure  # noqa: E402
+import hebarr_power as power  # noqa: E402
 import hebarr_spice as spice  # noqa: E402
 from hebarr_measure import MeasureError  # noqa: E402
 
-TYPICAL_LIB = (Path(os.environ.get("PDK_ROOT", "/nonexistent"))
-               / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+
+# Whole clock periods averaged, from the clock edge that starts the first
+# packet after clear falls, so that the window holds a packet at every corner
+WINDOW_PERIODS = 32
 
 # ------------------------------------------------------------------------------
 # Logic activity
 # ------------------------------------------------------------------------------
 
-# One packet in 8 periods. Activities are transitions a clk period. clk itself
-# toggles twice a period from its clock definition. below is high for one
-# period in 8, and the gated count clock pulses once in 8 periods, high for
-# half a period. Count bit k toggles once in 2^k packets. limit and rst_n are
-# static. Every other net takes what OpenSTA propagates from these.
+# One packet in 8 periods at every corner, at or above the loop's own rate
+# (about one in 100 periods at typical and one in 8 or 9 at fast_hot), which
+# keeps the typical figure comparable with earlier runs. Activities are
+# transitions a clk period. clk itself toggles twice a period from its clock
+# definition. below is high for one period in 8, and the gated count clock
+# pulses once in 8 periods, high for half a period. Count bit k toggles once in
+# 2^k packets. limit and rst_n are static. Every other net takes what OpenSTA
+# propagates from these.
 PACKET_PERIODS = 8
 
 LOGIC = """\
@@ -63,20 +71,20 @@ exit
 """
 
 
-def analog_power(folder):
+def analog_power(folder, vdd):
     header, netlist = spice.sign_off_files()
-    _, logs = spice.run_all(folder, {"power": spice.frame(spice.template("power.sp"), header, netlist)})
-    text = logs["power"]
-    return (flow.single(text, rf"^analog_nw\s*=\s*{flow.NUMBER}\s*$", "analog_nw"),
-            flow.single(text, rf"^bias_nw\s*=\s*{flow.NUMBER}\s*$", "bias_nw"))
+    spice.copy_sequencer(folder)
+    cpu, _ = spice.run_all(folder, {"power": spice.frame(spice.template("power.sp"), header, netlist)})
+    table = measure.read_table(folder / "power.txt")
+    figures = power.analog_power(table, WINDOW_PERIODS, vdd / 2)
+    figures["cpu"] = cpu["power"]
+    return figures
 
 
-def logic_power(folder):
+def logic_power(folder, lib):
     odb, spef = flow.built_files(ROOT, [flow.FLOW_RESULTS / "6_final.odb", flow.FLOW_RESULTS / "6_final.spef"])
-    if not TYPICAL_LIB.is_file():
-        raise MeasureError(f"{TYPICAL_LIB} missing")
     script = folder / "logic_power.tcl"
-    script.write_text(LOGIC.format(odb=odb, lib=TYPICAL_LIB, sdc=ROOT / "flow/constraint.sdc", spef=spef,
+    script.write_text(LOGIC.format(odb=odb, lib=lib, sdc=ROOT / "flow/constraint.sdc", spef=spef,
                                    below=2 / PACKET_PERIODS, below_duty=1 / PACKET_PERIODS,
                                    gated_duty=0.5 / PACKET_PERIODS, packet=1 / PACKET_PERIODS))
     log = folder / "logic_power.log"
@@ -99,14 +107,36 @@ def logic_power(folder):
     return groups, fill_power, fill_cells
 
 
+def corner():
+    try:
+        return (os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set; run the bench through signoff") from None
+    except ValueError as error:
+        raise MeasureError(f"corner supply or temperature unreadable: {error}") from None
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    analog_nw, bias_nw = analog_power(folder)
-    groups, fill_power, fill_cells = logic_power(folder)
+    process, vdd, temp = corner()
+    lib, lib_vdd, lib_temp = power.nearest_liberty(KIT_LIB, process, vdd, temp)
+    analog = analog_power(folder, vdd)
+    groups, fill_power, fill_cells = logic_power(folder, lib)
     internal, switching, leakage, total = (1e9 * value for value in groups["Total"])
+    analog_nw = 1e9 * (analog["supply"] + analog["bias"])
+    print(f"logic Liberty {lib.name}")
     figures = {
+        "window_begin_us": 1e6 * analog["begin"],
+        "window_periods": WINDOW_PERIODS,
+        "packets_in_window": analog["packets"],
+        "analog_cpu_s": analog["cpu"],
+        "supply_nw": 1e9 * analog["supply"],
+        "largest_half_period_nw": 1e9 * analog["largest_half_period"],
+        "bias_nw": 1e9 * analog["bias"],
         "analog_nw": analog_nw,
-        "bias_nw": bias_nw,
+        "liberty_vdd": lib_vdd,
+        "liberty_temp_c": lib_temp,
         "logic_internal_nw": internal,
         "logic_switching_nw": switching,
         "logic_leakage_nw": leakage,

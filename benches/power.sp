@@ -1,9 +1,11 @@
-Hebarr power bench: mean supply power of the analog blocks over whole clock periods
+Hebarr power bench: supply power of the IP with its packet loop running
 * ==============================================================================
-* power.sp    Analog supply power at 32.768 kHz
+* power.sp    Supply power with the sequencer closing the loop
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.include benches/include/sequencer_cosim.inc
+.include benches/include/clock.inc
 
 * The bias pin stopped the run with a time step too small at clock and clear
 * edges under the default reltol.
@@ -21,20 +23,40 @@ Rbias  ibias 0 20G
 Cbias  ibias 0 1p
 
 * ------------------------------------------------------------------------------
-* Clock running, clear released at 100 us, no packets
+* Reset
 * ------------------------------------------------------------------------------
 
-* The packet currents are steered to the rails when idle, so the supply current
-* is the same with or without packets.
-Vclk    clk_src    0 pulse(0 {vdd} 10u 2n 2n 15.2568u 30.5176u)
-Rclk    clk_src    clk 1k
-Vpacket packet_src 0 0
-Rpacket packet_src packet 1k
-Vclear  clear_src  0 pwl(0 {vdd} 100u {vdd} 100.001u 0)
-Rclear  clear_src  clear 1k
+Vrst   rst_src 0 pwl(0 0 100u 0 100.002u {vdd})
+Rrst   rst_src rst_n 1k
 
-xdut vdd 0 ibias clk packet clear below hebarr_analog
-Cbelow below 0 5f
+* ------------------------------------------------------------------------------
+* IP
+* ------------------------------------------------------------------------------
+
+xdut     vdd 0 ibias clk packet_pin clear_pin below hebarr_analog
+Rpacket  packet    packet_pin 1k
+Rclear   clear     clear_pin  1k
+Cbelow   below     0          5f
+
+* ------------------------------------------------------------------------------
+* Run length
+* ------------------------------------------------------------------------------
+
+* The first packet comes from 2 to about 15 periods after clear falls. A flop
+* set by the count's first step drives a bridge that rises over 67 periods, so
+* the run stops 33.5 periods after the first packet and the averaging window
+* fits after it.
+.model stop_one   d_pullup
+.model stop_flop  d_dff
+.model stop_drive dac_bridge out_low=0 out_high=1 t_rise=2.0447m t_fall=1u
+Astop_one  stop_high stop_one
+Astop_flop stop_high count0 null null stop_first null stop_flop
+Astop      [stop_first] [stop] stop_drive
+Rstop      stop 0 1G
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
 
 * The decision latch is bistable while the clock is low, and a metastable start
 * would draw crossbar current, so the nodeset steers it to a decision. An .ic
@@ -43,16 +65,16 @@ Cbelow below 0 5f
 .nodeset v(xdut.xcomparator.state_b)=0 v(xdut.x1)={vdd - 0.15}
 
 .control
-save vdd vdd#branch vbias#branch
-tran 1u 1.2m 0 1u
+set wr_singlescale
+set wr_vecnames
+save vdd vdd#branch vbias#branch clk packet_pin clear_pin stop
+stop when v(stop) > 0.5
+tran 10u 3m 0
 let supply_w = -v(vdd) * vdd#branch
 let bias_w = -1.2 * vbias#branch
-
-* 32 whole periods, from a rising clock edge
-meas tran supply_mean avg supply_w from=223.6232u to=1200.1864u
-meas tran bias_mean avg bias_w from=223.6232u to=1200.1864u
-let analog_nw = (supply_mean + bias_mean) * 1e9
-let bias_nw = bias_mean * 1e9
-print analog_nw bias_nw
+let clk = v(clk)
+let packet = v(packet_pin)
+let clear = v(clear_pin)
+wrdata power.txt supply_w bias_w clk packet clear
 .endc
 .end
