@@ -311,14 +311,56 @@ of v_d at each packet, and the headroom is each output's smallest distance from 
      - 16.4
      - 14.2
      - 19.6
-   * - Power of the analog part with its bias (nW)
-     - 321.5
-     -
-     -
 
-The logic's 88.4 nW is taken by OpenSTA's report_power from the routed database with its parasitics and
-the typical Liberty, with one packet in eight clock periods. It holds 56.8 nW of leakage, 26.6 nW of
-internal power and 5.0 nW of switching power. The 1474 fill cells hold no devices.
+The power at each corner with the packet loop running is listed below, from ``signoff sim
+signoff/hebarr.toml power --corner CORNER`` on commit 839ffb0. The analog part is the mean over 32
+whole clock periods from the clock edge that starts the first packet after reset, with the
+sequencer closing the loop. The logic is taken by OpenSTA's report_power from the routed database with
+its parasitics, at one packet in eight clock periods, with the kit's Liberty of the same process nearest
+in supply. The kit has no Liberty near -20 C or 70 C, so the slow_cold logic is taken at 125 C and
+overstates its leakage, and the fast_hot logic is taken at -40 C and understates it. The power row of
+the specification is stated at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Analog supply (nW)
+     - 296.8
+     - 236.0
+     - 427.3
+   * - Bias pin, 20 nA at 1.2 V (nW)
+     - 24.0
+     - 24.0
+     - 24.0
+   * - Logic (nW)
+     - 88.4
+     - 279.3
+     - 161.4
+   * - Logic leakage, included above (nW)
+     - 56.8
+     - 254.0
+     - 122.3
+   * - Total (nW)
+     - 409.2
+     - 539.3
+     - 612.7
+   * - Packets in the 32 periods
+     - 1
+     - 1
+     - 4
+   * - Liberty of the logic
+     - typ, 1.2 V, 25 C
+     - slow, 1.08 V, 125 C
+     - fast, 1.32 V, -40 C
+
+The bias figure is the power that the 20 nA bias current draws at the pin from a 1.2 V source. The
+power of its own source, the microcontroller's 20 nA reference, is not included. The 1474 fill cells of
+the routed logic hold no devices and add nothing.
 
 6 Typical curves
 ================
@@ -493,9 +535,6 @@ The items below stand on the sign-off's pending list.
    * - OTA gain at a crossing
      - 55.9 dB at v_d = 0.6 V at ff, 1.08 V and 70 C, against 60 dB, because both output stacks run out
        of headroom there.
-   * - Comparator at slow_cold
-     - In the power bench the latch sat balanced for whole half periods while v_d was within about 1 mV
-       of zero, and drew up to 1.9 uA then. The power row is stated at typical.
    * - Whole-bench CPU time
      - 0.34 to 0.93 s a clock period in CI, against an aim of 0.25 s.
    * - Flow checks

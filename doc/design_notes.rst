@@ -1259,11 +1259,19 @@ corners are timed with the same SPEF and not with maximum and minimum RC.
 clkload0 at both corners, an inverter with no load on its output. It is not among the figures and is
 open.
 
-The power bench (``signoff sim signoff/hebarr.toml power --corner typical --out build/w/flow/power1``)
-runs the analog transient of the power deck at the corner over 32 whole clock periods, through the
-sign-off header and netlist, and reports the logic's power with OpenSTA on the routed database with
-the flow's SPEF and the kit's typ_1p20V_25C Liberty. The activities are set for one packet in 8 clock
-periods, as listed below, and every other net takes the activity that OpenSTA propagates.
+The power bench runs hebarr_analog with the sequencer in d_cosim closing the loop, as the whole bench
+does, through the sign-off header and netlist. packet and clear come from the bridges through 1 kOhm,
+below carries 5 fF, and the clock is the shared 32.768 kHz source, whose steps are bounded to 0.5 ns
+for 50 ns after each rising edge. No other step limit is set, so the transient's step is 10 us
+elsewhere. rst_n rises at 100 us and clear falls at the rising edge at 160.2 us. The mean supply and
+bias power is taken over 32 whole clock periods from the rising edge that starts the first packet after
+clear falls, so the window holds a packet at every corner, and the bench prints the packet count in the
+window. The bias figure is the power of the bench's 20 nA source at 1.2 V, as before. The logic's power
+comes from OpenSTA's report_power on the routed database with the flow's SPEF. The activities are set
+for one packet in 8 clock periods at every corner, as listed below, and every other net takes the
+activity that OpenSTA propagates. That rate is at or above the loop's own, and it keeps the typical
+figure comparable with earlier runs. The whole bench's idle slopes and packet steps give about one
+packet in 100 periods at typical and 25 C and one in 9 at fast_hot and 70 C.
 
 ==================== ========================= ==========
 Net                  Transitions a clk period  Duty
@@ -1275,8 +1283,48 @@ count bit k          0.125 / 2^k               0.5
 rst_n, limit         0                         1, 0.5
 ==================== ========================= ==========
 
-The logic power by group is listed below, in nW. The fill is included in the leakage, and the
-1474 fill cells carry none, because sg13g2_fill_1 and sg13g2_fill_2 hold no devices.
+The kit offers six Liberty corners of sg13g2_stdcell: typ at 1.2 V and 1.5 V and 25 C, slow at 1.08 V
+and 1.35 V and 125 C, and fast at 1.32 V and 1.65 V and -40 C. The bench takes the Liberty of the
+corner's process nearest in supply, then in temperature. None is near -20 C or 70 C, so the logic at
+slow_cold and fast_hot is taken at another temperature, as listed below.
+
+=========== ================================== ============================================
+Corner      Liberty                            Differs from the corner
+=========== ================================== ============================================
+typical     sg13g2_stdcell_typ_1p20V_25C       not at all
+slow_cold   sg13g2_stdcell_slow_1p08V_125C     125 C against -20 C
+fast_hot    sg13g2_stdcell_fast_1p32V_m40C     -40 C against 70 C
+=========== ================================== ============================================
+
+The Liberty's leakage of sg13g2_dfrbpq_1 is 0.51 nW at typ, 2.38 nW at slow and 125 C and 1.06 nW at
+fast and -40 C. The slow_cold logic figure therefore holds leakage at 125 C and overstates that at
+-20 C, and the fast_hot figure holds leakage at -40 C and understates that at 70 C. Neither was
+corrected for temperature.
+
+``signoff sim signoff/hebarr.toml power --corner CORNER --out build/w/power_CORNER`` on commit 839ffb0,
+one corner at a time, gave the figures below in nW. Every power.log shows dynamic gmin stepping
+completed and no failed stepping or transient operating point.
+
+============================== ========== ========== ==========
+Figure                         typical    slow_cold  fast_hot
+============================== ========== ========== ==========
+Analog supply                  296.82     236.01     427.34
+Bias pin                       24.00      24.00      24.00
+Analog with bias               320.82     260.01     451.34
+Logic internal                 26.59      21.42      32.71
+Logic switching                5.01       3.87       6.40
+Logic leakage                  56.78      253.96     122.27
+Logic                          88.38      279.25     161.38
+Total                          409.20     539.26     612.73
+Packets in the window          1          1          4
+Window start (us)              221.25     617.98     221.25
+CPU of the analog run (s)      73.7       111.3      85.0
+============================== ========== ========== ==========
+
+The power row is stated at typical, where 409.20 nW meets the specification's 500 nW. The totals at
+slow_cold and fast_hot pass 500 nW because of the logic's leakage at the stand-in Liberty corners.
+At typical the logic power by group is listed below, in nW. The fill is included in the leakage, and the 1474 fill cells carry none, because sg13g2_fill_1 and
+sg13g2_fill_2 hold no devices.
 
 ============== ========== ========== ========== ==========
 Group          Internal   Switching  Leakage    Total
@@ -1287,9 +1335,10 @@ Clock          3.74       4.21       2.91       10.86
 Total          26.59      5.01       56.78      88.38
 ============== ========== ========== ========== ==========
 
-The analog part takes 309.92 nW with 24.0 nW of bias, so the total is 398.30 nW against the
-specification's 500 nW, and the logic stays within its 100 nW budget. Leakage is about two thirds of
-the logic's power, and the sequential group takes 24.9 nW of it.
+A packet lowers the supply power for its period. The packet current is steered to the rails when
+idle, and during a packet it comes from the summing node instead, so the period of a packet takes 20
+to 31 nW less. In the runs above the idle periods of the window averaged 297.56, 236.63 and 431.16 nW
+and the packet periods 273.86, 216.61 and 400.6 to 400.7 nW (from each run's power.txt).
 
 **Logic over its budget.** The first routed block took about 108 nW in a scratch OpenSTA session
 with the typical Liberty and the same activities. Hold repair had put 12 delay cells of 0.4 nW leakage
@@ -1302,6 +1351,37 @@ requirement, and the tree takes sg13g2_buf_2. The power bench then gave 95.47 nW
 clock rate, that matched the ungated branch to the insertion delay of the clock gate.
 ``-delay_buffer_derate 0`` left them in place. With ``-no_insertion_delay`` the tree has none, the
 clock group fell from 17.90 nW to 10.86 nW and the worst hold slack stayed at 0.1338 ns.
+
+**Balanced latch at slow_cold.** With the 1 us step limit of the earlier power deck, the comparator's
+latch sat balanced for whole half periods at slow_cold (section 1.4), and the analog figure was
+371.6 nW. With the bounded steps of the shared clock, the largest mean supply power over any half
+period of the slow_cold window is 236.99 nW (219.4 nA), against a window mean of 236.01 nW, and the
+idle periods lie between 236.61 and 236.91 nW. No half period shows the balanced-latch current. The
+analog figure fell to 260.01 nW, by 111.6 nW, of which the packet in the window accounts for 0.6 nW.
+The effect described in section 1.4 was therefore an artefact of the long steps.
+
+**Higher figure at fast_hot.** The earlier deck gave 437.23 nW at fast_hot and the new one 451.34 nW.
+The earlier deck of commit d91c771 was rerun at fast_hot with v_d saved, in a copy made by ``git
+archive`` under build/w/old (``signoff sim signoff/hebarr.toml power --corner fast_hot --out
+build/w/old_fast_hot``). With packet held at 0, v_d ran down by about 50 mV a period and clipped near
+-1.21 V from about 800 us, where the supply power fell from 430 nW to 390 nW, so that window averaged
+two states. With the loop running v_d stays in its window, and the idle periods average 431.16 nW.
+
+**Run that did not stop.** The first version stopped the run through a slow bridge from count0, as
+the whole bench does from count1 and count2. count0 toggles at every packet, and at fast_hot the
+packets came every 9 or 10 periods, so the bridge never reached its threshold and the run went on to
+its 3 ms end (186 s of CPU). A d_dff clocked by count0 with its input pulled up now holds the first
+step, and the bridge after it stops the run 33.5 periods after the first packet.
+
+**Window past the end of the record.** A first version ran to a fixed 1.4 ms. At slow_cold the first
+packet came at 618 us, 15 periods after clear fell, and 32 periods from it did not fit in the record,
+so the bench failed. The run now stops from the first packet, as above.
+
+**CPU time with bounded steps.** The bounded steps give about 530 time points a period, about 460 of
+them in the first 60 ns after the rising edge, where the whole bench takes about 65 a period. The
+analog runs above took 1.8 to 2.1 s a period. A slow_cold run to 1.7 ms with the default reltol took
+110.9 s (2.0 s a period), against 96 s to 1.4 ms (2.1 s a period) with reltol 1e-4, so the deck keeps
+1e-4.
 
 
 2 Crossings of the ranges
