@@ -25,8 +25,8 @@ MODEL = Path(os.environ.get("HEBARR_MODEL", ROOT / "model" / "hebarr_model.sv"))
 
 CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 
-MODEL_PARAMETERS = ["ENERGY_EV", "I_DIV_25C_A", "C_F_F", "SLOPE_GAIN", "Q_PACKET_C",
-                    "OFFSET_V", "V_D_LOW_V", "V_D_HIGH_V", "CLOCK_HZ"]
+MODEL_PARAMETERS = ["I_DIV_M20_A", "I_DIV_25_A", "I_DIV_70_A", "Q_SNK_M20_C", "Q_SNK_25_C", "Q_SNK_70_C",
+                    "C_F_F", "OTA_GAIN", "OFFSET_V", "V_D_LOW_V", "V_D_HIGH_V", "CLOCK_HZ"]
 REAL_PARAMETERS = MODEL_PARAMETERS + ["TEMPERATURE_C", "OVERLOAD_TEMPERATURE_C"]
 INTEGER_PARAMETERS = ["LIMIT", "RUN_PERIODS", "OVERLOAD_PERIODS"]
 

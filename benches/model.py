@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# model.py    Model parameters from block runs, model against transistors
+# model.py    Model parameters from block runs, model against references
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -17,17 +18,48 @@ import hebarr_spice as spice  # noqa: E402
 import post  # noqa: E402
 
 CLOCK_HZ = 32768
-PROFILE = ROOT / "tests" / "cases" / "week_profile.txt"
+PERIOD = 1 / CLOCK_HZ
+FIRST_EDGE = 7.62939453125e-6
+RELEASE = 30.517578125e-6
+
+WEEK_PROFILE = ROOT / "tests" / "cases" / "week_profile.txt"
+COLD_CHAIN_PROFILE = ROOT / "tests" / "cases" / "cold_chain_profile.txt"
 MODEL_SOURCES = [ROOT / "model" / "hebarr_model.sv", ROOT / "model" / "hebarr_model_bench.sv"]
+LOGIC_SOURCES = [ROOT / "rtl" / name for name in ("hebarr_sequencer.sv", "hebarr_counter.sv", "hebarr_logic.sv")]
+CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+CELL_LIBRARIES = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 BENCH_TOP = "hebarr_model_bench"
 
-# Decks of the block runs, each built from its template
-DECKS = {
-    "arrhenius": "benches/arrhenius.sp",
-    "packet":    "benches/packet.sp",
-    "offset":    "benches/model_offset.sp",
-}
+# Activation energy of the emulated reaction
+TARGET_ENERGY_EV = 0.307
 
+# ------------------------------------------------------------------------------
+# Clocked ramps
+# ------------------------------------------------------------------------------
+
+# The release of clear leaves about a millivolt on v_d that settles with a time
+# constant near 0.25 ms at slow_cold and -20 C, so the cold ramp runs longest.
+# Each run ends where v_d would reach RAMP_STOP, and the slope is fitted over
+# its last third.
+RAMP_TIME = {"m20": 1.5e-3, "25": 1.0e-3, "70": 1.0e-3}
+RAMP_STOP = 0.35
+RAMP_FIT_SHARE = 1 / 3
+
+# The deck runs a little past the fitted stretch, so that rounding of its stop
+# time never cuts the stretch short.
+RAMP_MARGIN = 2e-6
+
+# ------------------------------------------------------------------------------
+# Profiles in compressed time
+# ------------------------------------------------------------------------------
+
+# Half a simulated second for each profile hour, and ramps split into parts of
+# half an hour at most
+COMPRESSION = 0.5 / 3600
+LONGEST_STRETCH = 1800.0
+
+# The bench fails where one packet a stretch could reach this share of a count
+QUANTISATION_LIMIT_PCT = 1.0
 
 BenchError = post.measure.MeasureError
 
@@ -37,113 +69,228 @@ BenchError = post.measure.MeasureError
 # ------------------------------------------------------------------------------
 
 def block_runs(folder, header, netlist):
-    decks = {f"model_{name}": spice.frame((ROOT / path).read_text(), header, netlist) for name, path in DECKS.items()}
+    names = ["model_core", "model_packet", "model_ota"]
+    decks = {name: spice.frame(spice.template(f"{name}.sp"), header, netlist) for name in names}
     cpu, logs = spice.run_all(folder, decks)
-    return ({name[len("model_"):]: seconds for name, seconds in cpu.items()},
-            {name[len("model_"):]: text for name, text in logs.items()})
+    more_cpu, more_logs = spice.run_all(folder, {"model_offset": spice.frame(spice.template("model_offset.sp"),
+                                                                             header, netlist)})
+    cpu.update(more_cpu)
+    logs.update(more_logs)
+    return cpu, logs
 
 
-# ------------------------------------------------------------------------------
-# Parameters
-# ------------------------------------------------------------------------------
-
-def parameters(folder, logs):
-    ramps = post.arrhenius(folder)
+def block_figures(folder, logs):
     keys = list(post.TEMPERATURES)
-    energy, current_25 = fit.arrhenius_fit(list(post.TEMPERATURES.values()),
-                                           [1e-12 * ramps[f"idiv_{key}_pa"] for key in keys])
-    packet = fit.read_figures(logs["packet"], ["packet_fc"], "the packet run")
-
-    offset_table = post.measure.read_table(folder / "offset.txt")
+    core = fit.read_figures(logs["model_core"], [f"idiv_{key}_pa" for key in keys], "the core run")
+    packet = fit.read_figures(logs["model_packet"], [f"q_snk_{key}_fc" for key in keys]
+                              + [f"cf_{key}_pf" for key in keys], "the packet run")
+    ota = fit.read_figures(logs["model_ota"], ["ota_gain"], "the OTA run")
+    offset_table = post.measure.read_table(Path(folder) / "offset.txt")
     offset, inconsistent = fit.comparator_offset(
         post.measure.column(offset_table, "time"), post.measure.column(offset_table, "clk"),
         post.measure.column(offset_table, "vd"), post.measure.column(offset_table, "below"),
         float(os.environ["SIGNOFF_VDD"]))
+    return {**core, **packet, **ota, "offset_mv": 1e3 * offset, "offset_stray_decisions": inconsistent}
 
-    # v_d clips where the 25 C ramp ends. The integrator is symmetric, so the
-    # upper clip is taken as the mirror of the lower one.
-    low = fit.rail_level(*post.after_release(post.table(folder, "ramp_25.txt")))
-    values = {
-        "ENERGY_EV":   energy,
-        "I_DIV_25C_A": current_25,
-        "C_F_F":       1e-12 * ramps["cf_25_pf"],
-        "SLOPE_GAIN":  ramps["slope_ratio_25"],
-        "Q_PACKET_C":  1e-15 * packet["packet_fc"],
-        "OFFSET_V":    offset,
-        "V_D_LOW_V":   low,
-        "V_D_HIGH_V":  -low,
+
+def parameters(blocks, supply):
+    """Model parameters in SI units. v_d can never pass the supply, so the clip levels are set there."""
+    return {
+        "I_DIV_M20_A": 1e-12 * blocks["idiv_m20_pa"],
+        "I_DIV_25_A":  1e-12 * blocks["idiv_25_pa"],
+        "I_DIV_70_A":  1e-12 * blocks["idiv_70_pa"],
+        "Q_SNK_M20_C": 1e-15 * blocks["q_snk_m20_fc"],
+        "Q_SNK_25_C":  1e-15 * blocks["q_snk_25_fc"],
+        "Q_SNK_70_C":  1e-15 * blocks["q_snk_70_fc"],
+        "C_F_F":       1e-12 * blocks["cf_25_pf"],
+        "OTA_GAIN":    blocks["ota_gain"],
+        "OFFSET_V":    1e-3 * blocks["offset_mv"],
+        "V_D_LOW_V":   -supply,
+        "V_D_HIGH_V":  supply,
         "CLOCK_HZ":    float(CLOCK_HZ),
     }
-    return values, ramps, inconsistent
+
+
+# ------------------------------------------------------------------------------
+# Transistor ramps
+# ------------------------------------------------------------------------------
+
+def ramp_times(values):
+    """Run time after release at each temperature, from the slope that the block runs lead one to expect."""
+    times = {}
+    for key, name in (("m20", "I_DIV_M20_A"), ("25", "I_DIV_25_A"), ("70", "I_DIV_70_A")):
+        expected = 2 * values[name] / values["C_F_F"]
+        times[key] = min(RAMP_TIME[key], RAMP_STOP / expected)
+    return times
+
+
+def ramp_edits(key, run_time):
+    temp = post.TEMPERATURES[key]
+
+    def edit(line):
+        if line.startswith(".param bench_temp"):
+            return [f".param bench_temp = {temp:g}"]
+        if line.startswith(".control"):
+            return [line, f"set temp = {temp:g}"]
+        if line.startswith("tran "):
+            return [f"tran 10u {RELEASE + run_time + RAMP_MARGIN:.9e} 0"]
+        if "ramp.txt" in line:
+            return [line.replace("ramp.txt", f"ramp_{key}.txt")]
+        return None
+    return edit
+
+
+def transistor_slopes(folder, header, netlist, times):
+    template = spice.template("model_ramp.sp")
+    decks = {f"model_ramp_{key}": spice.frame(template, header, netlist, ramp_edits(key, run_time))
+             for key, run_time in times.items()}
+    cpu, _ = spice.run_all(folder, decks)
+    slopes = {}
+    for key, run_time in times.items():
+        data = post.table(folder, f"ramp_{key}.txt")
+        begin, end = fit.ramp_window(RELEASE, run_time, PERIOD, RAMP_FIT_SHARE)
+        slopes[key] = abs(fit.clocked_slope(post.measure.column(data, "time"), post.measure.column(data, "vd"),
+                                            begin, end, FIRST_EDGE, PERIOD))
+    return slopes, cpu
 
 
 # ------------------------------------------------------------------------------
 # Model run
 # ------------------------------------------------------------------------------
 
-def run_model(folder, values):
+def write_stretches(path, stretches):
+    path.write_text("".join(f"{seconds:.12e} {celsius:.9f}\n" for seconds, celsius in stretches))
+
+
+def run_model(folder, values, week, cold_chain):
+    """Compiles and runs the model bench with values and the two stretch lists; returns its output."""
+    folder = Path(folder)
+    for path in CELL_LIBRARIES:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    write_stretches(folder / "week_stretches.txt", week)
+    write_stretches(folder / "cold_chain_stretches.txt", cold_chain)
     commands = folder / "model_parameters.cf"
-    commands.write_text("".join(f"+parameter+{BENCH_TOP}.{name}={value:.12e}\n".replace("e+", "e") for name, value in values.items()))
+    # Icarus reads + as a separator in a command file, so exponents go without their sign
+    commands.write_text("".join(f"+parameter+{BENCH_TOP}.{name}={value:.12e}\n".replace("e+", "e")
+                                for name, value in values.items()))
     compiled = folder / "hebarr_model.vvp"
-    steps = [["iverilog", "-g2012", "-o", str(compiled), "-s", BENCH_TOP, "-c", str(commands)] + [str(path) for path in MODEL_SOURCES],
-             ["vvp", "-n", str(compiled), f"+profile={PROFILE}"]]
+    libraries = [word for path in CELL_LIBRARIES for word in ("-l", str(path))]
+    steps = [["iverilog", "-g2012", "-o", str(compiled), "-s", BENCH_TOP, "-c", str(commands)]
+             + [str(path) for path in MODEL_SOURCES + LOGIC_SOURCES] + libraries,
+             ["vvp", "-n", str(compiled), "+week=week_stretches.txt", "+cold_chain=cold_chain_stretches.txt"]]
     output = ""
     for step in steps:
         result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
         output = result.stdout + result.stderr
         (folder / f"{Path(step[0]).name}.log").write_text(output)
-        if result.returncode or re.search(r"\b(error|fatal)\b", output, re.I):
-            raise BenchError(f"{step[0]} failed (exit {result.returncode}): {output.strip()[-400:]}")
+        lines = [line for line in output.splitlines() if "sorry: ifnone" not in line]
+        if result.returncode or re.search(r"\b(error|fatal)\b", "\n".join(lines), re.I):
+            raise BenchError(f"{step[0]} failed (exit {result.returncode}): {' | '.join(lines[-3:])}")
     return output
+
+
+MODEL_FIGURES = ["slope_m20_v_per_s", "slope_25_v_per_s", "slope_70_v_per_s", "ramp_clip_events",
+                 "week_stretches", "week_count_raw", "week_clip_events",
+                 "cold_chain_stretches", "cold_chain_count_raw", "cold_chain_clip_events"]
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
+def references(values, week_segments, cold_chain_segments):
+    """Closed-form counts: the week with the corner's fitted rate law, the cold chain at 0.307 eV."""
+    temps = list(post.TEMPERATURES.values())
+    rates = [values[f"I_DIV_{key.upper()}_A"] / values[f"Q_SNK_{key.upper()}_C"] for key in post.TEMPERATURES]
+    energy, rate_25 = fit.arrhenius_fit(temps, rates)
+    week = fit.profile_count(week_segments, energy, rate_25, 1.0)
+    calibrated = values["I_DIV_25_A"] / values["Q_SNK_25_C"]
+    cold_chain = fit.profile_count(cold_chain_segments, TARGET_ENERGY_EV, calibrated, 1.0)
+    return energy, rate_25, week, cold_chain
+
+
+def sink_charge_range(blocks):
+    """Smallest and largest of the sump sink's charges at the three temperatures."""
+    charges = [blocks[f"q_snk_{key}_fc"] for key in post.TEMPERATURES]
+    return min(charges), max(charges)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        segments = fit.read_profile(PROFILE)
+        header, netlist = spice.sign_off_files()
+        week_segments = fit.read_profile(WEEK_PROFILE)
+        cold_chain_segments = fit.read_profile(COLD_CHAIN_PROFILE)
+        week = fit.profile_stretches(week_segments, COMPRESSION, LONGEST_STRETCH)
+        cold_chain = fit.profile_stretches(cold_chain_segments, COMPRESSION, LONGEST_STRETCH)
+
         cpu, logs = block_runs(folder, header, netlist)
-        values, ramps, inconsistent = parameters(folder, logs)
-        output = run_model(folder, values)
+        blocks = block_figures(folder, logs)
+        values = parameters(blocks, float(os.environ["SIGNOFF_VDD"]))
+        times = ramp_times(values)
+        transistor, ramp_cpu = transistor_slopes(folder, header, netlist, times)
+        cpu.update(ramp_cpu)
+
+        printed = fit.read_figures(run_model(folder, values, week, cold_chain), MODEL_FIGURES, "the model")
+        for name in ("ramp", "week", "cold_chain"):
+            if printed[f"{name}_clip_events"]:
+                raise BenchError(f"the model's v_d reached a clip level in the {name} run")
+        for name, stretches in (("week", week), ("cold_chain", cold_chain)):
+            if printed[f"{name}_stretches"] != len(stretches):
+                raise BenchError(f"the model ran {printed[name + '_stretches']:g} stretches of the {name} "
+                                 f"profile, not {len(stretches)}")
+
         keys = list(post.TEMPERATURES)
-        printed = fit.read_figures(output, [f"slope_{key}_v_per_s" for key in keys]
-                                   + ["week_segments", "week_count"], "the model")
-        if printed["week_segments"] != len(segments):
-            raise BenchError(f"the model read {printed['week_segments']:g} segments of the profile, not {len(segments)}")
         model_slopes = {key: printed[f"slope_{key}_v_per_s"] for key in keys}
-        transistor_slopes = {key: ramps[f"slope_{key}_v_per_s"] for key in keys}
-        slope_error, _ = fit.worst_error_pct(model_slopes, transistor_slopes)
-        expected = fit.profile_count(segments, values["ENERGY_EV"], values["I_DIV_25C_A"], values["Q_PACKET_C"])
-        week_error = 100 * abs(printed["week_count"] / expected - 1)
-    except (BenchError, post.measure.MeasureError, KeyError) as error:
+        slope_error, _ = fit.worst_error_pct(model_slopes, transistor)
+        energy, rate_25, week_expected, cold_chain_expected = references(values, week_segments, cold_chain_segments)
+        week_error = fit.count_error_pct(printed["week_count_raw"], COMPRESSION, week_expected)
+        age_error = fit.count_error_pct(printed["cold_chain_count_raw"], COMPRESSION, cold_chain_expected)
+        week_quantisation = fit.quantisation_pct(len(week), printed["week_count_raw"])
+        cold_chain_quantisation = fit.quantisation_pct(len(cold_chain), printed["cold_chain_count_raw"])
+        if max(week_quantisation, cold_chain_quantisation) > QUANTISATION_LIMIT_PCT:
+            raise BenchError(f"one packet a stretch is {max(week_quantisation, cold_chain_quantisation):.2f}% "
+                             f"of a count, above {QUANTISATION_LIMIT_PCT:g}%")
+    except (BenchError, KeyError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
 
+    q_snk_min, q_snk_max = sink_charge_range(blocks)
     figures = {
-        "slope_error_pct":     slope_error,
-        "week_error_pct":      week_error,
-        "energy_ev":           values["ENERGY_EV"],
-        "idiv_25c_pa":         1e12 * values["I_DIV_25C_A"],
-        "slope_gain":          values["SLOPE_GAIN"],
-        "q_snk_fc":            1e15 * values["Q_PACKET_C"],
-        "offset_mv":           1e3 * values["OFFSET_V"],
-        "offset_stray_decisions": inconsistent,
-        "cf_pf":               1e12 * values["C_F_F"],
-        "v_d_low_v":           values["V_D_LOW_V"],
-        "v_d_high_v":          values["V_D_HIGH_V"],
+        "slope_error_pct":          slope_error,
+        "week_error_pct":           abs(week_error),
+        "week_error_signed_pct":    week_error,
+        "age_error_pct":            abs(age_error),
+        "age_error_signed_pct":     age_error,
+        "q_snk_min_fc":             q_snk_min,
+        "q_snk_max_fc":             q_snk_max,
+        "rate_energy_ev":           energy,
+        "rate_25_per_s":            rate_25,
+        "compression":              COMPRESSION,
+        "week_stretches":           len(week),
+        "week_count_raw":           printed["week_count_raw"],
+        "week_count":               printed["week_count_raw"] / COMPRESSION,
+        "week_expected":            week_expected,
+        "week_quantisation_pct":    week_quantisation,
+        "cold_chain_stretches":     len(cold_chain),
+        "cold_chain_count_raw":     printed["cold_chain_count_raw"],
+        "cold_chain_count":         printed["cold_chain_count_raw"] / COMPRESSION,
+        "cold_chain_expected":      cold_chain_expected,
+        "cold_chain_quantisation_pct": cold_chain_quantisation,
+        "cf_pf":                    blocks["cf_25_pf"],
+        "ota_gain_db":              20 * math.log10(blocks["ota_gain"]),
+        "offset_mv":                blocks["offset_mv"],
+        "offset_stray_decisions":   blocks["offset_stray_decisions"],
     }
     for key in keys:
-        figures[f"idiv_{key}_pa"] = ramps[f"idiv_{key}_pa"]
-        figures[f"slope_gain_{key}"] = ramps[f"slope_ratio_{key}"]
-        figures[f"slope_{key}_v_per_s"] = transistor_slopes[key]
+        figures[f"idiv_{key}_pa"] = blocks[f"idiv_{key}_pa"]
+        figures[f"q_snk_{key}_fc"] = blocks[f"q_snk_{key}_fc"]
+        figures[f"cf_{key}_pf"] = blocks[f"cf_{key}_pf"]
+        figures[f"ramp_time_{key}_ms"] = 1e3 * times[key]
+        figures[f"slope_{key}_v_per_s"] = transistor[key]
         figures[f"model_slope_{key}_v_per_s"] = model_slopes[key]
-        figures[f"slope_error_{key}_pct"] = 100 * abs(model_slopes[key] / transistor_slopes[key] - 1)
-    figures["week_count"] = printed["week_count"]
-    figures["week_expected"] = expected
+        figures[f"slope_error_{key}_pct"] = 100 * (model_slopes[key] / transistor[key] - 1)
     for name, seconds in cpu.items():
         figures[f"cpu_{name}_s"] = seconds
     for name, value in figures.items():

@@ -3,17 +3,14 @@ Hebarr model bench: comparator offset from a slow differential ramp
 * model_offset.sp    Comparator switching level at 32.768 kHz
 * ==============================================================================
 
-.include ../cells/hebarr_comparator.sp
+.include ../cells/hebarr_analog.sp
+.include benches/include/clock.inc
 
 * ------------------------------------------------------------------------------
-* Supply and clock
+* Supply
 * ------------------------------------------------------------------------------
 
 Vdd     vdd      0        {vdd}
-
-* Binary-fraction period and edges, as in the whole bench
-Vclk    clk_src  0        pulse(0 {vdd} 7.62939453125u 1.86264514923095703125n 1.86264514923095703125n 15.2569171786308288574u 30.517578125u)
-Rclk    clk_src  clk      1k
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -21,6 +18,7 @@ Rclk    clk_src  clk      1k
 
 * v_d runs from -4 mV to +4 mV over 32 periods and back, 0.25 mV a period,
 * through the source impedance and 3 pF that the integrator outputs present.
+* A B-source pwl extrapolates its last segment, so the waveform ends flat.
 .param period = 30.517578125u
 .param first  = 7.62939453125u
 .param span   = 4m
@@ -29,7 +27,8 @@ Bdiff   diff     0        v = pwl(time,
 + 0, {-span},
 + {first}, {-span},
 + {first+32*period}, {span},
-+ {first+64*period}, {-span})
++ {first+64*period}, {-span},
++ {first+70*period}, {-span})
 Bsrcp   srcp     0        v = v(cm) + v(diff)/2
 Bsrcn   srcn     0        v = v(cm) - v(diff)/2
 Rinp    srcp     inp      100k

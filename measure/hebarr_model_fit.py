@@ -2,6 +2,7 @@
 # hebarr_model_fit.py    Model parameters and the model's figures
 # ==============================================================================
 
+import bisect
 import math
 import re
 
@@ -75,7 +76,56 @@ def comparator_offset(times, clock, inputs, decisions, high, settle=20e-9, read_
     levels = sorted(level for level, _ in pairs)
     switching = (levels[lows - 1] + levels[lows]) / 2
     inconsistent = sum(1 for level, below in pairs if below != (level < switching))
+    # An inverted comparator still yields a level near the middle of the ramp,
+    # so a record that the level explains poorly is refused.
+    if inconsistent > len(pairs) / 4:
+        raise MeasureError(f"{inconsistent} of {len(pairs)} decisions disagree with the switching level")
     return -switching, inconsistent
+
+
+# ------------------------------------------------------------------------------
+# Clocked ramps
+# ------------------------------------------------------------------------------
+
+def ramp_window(release, run_time, period, fit_share):
+    """(begin, end) of the fitted stretch: the last fit_share of the run after release, two periods at least."""
+    if not (run_time > 0 and period > 0 and 0 < fit_share <= 1):
+        raise MeasureError("the ramp needs a positive run time, period and fitted share")
+    if run_time < 2 * period:
+        raise MeasureError(f"a run of {run_time:g} s holds fewer than two clock periods")
+    return release + min(run_time - 2 * period, (1 - fit_share) * run_time), release + run_time
+
+
+def clocked_slope(times, values, begin, end, first_edge, period, guard=5e-6, step=0.5e-6, limit=0.45):
+    """Least-squares slope of values from begin to end, sampled every step seconds.
+
+    Samples within guard seconds after a rising or falling clock edge are left out, because the
+    comparator's kickback moves v_d there for about a microsecond, and the time steps crowd at the
+    edges, so a fit to the raw points would weigh the kickback most. A sample whose magnitude passes
+    limit stops the measurement, since the ramp has then left the integrator's linear range.
+    """
+    if not (period > 0 and 0 <= guard < period / 2 and step > 0):
+        raise MeasureError("the clock period, guard and step do not fit together")
+    if not times or not times[0] <= begin < end <= times[-1]:
+        raise MeasureError(f"the stretch {begin:g} s to {end:g} s is not inside the record")
+    if end - begin < 2 * period:
+        raise MeasureError("the stretch holds fewer than two clock periods")
+    samples, moments = [], []
+    count = int((end - begin) / step) + 1
+    for index in range(count):
+        moment = begin + index * step
+        if (moment - first_edge) % (period / 2) < guard:
+            continue
+        place = min(max(bisect.bisect_right(times, moment), 1), len(times) - 1)
+        left, right = times[place - 1], times[place]
+        value = values[place - 1] + (values[place] - values[place - 1]) * (moment - left) / (right - left)
+        if abs(value) > limit:
+            raise MeasureError(f"v_d reaches {value:.3f} V at {moment:g} s, past the {limit:g} V of the linear range")
+        moments.append(moment)
+        samples.append(value)
+    if len(samples) < 3:
+        raise MeasureError("the stretch holds too few samples away from the clock edges")
+    return fit_slope(moments, samples)
 
 
 # ------------------------------------------------------------------------------
@@ -148,6 +198,46 @@ def profile_count(segments, energy_ev, current_25, packet_charge):
     if not packet_charge > 0:
         raise MeasureError("the packet charge must be positive")
     return sum(segment_charge(*segment, energy_ev, current_25) for segment in segments) / packet_charge
+
+
+def inverse_midpoint(first_c, last_c, share):
+    """Temperature at share of the way from first to last, linear in 1/T."""
+    first, last = 1 / (first_c + KELVIN), 1 / (last_c + KELVIN)
+    return 1 / (first + share * (last - first)) - KELVIN
+
+
+def profile_stretches(segments, compression, longest):
+    """(compressed seconds, C) of each stretch that the clocked model runs.
+
+    A held segment is one stretch. A ramp is split into equal parts of at most longest seconds,
+    each at the temperature of its midpoint in 1/T.
+    """
+    if not (0 < compression <= 1 and longest > 0):
+        raise MeasureError("the compression must lie in (0, 1] and the longest stretch be positive")
+    if not segments:
+        raise MeasureError("the profile holds no segment")
+    stretches = []
+    for seconds, first, last in segments:
+        parts = 1 if first == last else math.ceil(seconds / longest)
+        for part in range(parts):
+            stretches.append((compression * seconds / parts, inverse_midpoint(first, last, (part + 0.5) / parts)))
+    return stretches
+
+
+def count_error_pct(raw_count, compression, expected):
+    """Signed error of a count taken in compressed time against the expected count, in percent."""
+    if not (0 < compression <= 1 and expected > 0):
+        raise MeasureError("the compression must lie in (0, 1] and the expected count be positive")
+    if raw_count < 0:
+        raise MeasureError("a count cannot be negative")
+    return 100 * (raw_count / compression / expected - 1)
+
+
+def quantisation_pct(stretches, raw_count):
+    """Bound of the count's quantisation, one packet a stretch, in percent of the count."""
+    if raw_count <= 0:
+        raise MeasureError("the model counted no packet")
+    return 100 * stretches / raw_count
 
 
 # ------------------------------------------------------------------------------

@@ -5,15 +5,18 @@
 `timescale 1ns / 1ps
 
 module hebarr_model #(
-    parameter real ENERGY_EV      = 0.0,  // activation energy of I_DIV
-    parameter real I_DIV_25C_A    = 0.0,  // I_DIV at 25 C
-    parameter real C_F_F          = 0.0,  // feedback capacitance, each side
-    parameter real SLOPE_GAIN     = 0.0,  // ramp slope over 2 I_DIV / C_F, from the integrator
-    parameter real Q_PACKET_C     = 0.0,  // charge of the packet sink on sump in one period
-    parameter real OFFSET_V       = 0.0,  // comparator input offset (0 is a legal value)
-    parameter real V_D_LOW_V      = 0.0,  // clipping of v_d
-    parameter real V_D_HIGH_V     = 0.0,
-    parameter real CLOCK_HZ       = 32768.0
+    parameter real I_DIV_M20_A = 0.0,  // I_DIV at -20, 25 and 70 C
+    parameter real I_DIV_25_A  = 0.0,
+    parameter real I_DIV_70_A  = 0.0,
+    parameter real Q_SNK_M20_C = 0.0,  // sump sink charge of one packet at -20, 25 and 70 C
+    parameter real Q_SNK_25_C  = 0.0,
+    parameter real Q_SNK_70_C  = 0.0,
+    parameter real C_F_F       = 0.0,  // feedback capacitance, each side
+    parameter real OTA_GAIN    = 0.0,  // integrator OTA differential DC gain (V/V)
+    parameter real OFFSET_V    = 0.0,  // comparator input offset (0 is a legal value)
+    parameter real V_D_LOW_V   = 0.0,  // clipping of v_d
+    parameter real V_D_HIGH_V  = 0.0,
+    parameter real CLOCK_HZ    = 32768.0
 ) (
     input  logic clk,
     input  logic packet,
@@ -25,16 +28,23 @@ module hebarr_model #(
   // Constants
   // ----------------------------------------------------------------------------
 
-  localparam real BOLTZMANN_EV_PER_K = 8.617333262e-5;
-  localparam real ZERO_CELSIUS_K     = 273.15;
-  localparam real T_25_K             = 298.15;
+  localparam real ZERO_CELSIUS_K = 273.15;
+  localparam real COLD_K         = -20.0 + ZERO_CELSIUS_K;
+  localparam real ROOM_K         = 25.0 + ZERO_CELSIUS_K;
+  localparam real HOT_K          = 70.0 + ZERO_CELSIUS_K;
 
   // The latch resolves in well under a microsecond, and the sequencer takes
   // below on the falling edge, so any delay short of half a period will do.
-  localparam realtime RESOLVE_DELAY  = 100.0;
+  localparam realtime RESOLVE_DELAY = 100.0;
 
   // A temperature below absolute zero marks one that was never set.
-  localparam real UNSET_CELSIUS      = -1000.0;
+  localparam real UNSET_CELSIUS = -1000.0;
+
+  // The charge on C_F is C_F (v_out - v_sum) with v_sum = -v_out / A, so a
+  // current I moves each output at I / C_F times A / (1 + A), and
+  //   dv_d/dt = -(2 I_DIV / C_F) A / (1 + A)
+  // while idle. The summing nodes' own capacitance is left out.
+  localparam real GAIN_FACTOR = OTA_GAIN / (1.0 + OTA_GAIN);
 
   // ----------------------------------------------------------------------------
   // State
@@ -45,9 +55,12 @@ module hebarr_model #(
 
   longint packet_periods = 0;     // clock periods with packet high
   longint decisions      = 0;     // rising edges evaluated
+  longint clip_events    = 0;     // advances that ended on a clip level
 
   real  last_update_s    = 0.0;
   real  temperature_held = UNSET_CELSIUS;
+  real  idle_rate        = 0.0;   // ramp_slope and packet_slope at temperature_held
+  real  packet_rate_v    = 0.0;
   logic packet_held      = 1'b0;
   logic clear_held       = 1'b0;
   logic clk_held         = 1'bx;
@@ -60,11 +73,14 @@ module hebarr_model #(
   // value for any of these but the offset, so a parameter left at its default
   // stops the run. The offset need only lie inside the window.
   initial begin
-    if (!(ENERGY_EV > 0.0))   $fatal(1, "hebarr_model: ENERGY_EV not given (%g)", ENERGY_EV);
-    if (!(I_DIV_25C_A > 0.0)) $fatal(1, "hebarr_model: I_DIV_25C_A not given (%g)", I_DIV_25C_A);
+    if (!(I_DIV_M20_A > 0.0)) $fatal(1, "hebarr_model: I_DIV_M20_A not given (%g)", I_DIV_M20_A);
+    if (!(I_DIV_25_A > 0.0))  $fatal(1, "hebarr_model: I_DIV_25_A not given (%g)", I_DIV_25_A);
+    if (!(I_DIV_70_A > 0.0))  $fatal(1, "hebarr_model: I_DIV_70_A not given (%g)", I_DIV_70_A);
+    if (!(Q_SNK_M20_C > 0.0)) $fatal(1, "hebarr_model: Q_SNK_M20_C not given (%g)", Q_SNK_M20_C);
+    if (!(Q_SNK_25_C > 0.0))  $fatal(1, "hebarr_model: Q_SNK_25_C not given (%g)", Q_SNK_25_C);
+    if (!(Q_SNK_70_C > 0.0))  $fatal(1, "hebarr_model: Q_SNK_70_C not given (%g)", Q_SNK_70_C);
     if (!(C_F_F > 0.0))       $fatal(1, "hebarr_model: C_F_F not given (%g)", C_F_F);
-    if (!(SLOPE_GAIN > 0.0))  $fatal(1, "hebarr_model: SLOPE_GAIN not given (%g)", SLOPE_GAIN);
-    if (!(Q_PACKET_C > 0.0))  $fatal(1, "hebarr_model: Q_PACKET_C not given (%g)", Q_PACKET_C);
+    if (!(OTA_GAIN > 0.0))    $fatal(1, "hebarr_model: OTA_GAIN not given (%g)", OTA_GAIN);
     if (!(V_D_LOW_V < 0.0))   $fatal(1, "hebarr_model: V_D_LOW_V not given (%g)", V_D_LOW_V);
     if (!(V_D_HIGH_V > 0.0))  $fatal(1, "hebarr_model: V_D_HIGH_V not given (%g)", V_D_HIGH_V);
     if (!(CLOCK_HZ > 0.0))    $fatal(1, "hebarr_model: CLOCK_HZ not given (%g)", CLOCK_HZ);
@@ -73,26 +89,48 @@ module hebarr_model #(
   end
 
   // ----------------------------------------------------------------------------
-  // Rate equations
+  // Temperature laws
   // ----------------------------------------------------------------------------
 
+  // Piecewise linear in ln(value) against 1/T through the three block-run
+  // temperatures, and extrapolated along the end pieces.
+  function automatic real arrhenius_interpolate(input real celsius, input real cold,
+                                                input real room, input real hot);
+    real inverse;
+    real share;
+    inverse = 1.0 / (celsius + ZERO_CELSIUS_K);
+    if (inverse >= 1.0 / ROOM_K) begin
+      share = (inverse - 1.0 / ROOM_K) / (1.0 / COLD_K - 1.0 / ROOM_K);
+      arrhenius_interpolate = $exp($ln(room) + share * ($ln(cold) - $ln(room)));
+    end else begin
+      share = (inverse - 1.0 / ROOM_K) / (1.0 / HOT_K - 1.0 / ROOM_K);
+      arrhenius_interpolate = $exp($ln(room) + share * ($ln(hot) - $ln(room)));
+    end
+  endfunction
+
   function automatic real i_div(input real celsius);
-    real kelvin;
-    kelvin = celsius + ZERO_CELSIUS_K;
-    i_div = I_DIV_25C_A * $exp(-(ENERGY_EV / BOLTZMANN_EV_PER_K) * (1.0 / kelvin - 1.0 / T_25_K));
+    i_div = arrhenius_interpolate(celsius, I_DIV_M20_A, I_DIV_25_A, I_DIV_70_A);
+  endfunction
+
+  function automatic real q_snk(input real celsius);
+    q_snk = arrhenius_interpolate(celsius, Q_SNK_M20_C, Q_SNK_25_C, Q_SNK_70_C);
+  endfunction
+
+  // Packets a second that the charge balance of sump gives
+  function automatic real packet_rate(input real celsius);
+    packet_rate = i_div(celsius) / q_snk(celsius);
   endfunction
 
   // Ramp of v_d in V/s, negative while idle
   function automatic real ramp_slope(input real celsius);
-    ramp_slope = -SLOPE_GAIN * 2.0 * i_div(celsius) / C_F_F;
+    ramp_slope = -2.0 * i_div(celsius) / C_F_F * GAIN_FACTOR;
   endfunction
 
-  // Rise of v_d in V/s that a packet adds on top of the ramp. The gain comes
-  // from the output common mode, which follows v_d whatever moves it, so it
-  // scales the packet as it scales the ramp, and the count over whole cycles
-  // stays the charge of I_DIV over Q_PACKET_C.
-  function automatic real packet_slope();
-    packet_slope = SLOPE_GAIN * 2.0 * Q_PACKET_C * CLOCK_HZ / C_F_F;
+  // Rise of v_d in V/s that a packet adds on top of the ramp. The gain factor
+  // scales the packet as it scales the ramp, so the count over whole cycles
+  // stays the charge of I_DIV over the sump sink's charge.
+  function automatic real packet_slope(input real celsius);
+    packet_slope = 2.0 * q_snk(celsius) * CLOCK_HZ / C_F_F * GAIN_FACTOR;
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -111,8 +149,10 @@ module hebarr_model #(
       end else begin
         if (temperature_held < -ZERO_CELSIUS_K)
           $fatal(1, "hebarr_model: temperature_c not set at %0t", $realtime);
-        rate = ramp_slope(temperature_held) + (packet_held ? packet_slope() : 0.0);
+        rate = idle_rate + (packet_held ? packet_rate_v : 0.0);
         v_d  = v_d + rate * (now_s - last_update_s);
+        if (v_d <= V_D_LOW_V || v_d >= V_D_HIGH_V)
+          clip_events = clip_events + 1;
         if (v_d < V_D_LOW_V)  v_d = V_D_LOW_V;
         if (v_d > V_D_HIGH_V) v_d = V_D_HIGH_V;
       end
@@ -124,12 +164,22 @@ module hebarr_model #(
     temperature_c = celsius;
   endtask
 
+  // The slopes are taken once a temperature, because the week runs step
+  // millions of clock edges at a handful of temperatures.
+  task automatic hold_temperature();
+    temperature_held = temperature_c;
+    if (temperature_held >= -ZERO_CELSIUS_K) begin
+      idle_rate     = ramp_slope(temperature_held);
+      packet_rate_v = packet_slope(temperature_held);
+    end
+  endtask
+
   // Inputs that hold their first value raise no event, so the state is also
   // taken a picosecond after time zero, once every initial value is in place.
   initial begin
     #0.001;
     advance();
-    temperature_held = temperature_c;
+    hold_temperature();
     packet_held      = packet;
     clear_held       = clear;
     clk_held         = clk;
@@ -139,7 +189,7 @@ module hebarr_model #(
 
   always @(temperature_c) begin
     advance();
-    temperature_held = temperature_c;
+    hold_temperature();
   end
 
   always @(clear) begin
@@ -171,43 +221,5 @@ module hebarr_model #(
     end
     clk_held = clk;
   end
-
-  // ----------------------------------------------------------------------------
-  // Charge packets over long records
-  // ----------------------------------------------------------------------------
-
-  // Over whole cycles the count is the charge of I_DIV over the sump sink's
-  // packet charge, so a long record is stepped one interval at a time and the
-  // fraction of a packet is carried into the next interval.
-  longint reset_count    = 0;
-  real    charge_carry_c = 0.0;
-
-  task automatic run_interval(input real seconds, input real celsius);
-    real    charge;
-    integer whole;
-    if (!(seconds >= 0.0) || celsius < -ZERO_CELSIUS_K)
-      $fatal(1, "hebarr_model: interval of %g s at %g C", seconds, celsius);
-    charge         = charge_carry_c + i_div(celsius) * seconds;
-    whole          = $rtoi(charge / Q_PACKET_C);
-    reset_count    = reset_count + whole;
-    charge_carry_c = charge - whole * Q_PACKET_C;
-  endtask
-
-  // A segment runs linearly in 1/T from its first to its last temperature and
-  // is split into equal intervals, each at the temperature of its midpoint.
-  task automatic run_segment(input real seconds, input real start_celsius,
-                             input real end_celsius, input integer intervals);
-    real start_inverse;
-    real end_inverse;
-    real inverse;
-    if (intervals < 1)
-      $fatal(1, "hebarr_model: segment split into %0d intervals", intervals);
-    start_inverse = 1.0 / (start_celsius + ZERO_CELSIUS_K);
-    end_inverse   = 1.0 / (end_celsius + ZERO_CELSIUS_K);
-    for (int step = 0; step < intervals; step++) begin
-      inverse = start_inverse + (end_inverse - start_inverse) * (step + 0.5) / intervals;
-      run_interval(seconds / intervals, 1.0 / inverse - ZERO_CELSIUS_K);
-    end
-  endtask
 
 endmodule

@@ -1,5 +1,5 @@
 // ==============================================================================
-// hebarr_model_bench.sv    Model slopes and week count
+// hebarr_model_bench.sv    Model slopes and clocked profile counts
 // ==============================================================================
 
 `timescale 1ns / 1ps
@@ -7,11 +7,14 @@
 module hebarr_model_bench #(
     // Every value comes from the bench's parameter file. An offset outside
     // the v_d window stops the model, so its default can never pass.
-    parameter real ENERGY_EV   = 0.0,
-    parameter real I_DIV_25C_A = 0.0,
+    parameter real I_DIV_M20_A = 0.0,
+    parameter real I_DIV_25_A  = 0.0,
+    parameter real I_DIV_70_A  = 0.0,
+    parameter real Q_SNK_M20_C = 0.0,
+    parameter real Q_SNK_25_C  = 0.0,
+    parameter real Q_SNK_70_C  = 0.0,
     parameter real C_F_F       = 0.0,
-    parameter real SLOPE_GAIN  = 0.0,
-    parameter real Q_PACKET_C  = 0.0,
+    parameter real OTA_GAIN    = 0.0,
     parameter real OFFSET_V    = 1.0e9,
     parameter real V_D_LOW_V   = 0.0,
     parameter real V_D_HIGH_V  = 0.0,
@@ -19,34 +22,91 @@ module hebarr_model_bench #(
 );
 
   // ----------------------------------------------------------------------------
-  // Model and clock
+  // Clock
   // ----------------------------------------------------------------------------
 
-  logic clk    = 1'b0;
-  logic packet = 1'b0;
-  logic clear  = 1'b1;
-  logic below;
+  localparam realtime HALF_PERIOD = 0.5e9 / CLOCK_HZ;
+
+  logic clk = 1'b0;
+
+  always #(HALF_PERIOD) clk = ~clk;
+
+  // ----------------------------------------------------------------------------
+  // Model for the idle ramps
+  // ----------------------------------------------------------------------------
+
+  // The ramp model's clock runs only while a ramp is taken, because its edges
+  // doubled the CPU time of the profile runs.
+  logic ramp_packet = 1'b0;
+  logic ramp_clear  = 1'b1;
+  logic ramping     = 1'b0;
+  logic ramp_below;
+  wire  ramp_clk    = clk & ramping;
 
   hebarr_model #(
-      .ENERGY_EV   (ENERGY_EV),
-      .I_DIV_25C_A (I_DIV_25C_A),
+      .I_DIV_M20_A (I_DIV_M20_A),
+      .I_DIV_25_A  (I_DIV_25_A),
+      .I_DIV_70_A  (I_DIV_70_A),
+      .Q_SNK_M20_C (Q_SNK_M20_C),
+      .Q_SNK_25_C  (Q_SNK_25_C),
+      .Q_SNK_70_C  (Q_SNK_70_C),
       .C_F_F       (C_F_F),
-      .SLOPE_GAIN  (SLOPE_GAIN),
-      .Q_PACKET_C  (Q_PACKET_C),
+      .OTA_GAIN    (OTA_GAIN),
       .OFFSET_V    (OFFSET_V),
       .V_D_LOW_V   (V_D_LOW_V),
       .V_D_HIGH_V  (V_D_HIGH_V),
       .CLOCK_HZ    (CLOCK_HZ)
-  ) model (
+  ) ramp_model (
+      .clk    (ramp_clk),
+      .packet (ramp_packet),
+      .clear  (ramp_clear),
+      .below  (ramp_below)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Model in the loop with the logic
+  // ----------------------------------------------------------------------------
+
+  logic        rst_n;
+  logic [15:0] limit = 16'hffff;
+  logic        below;
+  logic        packet;
+  logic        clear;
+  logic [39:0] count;
+  logic        alarm;
+  logic        overflow;
+
+  hebarr_logic logic_top (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .below    (below),
+      .limit    (limit),
+      .packet   (packet),
+      .clear    (clear),
+      .count    (count),
+      .alarm    (alarm),
+      .overflow (overflow)
+  );
+
+  hebarr_model #(
+      .I_DIV_M20_A (I_DIV_M20_A),
+      .I_DIV_25_A  (I_DIV_25_A),
+      .I_DIV_70_A  (I_DIV_70_A),
+      .Q_SNK_M20_C (Q_SNK_M20_C),
+      .Q_SNK_25_C  (Q_SNK_25_C),
+      .Q_SNK_70_C  (Q_SNK_70_C),
+      .C_F_F       (C_F_F),
+      .OTA_GAIN    (OTA_GAIN),
+      .OFFSET_V    (OFFSET_V),
+      .V_D_LOW_V   (V_D_LOW_V),
+      .V_D_HIGH_V  (V_D_HIGH_V),
+      .CLOCK_HZ    (CLOCK_HZ)
+  ) loop_model (
       .clk    (clk),
       .packet (packet),
       .clear  (clear),
       .below  (below)
   );
-
-  localparam realtime HALF_PERIOD = 0.5e9 / CLOCK_HZ;
-
-  always #(HALF_PERIOD) clk = ~clk;
 
   // ----------------------------------------------------------------------------
   // Idle ramp
@@ -58,53 +118,59 @@ module hebarr_model_bench #(
   // to that edge.
   task automatic ramp(input real celsius, input string name);
     real start_v, start_t, stop_v, stop_t;
-    model.set_temperature(celsius);
-    clear = 1'b1;
+    ramp_model.set_temperature(celsius);
+    ramping    = 1'b1;
+    ramp_clear = 1'b1;
     repeat (2) @(posedge clk);
-    clear = 1'b0;
+    ramp_clear = 1'b0;
     @(posedge clk);
     #1;
-    start_v = model.v_d;
+    start_v = ramp_model.v_d;
     start_t = $realtime;
     repeat (RAMP_PERIODS) @(posedge clk);
     #1;
-    stop_v = model.v_d;
+    stop_v = ramp_model.v_d;
     stop_t = $realtime;
-    if (stop_v <= V_D_LOW_V)
-      $fatal(1, "hebarr_model_bench: the ramp at %g C reached the clipping level", celsius);
+    ramping = 1'b0;
     $display("slope_%s_v_per_s = %.9e", name, (start_v - stop_v) / ((stop_t - start_t) * 1.0e-9));
   endtask
 
   // ----------------------------------------------------------------------------
-  // Week profile
+  // Profile in compressed time
   // ----------------------------------------------------------------------------
 
-  // Each segment is stepped in one-minute intervals.
-  task automatic week(input string path);
-    integer file, fields, segments, first;
-    string  line;
-    real    hours, first_c, last_c;
+  // Each line of the stretch file holds the compressed length in seconds and
+  // the temperature in C. The loop runs through every stretch without a reset,
+  // so the integrator carries its charge from one stretch into the next.
+  task automatic profile(input string path, input string name);
+    integer  file, fields, stretches;
+    string   line;
+    real     seconds, celsius;
+    longint  clips;
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "hebarr_model_bench: cannot open %s", path);
-    segments = 0;
+
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    clips = loop_model.clip_events;
+    stretches = 0;
     while ($fgets(line, file)) begin
-      first = 0;
-      while (first < line.len() && (line[first] == " " || line[first] == "\t" || line[first] == "\n" || line[first] == "\r"))
-        first = first + 1;
-      if (first == line.len() || line[first] == "#")
-        continue;
-      fields = $sscanf(line, "%f %f %f", hours, first_c, last_c);
-      if (fields != 3 || !(hours > 0.0))
-        $fatal(1, "hebarr_model_bench: garbled segment '%s' in %s", line, path);
-      model.run_segment(3600.0 * hours, first_c, last_c, $rtoi(60.0 * hours + 0.5) > 0 ? $rtoi(60.0 * hours + 0.5) : 1);
-      segments = segments + 1;
-      $display("week_count_after_%0d = %0d", segments, model.reset_count);
+      fields = $sscanf(line, "%f %f", seconds, celsius);
+      if (fields != 2 || !(seconds > 0.0))
+        $fatal(1, "hebarr_model_bench: garbled stretch '%s' in %s", line, path);
+      loop_model.set_temperature(celsius);
+      if (stretches == 0)
+        rst_n = 1'b1;
+      #(seconds * 1.0e9);
+      stretches = stretches + 1;
     end
     $fclose(file);
-    $display("week_segments = %0d", segments);
-    $display("week_count = %0d", model.reset_count);
-    $display("week_carry_packets = %.6f", model.charge_carry_c / Q_PACKET_C);
+    if (stretches == 0)
+      $fatal(1, "hebarr_model_bench: %s holds no stretch", path);
+    $display("%s_stretches = %0d", name, stretches);
+    $display("%s_count_raw = %0d", name, count);
+    $display("%s_clip_events = %0d", name, loop_model.clip_events - clips);
   endtask
 
   // ----------------------------------------------------------------------------
@@ -112,13 +178,23 @@ module hebarr_model_bench #(
   // ----------------------------------------------------------------------------
 
   initial begin
-    string path;
-    if (!$value$plusargs("profile=%s", path))
-      $fatal(1, "hebarr_model_bench: no +profile= given");
+    string week_path, cold_chain_path;
+    if (!$value$plusargs("week=%s", week_path))
+      $fatal(1, "hebarr_model_bench: no +week= given");
+    if (!$value$plusargs("cold_chain=%s", cold_chain_path))
+      $fatal(1, "hebarr_model_bench: no +cold_chain= given");
+
+    // rst_n falls from x at time zero, so clear is high before the first
+    // edge, and the loop's temperature is set until the first stretch sets it.
+    rst_n = 1'b0;
+    loop_model.set_temperature(25.0);
+
     ramp(-20.0, "m20");
     ramp(25.0, "25");
     ramp(70.0, "70");
-    week(path);
+    $display("ramp_clip_events = %0d", ramp_model.clip_events);
+    profile(week_path, "week");
+    profile(cold_chain_path, "cold_chain");
     $finish;
   end
 

@@ -5,11 +5,14 @@
 `timescale 1ns / 1ps
 
 module hebarr_logic_tb #(
-    parameter real ENERGY_EV              = 0.0,
-    parameter real I_DIV_25C_A            = 0.0,
+    parameter real I_DIV_M20_A            = 0.0,
+    parameter real I_DIV_25_A             = 0.0,
+    parameter real I_DIV_70_A             = 0.0,
+    parameter real Q_SNK_M20_C            = 0.0,
+    parameter real Q_SNK_25_C             = 0.0,
+    parameter real Q_SNK_70_C             = 0.0,
     parameter real C_F_F                  = 0.0,
-    parameter real SLOPE_GAIN             = 0.0,
-    parameter real Q_PACKET_C             = 0.0,
+    parameter real OTA_GAIN               = 0.0,
     parameter real OFFSET_V               = 0.0,
     parameter real V_D_LOW_V              = 0.0,
     parameter real V_D_HIGH_V             = 0.0,
@@ -24,7 +27,6 @@ module hebarr_logic_tb #(
   localparam real         PERIOD_NS  = 1.0e9 / CLOCK_HZ;
   localparam real         HALF_NS    = PERIOD_NS / 2.0;
   localparam real         QUARTER_NS = PERIOD_NS / 4.0;
-  localparam real         BOLTZMANN  = 8.617333262e-5;
   localparam logic [39:0] FULL       = '1;
 
   // Every phase waits a bounded number of periods, and this bounds the whole run
@@ -57,11 +59,14 @@ module hebarr_logic_tb #(
   );
 
   hebarr_model #(
-      .ENERGY_EV   (ENERGY_EV),
-      .I_DIV_25C_A (I_DIV_25C_A),
+      .I_DIV_M20_A (I_DIV_M20_A),
+      .I_DIV_25_A  (I_DIV_25_A),
+      .I_DIV_70_A  (I_DIV_70_A),
+      .Q_SNK_M20_C (Q_SNK_M20_C),
+      .Q_SNK_25_C  (Q_SNK_25_C),
+      .Q_SNK_70_C  (Q_SNK_70_C),
       .C_F_F       (C_F_F),
-      .SLOPE_GAIN  (SLOPE_GAIN),
-      .Q_PACKET_C  (Q_PACKET_C),
+      .OTA_GAIN    (OTA_GAIN),
       .OFFSET_V    (OFFSET_V),
       .V_D_LOW_V   (V_D_LOW_V),
       .V_D_HIGH_V  (V_D_HIGH_V),
@@ -342,12 +347,6 @@ module hebarr_logic_tb #(
     preloaded = 1'b1;
   endtask
 
-  function automatic real packet_rate(input real temperature);
-    real i_div;
-    i_div = I_DIV_25C_A * $exp(ENERGY_EV / BOLTZMANN * (1.0 / 298.15 - 1.0 / (temperature + 273.15)));
-    return i_div / Q_PACKET_C;
-  endfunction
-
   // ----------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------
@@ -377,8 +376,8 @@ module hebarr_logic_tb #(
     in_rate_run = 1'b1;
     periods(RUN_PERIODS);
     in_rate_run = 1'b0;
-    expected = packet_rate(TEMPERATURE_C) * (RUN_PERIODS + 0.5) * PERIOD_NS * 1.0e-9;
-    tolerance = (V_D_HIGH_V - V_D_LOW_V) * C_F_F / (2.0 * Q_PACKET_C) + 2.0;
+    expected = model.packet_rate(TEMPERATURE_C) * (RUN_PERIODS + 0.5) * PERIOD_NS * 1.0e-9;
+    tolerance = (V_D_HIGH_V - V_D_LOW_V) * C_F_F / (2.0 * model.q_snk(TEMPERATURE_C)) + 2.0;
     if (clipped)
       check(COUNT_RATE, 1'b0, "v_d reached a clip level, so the count cannot be held to the charge");
     else

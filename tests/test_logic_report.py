@@ -127,12 +127,12 @@ def test_cases_give_every_parameter():
         name, overrides = bench.parameters(case)
         assert len(overrides) == len(bench.REAL_PARAMETERS) + len(bench.INTEGER_PARAMETERS)
     name, overrides = bench.parameters(cases[0])
-    assert "-Phebarr_logic_tb.ENERGY_EV=0.307" in overrides
+    assert "-Phebarr_logic_tb.I_DIV_25_A=1.85e-10" in overrides
     assert "-Phebarr_logic_tb.LIMIT=3" in overrides
 
 
 @pytest.mark.parametrize("change", [
-    {"ENERGY_EV": None},
+    {"I_DIV_70_A": None},
     {"LIMIT": None},
     {"LIMIT": 0x10000},
     {"LIMIT": 0},

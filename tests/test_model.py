@@ -20,17 +20,35 @@ K = fit.BOLTZMANN_EV
 TEMPS = [-20.0, 25.0, 70.0]
 PROFILE = ROOT / "tests" / "cases" / "week_profile.txt"
 
+# Block figures off an Arrhenius line, so interpolation and a fit differ
 PARAMETERS = {
-    "ENERGY_EV":   0.307,
-    "I_DIV_25C_A": 200e-12,
+    "I_DIV_M20_A": 20e-12,
+    "I_DIV_25_A":  190e-12,
+    "I_DIV_70_A":  900e-12,
+    "Q_SNK_M20_C": 0.58e-12,
+    "Q_SNK_25_C":  0.596e-12,
+    "Q_SNK_70_C":  0.61e-12,
     "C_F_F":       3e-12,
-    "SLOPE_GAIN":  1.03,
-    "Q_PACKET_C":  0.625e-12,
+    "OTA_GAIN":    1000.0,
     "OFFSET_V":    -2e-3,
     "V_D_LOW_V":   -1.1,
     "V_D_HIGH_V":  1.1,
     "CLOCK_HZ":    32768.0,
 }
+GAIN_FACTOR = 1000.0 / 1001.0
+
+
+def interpolated(temp_c, cold, room, hot):
+    """ln of the value piecewise linear in 1/T through -20, 25 and 70 C, extrapolated at the ends."""
+    inverse = [1 / (temp + 273.15) for temp in TEMPS]
+    x = 1 / (temp_c + 273.15)
+    far, value = (cold, inverse[0]) if x >= inverse[1] else (hot, inverse[2])
+    return math.exp(math.log(room) + (x - inverse[1]) / (value - inverse[1]) * (math.log(far) - math.log(room)))
+
+
+def parameter_rate(temp_c, parameters=PARAMETERS):
+    return (interpolated(temp_c, parameters["I_DIV_M20_A"], parameters["I_DIV_25_A"], parameters["I_DIV_70_A"])
+            / interpolated(temp_c, parameters["Q_SNK_M20_C"], parameters["Q_SNK_25_C"], parameters["Q_SNK_70_C"]))
 
 
 def current(temp_c, energy_ev=0.307, current_25=200e-12):
@@ -97,7 +115,7 @@ def test_worst_error_both_orders():
 # Comparator offset
 # ------------------------------------------------------------------------------
 
-def comparator_record(threshold, levels, period=30.5e-6, points=40, glitch=None):
+def comparator_record(threshold, levels, period=30.5e-6, points=40, glitch=None, inverted=False):
     """Clock, input and below of a comparator whose input steps a quarter period after each rising edge.
 
     below changes a microsecond after each rising edge to the decision on the input there. A read
@@ -110,8 +128,8 @@ def comparator_record(threshold, levels, period=30.5e-6, points=40, glitch=None)
             time = (index + point / points) * period
             high = point < points // 2
             if point == 1:
-                decision = 1.2 if level < threshold else 0.0
-                if glitch == index:
+                decision = 1.2 if (level < threshold) != inverted else 0.0
+                if glitch == index or (isinstance(glitch, set) and index in glitch):
                     decision = 1.2 - decision
             following = levels[index + 1] if index + 1 < len(levels) else level
             times.append(time)
@@ -144,6 +162,23 @@ def test_offset_counts_a_stray_decision():
     offset, inconsistent = fit.comparator_offset(*comparator_record(0.0, ramp_levels(), glitch=20), 1.2)
     assert inconsistent == 1
     assert abs(offset) < 0.4e-3
+
+
+def test_offset_refuses_an_inverted_comparator():
+    with pytest.raises(MeasureError, match="disagree"):
+        fit.comparator_offset(*comparator_record(0.0, ramp_levels(), inverted=True), 1.2)
+    with pytest.raises(MeasureError, match="disagree"):
+        fit.comparator_offset(*comparator_record(1.4e-3, ramp_levels(), inverted=True), 1.2)
+
+
+def test_offset_stray_decisions_up_to_a_quarter():
+    # 65 decisions: 16 stray ones pass, 17 do not
+    levels = ramp_levels()
+    spread = list(range(0, 64, 4))
+    offset, inconsistent = fit.comparator_offset(*comparator_record(0.0, levels, glitch=set(spread)), 1.2)
+    assert inconsistent <= 16
+    with pytest.raises(MeasureError):
+        fit.comparator_offset(*comparator_record(0.0, levels, glitch=set(range(0, 65, 2))), 1.2)
 
 
 def test_offset_outside_the_ramp_fails():
@@ -240,48 +275,213 @@ def test_figures_missing_or_garbled_fail(text):
         fit.read_figures(text, ["packet_fc"], "run")
 
 
+
+
+# ------------------------------------------------------------------------------
+# Clocked ramps
+# ------------------------------------------------------------------------------
+
+PERIOD = 1 / 32768
+EDGE = 7.62939453125e-6
+
+
+def kicked_ramp(slope, duration=1.2e-3, kick=3e-3, start=0.0):
+    """A ramp with a kick of kick volts for a microsecond after each clock edge, sampled every 2 ns there."""
+    times = {index * 1e-6 for index in range(int(duration / 1e-6) + 1)}
+    edge = EDGE
+    while edge < duration:
+        times |= {edge - 1e-9} | {edge + index * 2e-9 for index in range(501)}
+        edge += PERIOD / 2
+    times = sorted(time for time in times if 0 <= time <= duration)
+    values = [start + slope * time + (kick if 0 <= (time - EDGE) % (PERIOD / 2) < 1e-6 else 0.0) for time in times]
+    return times, values
+
+
+def test_clocked_slope_known_answer_both_signs():
+    for slope in (-4.4, 1700.0 / 8, -125.0):
+        times, values = kicked_ramp(slope)
+        assert fit.clocked_slope(times, values, 0.3e-3, 1.1e-3, EDGE, PERIOD) == pytest.approx(slope, rel=1e-9)
+
+
+def test_clocked_slope_leaves_out_the_kickback():
+    times, values = kicked_ramp(-4.4)
+    begin = EDGE + 20 * PERIOD
+    end = begin + 2.3 * PERIOD
+    inside = [(time, value) for time, value in zip(times, values) if begin <= time <= end]
+    raw = fit.fit_slope([time for time, _ in inside], [value for _, value in inside])
+    assert abs(raw / -4.4 - 1) > 0.1
+    assert fit.clocked_slope(times, values, begin, end, EDGE, PERIOD) == pytest.approx(-4.4, rel=1e-9)
+
+
+def test_clocked_slope_refuses_clipping_and_short_or_outside_stretches():
+    times, values = kicked_ramp(-1000.0)
+    with pytest.raises(MeasureError, match="linear range"):
+        fit.clocked_slope(times, values, 0.3e-3, 1.1e-3, EDGE, PERIOD)
+    times, values = kicked_ramp(-4.4)
+    with pytest.raises(MeasureError):
+        fit.clocked_slope(times, values, 0.3e-3, 0.33e-3, EDGE, PERIOD)
+    with pytest.raises(MeasureError):
+        fit.clocked_slope(times, values, 0.3e-3, 1.3e-3, EDGE, PERIOD)
+    with pytest.raises(MeasureError):
+        fit.clocked_slope([], [], 0.3e-3, 1.1e-3, EDGE, PERIOD)
+
+
+def test_ramp_window_known_answer():
+    begin, end = fit.ramp_window(30e-6, 1.5e-3, PERIOD, 1 / 3)
+    assert (begin, end) == pytest.approx((1.03e-3, 1.53e-3), rel=1e-12)
+    begin, end = fit.ramp_window(30e-6, 0.1e-3, PERIOD, 1 / 3)
+    assert end - begin == pytest.approx(2 * PERIOD, rel=1e-12)
+    with pytest.raises(MeasureError):
+        fit.ramp_window(30e-6, 50e-6, PERIOD, 1 / 3)
+    with pytest.raises(MeasureError):
+        fit.ramp_window(30e-6, 1e-3, PERIOD, 0.0)
+
+
+def test_ramp_times_follow_the_expected_slope():
+    times = bench.ramp_times(PARAMETERS)
+    assert times["m20"] == pytest.approx(1.5e-3)
+    assert times["25"] == pytest.approx(1.0e-3)
+    assert times["70"] == pytest.approx(0.35 / (2 * 900e-12 / 3e-12), rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Profile stretches and counts
+# ------------------------------------------------------------------------------
+
+def test_stretches_hold_and_split_ramps():
+    segments = [(7200.0, 4.0, 4.0), (5400.0, 4.0, 40.0), (3600.0, 40.0, -20.0)]
+    stretches = fit.profile_stretches(segments, 0.5 / 3600, 1800.0)
+    assert len(stretches) == 1 + 3 + 2
+    assert stretches[0] == pytest.approx((1.0, 4.0))
+    assert sum(seconds for seconds, _ in stretches) == pytest.approx(0.5 * 16200 / 3600)
+    middle = 1 / (0.5 * (1 / 277.15 + 1 / 313.15)) - 273.15
+    assert stretches[2][1] == pytest.approx(middle, rel=1e-12)
+    assert stretches[1][1] < stretches[2][1] < stretches[3][1]
+    assert stretches[4][1] > stretches[5][1]
+    assert stretches[4][1] == pytest.approx(1 / (1 / 313.15 + 0.25 * (1 / 253.15 - 1 / 313.15)) - 273.15)
+
+
+def test_stretches_refuse_bad_settings():
+    with pytest.raises(MeasureError):
+        fit.profile_stretches([(3600.0, 4.0, 4.0)], 0.0, 1800.0)
+    with pytest.raises(MeasureError):
+        fit.profile_stretches([(3600.0, 4.0, 4.0)], 2.0, 1800.0)
+    with pytest.raises(MeasureError):
+        fit.profile_stretches([], 0.5 / 3600, 1800.0)
+
+
+def test_count_error_known_answer_and_sign():
+    assert fit.count_error_pct(1030, 1e-3, 1.0e6) == pytest.approx(3.0)
+    assert fit.count_error_pct(485, 0.5e-3, 1.0e6) == pytest.approx(-3.0)
+    with pytest.raises(MeasureError):
+        fit.count_error_pct(1000, 1e-3, 0.0)
+    with pytest.raises(MeasureError):
+        fit.count_error_pct(-1, 1e-3, 1.0e6)
+    assert fit.quantisation_pct(38, 3800) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        fit.quantisation_pct(38, 0)
+
+
+def test_sink_charge_range_both_orders():
+    assert bench.sink_charge_range({"q_snk_m20_fc": 584.0, "q_snk_25_fc": 596.0, "q_snk_70_fc": 608.0}) == (584.0, 608.0)
+    assert bench.sink_charge_range({"q_snk_m20_fc": 608.0, "q_snk_25_fc": 596.0, "q_snk_70_fc": 584.0}) == (584.0, 608.0)
+    with pytest.raises(KeyError):
+        bench.sink_charge_range({"q_snk_m20_fc": 608.0, "q_snk_25_fc": 596.0})
+
+
+def test_references_fit_the_rate_and_calibrate_at_25c():
+    on_line = dict(PARAMETERS, I_DIV_M20_A=current(-20.0), I_DIV_25_A=current(25.0), I_DIV_70_A=current(70.0),
+                   Q_SNK_M20_C=0.6e-12, Q_SNK_25_C=0.6e-12, Q_SNK_70_C=0.6e-12)
+    segments = fit.read_profile(PROFILE)
+    energy, rate_25, week, cold_chain = bench.references(on_line, segments, segments)
+    assert energy == pytest.approx(0.307, rel=1e-9)
+    assert rate_25 == pytest.approx(200e-12 / 0.6e-12, rel=1e-9)
+    assert week == pytest.approx(fit.profile_count(segments, 0.307, 200e-12, 0.6e-12), rel=1e-9)
+    assert cold_chain == pytest.approx(week, rel=1e-9)
+    # a sink charge that doubles from -20 C to 70 C lowers the fitted energy, not the calibrated one
+    rising = dict(on_line, Q_SNK_M20_C=0.4e-12, Q_SNK_70_C=0.8e-12)
+    energy, _, week, cold_chain = bench.references(rising, segments, segments)
+    assert energy < 0.307 - 0.05
+    assert cold_chain == pytest.approx(fit.profile_count(segments, 0.307, 200e-12, 0.6e-12), rel=1e-9)
+
+
+def test_cold_chain_profile_reads():
+    segments = fit.read_profile(ROOT / "tests" / "cases" / "cold_chain_profile.txt")
+    assert sum(seconds for seconds, _, _ in segments) == pytest.approx(7 * 24 * 3600)
+    held = [first for _, first, last in segments if first == last]
+    assert min(held) == 2.0 and sorted(held)[-2] == 14.0 and max(held) == 25.0
+
+
 # ------------------------------------------------------------------------------
 # Model in Icarus
 # ------------------------------------------------------------------------------
 
-def figures_of(output):
-    return fit.read_figures(output, ["slope_m20_v_per_s", "slope_25_v_per_s", "slope_70_v_per_s",
-                                     "week_segments", "week_count"], "the model")
+MODEL_FIGURES = ["slope_m20_v_per_s", "slope_25_v_per_s", "slope_70_v_per_s", "ramp_clip_events",
+                 "week_stretches", "week_count_raw", "week_clip_events",
+                 "cold_chain_stretches", "cold_chain_count_raw", "cold_chain_clip_events"]
 
 
-def test_model_slopes_and_week(tmp_path):
-    figures = figures_of(bench.run_model(tmp_path, PARAMETERS))
-    for key, temp in (("m20", -20.0), ("25", 25.0), ("70", 70.0)):
-        expected = 1.03 * 2 * current(temp) / 3e-12
+def run(folder, parameters=PARAMETERS, week=((2.0, 25.0),), cold_chain=((1.0, 47.5), (1.0, 90.0), (4.0, -10.0))):
+    return fit.read_figures(bench.run_model(folder, parameters, list(week), list(cold_chain)), MODEL_FIGURES,
+                            "the model")
+
+
+def test_model_slopes_and_counts(tmp_path):
+    figures = run(tmp_path)
+    for key, temp, name in (("m20", -20.0, "I_DIV_M20_A"), ("25", 25.0, "I_DIV_25_A"), ("70", 70.0, "I_DIV_70_A")):
+        expected = 2 * PARAMETERS[name] / 3e-12 * GAIN_FACTOR
         assert figures[f"slope_{key}_v_per_s"] == pytest.approx(expected, rel=1e-6)
-    segments = fit.read_profile(PROFILE)
-    assert figures["week_segments"] == len(segments)
-    count = fit.profile_count(segments, 0.307, 200e-12, 0.625e-12)
-    assert abs(figures["week_count"] - count) < 1e-5 * count
+    assert figures["week_stretches"] == 1 and figures["cold_chain_stretches"] == 3
+    assert abs(figures["week_count_raw"] - 2.0 * parameter_rate(25.0)) <= 2
+    # interpolated at 47.5 C, extrapolated at 90 C and -10 C, with the charge carried between stretches
+    expected = parameter_rate(47.5) + parameter_rate(90.0) + 4.0 * parameter_rate(-10.0)
+    assert abs(figures["cold_chain_count_raw"] - expected) <= 2
+    assert figures["ramp_clip_events"] == figures["week_clip_events"] == figures["cold_chain_clip_events"] == 0
 
 
-def test_model_week_follows_the_packet_charge(tmp_path):
-    halved = dict(PARAMETERS, Q_PACKET_C=0.3125e-12)
+def test_model_count_follows_the_sink_charge(tmp_path):
+    halved = dict(PARAMETERS, Q_SNK_M20_C=0.29e-12, Q_SNK_25_C=0.298e-12, Q_SNK_70_C=0.305e-12)
     (tmp_path / "full").mkdir()
     (tmp_path / "half").mkdir()
-    full = figures_of(bench.run_model(tmp_path / "full", PARAMETERS))["week_count"]
-    half = figures_of(bench.run_model(tmp_path / "half", halved))["week_count"]
-    assert half == pytest.approx(2 * full, rel=1e-6)
+    full = run(tmp_path / "full")
+    half = run(tmp_path / "half", halved)
+    assert abs(half["week_count_raw"] - 2 * full["week_count_raw"]) <= 3
+    assert half["slope_25_v_per_s"] == pytest.approx(full["slope_25_v_per_s"], rel=1e-12)
 
 
-@pytest.mark.parametrize("name", ["ENERGY_EV", "C_F_F", "Q_PACKET_C", "OFFSET_V", "V_D_LOW_V", "CLOCK_HZ"])
+def test_model_slope_follows_the_gain(tmp_path):
+    low = run(tmp_path, dict(PARAMETERS, OTA_GAIN=9.0), week=((0.01, 25.0),), cold_chain=((0.01, 25.0),))
+    assert low["slope_25_v_per_s"] == pytest.approx(2 * 190e-12 / 3e-12 * 0.9, rel=1e-6)
+
+
+def test_model_reports_clipping(tmp_path):
+    figures = run(tmp_path, dict(PARAMETERS, V_D_LOW_V=-0.1, V_D_HIGH_V=0.1), week=((0.2, 70.0),),
+                  cold_chain=((0.01, 25.0),))
+    assert figures["week_clip_events"] > 0
+
+
+@pytest.mark.parametrize("name", ["I_DIV_70_A", "Q_SNK_M20_C", "C_F_F", "OTA_GAIN", "OFFSET_V", "V_D_LOW_V",
+                                  "CLOCK_HZ"])
 def test_model_stops_on_a_missing_parameter(tmp_path, name):
     partial = {key: value for key, value in PARAMETERS.items() if key != name}
     with pytest.raises(bench.BenchError):
-        bench.run_model(tmp_path, partial)
+        bench.run_model(tmp_path, partial, [(0.01, 25.0)], [(0.01, 25.0)])
+
+
+def test_model_stops_on_a_garbled_stretch(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.run_model(tmp_path, PARAMETERS, [(0.0, 25.0)], [(0.01, 25.0)])
+    with pytest.raises(bench.BenchError):
+        bench.run_model(tmp_path, PARAMETERS, [(0.01, 25.0)], [])
 
 
 LOOP_BENCH = """
 `timescale 1ns / 1ps
 module loop_bench;
   logic clk = 0, rst_n = 0, below, packet, clear, packet_start;
-  hebarr_model #(.ENERGY_EV(0.307), .I_DIV_25C_A(200e-12), .C_F_F(3e-12), .SLOPE_GAIN(1.03),
-                 .Q_PACKET_C(0.625e-12), .OFFSET_V(@OFFSET@), .V_D_LOW_V(-1.1), .V_D_HIGH_V(1.1))
+  hebarr_model #(.I_DIV_M20_A(20e-12), .I_DIV_25_A(190e-12), .I_DIV_70_A(900e-12), .Q_SNK_M20_C(0.58e-12),
+                 .Q_SNK_25_C(0.596e-12), .Q_SNK_70_C(0.61e-12), .C_F_F(3e-12), .OTA_GAIN(30.0),
+                 .OFFSET_V(@OFFSET@), .V_D_LOW_V(-1.1), .V_D_HIGH_V(1.1))
       model (.clk, .packet, .clear, .below);
   hebarr_sequencer sequencer (.clk, .rst_n, .below, .packet, .clear, .packet_start);
   always #(0.5e9 / 32768.0) clk = ~clk;
@@ -316,24 +516,26 @@ def run_loop(folder, temperature, offset):
 
 def test_model_loop_counts_the_ramp_charge(tmp_path):
     # Clocked one period at a time, the loop removes the charge of I_DIV, because the
-    # slope gain scales the packet's step as it scales the ramp. The offset moves the
-    # window, not the count.
-    for temperature in (25.0, 70.0):
+    # gain factor scales the packet's step as it scales the ramp. The offset moves the
+    # window, not the count. A gain of 30 makes the factor 0.968.
+    factor = 30.0 / 31.0
+    for temperature, name, charge in ((25.0, "I_DIV_25_A", 0.596e-12), (70.0, "I_DIV_70_A", 0.61e-12)):
         for offset in (0.0, 20e-3):
             figures = run_loop(tmp_path, temperature, offset)
-            expected = current(temperature) / 0.625e-12
-            per_period = 2 * 1.03 * current(temperature) / 3e-12 / 32768
+            expected = PARAMETERS[name] / charge
+            per_period = 2 * factor * PARAMETERS[name] / 3e-12 / 32768
             assert abs(figures["packets"] - expected) <= 2
             assert -offset - 2.5 * per_period < figures["low"] < -offset
-            assert figures["high"] < -offset + 1.03 * 2 * 0.625e-12 / 3e-12 + per_period
+            assert figures["high"] < -offset + factor * 2 * charge / 3e-12 + per_period
 
 
 CLEAR_BENCH = """
 `timescale 1ns / 1ps
 module clear_bench;
   logic clk = 0, packet = 0, clear = 1, below;
-  hebarr_model #(.ENERGY_EV(0.307), .I_DIV_25C_A(200e-12), .C_F_F(3e-12), .SLOPE_GAIN(1.0),
-                 .Q_PACKET_C(0.625e-12), .OFFSET_V(0.0), .V_D_LOW_V(-0.05), .V_D_HIGH_V(1.1))
+  hebarr_model #(.I_DIV_M20_A(20e-12), .I_DIV_25_A(200e-12), .I_DIV_70_A(900e-12), .Q_SNK_M20_C(0.625e-12),
+                 .Q_SNK_25_C(0.625e-12), .Q_SNK_70_C(0.625e-12), .C_F_F(3e-12), .OTA_GAIN(1e12),
+                 .OFFSET_V(0.0), .V_D_LOW_V(-0.05), .V_D_HIGH_V(1.1))
       model (.clk, .packet, .clear, .below);
   always #(0.5e9 / 32768.0) clk = ~clk;
   initial begin

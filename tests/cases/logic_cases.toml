@@ -13,11 +13,14 @@
 
 [[case]]
 name                   = "typical_hot"
-ENERGY_EV              = 0.307
-I_DIV_25C_A            = 0.185e-9
+I_DIV_M20_A            = 2.211604e-11      # 0.307 eV through 0.185 nA at 25 C
+I_DIV_25_A             = 1.85e-10
+I_DIV_70_A             = 8.865348e-10
+Q_SNK_M20_C            = 6.103515625e-13    # 20 nA for one period
+Q_SNK_25_C             = 6.103515625e-13
+Q_SNK_70_C             = 6.103515625e-13
 C_F_F                  = 3.0e-12
-SLOPE_GAIN             = 1.0
-Q_PACKET_C             = 6.103515625e-13    # 20 nA for one period
+OTA_GAIN               = 1000.0
 OFFSET_V               = 0.0
 V_D_LOW_V              = -0.3
 V_D_HIGH_V             = 0.45
@@ -36,11 +39,14 @@ OVERLOAD_PERIODS       = 300
 # window unclipped at 100 C.
 [[case]]
 name                   = "large_offset"
-ENERGY_EV              = 0.307
-I_DIV_25C_A            = 0.3e-9
+I_DIV_M20_A            = 3.586385e-11      # 0.307 eV through 0.3 nA at 25 C
+I_DIV_25_A             = 3.0e-10
+I_DIV_70_A             = 1.437624e-09
+Q_SNK_M20_C            = 6.5e-13
+Q_SNK_25_C             = 6.713867188e-13    # 22 nA for one period
+Q_SNK_70_C             = 6.9e-13
 C_F_F                  = 2.7e-12
-SLOPE_GAIN             = 1.03
-Q_PACKET_C             = 6.713867188e-13    # 22 nA for one period
+OTA_GAIN               = 300.0
 OFFSET_V               = 0.1
 V_D_LOW_V              = -0.3
 V_D_HIGH_V             = 0.45

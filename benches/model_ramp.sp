@@ -1,0 +1,63 @@
+Hebarr model bench: clocked idle ramp of the analog top level
+* ==============================================================================
+* model_ramp.sp    Idle ramp with the comparator clocked
+* ==============================================================================
+
+.include ../cells/hebarr_analog.sp
+.include benches/include/clock.inc
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+
+Vdd     vdd        0      {vdd}
+* bias source with its output resistance and the pin's line capacitance
+Vbias   bsup       0      1.2
+Ibias   bsup       ibias  20n
+Rbias   ibias      0      20G
+Cbias   ibias      0      1p
+
+* ------------------------------------------------------------------------------
+* Packets held off, clear released at 2^-15 s
+* ------------------------------------------------------------------------------
+
+* The release falls in the clock's low phase, 23 us after a rising edge.
+Vpacket packet_src 0      0
+Rpacket packet_src packet 1k
+Vclear  clear_src  0      pwl(0 {vdd} 30.517578125u {vdd} 30.519440770u 0)
+Rclear  clear_src  clear  1k
+
+xdut    vdd 0 ibias clk packet clear below hebarr_analog
+Cbelow  below      0      5f
+Cpacket packet     0      5f
+Cclear  clear      0      5f
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+* The decision latch is bistable with the clock low, so it starts holding a
+* decision. x1 starts at the generator's drop below vdd, as in the whole bench.
+.param bench_temp = 25
+.ic v(xdut.xcomparator.state_b)=0
+.nodeset v(xdut.x1)={vdd - 0.095 - 1.17m * (bench_temp + 20)}
++        v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2} v(xdut.outp)={vdd/2}
++        v(xdut.outn)={vdd/2}
+
+.option method=gear reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* Ramp
+* ------------------------------------------------------------------------------
+
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.outp xdut.outn clear
+tran 10u 3m 0
+let vd = v(xdut.outp) - v(xdut.outn)
+let clear = v(clear)
+wrdata ramp.txt vd clear
+.endc
+.end
