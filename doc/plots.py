@@ -15,9 +15,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import hebarr_measure as measure  # noqa: E402
 import hebarr_model_fit as fit  # noqa: E402
+import model  # noqa: E402
 import post  # noqa: E402
 
 CORNERS = ["slow_cold", "typical", "fast_hot"]
@@ -94,26 +96,37 @@ def model_parameters(folder):
     return values
 
 
+def week_parts(segments):
+    """The profile's segments as the model runs them: ramps split into parts that stay linear in 1/T."""
+    parts = []
+    for seconds, first, last in segments:
+        count = 1 if first == last else math.ceil(seconds / model.LONGEST_STRETCH)
+        for index in range(count):
+            parts.append((seconds / count, fit.inverse_midpoint(first, last, index / count),
+                          fit.inverse_midpoint(first, last, (index + 1) / count)))
+    return parts
+
+
 def week_plot(runs, target):
     folder = run_folder(Path(runs, "model_typical"), "model", "typical")
     values = model_parameters(folder)
     segments = fit.read_profile(ROOT / "tests" / "cases" / "week_profile.txt")
+    parts = week_parts(segments)
+    energy, rate_25, _, _ = model.references(values, segments, segments)
     log = Path(folder, "vvp.log").read_text()
-    names = [f"week_count_after_{index + 1}" for index in range(len(segments))]
+    names = [f"week_count_after_{index + 1}" for index in range(len(parts))]
     printed = fit.read_figures(log, names, "the model bench")
     hours, temps, model_counts, closed_counts = [0.0], [segments[0][1]], [0.0], [0.0]
-    for index, segment in enumerate(segments):
-        seconds, first_c, last_c = segment
+    for index, (seconds, _, last_c) in enumerate(parts):
         hours.append(hours[-1] + seconds / 3600)
         temps.append(last_c)
-        model_counts.append(printed[names[index]])
-        closed_counts.append(fit.profile_count(segments[:index + 1], values["ENERGY_EV"],
-                                               values["I_DIV_25C_A"], values["Q_PACKET_C"]))
+        model_counts.append(printed[names[index]] / model.COMPRESSION)
+        closed_counts.append(fit.profile_count(parts[:index + 1], energy, rate_25, 1.0))
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [1, 2]})
     top.plot(hours, temps, lw=0.8)
     top.set_ylabel("T (C)")
-    top.set_title("Week profile at typical, model against the closed form")
-    bottom.plot(hours, [1e-6 * count for count in closed_counts], "-", lw=0.8, label="closed form")
+    top.set_title("Week profile at typical, clocked model against the closed form")
+    bottom.plot(hours, [1e-6 * count for count in closed_counts], "-", lw=0.8, label="closed form, fitted rate")
     bottom.plot(hours, [1e-6 * count for count in model_counts], "o", ms=3, label="model")
     bottom.set_ylabel("count (millions)")
     bottom.set_xlabel("time (h)")

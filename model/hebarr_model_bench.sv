@@ -164,6 +164,7 @@ module hebarr_model_bench #(
         rst_n = 1'b1;
       #(seconds * 1.0e9);
       stretches = stretches + 1;
+      $display("%s_count_after_%0d = %0d", name, stretches, count);
     end
     $fclose(file);
     if (stretches == 0)

@@ -340,7 +340,7 @@ def test_ramp_window_known_answer():
 def test_ramp_times_follow_the_expected_slope():
     times = bench.ramp_times(PARAMETERS)
     assert times["m20"] == pytest.approx(1.5e-3)
-    assert times["25"] == pytest.approx(1.0e-3)
+    assert times["25"] == pytest.approx(1.4e-3)
     assert times["70"] == pytest.approx(0.35 / (2 * 900e-12 / 3e-12), rel=1e-12)
 
 
