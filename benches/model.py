@@ -38,8 +38,8 @@ TARGET_ENERGY_EV = 0.307
 # ------------------------------------------------------------------------------
 
 # After the release of clear the ramp starts slow and settles with a time
-# constant near 0.3 ms at slow_cold, where it is 80% short at -20 C, 40% at
-# 25 C and 10% at 70 C, so the colder ramps run longer. Each run ends where
+# constant near 0.3 ms at slow_cold, where it starts 80% short at -20 C, 40%
+# at 25 C and 10% at 70 C, so the colder ramps run longer. Each run ends where
 # v_d would reach RAMP_STOP, and the slope is fitted over its last third.
 RAMP_TIME = {"m20": 1.5e-3, "25": 1.4e-3, "70": 1.0e-3}
 RAMP_STOP = 0.35

@@ -336,8 +336,9 @@ when the comparator finds it below zero. Clear is released at the start of the r
 
 .. image:: whole.png
 
-The model steps the week profile of the test cases in whole charge packets, and its count follows the
-closed-form integral of its rate equation.
+The clocked model counts the week profile of the test cases in compressed time, and its count follows
+the closed form of the rate law fitted to the block runs. This curve was redrawn by doc/plots.py from the
+model run at typical on commit 85a8366.
 
 .. image:: week.png
 
@@ -393,7 +394,7 @@ and not the long-run count (section 4.2).
 =======
 
 The real-number model (model/hebarr_model.sv) stands for the divider, integrator and comparator in
-Icarus. The equations are listed below, with T in kelvin.
+Icarus. The equations are listed below, with T in kelvin and A the OTA's differential DC gain.
 
 .. list-table::
    :header-rows: 1
@@ -402,62 +403,142 @@ Icarus. The equations are listed below, with T in kelvin.
    * - Quantity
      - Model
    * - Divider current
-     - I_DIV(T) = I_DIV,25 exp(-(E_A / k) (1/T - 1/T_25))
+     - I_DIV(T) piecewise linear in ln I_DIV against 1/T through the block runs at -20, 25 and 70 C,
+       extrapolated along the end pieces
+   * - Sink charge
+     - Q_snk(T), interpolated in the same way
    * - Idle ramp
-     - dv_d/dt = -G 2 I_DIV(T) / C_F
+     - dv_d/dt = -(2 I_DIV(T) / C_F) A / (1 + A)
    * - Packet
-     - v_d rises by G 2 Q_snk / C_F over the period with packet high
+     - v_d rises by (2 Q_snk(T) / C_F) A / (1 + A) over the period with packet high
    * - Clear and clipping
-     - v_d is held at 0 while clear is high, and limited to V_D,low and V_D,high
+     - v_d is held at 0 while clear is high, and limited to the supply on either side
    * - Decision
      - below is set just after each rising clock edge to v_d + V_OS < 0
-   * - Long records
-     - The count over an interval is the charge of I_DIV over Q_snk, with the fraction carried on
 
-The model bench takes every parameter from block runs at the corner it runs at. The parameters of the
-clean-clone run of commit 4cf7b7b are listed below. G is the ratio of the ramp slope to 2 I_DIV / C_F at
-25 C, and the model's slopes at -20 C and 70 C are compared with the transistor ramps.
+The model bench takes every parameter from block runs at the corner it runs at: I_DIV from the core
+alone, Q_snk from the sump sink over one packet, C_F from a cap_cmim of the feedback capacitor's size, A
+from an ac run of the integrator OTA and V_OS from the comparator alone. The model's slopes are held to a
+clocked ramp of the analog top level that the bench runs at -20, 25 and 70 C. Its week count runs
+through the clocked loop with the logic in compressed time (half a second for each profile hour) and is
+held to the closed form of the rate equation whose energy and 25 C prefactor are fitted to I_DIV / Q_snk
+at the three temperatures. The age error is the same count over a chilled week against 0.307 eV with the
+prefactor I_DIV(25 C) / Q_snk(25 C), which is what a user of the untrimmed IP sees. The parameters and
+figures of ``signoff sim signoff/hebarr.toml model --corner CORNER`` on commit 85a8366 are listed
+below, with the core extracted and the integrator and comparator as schematics.
 
 .. list-table::
    :header-rows: 1
    :widths: 36 14 14 14
 
-   * - Parameter
+   * - Figure
      - typical
      - slow_cold
      - fast_hot
-   * - E_A (eV)
-     - 0.3014
-     - 0.3267
-     - 0.2692
-   * - I_DIV,25 from the fit (pA)
-     - 192.5
-     - 68.3
-     - 562.1
-   * - C_F (pF)
-     - 3.005
-     - 3.305
-     - 2.705
-   * - G
-     - 1.001
-     - 1.005
-     - 1.000
-   * - Q_snk (fC)
-     - 595.7
+   * - I_DIV at -20 C (pA)
+     - 24.14
+     - 7.202
+     - 87.31
+   * - I_DIV at 25 C (pA)
+     - 188.3
+     - 66.87
+     - 561.5
+   * - I_DIV at 70 C (pA)
+     - 907.4
+     - 366.5
+     - 2217
+   * - Q_snk at -20 C (fC)
+     - 584.0
      - 573.2
+     - 602.8
+   * - Q_snk at 25 C (fC)
+     - 595.7
+     - 584.6
+     - 616.2
+   * - Q_snk at 70 C (fC)
+     - 608.4
+     - 596.0
      - 646.5
-   * - V_OS (mV)
-     - -0.13
-     - 0.00
-     - 0.00
-   * - V_D,low (V)
-     - -1.076
-     - -0.945
-     - -1.217
-   * - Week count, 168 h
-     - 111966750
-     - 40702203
-     - 309006190
+   * - C_F at 25 C (pF)
+     - 3.0043
+     - 3.3040
+     - 2.7045
+   * - OTA gain (dB)
+     - 63.41
+     - 64.66
+     - 61.43
+   * - V_OS (uV)
+     - -0.76
+     - -0.0004
+     - -0.073
+   * - Ramp slope at -20 C (V/s)
+     - 16.21
+     - 4.387
+     - 64.36
+   * - Ramp slope at 25 C (V/s)
+     - 125.5
+     - 40.09
+     - 415.9
+   * - Ramp slope at 70 C (V/s)
+     - 605.6
+     - 220.5
+     - 1665
+   * - Model slope error at -20 C (%)
+     - -0.90
+     - -0.67
+     - +0.24
+   * - Model slope error at 25 C (%)
+     - -0.18
+     - +0.90
+     - -0.25
+   * - Model slope error at 70 C (%)
+     - -0.33
+     - +0.58
+     - -1.61
+   * - Largest slope error (%)
+     - 0.90
+     - 0.90
+     - 1.61
+   * - Fitted energy of I_DIV / Q_snk (eV)
+     - 0.2980
+     - 0.3234
+     - 0.2634
+   * - Week count before scaling
+     - 15417
+     - 5496
+     - 44901
+   * - Week count
+     - 111002400
+     - 39571200
+     - 323287200
+   * - Week closed form
+     - 111931760
+     - 39919255
+     - 321754300
+   * - Week error against the fitted rate (%)
+     - -0.83
+     - -0.87
+     - +0.48
+   * - One packet a stretch (%)
+     - 0.25
+     - 0.69
+     - 0.08
+   * - Cold-chain count
+     - 87552000
+     - 29678400
+     - 271648800
+   * - Cold chain at 0.307 eV
+     - 84650243
+     - 30635662
+     - 244060670
+   * - Age error at 0.307 eV (%)
+     - +3.43
+     - -3.12
+     - +11.30
+
+The model's slope is within 1.61% of the clocked transistor ramp and its week count within 0.87% of the
+closed form at every corner, against 5% and 3%. The model's sink charge lies within the packet_charge
+limits as charge, 549.316 fC to 671.387 fC, at every corner.
 
 9 Layout
 ========

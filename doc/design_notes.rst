@@ -889,8 +889,8 @@ is not a DC shift of the core. The cause is open.
 
 The real-number model (``model/hebarr_model.sv``) stands for the divider, integrator and comparator in
 Icarus. It steps at the clock edges and at every change of packet, clear or temperature, and v_d is exact
-and piecewise linear between those events. Its equations are listed below, with T in kelvin and f_clk the
-clock frequency.
+and piecewise linear between those events. Its equations are listed below, with T in kelvin, f_clk the
+clock frequency and A the OTA's differential DC gain.
 
 .. list-table::
    :header-rows: 1
@@ -898,129 +898,176 @@ clock frequency.
    * - Quantity
      - Model
    * - Divider current
-     - I_DIV(T) = I_DIV,25 exp(-(E_A / k) (1/T - 1/T_25))
+     - I_DIV(T) through I_DIV at -20, 25 and 70 C, piecewise linear in ln I_DIV against 1/T and
+       extrapolated along the end pieces
+   * - Sink charge
+     - Q_snk(T) through Q_snk at -20, 25 and 70 C, interpolated in the same way
    * - Idle ramp of v_d
-     - dv_d/dt = -G 2 I_DIV(T) / C_F
+     - dv_d/dt = -(2 I_DIV(T) / C_F) A / (1 + A)
    * - Packet
-     - dv_d/dt rises by G 2 Q_snk f_clk / C_F while packet is high, so a packet adds G 2 Q_snk / C_F
+     - dv_d/dt rises by (2 Q_snk(T) f_clk / C_F) A / (1 + A) while packet is high
    * - Clear
      - v_d is held at 0 while clear is high
    * - Clipping
-     - v_d is limited to V_D,low and V_D,high
+     - v_d is limited to V_D,low and V_D,high, and every advance that ends on a limit is counted
    * - Decision
      - below is set 100 ns after each rising edge to v_d + V_OS < 0 at that edge
 
-A long record such as the week profile is stepped in whole charge packets. Each interval adds
-I_DIV(T) times its length to the charge carried from the interval before, the whole packets of Q_snk in
-that charge are counted, and the remainder is carried on. A segment of the profile runs linearly in 1/T
-and is split into one-minute intervals, each at the temperature of its midpoint in 1/T.
+The factor A / (1 + A) follows from the summing node sitting at -v_out / A, so the charge on C_F is C_F
+v_out (1 + 1/A). The summing nodes' own capacitance is left out. Because the factor scales the packet as
+it scales the ramp, the clocked count over whole cycles is the charge of I_DIV over Q_snk.
 
 The model bench (``benches/model.py``) takes every parameter from block runs at the corner it runs at,
-through the sign-off header and netlist, as listed below. Its arrhenius and packet decks are built from
-the templates of those benches, and it reads no other bench's results. It writes the parameters into a command file
-of ``+parameter+`` lines in its run folder and compiles the model with them. A parameter left at its
-default stops the run with ``$fatal``. Zero is a legal offset, so the testbench's default offset is 1e9 V,
-which the model refuses as outside the window.
+through the sign-off header and netlist and ``measure/hebarr_spice.py``, which fails a run whose log shows
+a failed gmin stepping or a transient operating point. The decks are listed below. None of them is a
+figure that the model is compared with.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Source
-   * - E_A, I_DIV,25
-     - Least-squares line of ln I_DIV against 1/kT, fitted to the replica core's current of the arrhenius
-       deck at -20, 25 and 70 C, each the mean over the 0.05 V to 0.30 V ramp window
+     - Deck and method
+   * - I_DIV at -20, 25 and 70 C
+     - ``benches/model_core.sp``, the core alone with its outputs held at vdd/2 through 1 kOhm, an
+       operating point at each temperature
+   * - Q_snk at -20, 25 and 70 C
+     - ``benches/model_packet.sp``, the sump sink's charge over one packet of 2^-15 s on the analog top
+       level with the clock idle, as in the packet bench
    * - C_F
-     - The arrhenius deck's reference cap_cmim at 25 C
-   * - G
-     - The arrhenius deck's ramp slope over 2 I_DIV / C_F at 25 C
-   * - Q_snk
-     - The packet deck's charge of the sump sink over one packet, at the corner's temperature
+     - ``benches/model_packet.sp``, a cap_cmim of 44.7 um by 44.7 um charged at 1250 V/s, taken at 25 C
+   * - A
+     - ``benches/model_ota.sp``, the integrator opened at the OTA inputs as in the ota bench, the
+       differential gain at 0.1 Hz and v_d = 0 at the corner's temperature
    * - V_OS
-     - The comparator offset deck (``benches/model_offset.sp``)
+     - ``benches/model_offset.sp``, the comparator alone with the shared clock include
    * - V_D,low, V_D,high
-     - The level at which the 25 C ramp of the arrhenius deck ends, and its mirror, since the integrator is
-       symmetric
-   * - f_clk
-     - 32.768 kHz
+     - Minus and plus the corner's supply, which v_d can never pass. The bench fails if the model's v_d
+       reaches either in any run.
 
-G is taken at 25 C alone, so the model's slopes at -20 C and 70 C test the Arrhenius law of I_DIV and the
-temperature dependence of the gain together. At 25 C the slope error is the distance of the measured
-I_DIV from the fitted line. model.slope_error_pct is the largest of the three. Q_snk is taken at the
-corner's temperature alone and held constant over the week, so the sink's own temperature dependence is
-not in the model.
+The model's slope at each temperature is held to a clocked transistor ramp that the bench runs itself
+(``benches/model_ramp.sp``). The analog top level runs with the shared 32.768 kHz clock, packet is held
+low through 1 kOhm, and clear is released at 2^-15 s. After the release the ramp starts slow and settles
+with a time constant near 0.3 ms at slow_cold, where its slope over the first 0.12 to 0.25 ms is about 80%
+short at -20 C, 40% at 25 C and 10% at 70 C. The run after release is therefore 1.5 ms at -20 C, 1.4 ms at
+25 C and 1 ms at 70 C, cut short where 2 I_DIV / C_F would take v_d to 0.35 V. The slope is a
+least-squares line over the last third of the run. v_d is sampled every 0.5 us, and samples within 5 us
+after either clock edge are left out, because the comparator's kickback moves v_d by 2 to 4 mV for about a
+microsecond there and the time steps crowd at the edges (450 of about 490 steps a period fall in the 50 ns
+after a rising edge), so a fit to the raw points would weigh the kickback most. A sample beyond 0.45 V
+stops the bench. model.slope_error_pct is the largest magnitude of the three errors.
 
-The comparator offset deck ramps v_d from -4 mV to +4 mV and back over 64 clock periods, 0.25 mV a
-period, through the 100 kOhm and 3 pF of the comparator bench. Each decision is paired with the input just
-before its rising edge, and the switching level is placed so that as many inputs lie under it as
-decisions were high. V_OS is minus that level.
+The week is counted through the model's clocked loop with the logic (``rtl/hebarr_logic.sv`` with its
+sequencer and counter, and the kit's clock gate), in compressed time. Each hour of the profile runs for
+half a simulated second at its temperature, and a ramp is split into parts of at most 30 minutes, each at
+the temperature of its midpoint in 1/T. The loop runs through every stretch without a reset, so the
+integrator carries its charge across, and the counter's value is scaled back by 7200. One packet a stretch
+would be 0.08% to 0.69% of the week's count and at most 0.83% of the cold chain's (slow_cold), and the
+bench fails above 1%. The reference is the closed form of the rate equation whose energy and 25 C
+prefactor are the least-squares Arrhenius fit of I_DIV / Q_snk at -20, 25 and 70 C. model.week_error_pct
+is the magnitude of the count's error against it, so it tests the loop, the packets, the dropped decision
+and the offset, and the departure of the block runs from one Arrhenius line.
 
-The week profile (``tests/cases/week_profile.txt``) is a cold chain over 168 hours: 6 h at 25 C for
-packing, 30 h of cold store at 4 C, 40 h of freezer at -20 C, 20 h at 4 C, a day at 40 C on a truck and
-32 h at 4 C in a shop, joined by ramps of 2 h to 4 h. model.week_error_pct is the model's count against
-the closed-form integral of I_DIV(T) over the profile divided by Q_snk, with the same parameters. It tests
-the stepping and the carry, not the circuit, so its figures near 2e-5% come from the midpoint rule and
-stay far inside 3%. The bench lists it in as_printed for that reason.
+The same clocked count over the cold-chain profile (``tests/cases/cold_chain_profile.txt``) is held to the
+closed form at exactly 0.307 eV with the prefactor I_DIV(25 C) / Q_snk(25 C) from the block runs.
+model.age_error_pct is printed without a row, and is the error that a user of the untrimmed IP sees. The
+profile holds a chilled week of 2 C to 8 C with a loading dock at 14 C and a power cut at 25 C.
 
-The runs below were made on commit 0abe1c9 with ``signoff sim signoff/hebarr.toml model --corner CORNER
---out build/w/model/CORNER``, with the extracted core and the schematic integrator and comparator. No
-log of the three decks shows a transient operating point, and the bench fails if one does.
+The smallest and the largest of the three sink charges are held to the packet_charge limits as charge over
+one period, 549.316 fC to 671.387 fC (rows model_packet_charge_min and model_packet_charge_max). The
+planted fifth sink unit is also run against model_packet_charge_max, so a circuit fault moves a model
+figure onto a row.
 
-=========================== =============== =============== ===============
-Figure                      typical         slow_cold       fast_hot
-=========================== =============== =============== ===============
-energy_ev                   0.3013          0.3267          0.2692
-idiv_25c_pa (fitted)        192.5           68.32           562.1
-idiv_m20_pa                 24.15           7.191           87.32
-idiv_25_pa                  188.3           66.87           561.8
-idiv_70_pa                  907.4           366.6           2221
-slope_gain (G)              1.0240          1.0313          1.0180
-slope_gain_m20              1.0378          1.0524          1.0251
-slope_gain_70               1.0166          1.0143          1.0419
-cf_pf                       3.005           3.305           2.705
-q_snk_fc                    625.0           615.1           657.8
-offset_mv                   -0.126          0.000           0.000
-offset_stray_decisions      2               6               6
-v_d_low_v                   -1.103          -0.993          -1.218
-slope_error_m20_pct         1.97            2.64            0.43
-slope_error_25_pct          2.21            2.18            0.05
-slope_error_70_pct          0.53            0.41            2.32
-slope_error_pct             2.21            2.64            2.32
-week_count                  1.0671745e+08   37928295        3.0370899e+08
-week_error_pct              1.9e-5          2.4e-5          1.6e-5
-CPU time (s)                89              79              100
-=========================== =============== =============== ===============
+The runs below were made with ``signoff sim signoff/hebarr.toml model --corner CORNER --out
+build/w/model_CORNER``, with the extracted core and the schematic integrator and comparator, on commit
+85a8366. Every deck's log was searched for a failed gmin stepping, source stepping and a transient
+operating point, and none was found.
+
+===================================== =============== =============== ===============
+Figure                                typical         slow_cold       fast_hot
+===================================== =============== =============== ===============
+I_DIV at -20 C (pA)                   24.14           7.202           87.31
+I_DIV at 25 C (pA)                    188.3           66.87           561.5
+I_DIV at 70 C (pA)                    907.4           366.5           2217
+Q_snk at -20 C (fC)                   584.0           573.2           602.8
+Q_snk at 25 C (fC)                    595.7           584.6           616.2
+Q_snk at 70 C (fC)                    608.4           596.0           646.5
+C_F at 25 C (pF)                      3.0043          3.3040          2.7045
+OTA gain (dB)                         63.41           64.66           61.43
+V_OS (uV)                             -0.76           -0.0004         -0.073
+Stray decisions                       0               0               0
+Ramp slope at -20 C (V/s)             16.21           4.387           64.36
+Ramp slope at 25 C (V/s)              125.5           40.09           415.9
+Ramp slope at 70 C (V/s)              605.6           220.5           1665
+Model slope error at -20 C (%)        -0.90           -0.67           +0.24
+Model slope error at 25 C (%)         -0.18           +0.90           -0.25
+Model slope error at 70 C (%)         -0.33           +0.58           -1.61
+slope_error_pct                       0.90            0.90            1.61
+Fitted energy of I_DIV / Q_snk (eV)   0.2980          0.3234          0.2634
+Week count before scaling             15417           5496            44901
+Week count                            111002400       39571200        323287200
+Week closed form                      111931760       39919255        321754300
+Week error (%)                        -0.83           -0.87           +0.48
+One packet a stretch (%)              0.25            0.69            0.08
+Cold-chain count                      87552000        29678400        271648800
+Cold chain at 0.307 eV                84650243        30635662        244060670
+age_error_pct, signed                 +3.43           -3.12           +11.30
+CPU time (s)                          382             327             266
+===================================== =============== =============== ===============
 
 The CPU time is the user and system time of the ``signoff sim`` command, taken with ``/usr/bin/time``
-while other benches shared the machine. The arrhenius deck takes about four fifths of it.
+while other simulations shared the machine. The same typical run on commit da3bbdc, with a 1 ms ramp at 25
+C, took 283 s, and the packet deck alone took 15.2 s there against 22.7 s here, so the load moves the
+figure by about a third. The three clocked ramps take about four fifths of it, and Icarus about 45 s. Each
+clocked period costs about 2 s of ngspice time, because 450 of its roughly 490 steps fall in the bounded
+50 ns after the rising edge.
 
-Both rows are met at the three corners (model_slope at most 5%, model_week at most 3%).
+The model's slope lies within 1.61% of the clocked ramp at every corner and temperature, and its week
+count within 0.87% of the closed form, so model_slope and model_week are met. The week error is the
+departure of I_DIV / Q_snk from one Arrhenius line through the three block runs, which the ln-linear
+interpolation follows and the fit does not. The age error of the untrimmed IP is 3.4% at typical, -3.1% at
+slow_cold and 11.3% at fast_hot, where the fitted energy of I_DIV / Q_snk is 0.263 eV.
 
-**Count of the clocked model.** The first model scaled the ramp by G and not the packet, so clocked
-period by period its packet rate was G I_DIV / Q_snk, 1.8% to 3.1% above the charge balance of sump at
-25 C. The whole circuit follows the charge balance. In ``signoff sim signoff/hebarr.toml whole --corner
-typical`` on commit 1b19c9b, the packets at 25 C came every 3.143 ms, against 3.166 ms from the sump
-sink's charge in that run (0.596 pC) over the replica core's I_DIV (188.3 pA), and at 70 C every
-0.671 ms against 0.671 ms. G comes from the output common mode, which follows v_d whatever moves it, so
-it scales the packet's step as it scales the ramp. The model now scales both, and its clocked count is
-I_DIV / Q_snk, the same as its week stepping. The model bench's figures do not change, because they come
-from the ramp and the week stepping alone.
+The planted fifth sink unit was run on a scratch copy of commit 85a8366 with the patch applied, with
+``signoff sim signoff/hebarr.toml model --corner typical``. The sink charge rose to 711.8, 726.6 and 742.5
+fC at -20, 25 and 70 C, so model_packet_charge_max failed at 742.5 fC against 671.387 fC, and the other
+three model rows were met. The week count fell by 18% to 91015200, and its reference with it, so
+model_week read 0.83%. A sink fault moves the count and its reference together, so only the charge rows
+can catch it.
 
-**Plus sign in the parameter file.** Icarus reads ``+`` as a separator in a command file, so the first
-run stopped with "unable to parse line 4" at an exponent written as ``e+00``. The bench now writes
-exponents without their sign.
+**Rows that could not fail.** The first model took SLOPE_GAIN from the arrhenius ramps that model_slope
+then compared it with, and counted the week by integrating its own Arrhenius law with the parameters of
+the reference, so model_week read 2e-5% whatever the circuit did. The bench now takes no parameter from a
+figure that it is compared with, as described above.
 
-**Inputs that never change.** A testbench whose clear is high from time zero raises no event on it, so
-the first model ramped v_d under clear (by -12.2 mV in the first 100 us of a scratch bench at 25 C). The
-model now also takes its inputs a picosecond after time zero, and a test holds it to that.
+**Offset deck framing.** ``hebarr_spice.frame`` refuses a template that includes a cell but not the analog
+top level, and the offset deck included the comparator alone. It now includes the analog top level, whose
+cells the sign-off netlist holds anyway, and the shared clock. Its B-source ramp also ends on a flat
+segment now, because a B-source pwl extrapolates its last segment past the last point.
 
-**Stray comparator decisions.** Within about 0.75 mV of zero the comparator's decisions do not follow the
-input (2 of 65 at typical, 6 at slow_cold and at fast_hot). A scratch run of the offset deck at typical
-gave below high at +0.75 mV between two low decisions at +0.5 mV and +1 mV, so a level taken at the first
-change of decision would depend on where the stray decisions fall. The level is placed by counting
-decisions instead, so each stray decision moves it by one step at most, and the bench prints their
-number. The offset is within 0.13 mV of zero at every corner. Whether the stray decisions are a dead band
-of the latch or an artefact of the time step across its regeneration was not studied.
+**Stray comparator decisions.** The first offset deck had a step limit of 200 ns and no bounded steps at
+the clock edges, and 2 of 65 decisions at typical (6 at slow_cold and fast_hot) did not follow the input
+within about 0.75 mV of zero. With the shared clock's bounded steps no corner gave any.
+comparator_offset now refuses a record with more than a quarter of its decisions inconsistent, because an
+inverted comparator gave 42 of 65 and an offset of +1.4 mV without an error.
+
+**Gain printed twice.** The first OTA deck named its measure ota_gain and echoed ota_gain, so the bench
+stopped with "the OTA run prints ota_gain twice". The measure now has its own name.
+
+**Slow settling at slow_cold.** With a 1 ms run at 25 C the slow_cold ramp was fitted from 0.69 ms to 1.03
+ms after the release, still 3% short of its settled slope, and model_slope read 3.22% there (commit
+7237af5). The 25 C run is now 1.4 ms, and the error at slow_cold and 25 C is 0.90%.
+
+**Stop time rounding.** The first clocked ramps wrote their stop time with nine digits, and the typical
+run stopped with "the stretch 0.00103052 s to 0.00153052 s is not inside the record". Each deck now runs 2
+us past its fitted stretch.
+
+**Idle ramp model in the loop.** The model instance that takes the idle ramps was clocked through the
+profile runs too and doubled their CPU time (6.4 s against 2.8 s for 11 simulated seconds). Its clock is
+now gated off outside the ramps.
+
+**Reset at time zero.** The first model bench declared rst_n with an initial value, which raises no event,
+so clear stayed unknown and the loop model stopped with "temperature_c not set at 1". rst_n is now driven
+low at time zero, as in the logic testbench, and the loop's temperature is set before the first stretch.
 
 1.7 Logic
 ---------
@@ -1061,7 +1108,7 @@ into bit 39 and saturation in a few periods. The product has no preload input.
      - The count rises by one for every period with packet high, and stops at all ones
    * - COUNT_RATE
      - Over the run at the case's temperature, the count is within the v_d window (in packets, plus 2) of
-       the charge of I_DIV over Q_PACKET_C, and v_d never clips
+       the charge of I_DIV over Q_snk at the case's temperature, and v_d never clips
    * - COUNT_NO_WRAP
      - The count never falls outside reset
    * - COUNT_CARRY
@@ -1091,11 +1138,11 @@ cases are raised far above 70 C so that packets come every few periods. They are
 ============================== =============== ===============
 Parameter                      typical_hot     large_offset
 ============================== =============== ===============
-ENERGY_EV                      0.307           0.307
-I_DIV_25C_A                    0.185 nA        0.3 nA
+I_DIV at 25 C                  0.185 nA        0.3 nA
+I_DIV at -20 C and 70 C        on 0.307 eV     on 0.307 eV
 C_F_F                          3.0 pF          2.7 pF
-SLOPE_GAIN                     1.0             1.03
-Q_PACKET_C (current)           20 nA           22 nA
+OTA_GAIN                       1000            300
+Q_snk (current)                20 nA           21.3, 22, 22.6 nA
 OFFSET_V                       0               0.1 V
 v_d window                     -0.3 to 0.45 V  -0.3 to 0.45 V
 Temperature, overload          130 C, 180 C    100 C, 200 C

@@ -185,8 +185,8 @@ module hebarr_model_bench #(
     if (!$value$plusargs("cold_chain=%s", cold_chain_path))
       $fatal(1, "hebarr_model_bench: no +cold_chain= given");
 
-    // rst_n falls from x at time zero, so clear is high before the first
-    // edge, and the loop's temperature is set until the first stretch sets it.
+    // rst_n falls from x at time zero, so clear is high before the first edge.
+    // The loop needs a temperature before the first stretch sets its own.
     rst_n = 1'b0;
     loop_model.set_temperature(25.0);
 
