@@ -570,3 +570,35 @@ def test_model_holds_clears_clips_and_steps(tmp_path):
     assert -figures["ramp"] > 2 * slope / 32768 and -figures["ramp"] < 3 * slope / 32768
     assert figures["clipped"] == pytest.approx(-0.05, abs=1e-12)
     assert figures["packet"] == pytest.approx(-0.05 + (2 * 0.625e-12 / 3e-12) - slope / 32768, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Block figures and parameters
+# ------------------------------------------------------------------------------
+
+BLOCKS = {"idiv_m20_pa": 24.1, "idiv_25_pa": 188.3, "idiv_70_pa": 907.4, "q_snk_m20_fc": 584.0,
+          "q_snk_25_fc": 595.7, "q_snk_70_fc": 608.4, "cf_m20_pf": 3.0, "cf_25_pf": 3.0043, "cf_70_pf": 3.01,
+          "ota_gain": 1481.5, "offset_mv": -0.13, "offset_stray_decisions": 0}
+
+
+def test_parameters_known_answer():
+    values = bench.parameters(BLOCKS, 1.2)
+    assert values["I_DIV_M20_A"] == pytest.approx(24.1e-12)
+    assert values["I_DIV_70_A"] == pytest.approx(907.4e-12)
+    assert values["Q_SNK_25_C"] == pytest.approx(595.7e-15)
+    assert values["C_F_F"] == pytest.approx(3.0043e-12)
+    assert values["OTA_GAIN"] == pytest.approx(1481.5)
+    assert values["OFFSET_V"] == pytest.approx(-0.13e-3)
+    assert (values["V_D_LOW_V"], values["V_D_HIGH_V"]) == (-1.2, 1.2)
+
+
+def test_block_figures_missing_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    logs = {"model_core": "idiv_m20_pa = 24.1\nidiv_25_pa = 188.3\n",
+            "model_packet": "".join(f"q_snk_{key}_fc = 590\ncf_{key}_pf = 3.0\n" for key in ("m20", "25", "70")),
+            "model_ota": "ota_gain = 1481.5\n"}
+    with pytest.raises(MeasureError, match="idiv_70_pa"):
+        bench.block_figures(tmp_path, logs)
+    logs["model_core"] += "idiv_70_pa = 907.4\n"
+    with pytest.raises(MeasureError, match="offset.txt"):
+        bench.block_figures(tmp_path, logs)
