@@ -21,12 +21,8 @@ Cbias  ibias 0 1p
 * Clock and reset
 * ------------------------------------------------------------------------------
 
-* 32.768 kHz with 1.9 ns edges through the source's own 1 kOhm. The period and
-* edges are binary fractions of a second (2^-15 s and 2^-29 s), because with a
-* period of 30.5176 us the -20 C run stopped with a time step too small at a
-* rising edge after about 16 ms.
-Vclk    clk_src   0 pulse(0 {vdd} 7.62939453125u 1.86264514923095703125n 1.86264514923095703125n 15.2569171786308288574u 30.517578125u)
-Rclk    clk_src   clk 1k
+.include benches/include/clock.inc
+
 Vrst    rst_src   0 pwl(0 0 100u 0 100.002u {vdd})
 Rrst    rst_src   rst_n 1k
 
@@ -35,8 +31,13 @@ Rrst    rst_src   rst_n 1k
 * ------------------------------------------------------------------------------
 
 xdut vdd 0 ibias clk packet clear below hebarr_analog
-Cw_packet packet 0 5f
-Cw_clear  clear  0 5f
+
+* logic pins with their wire loads, and the drive of the gates behind the bridges
+Rpacket   packet_drive packet 1k
+Rclear    clear_drive  clear  1k
+Cw_packet packet       0      5f
+Cw_clear  clear        0      5f
+Cw_below  below        0      5f
 
 * The run stops a few microseconds into the packet that sets the stop bit of the
 * count, through a slow bridge, so that packet is counted whole at its edge.
@@ -59,9 +60,11 @@ Xcf  cf_src 0  cap_cmim w=44.7u l=44.7u
 * ------------------------------------------------------------------------------
 
 * With the clock low both SR inputs are low and the decision latch is bistable.
-* Gmin and source stepping then end near its metastable point and fail, so the
-* latch starts holding a decision (below high), which clear makes harmless.
-.ic v(xdut.xcomparator.state_b)=0
+* Without an .ic, dynamic gmin stepping picks its state and left it balanced at
+* typical and 70 C, so the latch starts holding a decision (below high), which
+* clear makes harmless. The .ic sits on state because on state_b it made gmin
+* stepping fail at fast_hot and -20 C.
+.ic v(xdut.xcomparator.state)={vdd}
 
 * At fast_hot and -20 C the stepping also left the numerator log loop with x1
 * 0.2 V below its working point. The nodeset starts x1 at the generator's drop

@@ -41,5 +41,7 @@ Asequencer [sequencer_clk sequencer_rst_n sequencer_below]
 
 * clear comes out of the wrapper inverted, so that it is high at the operating
 * point, before Icarus has run and while every d_cosim output still reads 0.
-Asequencer_packet [sequencer_packet]  [packet] sequencer_drive
-Asequencer_clear  [sequencer_clear_n] [clear]  sequencer_invert
+* The bench drives the IP's pins from packet_drive and clear_drive through the
+* output resistance of a logic gate.
+Asequencer_packet [sequencer_packet]  [packet_drive] sequencer_drive
+Asequencer_clear  [sequencer_clear_n] [clear_drive]  sequencer_invert
