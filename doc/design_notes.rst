@@ -27,14 +27,14 @@ sequencer output as 0 until Icarus first runs, which is after the operating poin
 and the integrator had no DC feedback. The wrapper now brings clear out inverted and the bench's bridge
 inverts it back, so clear is high at the operating point as it is in reset. The comparator's NOR latch is
 bistable while the clock is low, and gmin and source stepping ended near its metastable point, so the
-bench starts it holding a decision (``.ic`` on state_b). At fast_hot and -20 C the stepping also left the
-numerator log loop with x1 0.2 V below its working point. A nodeset puts x1 at the generator's drop below
-vdd, 95 mV at -20 C and about 1.2 mV/K more above that. In scratch runs of the whole deck the operating
-point then converged at all three corners and temperatures, and the startup and power benches converged at
-every corner. The power bench steers the latch and x1 with nodesets, because an ``.ic`` on the latch made
-its operating point fail at slow_cold. With the 0.3/0.5 um comparator pair the start-up run at slow_cold
-stopped at 28.6 us with a time step too small at ibias while the supply rose in 10 us. It runs through
-with a 20 us ramp, which the bench now uses.
+bench starts it holding a decision (an ``.ic`` on its state, see Gmin left on every node below). At
+fast_hot and -20 C the stepping also left the numerator log loop with x1 0.2 V below its working point. A
+nodeset puts x1 at the generator's drop below vdd, 95 mV at -20 C and about 1.2 mV/K more above that. In
+scratch runs of the whole deck the operating point then converged at all three corners and temperatures,
+and the startup and power benches converged at every corner. The power bench steers the latch and x1 with
+nodesets, because an ``.ic`` on the latch made its operating point fail at slow_cold. With the 0.3/0.5 um
+comparator pair the start-up run at slow_cold stopped at 28.6 us with a time step too small at ibias while
+the supply rose in 10 us. It runs through with a 20 us ramp, which the bench now uses.
 
 **False packets.** The comparator samples v_d at the rising edge that ends a packet, while the integrator
 still carries the packet's transient. With the 2/0.5 um input pair the kickback at each edge moved the
@@ -188,6 +188,128 @@ bench.
 **Temperature option in the characterisation.** ``option temp=$temp`` in a loop variable named temp gave
 "bad type given for option temp". The loop variable was renamed and the temperature is set with
 ``set temp``.
+
+**Gmin left on every node.** The whole bench at fast_hot and -20 C ramped at 72.3 V/s, 12.6% above the
+arrhenius bench. Dynamic and true gmin stepping failed in its operating point, source stepping then
+completed, and after that path ngspice keeps its gmin of 1 pS from every node to ground for the whole
+run. That conductance drew current from the tap vg1 and raised I_DIV. The failure came with the bench's
+``.ic`` on the latch node state_b. Scratch operating points of the whole decks, with the transient cut to
+40 us, gave the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start of the latch
+     - Result
+   * - ``.ic`` on state_b
+     - gmin stepping failed at fast_hot and -20 C, source stepping completed
+   * - Nodesets on state_b and state, with or without the other latch nodes
+     - Dynamic gmin stepping completed everywhere, but it picked the latch state, and at typical and
+       70 C the latch ended balanced (state = state_b = 0.48 V)
+   * - ``.ic`` on state_b, nodesets at the typical converged levels of the taps, cascode bias and
+       integrator outputs
+     - gmin stepping still failed at fast_hot and -20 C
+   * - ``.ic`` on state_b, nodesets on every node at the converged state of fast_hot and -20 C
+     - Converged at once, without stepping
+   * - ``.ic`` on state at vdd, the same decision
+     - Dynamic gmin stepping completed at typical, slow_cold and fast_hot, at -20, 25 and 70 C, with
+       below high
+
+The bench now holds state at vdd, since a full set of nodesets would have to follow every corner. The
+bench logs of every whole run are checked by ``measure/hebarr_spice.py``, which fails a run on a failed
+stepping or a transient operating point. ``signoff sim signoff/hebarr.toml whole --corner fast_hot`` on
+commit 8d7534f then gave an idle slope of 64.57 V/s at -20 C, against 64.23 V/s from
+``signoff sim signoff/hebarr.toml arrhenius --corner fast_hot --at vdd=1.32`` on the same commit
+(+0.53%), and a line residual (the function figure) of 0.50% at fast_hot, against 4.88% before. The
+arrhenius ramp there is 0.24% below 2 I_DIV / C_F.
+
+**Comparator input past the supply.** The comparator bench built v_d from a B-source ``pwl``, which
+extends its last segment past its last point, so v(inp) reached 3.16 V on a 1.2 V supply during the
+seventh decision and the printed kickback was 91 mV. A PWL voltage source now holds the last value. Over
+ten edges the kickback is 0.21 to 0.27 mV differential and 0.15 to 0.33 mV common mode at the three
+corners.
+
+**Latch held balanced by long steps.** In the power bench at slow_cold, with a 1 us step limit, the
+comparator's latch sat at latch_p = latch_n = 0.555 V for whole half periods and drew 0.9 to 1.9 uA
+(section 1.4). Gear integration with a step far longer than the latch's regeneration time damps its
+unstable mode, so a balanced latch stays balanced in the simulator while the circuit would resolve. It
+is an artefact of the step, not a fault of the comparator. Every bench that clocks the comparator now
+includes ``benches/include/clock.inc``, whose breakpoints hold the step at 0.5 ns for 50 ns after each
+rising edge. The comparator bench follows its seven checked decisions with v_d = 0, +10 uV and -10 uV,
+and prints the decision time, from the rising clock edge until the latch nodes are vdd/2 apart, so one of
+them has passed vdd/2. A latch that does not resolve within the half period reads the whole half period
+(15.26 us), which is printed as a figure and does not void the run. The runs
+``signoff sim signoff/hebarr.toml comparator --corner CORNER`` on commit de00085 gave the figures below.
+The mean supply current is taken over each of the ten clock periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision time at 0
+     - At +10 uV
+     - At -10 uV
+     - Mean supply current
+   * - typical
+     - 8.56 ns
+     - 6.78 ns
+     - 6.80 ns
+     - 1.49 to 2.01 nA
+   * - slow_cold
+     - 12.76 ns
+     - 10.68 ns
+     - 10.70 ns
+     - 0.91 to 1.40 nA
+   * - fast_hot
+     - 7.26 ns
+     - 5.78 ns
+     - 5.80 ns
+     - 9.43 to 11.70 nA
+
+The latch resolves within 13 ns at slow_cold, and no period draws more than 1.4 nA there.
+
+**Operating points of the deck benches.** Every deck bench's log was searched for 'gmin stepping
+failed', 'source stepping failed' and 'Transient op started' after ``signoff sim signoff/hebarr.toml
+BENCH --corner CORNER`` on commit 8d7534f (the divider with ``--samples 0``), and the core's after
+``signoff sim signoff/core.toml core --corner CORNER``. Each deck's operating point converged, directly
+or with dynamic gmin stepping, at every corner where it runs, so no bench needed a change. The table
+lists the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Operating points
+     - Result
+   * - arrhenius
+     - typical, slow_cold, fast_hot, each at 1.08, 1.2 and 1.32 V
+     - 3 temperatures in each run
+     - clean
+   * - supply
+     - typical, slow_cold, fast_hot, at 25 C
+     - 2 supplies in each run
+     - clean
+   * - divider, ota, loops, startup, packet, noise
+     - typical, slow_cold, fast_hot
+     - 1 to 3 in each run
+     - clean
+   * - linearity
+     - slow_cold
+     - 1
+     - clean
+   * - comparator
+     - typical, slow_cold, fast_hot (commit de00085)
+     - 1
+     - clean
+   * - core (core configuration)
+     - typical, slow_cold, fast_hot
+     - 3 temperatures in each run
+     - clean
+   * - whole
+     - fast_hot (commit 8d7534f)
+     - 3 decks
+     - clean
 
 1.2 Divider and taps
 --------------------
@@ -732,7 +854,8 @@ unchanged at DC (213 nA), but between 450 us and 620 us the comparator's latch s
 differences in the slow ramp, so the slow_cold figure can move between cells that are equal at DC. No
 noise is simulated, so such a latch does not resolve. The slow_cold figure of the table above holds the
 same effect, since a rerun of that deck with the supply current saved gave 219 nA outside 400 us to 600
-us and 0.94 uA on average from 500 us to 600 us. The fix belongs to the comparator and is open.
+us and 0.94 uA on average from 500 us to 600 us. Section 1.1 (Latch held balanced by long steps) gives
+the cause, an artefact of the long steps, and the decision times with bounded steps.
 
 1.5 Layout
 ----------
