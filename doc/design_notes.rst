@@ -307,9 +307,140 @@ lists the runs.
      - 3 temperatures in each run
      - clean
    * - whole
-     - fast_hot (commit 8d7534f)
-     - 3 decks
+     - typical, slow_cold, fast_hot (commit 8d7534f, see below)
+     - 3 decks each
      - clean
+
+**Whole bench with bounded steps.** With ``benches/include/clock.inc`` every clock period holds about 500
+time points instead of about 65, because each of the 100 breakpoints after a rising edge restarts the
+step small. The figures below come from ``signoff sim signoff/hebarr.toml whole --corner fast_hot`` and
+``--corner slow_cold`` on commit 8d7534f. At typical, the three decks were framed by the bench's own
+edits with the sign-off header and netlist of that corner and run one at a time with ngspice, to stay
+within three simulator processes, and ``measure/post.py whole`` took the figures from their tables. The
+slow_cold run reached the bench's 60 min time-out before its -20 C deck finished (about 60 min of CPU, at
+an estimated 2000 of its 2400 periods), so slow_cold has no function or packet figure, and its 25 C
+and 70 C columns below were measured from the tables that the run left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Idle slope at -20, 25, 70 C
+     - Packets
+     - Headroom
+     - Function (line residual)
+     - CPU a period
+   * - typical
+     - 16.20, 124.9, 608.5 V/s
+     - 2, 4, 4
+     - 396 mV
+     - 4.29%
+     - 1.77, 1.73, 1.81 s
+   * - slow_cold
+     - not finished, 40.29, 222.1 V/s
+     - not finished, 4, 4
+     - 355 mV at 25 and 70 C
+     - not measured
+     - more than 1.5, 1.77, 1.71 s
+   * - fast_hot
+     - 64.57, 414.5, 1648 V/s
+     - 2, 4, 4
+     - 430 mV
+     - 0.50%
+     - 1.98, 2.06, 2.55 s
+
+The typical decks took 1397 s, 548 s and 131 s of CPU, and the fast_hot decks 458 s, 236 s and 90 s. At
+every corner the run is four to seven times over the aim of 0.25 s a period, and the slow_cold run no
+longer fits the bench's time-out. The logs of all nine decks show no failed stepping, the slow_cold -20 C
+deck's included. The packet step lies within -0.6% and +1.3% of 2 Q_snk / C_F at typical and fast_hot.
+
+**Tolerance check.** Each bench was rerun once at the corner where its locked figure lies closest to its
+limit, with reltol ten times tighter than its own, from a scratch configuration under build/ whose decks
+add ``.option reltol=...`` at their end. The figures before come from the runs of the operating-point
+table above, and the mismatch figure from ``signoff sim signoff/hebarr.toml divider --corner typical``
+with its 30 samples, on commit bbf8ca8. The runs after were made on commit bbf8ca8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - reltol
+     - Figure
+     - Before
+     - After
+   * - arrhenius
+     - fast_hot
+     - 1e-3 to 1e-4
+     - Energy at 1.08 V and 1.2 V
+     - 0.26979 and 0.27063 eV
+     - 0.26979 and 0.27063 eV
+   * - supply
+     - fast_hot
+     - 1e-3 to 1e-4
+     - Slope change
+     - 0.722%
+     - 0.724%
+   * - divider
+     - typical
+     - 1e-4 to 1e-5
+     - Mismatch, sigma/mean
+     - 8.0005%
+     - 7.9999%
+   * - ota
+     - fast_hot
+     - 1e-4 to 1e-5
+     - Gain, phase margin, common-mode margin
+     - 60.920 dB, 76.788 and 63.528 degrees
+     - 60.920 dB, 76.788 and 63.528 degrees
+   * - ota
+     - slow_cold
+     - 1e-4 to 1e-5
+     - Common-mode margin
+     - 57.913 degrees
+     - 57.913 degrees
+   * - linearity
+     - slow_cold
+     - 1e-4 to 1e-5
+     - Error
+     - 1.155%
+     - 1.142%
+   * - loops
+     - fast_hot
+     - 1e-3 to 1e-4
+     - Phase margin
+     - 64.458 degrees
+     - 64.458 degrees
+   * - startup
+     - slow_cold
+     - 1e-4 to 1e-5
+     - Settling time
+     - 3.943 ms
+     - 3.937 ms
+   * - packet
+     - slow_cold
+     - 1e-4 to 1e-5
+     - Sink current
+     - 18.782 nA
+     - 18.778 nA
+   * - comparator
+     - slow_cold
+     - 1e-4 to 1e-5
+     - Wrong decisions, decision time at 0
+     - 0, 12.76 ns
+     - 0, 12.86 ns
+   * - core (core configuration)
+     - fast_hot
+     - 1e-4 to 1e-5
+     - Energy
+     - 0.26903 eV
+     - 0.26899 eV
+
+No figure moved by more than 1.2% of itself. Two runs gave no figure, because their operating point
+failed gmin stepping at the tighter reltol: the arrhenius bench at fast_hot and 1.32 V (reltol 1e-4), and
+the whole bench at fast_hot (reltol 1e-5) at -20 C and 25 C, whose -20 C deck also stopped at 2.28 ms
+with a time step too small. The whole bench at slow_cold was not rerun, since it takes over an hour of
+CPU.
 
 1.2 Divider and taps
 --------------------
