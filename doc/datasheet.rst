@@ -121,7 +121,8 @@ The comparator resolves just after each rising clock edge. The decision is regis
 edge, and a packet runs from the next rising edge to the one after. Decisions are ignored while a packet
 runs and at the edge that ends it, so at most one packet comes in three periods and the loop carries up
 to 6.7 nA. Comparator offset and metastability move the window of v_d or delay a packet by one period,
-and never change the long-run count.
+and never change the long-run count. At slow_cold the latch resolves 12.8 ns after the rising edge with
+v_d = 0 and 10.7 ns with v_d = +-10 uV, and the comparator draws at most 1.4 nA averaged over a period.
 
 After rst_n is released, clear stays asserted for two rising clock edges and falls at a rising edge, so
 the first period after reset is whole.

@@ -27,14 +27,14 @@ sequencer output as 0 until Icarus first runs, which is after the operating poin
 and the integrator had no DC feedback. The wrapper now brings clear out inverted and the bench's bridge
 inverts it back, so clear is high at the operating point as it is in reset. The comparator's NOR latch is
 bistable while the clock is low, and gmin and source stepping ended near its metastable point, so the
-bench starts it holding a decision (``.ic`` on state_b). At fast_hot and -20 C the stepping also left the
-numerator log loop with x1 0.2 V below its working point. A nodeset puts x1 at the generator's drop below
-vdd, 95 mV at -20 C and about 1.2 mV/K more above that. In scratch runs of the whole deck the operating
-point then converged at all three corners and temperatures, and the startup and power benches converged at
-every corner. The power bench steers the latch and x1 with nodesets, because an ``.ic`` on the latch made
-its operating point fail at slow_cold. With the 0.3/0.5 um comparator pair the start-up run at slow_cold
-stopped at 28.6 us with a time step too small at ibias while the supply rose in 10 us. It runs through
-with a 20 us ramp, which the bench now uses.
+bench starts it holding a decision (an ``.ic`` on its state, see Gmin left on every node below). At
+fast_hot and -20 C the stepping also left the numerator log loop with x1 0.2 V below its working point. A
+nodeset puts x1 at the generator's drop below vdd, 95 mV at -20 C and about 1.2 mV/K more above that. In
+scratch runs of the whole deck the operating point then converged at all three corners and temperatures,
+and the startup and power benches converged at every corner. The power bench steers the latch and x1 with
+nodesets, because an ``.ic`` on the latch made its operating point fail at slow_cold. With the 0.3/0.5 um
+comparator pair the start-up run at slow_cold stopped at 28.6 us with a time step too small at ibias while
+the supply rose in 10 us. It runs through with a 20 us ramp, which the bench now uses.
 
 **False packets.** The comparator samples v_d at the rising edge that ends a packet, while the integrator
 still carries the packet's transient. With the 2/0.5 um input pair the kickback at each edge moved the
@@ -188,6 +188,259 @@ bench.
 **Temperature option in the characterisation.** ``option temp=$temp`` in a loop variable named temp gave
 "bad type given for option temp". The loop variable was renamed and the temperature is set with
 ``set temp``.
+
+**Gmin left on every node.** The whole bench at fast_hot and -20 C ramped at 72.3 V/s, 12.6% above the
+arrhenius bench. Dynamic and true gmin stepping failed in its operating point, source stepping then
+completed, and after that path ngspice keeps its gmin of 1 pS from every node to ground for the whole
+run. That conductance drew current from the tap vg1 and raised I_DIV. The failure came with the bench's
+``.ic`` on the latch node state_b. Scratch operating points of the whole decks, with the transient cut to
+40 us, gave the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start of the latch
+     - Result
+   * - ``.ic`` on state_b
+     - gmin stepping failed at fast_hot and -20 C, source stepping completed
+   * - Nodesets on state_b and state, with or without the other latch nodes
+     - Dynamic gmin stepping completed everywhere, but it picked the latch state, and at typical and
+       70 C the latch ended balanced (state = state_b = 0.48 V)
+   * - ``.ic`` on state_b, nodesets at the typical converged levels of the taps, cascode bias and
+       integrator outputs
+     - gmin stepping still failed at fast_hot and -20 C
+   * - ``.ic`` on state_b, nodesets on every node at the converged state of fast_hot and -20 C
+     - Converged at once, without stepping
+   * - ``.ic`` on state at vdd, the same decision
+     - Dynamic gmin stepping completed at typical, slow_cold and fast_hot, at -20, 25 and 70 C, with
+       below high
+
+The bench now holds state at vdd, since a full set of nodesets would have to follow every corner. The
+bench logs of every whole run are checked by ``measure/hebarr_spice.py``, which fails a run on a failed
+stepping or a transient operating point. ``signoff sim signoff/hebarr.toml whole --corner fast_hot`` on
+commit 8d7534f then gave an idle slope of 64.57 V/s at -20 C, against 64.23 V/s from
+``signoff sim signoff/hebarr.toml arrhenius --corner fast_hot --at vdd=1.32`` on the same commit
+(+0.53%), and a line residual (the function figure) of 0.50% at fast_hot, against 4.88% before. The
+arrhenius ramp there is 0.24% below 2 I_DIV / C_F.
+
+**Comparator input past the supply.** The comparator bench built v_d from a B-source ``pwl``, which
+extends its last segment past its last point, so v(inp) reached 3.16 V on a 1.2 V supply during the
+seventh decision and the printed kickback was 91 mV. A PWL voltage source now holds the last value. Over
+ten edges the kickback is 0.21 to 0.27 mV differential and 0.15 to 0.33 mV common mode at the three
+corners.
+
+**Latch held balanced by long steps.** In the power bench at slow_cold, with a 1 us step limit, the
+comparator's latch sat at latch_p = latch_n = 0.555 V for whole half periods and drew 0.9 to 1.9 uA
+(section 1.4). Gear integration with a step far longer than the latch's regeneration time damps its
+unstable mode, so a balanced latch stays balanced in the simulator while the circuit would resolve. It
+is an artefact of the step, not a fault of the comparator. Every bench that clocks the comparator now
+includes ``benches/include/clock.inc``, whose breakpoints hold the step at 0.5 ns for 50 ns after each
+rising edge. The comparator bench follows its seven checked decisions with v_d = 0, +10 uV and -10 uV,
+and prints the decision time, from the rising clock edge until the latch nodes are vdd/2 apart, so one of
+them has passed vdd/2. A latch that does not resolve within the half period reads the whole half period
+(15.26 us), which is printed as a figure and does not void the run. The runs
+``signoff sim signoff/hebarr.toml comparator --corner CORNER`` on commit de00085 gave the figures below.
+The mean supply current is taken over each of the ten clock periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision time at 0
+     - At +10 uV
+     - At -10 uV
+     - Mean supply current
+   * - typical
+     - 8.56 ns
+     - 6.78 ns
+     - 6.80 ns
+     - 1.49 to 2.01 nA
+   * - slow_cold
+     - 12.76 ns
+     - 10.68 ns
+     - 10.70 ns
+     - 0.91 to 1.40 nA
+   * - fast_hot
+     - 7.26 ns
+     - 5.78 ns
+     - 5.80 ns
+     - 9.43 to 11.70 nA
+
+The latch resolves within 13 ns at slow_cold, and no period draws more than 1.4 nA there.
+
+**Operating points of the deck benches.** Every deck bench's log was searched for 'gmin stepping
+failed', 'source stepping failed' and 'Transient op started' after ``signoff sim signoff/hebarr.toml
+BENCH --corner CORNER`` on commit 8d7534f (the divider with ``--samples 0``), and the core's after
+``signoff sim signoff/core.toml core --corner CORNER``. Each deck's operating point converged, directly
+or with dynamic gmin stepping, at every corner where it runs, so no bench needed a change. The table
+lists the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Operating points
+     - Result
+   * - arrhenius
+     - typical, slow_cold, fast_hot, each at 1.08, 1.2 and 1.32 V
+     - 3 temperatures in each run
+     - clean
+   * - supply
+     - typical, slow_cold, fast_hot, at 25 C
+     - 2 supplies in each run
+     - clean
+   * - divider, ota, loops, startup, packet, noise
+     - typical, slow_cold, fast_hot
+     - 1 to 3 in each run
+     - clean
+   * - linearity
+     - slow_cold
+     - 1
+     - clean
+   * - comparator
+     - typical, slow_cold, fast_hot (commit de00085)
+     - 1
+     - clean
+   * - core (core configuration)
+     - typical, slow_cold, fast_hot
+     - 3 temperatures in each run
+     - clean
+   * - whole
+     - typical, slow_cold, fast_hot (commit 8d7534f, see below)
+     - 3 decks each
+     - clean
+
+**Whole bench with bounded steps.** With ``benches/include/clock.inc`` every clock period holds about 500
+time points instead of about 65, because each of the 100 breakpoints after a rising edge restarts the
+step small. The figures below come from ``signoff sim signoff/hebarr.toml whole --corner fast_hot`` and
+``--corner slow_cold`` on commit 8d7534f. At typical, the three decks were framed by the bench's own
+edits with the sign-off header and netlist of that corner and run one at a time with ngspice, to stay
+within three simulator processes, and ``measure/post.py whole`` took the figures from their tables. The
+slow_cold run reached the bench's 60 min time-out before its -20 C deck finished (about 60 min of CPU, at
+an estimated 2000 of its 2400 periods), so slow_cold has no function or packet figure, and its 25 C
+and 70 C columns below were measured from the tables that the run left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Idle slope at -20, 25, 70 C
+     - Packets
+     - Headroom
+     - Function (line residual)
+     - CPU a period
+   * - typical
+     - 16.20, 124.9, 608.5 V/s
+     - 2, 4, 4
+     - 396 mV
+     - 4.29%
+     - 1.77, 1.73, 1.81 s
+   * - slow_cold
+     - not finished, 40.29, 222.1 V/s
+     - not finished, 4, 4
+     - 355 mV at 25 and 70 C
+     - not measured
+     - more than 1.5, 1.77, 1.71 s
+   * - fast_hot
+     - 64.57, 414.5, 1648 V/s
+     - 2, 4, 4
+     - 430 mV
+     - 0.50%
+     - 1.98, 2.06, 2.55 s
+
+The typical decks took 1397 s, 548 s and 131 s of CPU, and the fast_hot decks 458 s, 236 s and 90 s. At
+every corner the run is four to seven times over the aim of 0.25 s a period, and the slow_cold run no
+longer fits the bench's time-out. The logs of all nine decks show no failed stepping, the slow_cold -20 C
+deck's included. The packet step lies within -0.6% and +1.3% of 2 Q_snk / C_F at typical and fast_hot.
+
+**Tolerance check.** Each bench was rerun once at the corner where its locked figure lies closest to its
+limit, with reltol ten times tighter than its own, from a scratch configuration under build/ whose decks
+add ``.option reltol=...`` at their end. The figures before come from the runs of the operating-point
+table above, and the mismatch figure from ``signoff sim signoff/hebarr.toml divider --corner typical``
+with its 30 samples, on commit bbf8ca8. The runs after were made on commit bbf8ca8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - reltol
+     - Figure
+     - Before
+     - After
+   * - arrhenius
+     - fast_hot
+     - 1e-3 to 1e-4
+     - Energy at 1.08 V and 1.2 V
+     - 0.26979 and 0.27063 eV
+     - 0.26979 and 0.27063 eV
+   * - supply
+     - fast_hot
+     - 1e-3 to 1e-4
+     - Slope change
+     - 0.722%
+     - 0.724%
+   * - divider
+     - typical
+     - 1e-4 to 1e-5
+     - Mismatch, sigma/mean
+     - 8.0005%
+     - 7.9999%
+   * - ota
+     - fast_hot
+     - 1e-4 to 1e-5
+     - Gain, phase margin, common-mode margin
+     - 60.920 dB, 76.788 and 63.528 degrees
+     - 60.920 dB, 76.788 and 63.528 degrees
+   * - ota
+     - slow_cold
+     - 1e-4 to 1e-5
+     - Common-mode margin
+     - 57.913 degrees
+     - 57.913 degrees
+   * - linearity
+     - slow_cold
+     - 1e-4 to 1e-5
+     - Error
+     - 1.155%
+     - 1.142%
+   * - loops
+     - fast_hot
+     - 1e-3 to 1e-4
+     - Phase margin
+     - 64.458 degrees
+     - 64.458 degrees
+   * - startup
+     - slow_cold
+     - 1e-4 to 1e-5
+     - Settling time
+     - 3.943 ms
+     - 3.937 ms
+   * - packet
+     - slow_cold
+     - 1e-4 to 1e-5
+     - Sink current
+     - 18.782 nA
+     - 18.778 nA
+   * - comparator
+     - slow_cold
+     - 1e-4 to 1e-5
+     - Wrong decisions, decision time at 0
+     - 0, 12.76 ns
+     - 0, 12.86 ns
+   * - core (core configuration)
+     - fast_hot
+     - 1e-4 to 1e-5
+     - Energy
+     - 0.26903 eV
+     - 0.26899 eV
+
+No figure moved by more than 1.2% of itself. Two runs gave no figure, because their operating point
+failed gmin stepping at the tighter reltol: the arrhenius bench at fast_hot and 1.32 V (reltol 1e-4), and
+the whole bench at fast_hot (reltol 1e-5) at -20 C and 25 C, whose -20 C deck also stopped at 2.28 ms
+with a time step too small. The whole bench at slow_cold was not rerun, since it takes over an hour of
+CPU.
 
 1.2 Divider and taps
 --------------------
@@ -732,7 +985,8 @@ unchanged at DC (213 nA), but between 450 us and 620 us the comparator's latch s
 differences in the slow ramp, so the slow_cold figure can move between cells that are equal at DC. No
 noise is simulated, so such a latch does not resolve. The slow_cold figure of the table above holds the
 same effect, since a rerun of that deck with the supply current saved gave 219 nA outside 400 us to 600
-us and 0.94 uA on average from 500 us to 600 us. The fix belongs to the comparator and is open.
+us and 0.94 uA on average from 500 us to 600 us. Section 1.1 (Latch held balanced by long steps) gives
+the cause, an artefact of the long steps, and the decision times with bounded steps.
 
 1.5 Layout
 ----------
