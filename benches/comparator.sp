@@ -13,6 +13,9 @@ Vdd     vdd      0        {vdd}
 
 .include benches/include/clock.inc
 
+* comparator input for the step bound at each decision
+Bedge_input edge_input 0 v = v(inp) - v(inn)
+
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------

@@ -6,6 +6,9 @@ Hebarr model bench: comparator offset from a slow differential ramp
 .include ../cells/hebarr_analog.sp
 .include benches/include/clock.inc
 
+* comparator input for the step bound at each decision
+Bedge_input edge_input 0 v = v(inp) - v(inn)
+
 * ------------------------------------------------------------------------------
 * Supply
 * ------------------------------------------------------------------------------

@@ -6,6 +6,9 @@ Hebarr model bench: clocked idle ramp of the analog top level
 .include ../cells/hebarr_analog.sp
 .include benches/include/clock.inc
 
+* comparator input for the step bound at each decision
+Bedge_input edge_input 0 v = v(xdut.outp) - v(xdut.outn)
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------

@@ -7,6 +7,9 @@ Hebarr power bench: supply power of the IP with its packet loop running
 .include benches/include/sequencer_cosim.inc
 .include benches/include/clock.inc
 
+* comparator input for the step bound at each decision
+Bedge_input edge_input 0 v = v(xdut.outp) - v(xdut.outn)
+
 * The bias pin stopped the run with a time step too small at clock and clear
 * edges under the default reltol.
 .option reltol=1e-4
@@ -34,8 +37,8 @@ Rrst   rst_src rst_n 1k
 * ------------------------------------------------------------------------------
 
 xdut     vdd 0 ibias clk packet_pin clear_pin below hebarr_analog
-Rpacket  packet    packet_pin 1k
-Rclear   clear     clear_pin  1k
+Rpacket  packet_drive packet_pin 1k
+Rclear   clear_drive  clear_pin  1k
 Cbelow   below     0          5f
 
 * ------------------------------------------------------------------------------

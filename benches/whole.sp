@@ -23,6 +23,9 @@ Cbias  ibias 0 1p
 
 .include benches/include/clock.inc
 
+* comparator input for the step bound at each decision
+Bedge_input edge_input 0 v = v(xdut.outp) - v(xdut.outn)
+
 Vrst    rst_src   0 pwl(0 0 100u 0 100.002u {vdd})
 Rrst    rst_src   rst_n 1k
 

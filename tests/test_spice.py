@@ -68,7 +68,7 @@ def test_frame_orders_header_netlist_and_analog():
     text = "\n".join(deck)
     assert ".subckt hebarr_analog" in text
     assert ".include ../cells/" not in text and "hebarr_core.sp" not in text
-    assert "Vedge_steps" in text and "Vclk" in text
+    assert "Aedge_steps" in text and "Vclk" in text
 
 
 def test_frame_applies_edits():
@@ -91,15 +91,24 @@ def test_frame_refuses_a_missing_include():
         spice.frame("title\n.include benches/include/missing.inc\n.end\n", "h", "n")
 
 
-def test_clock_breakpoints_bound_the_step():
-    # 101 breakpoints 0.5 ns apart from each rising edge, repeated every period
+def test_clock_bound_is_gated_to_near_balanced_decisions():
+    # a 50 ns window from each rising edge, and an oscillator of 1.8 ns with
+    # 0.45 ns edges, whose corners fall every 0.45 ns
     text = (ROOT / "benches" / "include" / "clock.inc").read_text()
-    source = text[text.index("Vedge_steps"):].split(")")[0].replace("\n+", " ")
-    times = source.split("pwl(")[1].split()[0::2]
-    assert len(times) == 102
-    assert [float(time.rstrip("n")) for time in times[:101]] == [0.5 * index for index in range(101)]
-    assert times[-1] == "30.517578125u"
-    assert "r=0 td=7.62939453125u" in text
+    assert "pulse(0 1 7.62939453125u 0.1n 0.1n 50n 30.517578125u)" in text
+    assert "abs(v(edge_input)) < 10m" in text
+    model = text[text.index(".model edge_oscillator"):].replace("\n+", " ")
+    frequency = float(model.split("freq_array=[")[1].split("]")[0].split()[1])
+    corner = 1 / frequency / 4
+    assert corner == pytest.approx(0.45e-9, rel=1e-6)
+    assert "rise_time=0.45n fall_time=0.45n" in model and "duty_cycle=0.5" in model
+
+
+def test_clocked_benches_define_the_bound_input():
+    for name in ("whole.sp", "power.sp", "comparator.sp", "model_offset.sp", "model_ramp.sp"):
+        text = (ROOT / "benches" / name).read_text()
+        assert ".include benches/include/clock.inc" in text, name
+        assert "Bedge_input edge_input 0 v =" in text, name
 
 
 # ------------------------------------------------------------------------------
