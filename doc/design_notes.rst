@@ -234,8 +234,8 @@ comparator's latch sat at latch_p = latch_n = 0.555 V for whole half periods and
 (section 1.4). Gear integration with a step far longer than the latch's regeneration time damps its
 unstable mode, so a balanced latch stays balanced in the simulator while the circuit would resolve. It
 is an artefact of the step, not a fault of the comparator. Every bench that clocks the comparator now
-includes ``benches/include/clock.inc``, whose breakpoints hold the step at 0.5 ns for 50 ns after each
-rising edge. The comparator bench follows its seven checked decisions with v_d = 0, +10 uV and -10 uV,
+includes ``benches/include/clock.inc``, which bounds the step for 50 ns after each rising edge, at first
+at every edge and now where the comparator's input is near zero (see below). The comparator bench follows its seven checked decisions with v_d = 0, +10 uV and -10 uV,
 and prints the decision time, from the rising clock edge until the latch nodes are vdd/2 apart, so one of
 them has passed vdd/2. A latch that does not resolve within the half period reads the whole half period
 (15.26 us), which is printed as a figure and does not void the run. The runs
@@ -353,6 +353,26 @@ The typical decks took 1397 s, 548 s and 131 s of CPU, and the fast_hot decks 45
 every corner the run is four to seven times over the aim of 0.25 s a period, and the slow_cold run no
 longer fits the bench's time-out. The logs of all nine decks show no failed stepping, the slow_cold -20 C
 deck's included. The packet step lies within -0.6% and +1.3% of 2 Q_snk / C_F at typical and fast_hot.
+
+**Step bound gated to near-balanced decisions.** The bound at every edge made the whole bench too slow
+for CI. A scratch copy of the whole deck at slow_cold and -20 C, run for 4.2 ms (about 130 periods),
+took 0.42 s a period without a bound (59 time points a period), 1.79 s with breakpoints every 0.5 ns for
+50 ns, 1.27 s with breakpoints every 0.9 ns (the widest spacing that still holds the step under 0.5 ns,
+because ngspice starts each step after a breakpoint at a tenth of the gap and at most doubles it) and
+0.88 s with 0.9 ns over 25 ns. The slow_cold run needs about 3000 periods at -20 C, so every choice with a
+bound at each edge puts the whole bench alone past CI's CPU budget. The balanced latch is only at risk
+where the comparator's input is near zero, so the clock include now runs an XSPICE square oscillator of
+1.8 ns with 0.45 ns edges for 50 ns from each rising edge at which the differential input lies within
+10 mV of zero, and each clocked bench names that input. Its corners keep every step at 0.45 ns or less
+there, about 210 time points a decision, and other decisions take the long steps. At slow_cold the
+comparator bench resolves 0 and +-10 uV in 11.3, 10.3 and 10.3 ns with the gated bound (``signoff sim
+signoff/hebarr.toml comparator --corner slow_cold`` on commit caf1278, as every gated run in this paragraph),
+against 12.8 and 10.7 ns with a bound at every edge, and its
+larger decisions stay correct. The whole bench at fast_hot gave 64.86, 416.1 and 1654 V/s and a line
+residual of 0.501% with the gated bound, against 64.57, 414.5 and 1648 V/s and 0.503% with a bound at every
+edge, at 0.91 to 1.09 s a period against 1.98 to 2.55 s. Its -20 C slope lies 1.0% above the arrhenius
+bench's 64.23 V/s. The model bench at typical took 194 s of CPU against 382 s, and the power bench's
+analog run 43 s against 74 s, with the same figures.
 
 **Tolerance check.** Each bench was rerun once at the corner where its locked figure lies closest to its
 limit, with reltol ten times tighter than its own, from a scratch configuration under build/ whose decks

@@ -171,3 +171,87 @@ results table gives the figures of the last sign-off run.
      - minor
      - Removed. The benches open the loops at subcircuit pins.
      - ota, loops
+
+3 Review of the whole specification built
+==========================================
+
+The landed project was run on a clean clone and its cells, benches, model, logic, flow, power and drawn
+core were read, with short single-threaded runs of their own. The findings below were checked against the
+files and the sign-off logs of that run. Findings 25, 26, 28 and 30 to 35 of the same review concern the
+logic's clock-domain crossings, the core's placement and the junction-referenced taps, and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The comparator at slow_cold with inputs of 0 and +-10 uV held its latch balanced for 15 us and drew
+       1.65 uA under a 1 us step limit, and resolved within 10 ns under 0.5 ns. The power and whole
+       benches let Gear integration damp the latch's unstable mode.
+     - serious
+     - Every bench that clocks the comparator includes one clock, whose gated oscillator holds the step
+       at 0.45 ns or less for 50 ns from each rising edge at which the comparator's input lies within
+       10 mV of zero. A bound at every edge cost 1.3 to 2.6 s of CPU a period in the whole bench, which
+       put CI past its budget. The balanced-latch current is gone from the power bench.
+     - comparator (decisions at 0 and +-10 uV with their decision times and each period's supply
+       current), power (largest half-period mean at every corner), whole, model
+   * - 21
+     - The comparator bench's B-source pwl extended its last segment, so v(inp) reached 3.16 V and the
+       seventh decision and the 91 mV kickback meant nothing.
+     - serious
+     - A PWL voltage source, which holds its last value. The kickback is 0.21 to 0.27 mV.
+     - comparator
+   * - 22
+     - The model's week count was the integral of its own rate law with the reference's parameters, so
+       the row read 2e-5% whatever the circuit did.
+     - serious
+     - The model counts the week through its clocked loop with the logic in compressed time, with I_DIV
+       and Q_snk from block runs at -20, 25 and 70 C. The reference is the closed form of the Arrhenius
+       fit of I_DIV / Q_snk. The age error against 0.307 eV over a cold-chain profile is printed.
+     - model (model_week at every corner, age_error_pct), the fifth-sink-unit fault on
+       model_packet_charge_max
+   * - 23
+     - model_slope compared the model with the ramps that fitted it, and the whole circuit at fast_hot
+       and -20 C ramped 12.6% faster than the arrhenius bench.
+     - serious
+     - The model's slope is 2 I_DIV / C_F with the OTA's finite gain, from block runs, against a
+       clocked transistor ramp of the analog top level that the model bench runs itself. The excess at
+       fast_hot was the 1 pS left by a failed gmin stepping (finding 36), and the two slopes now agree
+       within 0.6%.
+     - model (model_slope), whole at fast_hot
+   * - 24
+     - The only circuit fault that moved a model figure was judged by packet_charge alone, and
+       comparator_offset took an inverted comparator (42 of 65 decisions inconsistent) without error.
+     - serious
+     - The model prints its sump-sink charge, held to the packet_charge limits as charge by two project
+       rows, and a fault entry plants the fifth sink unit against them. comparator_offset refuses a
+       record with more than a quarter of its decisions inconsistent.
+     - model_packet_charge_max fault, test_model (inverted record)
+   * - 27
+     - Power was given at typical alone, with packet held at 0 and an ideal bias source.
+     - minor
+     - The power bench closes the loop through the sequencer in d_cosim at every corner and prints
+       analog, bias and logic power, and the datasheet tables them and says that the bias reference's
+       own power is not included.
+     - power at typical, slow_cold and fast_hot
+   * - 29
+     - The whole bench left below unloaded and drove packet and clear from ideal bridges, and startup's
+       figure was the time to the bench's own final value, so a wrong final state passed.
+     - minor
+     - 5 fF on below and 1 kOhm after each bridge. The startup bench holds the replica node to a second
+       core powered from the start and prints the final error.
+     - whole, startup (final_error_pct)
+   * - 36
+     - A failed gmin stepping that source stepping rescued left 1 pS from every node to ground, and the
+       whole bench at fast_hot and -20 C ran so with a 12.6% error.
+     - serious
+     - The whole bench starts its latch from an .ic on state, with which dynamic gmin stepping completes
+       at every corner and temperature. One module frames the command benches' decks and fails a run on
+       a failed gmin or source stepping or a transient operating point, and every deck bench runs the
+       same check after ngspice.
+     - every bench's log at every corner, in CI
