@@ -53,13 +53,16 @@ RAMP_MARGIN = 2e-6
 # Profiles in compressed time
 # ------------------------------------------------------------------------------
 
-# Half a simulated second for each profile hour, and ramps split into parts of
-# half an hour at most
+# At least half a simulated second for each profile hour, and ramps split into
+# parts of half an hour at most
 COMPRESSION = 0.5 / 3600
 LONGEST_STRETCH = 1800.0
 
-# The bench fails where one packet a stretch could reach this share of a count
+# The bench fails where one packet a stretch could reach this share of a count.
+# Where the closed form puts it above half of that, the run is lengthened, as
+# at slow_cold with a sink that carries a quarter too much.
 QUANTISATION_LIMIT_PCT = 1.0
+QUANTISATION_AIM_PCT = 0.5
 
 BenchError = post.measure.MeasureError
 
@@ -222,12 +225,17 @@ def main():
         header, netlist = spice.sign_off_files()
         week_segments = fit.read_profile(WEEK_PROFILE)
         cold_chain_segments = fit.read_profile(COLD_CHAIN_PROFILE)
-        week = fit.profile_stretches(week_segments, COMPRESSION, LONGEST_STRETCH)
-        cold_chain = fit.profile_stretches(cold_chain_segments, COMPRESSION, LONGEST_STRETCH)
-
         cpu, logs = block_runs(folder, header, netlist)
         blocks = block_figures(folder, logs)
         values = parameters(blocks, float(os.environ["SIGNOFF_VDD"]))
+
+        energy, rate_25, week_expected, cold_chain_expected = references(values, week_segments, cold_chain_segments)
+        parts = len(fit.profile_stretches(week_segments, COMPRESSION, LONGEST_STRETCH))
+        cold_chain_parts = len(fit.profile_stretches(cold_chain_segments, COMPRESSION, LONGEST_STRETCH))
+        compression = max(fit.compression_for(parts, week_expected, COMPRESSION, QUANTISATION_AIM_PCT),
+                          fit.compression_for(cold_chain_parts, cold_chain_expected, COMPRESSION, QUANTISATION_AIM_PCT))
+        week = fit.profile_stretches(week_segments, compression, LONGEST_STRETCH)
+        cold_chain = fit.profile_stretches(cold_chain_segments, compression, LONGEST_STRETCH)
         times = ramp_times(values)
         transistor, ramp_cpu = transistor_slopes(folder, header, netlist, times)
         cpu.update(ramp_cpu)
@@ -244,9 +252,8 @@ def main():
         keys = list(post.TEMPERATURES)
         model_slopes = {key: printed[f"slope_{key}_v_per_s"] for key in keys}
         slope_error, _ = fit.worst_error_pct(model_slopes, transistor)
-        energy, rate_25, week_expected, cold_chain_expected = references(values, week_segments, cold_chain_segments)
-        week_error = fit.count_error_pct(printed["week_count_raw"], COMPRESSION, week_expected)
-        age_error = fit.count_error_pct(printed["cold_chain_count_raw"], COMPRESSION, cold_chain_expected)
+        week_error = fit.count_error_pct(printed["week_count_raw"], compression, week_expected)
+        age_error = fit.count_error_pct(printed["cold_chain_count_raw"], compression, cold_chain_expected)
         week_quantisation = fit.quantisation_pct(len(week), printed["week_count_raw"])
         cold_chain_quantisation = fit.quantisation_pct(len(cold_chain), printed["cold_chain_count_raw"])
         if max(week_quantisation, cold_chain_quantisation) > QUANTISATION_LIMIT_PCT:
@@ -267,15 +274,15 @@ def main():
         "q_snk_max_fc":             q_snk_max,
         "rate_energy_ev":           energy,
         "rate_25_per_s":            rate_25,
-        "compression":              COMPRESSION,
+        "compression":              compression,
         "week_stretches":           len(week),
         "week_count_raw":           printed["week_count_raw"],
-        "week_count":               printed["week_count_raw"] / COMPRESSION,
+        "week_count":               printed["week_count_raw"] / compression,
         "week_expected":            week_expected,
         "week_quantisation_pct":    week_quantisation,
         "cold_chain_stretches":     len(cold_chain),
         "cold_chain_count_raw":     printed["cold_chain_count_raw"],
-        "cold_chain_count":         printed["cold_chain_count_raw"] / COMPRESSION,
+        "cold_chain_count":         printed["cold_chain_count_raw"] / compression,
         "cold_chain_expected":      cold_chain_expected,
         "cold_chain_quantisation_pct": cold_chain_quantisation,
         "cf_pf":                    blocks["cf_25_pf"],

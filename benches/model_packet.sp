@@ -31,8 +31,11 @@ Rpacket packet_src packet 1k
 xdut    vdd 0 ibias clk packet clear below hebarr_analog
 Cbelow  below      0      5f
 
+* x1 starts near the log generator's drop below vdd, because with the sink's
+* fifth unit planted the -20 C operating point at fast_hot failed gmin stepping
+* without it.
 .nodeset v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2} v(xdut.outp)={vdd/2}
-+        v(xdut.outn)={vdd/2} v(xdut.xintegrator.vcm)={vdd/2}
++        v(xdut.outn)={vdd/2} v(xdut.xintegrator.vcm)={vdd/2} v(xdut.x1)={vdd - 0.15}
 
 * ------------------------------------------------------------------------------
 * Feedback capacitor reference

@@ -233,6 +233,16 @@ def count_error_pct(raw_count, compression, expected):
     return 100 * (raw_count / compression / expected - 1)
 
 
+def compression_for(stretches, expected_count, least, aim_pct):
+    """Simulated share of profile time at which one packet a stretch is aim_pct of the count, or least."""
+    if not (stretches > 0 and expected_count > 0 and 0 < least <= 1 and aim_pct > 0):
+        raise MeasureError("a compression needs stretches, an expected count, a share in (0, 1] and an aim")
+    needed = 100 * stretches / (aim_pct * expected_count)
+    if needed > 1:
+        raise MeasureError(f"the profile's count of {expected_count:g} is too small for {stretches} stretches")
+    return max(least, needed)
+
+
 def quantisation_pct(stretches, raw_count):
     """Bound of the count's quantisation, one packet a stretch, in percent of the count."""
     if raw_count <= 0:

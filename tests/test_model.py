@@ -602,3 +602,25 @@ def test_block_figures_missing_fail(tmp_path, monkeypatch):
     logs["model_core"] += "idiv_70_pa = 907.4\n"
     with pytest.raises(MeasureError, match="offset.txt"):
         bench.block_figures(tmp_path, logs)
+
+
+# ------------------------------------------------------------------------------
+# Compression of the profile runs
+# ------------------------------------------------------------------------------
+
+def test_compression_holds_its_least_share_where_counts_are_ample():
+    # 38 stretches against 1e8 packets need far less than half a second an hour
+    assert fit.compression_for(38, 1.0e8, 0.5 / 3600, 0.5) == pytest.approx(0.5 / 3600)
+
+
+def test_compression_grows_where_counts_are_few():
+    # 38 stretches at 0.5% need 7600 packets in compressed time
+    assert fit.compression_for(38, 3.0e7, 0.5 / 3600, 0.5) == pytest.approx(7600 / 3.0e7)
+    assert fit.compression_for(38, 2.0e7, 0.5 / 3600, 1.0) == pytest.approx(3800 / 2.0e7)
+
+
+@pytest.mark.parametrize("arguments", [(0, 1e8, 1e-4, 0.5), (38, 0.0, 1e-4, 0.5), (38, 1e8, 0.0, 0.5),
+                                       (38, 1e8, 1e-4, 0.0), (38, 1000.0, 1e-4, 0.5)])
+def test_compression_refuses_what_it_cannot_meet(arguments):
+    with pytest.raises(MeasureError):
+        fit.compression_for(*arguments)
