@@ -142,7 +142,7 @@ count[39:24] (2^24 packets) takes about 15 hours, and the count saturates after 
 5 Electrical characteristics
 ============================
 
-The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 4cf7b7b. The
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 876052b. The
 corners are typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff,
 1.32 V, 70 C, bcs passives). The core is simulated as drawn and extracted with its capacitance, and the
 integrator and comparator as schematics with estimated wire loads. A row whose figure is given at one
@@ -208,9 +208,9 @@ corner is stated at that corner alone.
      - extracted core
    * - Whole circuit, 25 C slope off the line (%)
      - 5 at most
-     - 4.34
-     - 4.17
-     - 4.88
+     - 4.22
+     - 4.23
+     - 0.50
      - extracted core
    * - Whole circuit, fewest packets at any temperature
      - 2 at least
@@ -220,7 +220,7 @@ corner is stated at that corner alone.
      - extracted core
    * - Power at 1.2 V and 25 C (nW)
      - 500 at most
-     - 409.9
+     - 409.2
      -
      -
      - extracted core, routed logic
@@ -232,21 +232,21 @@ corner is stated at that corner alone.
      - extracted core
    * - Start-up to I_DIV within 2% and common mode within 20 mV (ms)
      - 10 at most
-     - 0.40
-     - 3.94
+     - 0.39
+     - 3.96
      - 0.19
      - extracted core
    * - Model slope against the transistors (%)
      - 5 at most
-     - 2.20
-     - 2.17
-     - 2.38
-     - model
+     - 0.90
+     - 0.89
+     - 1.60
+     - model against a clocked ramp, extracted core
    * - Model week count against the closed form (%)
      - 3 at most
-     - 2.0e-5
-     - 2.3e-5
-     - 1.5e-5
+     - 0.83
+     - 0.88
+     - 0.48
      - model
    * - Logic bench failures
      - 0
@@ -284,6 +284,12 @@ corner is stated at that corner alone.
      - 0
      - 0
      - schematic
+   * - Model sump sink charge at -20, 25 and 70 C (fC)
+     - 549.316 to 671.387
+     - 584.0 to 608.4
+     - 573.2 to 596.0
+     - 602.8 to 646.5
+     - extracted core
 
 The whole bench gives the operating figures below in the same run. The packet step is the settled step
 of v_d at each packet, and the headroom is each output's smallest distance from a rail.
@@ -297,20 +303,20 @@ of v_d at each packet, and the headroom is each output's smallest distance from 
      - slow_cold
      - fast_hot
    * - Idle slope of v_d at -20, 25 and 70 C (V/s)
-     - 16.3, 125.6, 612.1
-     - 4.44, 40.5, 223.2
-     - 72.3, 417.1, 1657.2
+     - 16.3, 125.4, 610.0
+     - 4.43, 40.4, 222.6
+     - 64.9, 416.1, 1654.1
    * - Packet step at 25 C (V)
      - 0.395
-     - 0.352
+     - 0.353
      - 0.454
    * - Output headroom (mV)
-     - 399
-     - 354
+     - 396
+     - 355
      - 430
    * - Summing-node common-mode excursion (mV)
-     - 16.4
-     - 14.2
+     - 16.3
+     - 14.1
      - 19.6
 
 The power at each corner with the packet loop running is listed below, from ``signoff sim

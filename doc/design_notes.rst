@@ -373,6 +373,11 @@ residual of 0.501% with the gated bound, against 64.57, 414.5 and 1648 V/s and 0
 edge, at 0.91 to 1.09 s a period against 1.98 to 2.55 s. Its -20 C slope lies 1.0% above the arrhenius
 bench's 64.23 V/s. The model bench at typical took 194 s of CPU against 382 s, and the power bench's
 analog run 43 s against 74 s, with the same figures.
+In the clean-clone run of ``.ci/run`` on commit 7b1c61a the comparator bench's zero input at fast_hot
+resolved in 51.6 ns with the gated bound, against 7.3 ns with a bound at every edge. The exactly balanced
+latch leaves the bounded 50 ns before it resolves, and then resolves within the next steps. Inputs of
++-10 uV resolve in 5.6 to 5.8 ns there, so the figure marks a simulator limit at an input of exactly
+zero, not a slow latch.
 
 **Tolerance check.** Each bench was rerun once at the corner where its locked figure lies closest to its
 limit, with reltol ten times tighter than its own, from a scratch configuration under build/ whose decks
@@ -1342,6 +1347,17 @@ now gated off outside the ramps.
 **Reset at time zero.** The first model bench declared rst_n with an initial value, which raises no event,
 so clear stayed unknown and the loop model stopped with "temperature_c not set at 1". rst_n is now driven
 low at time zero, as in the logic testbench, and the loop's temperature is set before the first stretch.
+
+**The sink fault in the model bench.** The clean-clone run of ``.ci/run`` on commit 7b1c61a failed its
+new fault entry, which plants the fifth sink unit and expects model_packet_charge_max to fail. At
+fast_hot the packet deck's -20 C operating point failed gmin stepping under the fault, and the bench
+refused the run. A nodeset of x1 near the log generator's drop below vdd, as in the power bench, lets all
+six runs (three corners, with and without the fault) converge with dynamic gmin stepping, and leaves the
+unfaulted charges as they were to 0.003 fC. At slow_cold the fault makes each packet a quarter larger,
+so one packet a stretch reached 1.01% of the count against the bench's 1% bound, and the bench refused
+the run again. The simulated time of the profile runs is now chosen from the closed-form count, at
+least half a second a profile hour and long enough that one packet a stretch stays under 0.5% of the
+count, so the bound is kept and only the slow runs are lengthened.
 
 1.7 Logic
 ---------

@@ -178,7 +178,8 @@ results table gives the figures of the last sign-off run.
 The landed project was run on a clean clone and its cells, benches, model, logic, flow, power and drawn
 core were read, with short single-threaded runs of their own. The findings below were checked against the
 files and the sign-off logs of that run. Findings 25, 26, 28 and 30 to 35 of the same review concern the
-logic's clock-domain crossings, the core's placement and the junction-referenced taps, and are still open.
+logic's clock-domain crossings, the core's placement and the junction-referenced taps, and are still open. The
+figures in the table come from the clean-clone sign-off run of commit 876052b that the README gives.
 
 .. list-table::
    :header-rows: 1

@@ -65,13 +65,14 @@ The ports of hebarr_logic are listed below.
 
 ## 2 Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 4cf7b7b, at the
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 876052b, at the
 corners of the locked limits: typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives)
 and fast_hot (ff, 1.32 V, 70 C, bcs passives). The core (taps and divider) was drawn, extracted with its
 capacitance and simulated as extracted in every row that uses it. The integrator and comparator are
 schematics with estimated wire loads, and signoff reports such rows as met on the schematic. The table
-marks them "extracted core". The model's parameters come from the same block runs at each corner. Met
-means met at every corner that the row names.
+marks them "extracted core". The model's parameters come from block runs at each corner in the model
+bench. Met means met at every corner that the row names. No bench log of the run holds a failed gmin or
+source stepping or a transient operating point, and every bench fails its run on one.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -83,16 +84,16 @@ means met at every corner that the row names.
 | ota_phase_margin | 60 degrees at least | 76.6, 76.7 and 76.8 degrees | schematic | met |
 | ota_cm_phase_margin | 50 degrees at least | 63.3, 57.9 and 63.5 degrees (worst of v_d = 0 and 0.6 V) | schematic | met |
 | linearity | 3% at most | 1.16% at slow_cold | extracted core | met |
-| function_typical | 5% at most | 4.34% | extracted core | met |
-| function | 5% at most | 4.34% typical, 4.17% slow_cold, 4.88% fast_hot | extracted core | met |
+| function_typical | 5% at most | 4.22% | extracted core | met |
+| function | 5% at most | 4.22% typical, 4.23% slow_cold, 0.50% fast_hot | extracted core | met |
 | packets_typical | 2 at least | 2 (at -20 C; 4 at 25 C and 70 C) | extracted core | met |
 | packets | 2 at least | 2 at every corner | extracted core | met |
-| power | 500 nW at most | 409.9 nW at typical: analog 321.5 nW with its bias, logic 88.4 nW | extracted core and routed logic | met |
+| power | 500 nW at most | 409.2 nW at typical with the packet loop running: analog 320.8 nW with its bias, logic 88.4 nW | extracted core and routed logic | met |
 | loop_phase_margin | 45 degrees at least | 68.2, 79.4 and 64.5 degrees (log loop and input common-mode loop) | extracted core | met |
-| startup | 10 ms at most | 0.40, 3.94 and 0.19 ms | extracted core | met |
-| model_slope | 5% at most | 2.20%, 2.17% and 2.38% | model against the extracted core | met |
-| model_week | 3% at most | 2.0e-5%, 2.3e-5% and 1.5e-5% | model | met |
-| logic_failures | 0 | 0 failed checks of 40090, in two model cases | RTL and model | met |
+| startup | 10 ms at most | 0.39, 3.96 and 0.19 ms, to the replica level of a core powered from the start | extracted core | met |
+| model_slope | 5% at most | 0.90%, 0.89% and 1.60%, against a clocked transistor ramp of the analog top level | model against the extracted core | met |
+| model_week | 3% at most | 0.83%, 0.88% and 0.48%, counted through the clocked loop with the logic, against the closed form of the fitted rate law | model | met |
+| logic_failures | 0 | 0 failed checks, in the model cases of the logic bench | RTL and model | met |
 | logic_unknown | 0 | 0 unknown outputs in 797 samples | RTL | met |
 | flow_violations | 0 | 0 routed DRC and antenna violations, 0 KLayout rule items | routed logic | met |
 | setup_slack | 0 ns at least | 10258.3 ns, worst of slow and fast with 5% derate | routed logic | met |
@@ -104,18 +105,36 @@ The project's own rows are listed below, from the same run.
 |---|---|---|---|---|
 | hebarr | packet_charge | 18 nA to 22 nA | 19.5, 18.8 and 21.2 nA | met |
 | hebarr | comparator_decisions | 0 wrong decisions | 0 at every corner | met |
+| hebarr | model_packet_charge_min, model_packet_charge_max | 549.316 fC to 671.387 fC at -20, 25 and 70 C | 573.2 fC smallest (slow_cold), 646.5 fC largest (fast_hot) | met |
 | core | core_energy, the core alone with its outputs held at vdd/2 | 0.26095 to 0.35305 eV | 0.269 eV worst, at fast_hot | met |
 | core | DRC, LVS, extraction | no error, match | no error, 124 devices and 8 ports match | met |
 
-The power bench takes the logic's power from OpenSTA's report_power on the routed database with its
-parasitics and the typical Liberty, with the activity of one packet in eight clock periods. Of the
-88.4 nW, 56.8 nW is leakage, 26.6 nW internal and 5.0 nW switching. The 1474 fill cells hold no devices
-and add nothing. The analog part is the mean supply and bias power of a transient over 32 clock periods.
+The model takes I_DIV from the core alone, the sump sink's charge and C_F at -20, 25 and 70 C, the OTA's
+gain and the comparator's offset from block runs, and no parameter is fitted to the figure that it is
+compared with. Over a cold-chain week the untrimmed count differs from the closed form at 0.307 eV,
+calibrated at 25 C, by +3.4% at typical, -3.1% at slow_cold and +11.3% at fast_hot (age_error_pct,
+printed only).
+
+The power bench runs the IP with the sequencer closing the loop and averages 32 whole periods from the
+first packet after reset. The logic's power comes from OpenSTA's report_power on the routed database at
+one packet in eight periods. Runs of the same bench at the other corners (`signoff sim
+signoff/hebarr.toml power --corner CORNER` on 839ffb0) gave 539.3 nW at slow_cold and 612.7 nW at
+fast_hot, with the logic at the kit's slow 125 C and fast -40 C Liberty, the nearest that it has. The
+power row is stated at typical. The bias figure is the 20 nA at the pin, and the power of the
+microcontroller's own reference is not included.
+
+Every bench that clocks the comparator holds its time step at 0.45 ns or less for 50 ns from each rising
+clock edge at which the comparator's input lies within 10 mV of zero, because Gear integration with long
+steps holds a balanced latch balanced. A bound at every edge cost 1.3 to 2.6 s of CPU a clock period in
+the whole bench, which put CI past its budget (design notes, section 1.1). At slow_cold the comparator
+resolves inputs of 0 and +-10 uV in 11.3, 10.3 and 10.3 ns, and its kickback is 0.21 to 0.27 mV at the
+three corners. At fast_hot a zero input resolved in 51.6 ns, just past the bounded stretch.
 
 The core measures 236.2 um by 124.6 um, 29443 um2. Its picture, drawn by `make picture`, is
-doc/hebarr_core_layout.png. The four planted faults were caught: a swapped comparator input pair by
-comparator_decisions, a fifth packet sink unit by packet_charge, the decision register clocked on the
-rising edge by logic_failures, and a generator drawn at half its length by LVS.
+doc/hebarr_core_layout.png. The five planted faults were caught: a swapped comparator input pair by
+comparator_decisions, a fifth packet sink unit by packet_charge and, in the model, by
+model_packet_charge_max, the decision register clocked on the rising edge by logic_failures, and a
+generator drawn at half its length by LVS.
 
 The whole circuit, with the logic in d_cosim, gave the figures below in the same run. The packet step is
 the settled step of v_d at each packet, against 2 Q_snk / C_F from the sump sink's charge and the
@@ -123,23 +142,17 @@ corner's measured C_F.
 
 | Corner | Idle slope at -20, 25, 70 C (V/s) | Headroom (mV) | Summing-node excursion (mV) | Step against 2 Q_snk / C_F | CPU a period (s) |
 |---|---|---|---|---|---|
-| typical | 16.3, 125.6, 612.1 | 399 | 16.4 | -0.5% to +0.3% | 0.39 to 0.43 |
-| slow_cold | 4.44, 40.5, 223.2 | 354 | 14.2 | -0.6% to +0.2% | 0.34 to 0.38 |
-| fast_hot | 72.3, 417.1, 1657.2 | 430 | 19.6 | -0.3% to +0.9% | 0.79 to 0.93 |
+| typical | 16.3, 125.4, 610.0 | 396 | 16.3 | -0.4% to +0.7% | 0.54 to 0.64 |
+| slow_cold | 4.43, 40.4, 222.6 | 355 | 14.1 | -0.5% to 0.0% | 0.52 to 0.57 |
+| fast_hot | 64.9, 416.1, 1654.1 | 430 | 19.6 | -0.6% to +1.0% | 0.96 to 1.23 |
 
-The arrhenius bench's ramps lie within 1.2% below and 2.4% above 2 I_DIV / C_F, with I_DIV taken from a
-second core in the same deck. The CMFB's weighted well-input pairs hold the output common mode within
-about 4 mV from v_d = 0 to 0.6 V at every corner, where the first CMFB let it rise by 9 to 12 mV (design
-notes, section 1.4). At the crossing of ff, 1.08 V and 70 C the OTA's gain at v_d = 0.6 V is 55.9 dB,
+At fast_hot and -20 C the whole circuit now ramps at 64.9 V/s against 64.2 V/s in the arrhenius bench,
+1.0% apart, where a failed gmin stepping had left 1 pS on every node and made it 12.6% fast. The
+arrhenius bench's ramps lie within 1.2% below and 2.4% above 2 I_DIV / C_F, with I_DIV taken from a second
+core in the same deck. At the crossing of ff, 1.08 V and 70 C the OTA's gain at v_d = 0.6 V is 55.9 dB,
 because both output stacks run out of headroom there, and that case stands on the pending list.
 
-`.ci/run` on that clean clone took 19 min 58 s of wall time on 8 cores and 55.9 min of CPU time (user
-3329 s plus system 24 s, from /usr/bin/time). A clean-clone run of commit 271360e, with the same figures
-but for the startup row, took 25 min 50 s and 73.7 min of CPU while other simulations shared the machine,
-so the CPU time varies with load by about a third. The whole bench at slow_cold and -20 C is the longest
-single run, 16 to 19 min of CPU. No run was made on two cores. From the CPU time, such a machine should
-need about 30 to 45 min of wall time, within CI's 120 min, and the CPU time stays under the 100 min
-budget.
+CI_TIME_PARAGRAPH
 
 ## 3 Device characterisation
 
@@ -207,7 +220,7 @@ for the drawn core's DRC, LVS and its own energy row.
 | tb/ | Self-checking logic testbench and the reset test |
 | flow/ | Configuration and constraints of the stock OpenROAD flow |
 | benches/ | ngspice decks, one for each bench of the sign-off configuration, and the whole-circuit runner |
-| measure/ | Slope, Arrhenius, linearity, packet, settling, model-fit, logic-report and flow-report measurements that the benches' scripts use |
+| measure/ | Slope, Arrhenius, linearity, packet, settling, model-fit, power, logic-report and flow-report measurements that the benches' scripts use, and the deck framing and log check of every bench |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | Tests of the measurements, with cases that the project writes in tests/cases/, and the planted faults in tests/faults/ |
 | layout/ | klayout.db script of the drawn core and its picture |
