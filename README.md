@@ -142,9 +142,9 @@ corner's measured C_F.
 
 | Corner | Idle slope at -20, 25, 70 C (V/s) | Headroom (mV) | Summing-node excursion (mV) | Step against 2 Q_snk / C_F | CPU a period (s) |
 |---|---|---|---|---|---|
-| typical | 16.3, 125.4, 610.0 | 396 | 16.3 | -0.4% to +0.7% | 0.54 to 0.64 |
-| slow_cold | 4.43, 40.4, 222.6 | 355 | 14.1 | -0.5% to 0.0% | 0.52 to 0.57 |
-| fast_hot | 64.9, 416.1, 1654.1 | 430 | 19.6 | -0.6% to +1.0% | 0.96 to 1.23 |
+| typical | 16.3, 125.4, 610.0 | 396 | 16.3 | -0.4% to +0.7% | 0.56 to 0.85 |
+| slow_cold | 4.43, 40.4, 222.6 | 355 | 14.1 | -0.5% to 0.0% | 0.47 to 0.69 |
+| fast_hot | 64.9, 416.1, 1654.1 | 430 | 19.6 | -0.6% to +1.0% | 1.14 to 1.60 |
 
 At fast_hot and -20 C the whole circuit now ramps at 64.9 V/s against 64.2 V/s in the arrhenius bench,
 1.0% apart, where a failed gmin stepping had left 1 pS on every node and made it 12.6% fast. The
@@ -152,7 +152,13 @@ arrhenius bench's ramps lie within 1.2% below and 2.4% above 2 I_DIV / C_F, with
 core in the same deck. At the crossing of ff, 1.08 V and 70 C the OTA's gain at v_d = 0.6 V is 55.9 dB,
 because both output stacks run out of headroom there, and that case stands on the pending list.
 
-CI_TIME_PARAGRAPH
+`.ci/run` on that clean clone, with an empty HOME, took 31 min 32 s of wall time on 8 cores and 100.1 min
+of CPU time (user 5943 s plus system 60 s, from /usr/bin/time), just over the 100 min budget. An earlier
+clean-clone run of 7b1c61a took 89.3 min of CPU, while two of its faulted model runs stopped early. The
+model bench takes about 3 to 6 min of CPU a corner, and its sink fault reruns it at every corner, which
+is where the budget went; the item stands on the pending list. The whole bench at slow_cold and -20 C is
+the longest single run, 20 min of CPU. No run was made on two cores. From the CPU time, such a
+machine should need about 50 to 60 min of wall time, within CI's 120 min.
 
 ## 3 Device characterisation
 
