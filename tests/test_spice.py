@@ -91,17 +91,48 @@ def test_frame_refuses_a_missing_include():
         spice.frame("title\n.include benches/include/missing.inc\n.end\n", "h", "n")
 
 
-def test_clock_bound_is_gated_to_near_balanced_decisions():
-    # a 50 ns window from each rising edge, and an oscillator of 1.8 ns with
-    # 0.45 ns edges, whose corners fall every 0.45 ns
-    text = (ROOT / "benches" / "include" / "clock.inc").read_text()
-    assert "pulse(0 1 7.62939453125u 0.1n 0.1n 50n 30.517578125u)" in text
-    assert "abs(v(edge_input)) < 10m" in text
-    model = text[text.index(".model edge_oscillator"):].replace("\n+", " ")
-    frequency = float(model.split("freq_array=[")[1].split("]")[0].split()[1])
-    corner = 1 / frequency / 4
-    assert corner == pytest.approx(0.45e-9, rel=1e-6)
-    assert "rise_time=0.45n fall_time=0.45n" in model and "duty_cycle=0.5" in model
+CLOCK_DECK = """clock step bound test
+.param vdd=1.2
+.include {include}
+Rload clk 0 1G
+Bedge_input edge_input 0 v = pwl(time, 0, 0, 68u, 0, 68.001u, 20m, 100u, 20m, 100.001u, -5m, 200u, -5m)
+.control
+tran 1u 130u 0
+wrdata steps.txt v(clk)
+.endc
+.end
+"""
+
+CLOCK_PERIOD = 2.0 ** -15
+FIRST_EDGE = 7.62939453125e-6
+
+
+def longest_steps(times, begin, end):
+    """Longest time step that starts within each period's stretch [edge + begin, edge + end)."""
+    longest = {}
+    for here, after in zip(times, times[1:]):
+        period, phase = divmod(here - FIRST_EDGE, CLOCK_PERIOD)
+        if here >= FIRST_EDGE and begin <= phase < end:
+            longest[int(period)] = max(longest.get(int(period), 0.0), after - here)
+    return longest
+
+
+def test_clock_bound_holds_short_steps_only_at_near_balanced_decisions(tmp_path):
+    # edge_input is 0 for the first two rising edges, 20 mV for the next two and
+    # -5 mV for the fifth
+    (tmp_path / "clock.sp").write_text(CLOCK_DECK.format(include=ROOT / "benches" / "include" / "clock.inc"))
+    result = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    times = [float(line.split()[0]) for line in (tmp_path / "steps.txt").read_text().splitlines()]
+    inside = longest_steps(times, 0.0, 50e-9)
+    assert sorted(inside) == [0, 1, 2, 3, 4]
+    for period in (0, 1, 4):
+        assert inside[period] <= 0.5e-9, period
+    for period in (2, 3):
+        assert inside[period] > 5e-9, period
+    after = longest_steps(times, 60e-9, 1e-6)
+    for period in (0, 1, 4):
+        assert after[period] > 5e-9, period
 
 
 def test_clocked_benches_define_the_bound_input():

@@ -26,8 +26,12 @@ Rclk        clk_src    clk 1k
 * comparator's differential input. The bound costs about 200 steps a decision,
 * so it is kept off the larger inputs, whose latch regenerates from tens of
 * millivolts within its first steps.
-Vedge_window  edge_window  0 pulse(0 1 7.62939453125u 0.1n 0.1n 50n 30.517578125u)
-Bedge_control edge_control 0 v = v(edge_window) * (abs(v(edge_input)) < 10m ? 1 : 0)
+*
+* The window is taken from the time itself. A pulse source for it cut the step
+* at its falling corner 50 ns after every edge, gated or not, and about 17 steps
+* a period went into growing it back.
+Bedge_control edge_control 0 v = (time - 7.62939453125u - 30.517578125u * floor((time - 7.62939453125u) / 30.517578125u) < 50n
++                                 && abs(v(edge_input)) < 10m) ? 1 : 0
 Aedge_steps   edge_control edge_steps edge_oscillator
 Redge_steps   edge_steps   0 1G
 .model edge_oscillator square(cntl_array=[0 1] freq_array=[1e3 5.5555555556e8] out_low=0 out_high=1
