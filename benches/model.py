@@ -213,12 +213,6 @@ def references(values, week_segments, cold_chain_segments):
     return energy, rate_25, week, cold_chain
 
 
-def sink_charge_range(blocks):
-    """Smallest and largest of the sump sink's charges at the three temperatures."""
-    charges = [blocks[f"q_snk_{key}_fc"] for key in post.TEMPERATURES]
-    return min(charges), max(charges)
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
@@ -263,15 +257,12 @@ def main():
         print(f"model.py: {error}", file=sys.stderr)
         return 1
 
-    q_snk_min, q_snk_max = sink_charge_range(blocks)
     figures = {
         "slope_error_pct":          slope_error,
         "week_error_pct":           abs(week_error),
         "week_error_signed_pct":    week_error,
         "age_error_pct":            abs(age_error),
         "age_error_signed_pct":     age_error,
-        "q_snk_min_fc":             q_snk_min,
-        "q_snk_max_fc":             q_snk_max,
         "rate_energy_ev":           energy,
         "rate_25_per_s":            rate_25,
         "compression":              compression,

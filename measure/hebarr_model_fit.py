@@ -257,6 +257,12 @@ def quantisation_pct(stretches, raw_count):
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
+def sink_charge_range(figures):
+    """Smallest and largest of the sump sink's charges at -20, 25 and 70 C."""
+    charges = [figures[f"q_snk_{key}_fc"] for key in ("m20", "25", "70")]
+    return min(charges), max(charges)
+
+
 def read_figures(text, names, source):
     """The "name = number" lines of text whose names are asked for; each must be there once."""
     found = {}

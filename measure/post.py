@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import hebarr_measure as measure  # noqa: E402
+import hebarr_model_fit as fit  # noqa: E402
 
 TEMPERATURES = {"m20": -20.0, "25": 25.0, "70": 70.0}
 
@@ -173,7 +174,20 @@ def startup(folder):
             "final_error_pct": 100 * final_error}
 
 
-BENCHES = {"arrhenius": arrhenius, "supply": supply, "linearity": linearity, "whole": whole, "startup": startup}
+def model_charge(folder):
+    """Range of the sump sink's charge over the three temperatures of the model's packet run."""
+    log = Path(folder, "run.log")
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {log}: {error.strerror}") from None
+    names = [f"q_snk_{key}_fc" for key in TEMPERATURES]
+    smallest, largest = fit.sink_charge_range(fit.read_figures(text, names, "the packet run"))
+    return {"q_snk_min_fc": smallest, "q_snk_max_fc": largest}
+
+
+BENCHES = {"arrhenius": arrhenius, "supply": supply, "linearity": linearity, "whole": whole, "startup": startup,
+           "model_charge": model_charge}
 
 
 def main(arguments):

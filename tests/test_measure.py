@@ -311,6 +311,39 @@ def test_post_fails_without_a_table(tmp_path):
     assert "energy_ev" not in result.stdout
 
 
+def charge_log(folder, charges):
+    lines = ["Circuit: hebarr model bench"] + [f"q_snk_{key}_fc = {value}" for key, value in charges.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def post_model_charge(folder):
+    result = subprocess.run([sys.executable, str(POST), "model_charge", str(folder)], capture_output=True, text=True)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    return result.returncode, figures
+
+
+@pytest.mark.parametrize("charges", [{"m20": 573.2, "25": 598.1, "70": 646.5},
+                                     {"m20": 646.5, "25": 598.1, "70": 573.2}])
+def test_post_model_charge_range_in_both_orders(tmp_path, charges):
+    charge_log(tmp_path, charges)
+    status, figures = post_model_charge(tmp_path)
+    assert status == 0
+    assert figures == {"q_snk_min_fc": pytest.approx(573.2), "q_snk_max_fc": pytest.approx(646.5)}
+
+
+@pytest.mark.parametrize("charges", [{"m20": 573.2, "25": 598.1}, {"m20": 573.2, "25": "nan", "70": 646.5},
+                                     {"m20": 573.2, "25": "5.9.8", "70": 646.5}])
+def test_post_model_charge_fails_a_missing_or_garbled_charge(tmp_path, charges):
+    charge_log(tmp_path, charges)
+    status, figures = post_model_charge(tmp_path)
+    assert status != 0 and not figures
+
+
+def test_post_model_charge_fails_without_a_log(tmp_path):
+    status, figures = post_model_charge(tmp_path)
+    assert status != 0 and not figures
+
+
 # ------------------------------------------------------------------------------
 # Start-up
 # ------------------------------------------------------------------------------

@@ -383,10 +383,10 @@ def test_count_error_known_answer_and_sign():
 
 
 def test_sink_charge_range_both_orders():
-    assert bench.sink_charge_range({"q_snk_m20_fc": 584.0, "q_snk_25_fc": 596.0, "q_snk_70_fc": 608.0}) == (584.0, 608.0)
-    assert bench.sink_charge_range({"q_snk_m20_fc": 608.0, "q_snk_25_fc": 596.0, "q_snk_70_fc": 584.0}) == (584.0, 608.0)
+    assert fit.sink_charge_range({"q_snk_m20_fc": 584.0, "q_snk_25_fc": 596.0, "q_snk_70_fc": 608.0}) == (584.0, 608.0)
+    assert fit.sink_charge_range({"q_snk_m20_fc": 608.0, "q_snk_25_fc": 596.0, "q_snk_70_fc": 584.0}) == (584.0, 608.0)
     with pytest.raises(KeyError):
-        bench.sink_charge_range({"q_snk_m20_fc": 608.0, "q_snk_25_fc": 596.0})
+        fit.sink_charge_range({"q_snk_m20_fc": 608.0, "q_snk_25_fc": 596.0})
 
 
 def test_references_fit_the_rate_and_calibrate_at_25c():
