@@ -379,6 +379,26 @@ latch leaves the bounded 50 ns before it resolves, and then resolves within the 
 +-10 uV resolve in 5.6 to 5.8 ns there, so the figure marks a simulator limit at an input of exactly
 zero, not a slow latch.
 
+**Breakpoints of the window source.** The gated bound first took its 50 ns window from a pulse source
+with 0.1 ns edges. Its corners are breakpoints whether the oscillator runs or not, and after each one
+ngspice restarts the step at a tenth of the last and at most doubles it. A scratch copy of the whole deck
+at slow_cold and -20 C, run to 3.1 ms with the sign-off header and netlist of that corner, held 79.9 time
+points a period after its first millisecond, 17 of them between 50 and 100 ns after each rising edge,
+where the window's falling corner had cut the step. The window is now computed from the time in the
+B-source that gates the oscillator, which sets no breakpoint. The same deck then held 56.6 time points a
+period, about 31 after the rising edge and 24 after the falling edge, nearly all of them the regrowth
+of the step from the clock's corners. Its CPU time moved with the machine's load by up to a third
+between repeated runs, so the time points are the figure to compare. On commit 6afca08 the comparator
+bench at slow_cold resolved 0, +10 uV and -10 uV in 11.4, 10.2 and 10.3 ns, the whole bench at fast_hot
+gave 64.88, 416.2 and 1655 V/s with a line residual of 0.534% at 0.82 to 1.17 s a period (1.14 to
+1.60 s in the clean-clone run of 876052b), and the power bench at typical gave 409.2 nW as before.
+
+**Bound at every edge against the gated bound.** The power bench at slow_cold was run once from a
+scratch copy of the project whose clock include bounds the step at every rising edge, and once as
+committed (``signoff sim signoff/hebarr.toml power --corner slow_cold`` on commit 1a57e56). Both gave an
+analog power of 260.01 nW, with a largest half-period mean of 236.99 nW against 236.97 nW, and took 85 s
+and 55 s of CPU for the analog run.
+
 **Tolerance check.** Each bench was rerun once at the corner where its locked figure lies closest to its
 limit, with reltol ten times tighter than its own, from a scratch configuration under build/ whose decks
 add ``.option reltol=...`` at their end. The figures before come from the runs of the operating-point
@@ -1358,6 +1378,14 @@ so one packet a stretch reached 1.01% of the count against the bench's 1% bound,
 the run again. The simulated time of the profile runs is now chosen from the closed-form count, at
 least half a second a profile hour and long enough that one packet a stretch stays under 0.5% of the
 count, so the bound is kept and only the slow runs are lengthened.
+
+**Charge rows on a short bench.** A fault entry reruns the bench of its row at every corner, and the
+fifth-sink-unit fault reran the whole model bench, about 10 min of CI's CPU time. The two charge rows now
+read the model's packet deck (``benches/model_packet.sp``) as a bench of its own, model_charge, whose post
+script takes the range of its three charges. The model bench still runs the same deck for its parameters,
+because benches share no results. model_charge took 28 s of CPU at fast_hot and gave 602.8 to 646.5 fC,
+as the model bench did. With the fault applied to a scratch copy of commit 1a57e56 it gave 701.5 to
+729.4 fC at slow_cold, so model_packet_charge_max failed there against 671.387 fC.
 
 1.7 Logic
 ---------

@@ -229,8 +229,8 @@ figures in the table come from the clean-clone sign-off run of commit 876052b th
      - The only circuit fault that moved a model figure was judged by packet_charge alone, and
        comparator_offset took an inverted comparator (42 of 65 decisions inconsistent) without error.
      - serious
-     - The model prints its sump-sink charge, held to the packet_charge limits as charge by two project
-       rows, and a fault entry plants the fifth sink unit against them. comparator_offset refuses a
+     - The model's packet deck gives its sump-sink charge, held to the packet_charge limits as charge
+       by two project rows, and a fault entry plants the fifth sink unit against them. comparator_offset refuses a
        record with more than a quarter of its decisions inconsistent.
      - model_packet_charge_max fault, test_model (inverted record)
    * - 27
@@ -256,3 +256,28 @@ figures in the table come from the clean-clone sign-off run of commit 876052b th
        a failed gmin or source stepping or a transient operating point, and every deck bench runs the
        same check after ngspice.
      - every bench's log at every corner, in CI
+
+4 Review of the honest model and clean operating points
+=======================================================
+
+A clean clone of the landed project was run with an empty HOME, and its sign-off tables, bench logs,
+whole-bench waveforms and comparator records were read. The finding below concerns CI's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - CI took 90 to 100 min of CPU against the 100 min budget, 54 min of it in the whole bench, and the
+       programmable settings and the drawn integrator and comparator will add to every clocked run.
+     - serious
+     - The step bound's window is computed from the time instead of a pulse source, whose corners cut
+       the step 50 ns after every edge, so a clocked period holds about 57 time points instead of 80.
+       The model's charge rows read the model's packet deck as a short bench of their own, so the sink
+       fault no longer reruns the model bench. The README gives CI's CPU time and its share by bench.
+     - .ci/run under /usr/bin/time, the whole bench's CPU a period, the model_charge fault
