@@ -29,10 +29,13 @@ Rclk        clk_src    clk 1k
 *
 * The window is taken from the time itself. A pulse source for it cut the step
 * at its falling corner 50 ns after every edge, gated or not, and about 17 steps
-* a period went into growing it back.
+* a period went into growing it back. Gated off, the oscillator runs at 1 nHz,
+* so that it never toggles between windows. At 1 kHz its corners fell at
+* rounded times between the clock's, and one such step pattern ended the
+* slow_cold whole run in a time step too small at a decision.
 Bedge_control edge_control 0 v = (time - 7.62939453125u - 30.517578125u * floor((time - 7.62939453125u) / 30.517578125u) < 50n
 +                                 && abs(v(edge_input)) < 10m) ? 1 : 0
 Aedge_steps   edge_control edge_steps edge_oscillator
 Redge_steps   edge_steps   0 1G
-.model edge_oscillator square(cntl_array=[0 1] freq_array=[1e3 5.5555555556e8] out_low=0 out_high=1
+.model edge_oscillator square(cntl_array=[0 1] freq_array=[1e-9 5.5555555556e8] out_low=0 out_high=1
 +                             duty_cycle=0.5 rise_time=0.45n fall_time=0.45n)
