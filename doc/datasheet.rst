@@ -121,8 +121,8 @@ The comparator resolves just after each rising clock edge. The decision is regis
 edge, and a packet runs from the next rising edge to the one after. Decisions are ignored while a packet
 runs and at the edge that ends it, so at most one packet comes in three periods and the loop carries up
 to 6.7 nA. Comparator offset and metastability move the window of v_d or delay a packet by one period,
-and never change the long-run count. At slow_cold the latch resolves 12.8 ns after the rising edge with
-v_d = 0 and 10.7 ns with v_d = +-10 uV, and the comparator draws at most 1.4 nA averaged over a period.
+and never change the long-run count. At slow_cold the latch resolves 11.0 ns after the rising edge with
+v_d = 0 and 10.3 ns with v_d = +-10 uV, and the comparator draws at most 1.4 nA averaged over a period.
 
 After rst_n is released, clear stays asserted for two rising clock edges and falls at a rising edge, so
 the first period after reset is whole.
@@ -142,7 +142,7 @@ count[39:24] (2^24 packets) takes about 15 hours, and the count saturates after 
 5 Electrical characteristics
 ============================
 
-The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 876052b. The
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 5fc50b6. The
 corners are typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff,
 1.32 V, 70 C, bcs passives). The core is simulated as drawn and extracted with its capacitance, and the
 integrator and comparator as schematics with estimated wire loads. A row whose figure is given at one
@@ -208,9 +208,9 @@ corner is stated at that corner alone.
      - extracted core
    * - Whole circuit, 25 C slope off the line (%)
      - 5 at most
+     - 4.21
      - 4.22
-     - 4.23
-     - 0.50
+     - 0.54
      - extracted core
    * - Whole circuit, fewest packets at any temperature
      - 2 at least
@@ -238,7 +238,7 @@ corner is stated at that corner alone.
      - extracted core
    * - Model slope against the transistors (%)
      - 5 at most
-     - 0.90
+     - 0.91
      - 0.89
      - 1.60
      - model against a clocked ramp, extracted core
@@ -303,13 +303,13 @@ of v_d at each packet, and the headroom is each output's smallest distance from 
      - slow_cold
      - fast_hot
    * - Idle slope of v_d at -20, 25 and 70 C (V/s)
-     - 16.3, 125.4, 610.0
-     - 4.43, 40.4, 222.6
-     - 64.9, 416.1, 1654.1
+     - 16.3, 125.4, 610.2
+     - 4.44, 40.4, 222.7
+     - 64.9, 416.2, 1655.0
    * - Packet step at 25 C (V)
      - 0.395
      - 0.353
-     - 0.454
+     - 0.453
    * - Output headroom (mV)
      - 396
      - 355
@@ -317,7 +317,7 @@ of v_d at each packet, and the headroom is each output's smallest distance from 
    * - Summing-node common-mode excursion (mV)
      - 16.3
      - 14.1
-     - 19.6
+     - 19.7
 
 The power at each corner with the packet loop running is listed below, from ``signoff sim
 signoff/hebarr.toml power --corner CORNER`` on commit 839ffb0. The analog part is the mean over 32
@@ -624,7 +624,8 @@ The items below stand on the sign-off's pending list.
      - 55.9 dB at v_d = 0.6 V at ff, 1.08 V and 70 C, against 60 dB, because both output stacks run out
        of headroom there.
    * - Whole-bench CPU time
-     - 0.34 to 0.93 s a clock period in CI, against an aim of 0.25 s.
+     - 0.32 to 0.51 s a clock period in CI at typical and slow_cold, and 0.75 to 1.01 s at fast_hot, against
+       an aim of 0.25 s.
    * - Flow checks
      - The flow's 15 global density and coverage items are met only inside a chip with its fill, both
        corners are timed with one RC extraction, and the clock tree's dummy load has a minimum

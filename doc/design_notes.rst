@@ -393,6 +393,29 @@ bench at slow_cold resolved 0, +10 uV and -10 uV in 11.4, 10.2 and 10.3 ns, the 
 gave 64.88, 416.2 and 1655 V/s with a line residual of 0.534% at 0.82 to 1.17 s a period (1.14 to
 1.60 s in the clean-clone run of 876052b), and the power bench at typical gave 409.2 nW as before.
 
+**Time step too small at a decision.** The first clean-clone run of ``.ci/run`` with that window (commit
+d4a00b5) stopped the whole bench's slow_cold -20 C deck at 75.63 ms, 5.3 ns after a rising edge, with
+"Timestep too small ... cause unrecorded", while the latch regenerated from v_d = 12 mV with steps of
+1.3 ns. The gate was off there, so the only breakpoints near that edge were the clock's own and the
+oscillator's, which at its 1 kHz gated-off rate toggled every 0.5 ms at times rounded from its phase.
+Three scratch runs of that deck, one ngspice process each, settled it. As committed it failed again at
+the same time point. With the old pulse window it reached its second packet, and so did it with the
+oscillator's gated-off rate at 1 nHz, which never toggles between windows, with 28% fewer time points
+than the old window (157143 against 217601 rows). The oscillator now runs at 1 nHz while gated off. The
+fix removes a source of rounded breakpoints, but a decision outside the bound still runs on long steps,
+and a whole run that meets such a failure again stops with an error and fails CI.
+The clean-clone run of ``.ci/run`` on commit 5fc50b6 passed, and its whole bench took 32.7 min of CPU
+for its nine decks (54 min in the clean-clone run of 5495345), 13.8 min of it in the slow_cold -20 C
+deck at 0.32 s a period.
+
+**Exactly balanced input at fast_hot.** With the 1 nHz oscillator the comparator bench's input of exactly
+zero at fast_hot stayed balanced for the whole high phase (15.26 us) where it had resolved in 51.6 ns.
+The old window's falling corner cut the step just after the bound ended, and no corner does now. Inputs of +-10 uV resolve in 5.5 ns there, and
+at slow_cold 0, +10 uV and -10 uV resolve in 11.0, 10.3 and 10.3 ns (``signoff sim signoff/hebarr.toml
+comparator --corner CORNER`` on commit 5fc50b6). A symmetric latch with an exactly zero input resolves in
+simulation only from numerical residue, so the figure is printed and judged by no row. The whole and
+power benches hold no input at exactly zero.
+
 **Bound at every edge against the gated bound.** The power bench at slow_cold was run once from a
 scratch copy of the project whose clock include bounds the step at every rising edge, and once as
 committed (``signoff sim signoff/hebarr.toml power --corner slow_cold`` on commit 1a57e56). Both gave an

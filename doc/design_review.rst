@@ -179,7 +179,7 @@ The landed project was run on a clean clone and its cells, benches, model, logic
 core were read, with short single-threaded runs of their own. The findings below were checked against the
 files and the sign-off logs of that run. Findings 25, 26, 28 and 30 to 35 of the same review concern the
 logic's clock-domain crossings, the core's placement and the junction-referenced taps, and are still open. The
-figures in the table come from the clean-clone sign-off run of commit 876052b that the README gives.
+figures in the table come from the clean-clone sign-off run of commit 876052b.
 
 .. list-table::
    :header-rows: 1
@@ -260,8 +260,8 @@ figures in the table come from the clean-clone sign-off run of commit 876052b th
 4 Review of the honest model and clean operating points
 =======================================================
 
-A clean clone of the landed project was run with an empty HOME, and its sign-off tables, bench logs,
-whole-bench waveforms and comparator records were read. The finding below concerns CI's cost.
+The review read a clean clone of commit 5495345, run with an empty HOME: its sign-off tables, bench
+logs, whole-bench waveforms and comparator records. The finding below concerns CI's cost.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,9 @@ whole-bench waveforms and comparator records were read. The finding below concer
        programmable settings and the drawn integrator and comparator will add to every clocked run.
      - serious
      - The step bound's window is computed from the time instead of a pulse source, whose corners cut
-       the step 50 ns after every edge, so a clocked period holds about 57 time points instead of 80.
+       the step 50 ns after every edge, and the oscillator runs at 1 nHz while gated off, so a clocked
+       period holds about 57 time points instead of 80.
        The model's charge rows read the model's packet deck as a short bench of their own, so the sink
-       fault no longer reruns the model bench. The README gives CI's CPU time and its share by bench.
+       fault no longer reruns the model bench. The README gives CI's CPU time and its share by bench,
+       59.8 min in the clean-clone run of commit 5fc50b6, 32.7 min of it in the whole bench.
      - .ci/run under /usr/bin/time, the whole bench's CPU a period, the model_charge fault

@@ -65,7 +65,7 @@ The ports of hebarr_logic are listed below.
 
 ## 2 Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 876052b, at the
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 5fc50b6, at the
 corners of the locked limits: typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives)
 and fast_hot (ff, 1.32 V, 70 C, bcs passives). The core (taps and divider) was drawn, extracted with its
 capacitance and simulated as extracted in every row that uses it. The integrator and comparator are
@@ -84,14 +84,14 @@ source stepping or a transient operating point, and every bench fails its run on
 | ota_phase_margin | 60 degrees at least | 76.6, 76.7 and 76.8 degrees | schematic | met |
 | ota_cm_phase_margin | 50 degrees at least | 63.3, 57.9 and 63.5 degrees (worst of v_d = 0 and 0.6 V) | schematic | met |
 | linearity | 3% at most | 1.16% at slow_cold | extracted core | met |
-| function_typical | 5% at most | 4.22% | extracted core | met |
-| function | 5% at most | 4.22% typical, 4.23% slow_cold, 0.50% fast_hot | extracted core | met |
+| function_typical | 5% at most | 4.21% | extracted core | met |
+| function | 5% at most | 4.21% typical, 4.22% slow_cold, 0.54% fast_hot | extracted core | met |
 | packets_typical | 2 at least | 2 (at -20 C; 4 at 25 C and 70 C) | extracted core | met |
 | packets | 2 at least | 2 at every corner | extracted core | met |
 | power | 500 nW at most | 409.2 nW at typical with the packet loop running: analog 320.8 nW with its bias, logic 88.4 nW | extracted core and routed logic | met |
 | loop_phase_margin | 45 degrees at least | 68.2, 79.4 and 64.5 degrees (log loop and input common-mode loop) | extracted core | met |
 | startup | 10 ms at most | 0.39, 3.96 and 0.19 ms, to the replica level of a core powered from the start | extracted core | met |
-| model_slope | 5% at most | 0.90%, 0.89% and 1.60%, against a clocked transistor ramp of the analog top level | model against the extracted core | met |
+| model_slope | 5% at most | 0.91%, 0.89% and 1.60%, against a clocked transistor ramp of the analog top level | model against the extracted core | met |
 | model_week | 3% at most | 0.83%, 0.88% and 0.48%, counted through the clocked loop with the logic, against the closed form of the fitted rate law | model | met |
 | logic_failures | 0 | 0 failed checks, in the model cases of the logic bench | RTL and model | met |
 | logic_unknown | 0 | 0 unknown outputs in 797 samples | RTL | met |
@@ -105,7 +105,7 @@ The project's own rows are listed below, from the same run.
 |---|---|---|---|---|
 | hebarr | packet_charge | 18 nA to 22 nA | 19.5, 18.8 and 21.2 nA | met |
 | hebarr | comparator_decisions | 0 wrong decisions | 0 at every corner | met |
-| hebarr | model_packet_charge_min, model_packet_charge_max | 549.316 fC to 671.387 fC at -20, 25 and 70 C | 573.2 fC smallest (slow_cold), 646.5 fC largest (fast_hot) | met |
+| hebarr | model_packet_charge_min, model_packet_charge_max | 549.316 fC to 671.387 fC at -20, 25 and 70 C, from the model's packet deck (model_charge) | 573.2 fC smallest (slow_cold), 646.5 fC largest (fast_hot) | met |
 | core | core_energy, the core alone with its outputs held at vdd/2 | 0.26095 to 0.35305 eV | 0.269 eV worst, at fast_hot | met |
 | core | DRC, LVS, extraction | no error, match | no error, 124 devices and 8 ports match | met |
 
@@ -125,14 +125,17 @@ microcontroller's own reference is not included.
 
 Every bench that clocks the comparator holds its time step at 0.45 ns or less for 50 ns from each rising
 clock edge at which the comparator's input lies within 10 mV of zero, because Gear integration with long
-steps holds a balanced latch balanced. A bound at every edge cost 1.3 to 2.6 s of CPU a clock period in
-the whole bench, which put CI past its budget (design notes, section 1.1). At slow_cold the comparator
-resolves inputs of 0 and +-10 uV in 11.3, 10.3 and 10.3 ns, and its kickback is 0.21 to 0.27 mV at the
-three corners. At fast_hot a zero input resolved in 51.6 ns, just past the bounded stretch.
+steps holds a balanced latch balanced. The bound is not set at every edge, as finding 20 of the design
+review proposed, because that cost 1.3 to 2.6 s of CPU a clock period in the whole bench and put CI past
+its budget. With the bound at every edge the power bench at slow_cold gave the same analog power,
+260.01 nW (design notes, section 1.1). The bound's window is computed from the time and sets no
+breakpoint of its own. At slow_cold the comparator resolves inputs of 0 and +-10 uV in 11.0, 10.3 and
+10.3 ns, and its kickback is 0.21 to 0.27 mV at the three corners. At fast_hot an input of exactly zero
+stayed balanced for the whole high phase (15.26 us), while +-10 uV resolve in 5.5 ns there.
 
 The core measures 236.2 um by 124.6 um, 29443 um2. Its picture, drawn by `make picture`, is
 doc/hebarr_core_layout.png. The five planted faults were caught: a swapped comparator input pair by
-comparator_decisions, a fifth packet sink unit by packet_charge and, in the model, by
+comparator_decisions, a fifth packet sink unit by packet_charge and, in the model's packet deck, by
 model_packet_charge_max, the decision register clocked on the rising edge by logic_failures, and a
 generator drawn at half its length by LVS.
 
@@ -142,9 +145,9 @@ corner's measured C_F.
 
 | Corner | Idle slope at -20, 25, 70 C (V/s) | Headroom (mV) | Summing-node excursion (mV) | Step against 2 Q_snk / C_F | CPU a period (s) |
 |---|---|---|---|---|---|
-| typical | 16.3, 125.4, 610.0 | 396 | 16.3 | -0.4% to +0.7% | 0.56 to 0.85 |
-| slow_cold | 4.43, 40.4, 222.6 | 355 | 14.1 | -0.5% to 0.0% | 0.47 to 0.69 |
-| fast_hot | 64.9, 416.1, 1654.1 | 430 | 19.6 | -0.6% to +1.0% | 1.14 to 1.60 |
+| typical | 16.3, 125.4, 610.2 | 396 | 16.3 | -0.4% to +0.7% | 0.37 to 0.51 |
+| slow_cold | 4.44, 40.4, 222.7 | 355 | 14.1 | -0.5% to -0.1% | 0.32 to 0.42 |
+| fast_hot | 64.9, 416.2, 1655.0 | 430 | 19.7 | -0.6% to +1.0% | 0.75 to 1.01 |
 
 At fast_hot and -20 C the whole circuit now ramps at 64.9 V/s against 64.2 V/s in the arrhenius bench,
 1.0% apart, where a failed gmin stepping had left 1 pS on every node and made it 12.6% fast. The
@@ -152,13 +155,25 @@ arrhenius bench's ramps lie within 1.2% below and 2.4% above 2 I_DIV / C_F, with
 core in the same deck. At the crossing of ff, 1.08 V and 70 C the OTA's gain at v_d = 0.6 V is 55.9 dB,
 because both output stacks run out of headroom there, and that case stands on the pending list.
 
-`.ci/run` on that clean clone, with an empty HOME, took 31 min 32 s of wall time on 8 cores and 100.1 min
-of CPU time (user 5943 s plus system 60 s, from /usr/bin/time), just over the 100 min budget. An earlier
-clean-clone run of 7b1c61a took 89.3 min of CPU, while two of its faulted model runs stopped early. The
-model bench takes about 3 to 6 min of CPU a corner, and its sink fault reruns it at every corner, which
-is where the budget went; the item stands on the pending list. The whole bench at slow_cold and -20 C is
-the longest single run, 20 min of CPU. No run was made on two cores. From the CPU time, such a
-machine should need about 50 to 60 min of wall time, within CI's 120 min.
+`.ci/run` on that clean clone, with an empty HOME, took 18 min 41 s of wall time on 8 cores and 59.8 min
+of CPU time (user 3544 s plus system 42 s, from /usr/bin/time), against a budget of 100 min. `signoff
+run` took 57.6 min of it for hebarr.toml and 0.4 min for core.toml, as `.ci/run` prints, and the tests
+and the build (logic, layout and routed logic) the rest. The table below shares out the hebarr run by
+bench. The whole, model and power benches print their ngspice CPU time. For the deck benches and the
+faults the figure is the time from the first to the last file written in each run folder, which for
+these single-threaded runs on an otherwise idle 8-core machine is close to their CPU time.
+
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| whole (nine decks, slow_cold at -20 C alone 13.8) | 3 | 32.7 |
+| model (ngspice only, besides its Icarus runs) | 3 | 6.9 |
+| arrhenius | 9 | 7.3 |
+| loops, model_charge, divider (30 samples), supply, power, startup | 43 | 1.0 to 1.6 each |
+| packet, ota, linearity, comparator, flow, logic | 12 | 0.7 or less each |
+| the four planted faults | 10 | 1.1 together |
+
+No run was made on two cores. From the CPU time and the 13.8 min of the longest run, such a machine
+should need about 30 to 40 min of wall time, within CI's 120 min.
 
 ## 3 Device characterisation
 
