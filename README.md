@@ -72,7 +72,8 @@ capacitance and simulated as extracted in every row that uses it. The integrator
 schematics with estimated wire loads, and signoff reports such rows as met on the schematic. The table
 marks them "extracted core". The model's parameters come from block runs at each corner in the model
 bench. Met means met at every corner that the row names. No bench log of the run holds a failed gmin or
-source stepping or a transient operating point, and every bench fails its run on one.
+source stepping or a transient operating point, and every bench fails its run on one. The commits after
+5fc50b6 change only the documents and the pending list.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
