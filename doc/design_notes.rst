@@ -416,8 +416,9 @@ comparator --corner CORNER`` on commit 5fc50b6). A symmetric latch with an exact
 simulation only from numerical residue, so the figure is printed and judged by no row. The whole and
 power benches hold no input at exactly zero.
 The model bench's offset deck, whose input steps by 0.25 mV a period, gave -0.125 mV at typical in the
-clean-clone run of 5fc50b6 where it gave -0.76 uV before, as the decision at its centre step moved by
-half a step, and model_slope and model_week moved by 0.01 percentage points or less.
+clean-clone run of 5fc50b6 where it gave -0.76 uV before, because the decision at its centre step, an
+input of a few microvolts, changed side. model_slope and model_week moved by 0.01 percentage points or
+less.
 
 **Bound at every edge against the gated bound.** The power bench at slow_cold was run once from a
 scratch copy of the project whose clock include bounds the step at every rising edge, and once as
