@@ -4,6 +4,8 @@ Hebarr arrhenius bench: integrator ramps at -20, 25 and 70 C
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.param ea_sel=0
+.include benches/include/select.inc
 
 * Default reltol. With reltol=1e-4 the operating point at -20 C or 25 C found
 * no solution at 1.32 V, even from a full set of nodesets at the solution.
@@ -29,7 +31,7 @@ Rpacket packet_src packet 1k
 Vclear  clear_src  0 pwl(0 {vdd} 1m {vdd} 1.000001m 0)
 Rclear  clear_src  clear 1k
 
-xdut vdd 0 ibias clk packet clear below hebarr_analog
+xdut vdd 0 ibias sel0_n sel1_n sel2_n clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
 * The outputs start at half supply, where the CMFB holds them, because the
@@ -49,7 +51,7 @@ Ibias2  bsup  ibias2 20n
 Rbias2  ibias2 0 20G
 Cbias2  ibias2 0 1p
 Vhold   hold  0 {vdd/2}
-xcore2  vdd 0 ibias2 hold rep2 int2 x12 x12 hebarr_core
+xcore2  vdd 0 ibias2 sel0_n sel1_n sel2_n hold rep2 int2 x12 x12 hebarr_core
 
 * ibint diode, two 10 nA units
 Xint2a  int2    int2 vdd     vdd sg13_lv_pmos w=0.5u  l=4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u

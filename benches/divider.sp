@@ -3,6 +3,8 @@
 * ==============================================================================
 
 .include ../cells/hebarr_core.sp
+.param ea_sel=0
+.include benches/include/select.inc
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -31,13 +33,13 @@ Rint     ibint    nint   1k
 * ------------------------------------------------------------------------------
 * Core
 * ------------------------------------------------------------------------------
-Xcore    vdd 0 ibias src rep ibint x1 x1 hebarr_core
+Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 hebarr_core
 
 * The currents are picoamperes at slow_cold, so abstol sits far below them.
 .option method=gear reltol=1e-4 abstol=1e-16
-* Only the ports and the taps vg1 and vg2 are probed, because they are
+* Only the ports and the taps vsh and vg2 are probed, because they are
 * labelled in the drawn core and keep their names in its flat extraction.
-.save v(vdd) v(xcore.vg1) v(xcore.vg2) i(vsum) i(vrep) i(vint) i(vsupply)
+.save v(vdd) v(xcore.vsh) v(xcore.vg2) i(vsum) i(vrep) i(vint) i(vsupply)
 
 * ------------------------------------------------------------------------------
 * Measures
@@ -50,7 +52,7 @@ meas tran idiv_a avg i(vsum) from=16m to=20m
 meas tran irep_a avg i(vrep) from=16m to=20m
 meas tran iint_a avg i(vint) from=16m to=20m
 meas tran isup_a avg i(vsupply) from=16m to=20m
-let tap1 = v(vdd)-v(xcore.vg1)
+let tap1 = v(vdd)-v(xcore.vsh)
 let tap2 = v(vdd)-v(xcore.vg2)
 meas tran tap1_v find tap1 at=20m
 meas tran tap2_v find tap2 at=20m
@@ -58,13 +60,13 @@ let current_na = idiv_a*1e9
 let replica_na = -irep_a*1e9
 let ibint_na = -iint_a*1e9
 let supply_na = -isup_a*1e9
-let tap_vg1_mv = tap1_v*1e3
+let tap_vsh_mv = tap1_v*1e3
 let tap_vg2_mv = tap2_v*1e3
 echo "current_na = $&current_na"
 echo "replica_na = $&replica_na"
 echo "ibint_na = $&ibint_na"
 echo "supply_na = $&supply_na"
-echo "tap_vg1_mv = $&tap_vg1_mv"
+echo "tap_vsh_mv = $&tap_vsh_mv"
 echo "tap_vg2_mv = $&tap_vg2_mv"
 .endc
 

@@ -4,6 +4,8 @@ Hebarr linearity bench: integrator ramp from 0 to 0.6 V differential on the tran
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.param ea_sel=0
+.include benches/include/select.inc
 
 * The bias pin stopped the run with a time step too small at clock and clear
 * edges under the default reltol.
@@ -30,7 +32,7 @@ Rpacket packet_src packet 1k
 Vclear  clear_src  0 pwl(0 {vdd} 1m {vdd} 1.000001m 0)
 Rclear  clear_src  clear 1k
 
-xdut vdd 0 ibias clk packet clear below hebarr_analog
+xdut vdd 0 ibias sel0_n sel1_n sel2_n clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
 * The summing nodes and outputs start at half supply, where both

@@ -10,6 +10,8 @@ Hebarr loops bench: divider log loop and integrator input common-mode loop margi
 * the test signal.
 
 .include ../cells/hebarr_core.sp
+.param ea_sel=0
+.include benches/include/select.inc
 .include ../cells/hebarr_integrator.sp
 
 * ------------------------------------------------------------------------------
@@ -30,7 +32,7 @@ Rint     ibint    nint   1k
 * Core with the log loop opened
 * ------------------------------------------------------------------------------
 
-Xcore    vdd 0 ibias src rep ibint x1 inn hebarr_core
+Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 inn hebarr_core
 Lbreak   x1       inn    1meg
 Cinject  inn      ninj   1m
 Vinject  ninj     0      dc 0 ac 0
@@ -61,7 +63,7 @@ Cin     sensen inject  1
 .ends cm_open
 
 * I_DIV of the corner from a second core
-Xcore2   vdd 0 ibias2 sump2 rep2 ibint2 x12 x12 hebarr_core
+Xcore2   vdd 0 ibias2 sel0_n sel1_n sel2_n sump2 rep2 ibint2 x12 x12 hebarr_core
 Ibias2   0        ibias2 20n
 Rbias2   ibias2   0      1g
 Xopen2   vdd 0 ibint2 rep2 sump2 ncm cm_open

@@ -4,6 +4,8 @@ Hebarr model bench: divider output current of the core alone
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.param ea_sel=0
+.include benches/include/select.inc
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -27,7 +29,7 @@ Rrep    rep      nrep   1k
 Vint    nint     0      0.5
 Rint    ibint    nint   1k
 
-Xcore   vdd 0 ibias src rep ibint x1 x1 hebarr_core
+Xcore   vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 hebarr_core
 
 .option method=gear reltol=1e-4 abstol=1e-16
 

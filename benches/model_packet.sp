@@ -4,6 +4,8 @@ Hebarr model bench: sump sink charge and C_F at -20, 25 and 70 C
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.param ea_sel=0
+.include benches/include/select.inc
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -28,7 +30,7 @@ Vpacket packet_src 0      pwl(0 0 100u 0 100.001862645u {vdd} 130.517578125u {vd
 +                                130.519440770u 0)
 Rpacket packet_src packet 1k
 
-xdut    vdd 0 ibias clk packet clear below hebarr_analog
+xdut    vdd 0 ibias sel0_n sel1_n sel2_n clk packet clear below hebarr_analog
 Cbelow  below      0      5f
 
 * x1 starts near the log generator's drop below vdd, because with the sink's

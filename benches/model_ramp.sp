@@ -4,6 +4,8 @@ Hebarr model bench: clocked idle ramp of the analog top level
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.param ea_sel=0
+.include benches/include/select.inc
 .include benches/include/clock.inc
 
 * comparator input for the step bound at each decision
@@ -30,7 +32,7 @@ Rpacket packet_src packet 1k
 Vclear  clear_src  0      pwl(0 {vdd} 30.517578125u {vdd} 30.519440770u 0)
 Rclear  clear_src  clear  1k
 
-xdut    vdd 0 ibias clk packet clear below hebarr_analog
+xdut    vdd 0 ibias sel0_n sel1_n sel2_n clk packet clear below hebarr_analog
 Cbelow  below      0      5f
 Cpacket packet     0      5f
 Cclear  clear      0      5f

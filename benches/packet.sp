@@ -4,6 +4,8 @@ Hebarr packet bench: charge of the packet sink on sump over one clock period
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.param ea_sel=0
+.include benches/include/select.inc
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -34,7 +36,7 @@ Vpacket packet_src 0 pwl(0 0 100u 0 100.001862645u {vdd} 130.517578125u {vdd}
 +                        130.519440770u 0)
 Rpacket packet_src packet 1k
 
-xdut vdd 0 ibias clk packet clear below hebarr_analog
+xdut vdd 0 ibias sel0_n sel1_n sel2_n clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
 * The summing nodes and outputs start at half supply, where both

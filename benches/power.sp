@@ -4,6 +4,8 @@ Hebarr power bench: supply power of the IP with its packet loop running
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.param ea_sel=0
+.include benches/include/select.inc
 .include benches/include/sequencer_cosim.inc
 .include benches/include/clock.inc
 
@@ -36,7 +38,7 @@ Rrst   rst_src rst_n 1k
 * IP
 * ------------------------------------------------------------------------------
 
-xdut     vdd 0 ibias clk packet_pin clear_pin below hebarr_analog
+xdut     vdd 0 ibias sel0_n sel1_n sel2_n clk packet_pin clear_pin below hebarr_analog
 Rpacket  packet_drive packet_pin 1k
 Rclear   clear_drive  clear_pin  1k
 Cbelow   below     0          5f

@@ -4,6 +4,8 @@ Hebarr startup bench: supply ramp from 0 V with reset asserted
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.param ea_sel=0
+.include benches/include/select.inc
 
 * The bias pin stopped the run with a time step too small at clock and clear
 * edges under the default reltol, and at ss, 1.32 V and -20 C under the default
@@ -34,7 +36,7 @@ Rclk    clk_src    clk 1k
 Vpacket packet_src 0 0
 Rpacket packet_src packet 1k
 
-xdut vdd 0 ibias clk packet clear below hebarr_analog
+xdut vdd 0 ibias sel0_n sel1_n sel2_n clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
 * ------------------------------------------------------------------------------

@@ -4,6 +4,8 @@ Hebarr supply bench: integrator ramp at 1.08 V and 1.32 V
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.param ea_sel=0
+.include benches/include/select.inc
 
 * Default reltol. Under reltol=1e-4 the operating point found no solution at
 * 1.32 V and slow_cold after a 1 fF load was added in the integrator bias.
@@ -29,7 +31,7 @@ Rpacket packet_src packet 1k
 Vclear  clear_src  0 pwl(0 {vdd} 1m {vdd} 1.000001m 0)
 Rclear  clear_src  clear 1k
 
-xdut vdd 0 ibias clk packet clear below hebarr_analog
+xdut vdd 0 ibias sel0_n sel1_n sel2_n clk packet clear below hebarr_analog
 Cbelow below 0 5f
 
 * The summing nodes and outputs start at half supply, where both

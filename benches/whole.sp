@@ -4,6 +4,8 @@ Hebarr whole bench: the IP with its sequencer, counting charge packets
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
+.param ea_sel=0
+.include benches/include/select.inc
 .include benches/include/sequencer_cosim.inc
 
 * ------------------------------------------------------------------------------
@@ -33,7 +35,7 @@ Rrst    rst_src   rst_n 1k
 * IP
 * ------------------------------------------------------------------------------
 
-xdut vdd 0 ibias clk packet clear below hebarr_analog
+xdut vdd 0 ibias sel0_n sel1_n sel2_n clk packet clear below hebarr_analog
 
 * logic pins with their wire loads, and the drive of the gates behind the bridges
 Rpacket   packet_drive packet 1k

@@ -6,13 +6,13 @@
 .include hebarr_integrator.sp
 .include hebarr_comparator.sp
 
-.subckt hebarr_analog vdd vss ibias clk packet clear below
+.subckt hebarr_analog vdd vss ibias sel0_n sel1_n sel2_n clk packet clear below
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
 
-xcore       vdd vss ibias sump irep ibint x1 x1                hebarr_core
+xcore       vdd vss ibias sel0_n sel1_n sel2_n sump irep ibint x1 x1 hebarr_core
 xintegrator vdd vss ibint irep sump sumn outp outn packet clear hebarr_integrator
 xcomparator vdd vss clk outp outn below                        hebarr_comparator
 

@@ -7,57 +7,71 @@
 * ------------------------------------------------------------------------------
 * Device array
 * ------------------------------------------------------------------------------
-* The translinear loop runs vdd, vg1, up by the divisor log V_SG, down by the
-* numerator log V_SG, to the anti-log gate g1. The anti-log takes the place of
-* the first generator, so its source stays on vdd and no node that carries
-* I_DIV is driven by an OTA. The array is its own subcircuit so that the loop
-* testbench can open the loop at the OTA input.
-.subckt hebarr_divider_array vdd vss vg1 vg2 vcas g1 x1 x2 idiv_src idiv_rep
+* The translinear loop runs vdd, vg2, up by the divisor log V_SG, down by the
+* numerator log V_SG, to the anti-log gate g1. Both generators and the
+* divisor log share the fed tap, so the loop gives the anti-log one fed diode
+* drop plus eta V_T ln 4, with no threshold left over. The junction term
+* enters at the anti-log, whose source sits on vsh, df V_EB below vdd. The
+* anti-log takes the place of the first generator, so no node that carries
+* I_DIV is driven by an OTA. The array is its own subcircuit so that the
+* loop testbench can open the loop at the OTA input.
+.subckt hebarr_divider_array vdd vss vsh vg2 vcas sel0_n sel1_n sel2_n g1 x1 x2 idiv_src idiv_rep
 
-* generators at the tap diode length, so V_X tracks over process
-* G1 is narrower than the unit to set I_DIV. G2, the anti-log and the replica
-* are split in halves on either side of G1 in a common-centroid row. Halving G1
-* as well lowered the energy by 0.005 eV at fast_hot, so it stays whole.
-XMg1_1   x1       vg1    vdd    vdd   sg13_lv_pmos w=1.1u  l=8u   as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XMg2_1   x2       vg2    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg2_2   x2       vg2    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* generators on the fed tap vg2, so their currents hold over temperature
+* Both are groups of 1u/16u units, each a series pair of 1u/8u: A is one
+* unit, B three and C twelve. A setting switches B and C in the drains, so
+* the ratio G1/G2 is 1 at the default and 1/16 or 16 at settings 1 and 2,
+* which holds I_DIV at 25 C within 20% of the default.
+XMg1a_1  g1am     vg2    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg1a_2  x1       vg2    g1am   vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg1b_1  g1bm     vg2    vdd    vdd   sg13_lv_pmos w=3u    l=8u   ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
+XMg1b_2  g1bd     vg2    g1bm   vdd   sg13_lv_pmos w=3u    l=8u   ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
+XMg1c_1  g1cm     vg2    vdd    vdd   sg13_lv_pmos w=12u   l=8u   ng=12 as=4.08p ad=4.08p ps=32.2u pd=32.2u
+XMg1c_2  g1cd     vg2    g1cm   vdd   sg13_lv_pmos w=12u   l=8u   ng=12 as=4.08p ad=4.08p ps=32.2u pd=32.2u
+XMg2a_1  g2am     vg2    vdd    vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg2a_2  x2       vg2    g2am   vdd   sg13_lv_pmos w=1u    l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg2b_1  g2bm     vg2    vdd    vdd   sg13_lv_pmos w=3u    l=8u   ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
+XMg2b_2  g2bd     vg2    g2bm   vdd   sg13_lv_pmos w=3u    l=8u   ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
+XMg2c_1  g2cm     vg2    vdd    vdd   sg13_lv_pmos w=12u   l=8u   ng=12 as=4.08p ad=4.08p ps=32.2u pd=32.2u
+XMg2c_2  g2cd     vg2    g2cm   vdd   sg13_lv_pmos w=12u   l=8u   ng=12 as=4.08p ad=4.08p ps=32.2u pd=32.2u
 
-* divisor log, a source follower from vg1
-* Wide short logs keep x2 at least 4 V_T below vdd at slow_cold.
-XMl2_1   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_2   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_3   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_4   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_5   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_6   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_7   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_8   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_9   l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_10  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_11  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_12  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_13  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_14  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_15  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl2_16  l2d      vg1    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+* group switches, long so that an open one leaks under 1% of G1 at ff and
+* 70 C. B of G1 is on for settings 0 and 2, C of G1 for setting 2, B of G2
+* for settings 0 and 1 and C of G2 for setting 1.
+XMw1b0   x1       sel0_n g1bd   vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMw1b2   x1       sel2_n g1bd   vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMw1c2   x1       sel2_n g1cd   vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMw2b0   x2       sel0_n g2bd   vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMw2b1   x2       sel1_n g2bd   vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMw2c1   x2       sel1_n g2cd   vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* divisor log, a source follower from vg2, the gate of G2, so that the
+* threshold of the pair cancels. Its 80 squares against G2's keep x2 and x1
+* at least 4 V_T below vdd at slow_cold in every setting.
+XMl2_1   l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_2   l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_3   l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_4   l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_5   l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_6   l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_7   l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_8   l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_9   l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_10  l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_11  l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_12  l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_13  l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_14  l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_15  l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMl2_16  l2d      vg2    x2     x2    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
 * numerator log, driven by the OTA
+* A quarter of the divisor log, so the loop adds eta V_T ln 4 to the
+* anti-log gate drive.
 XMl1_1   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl1_2   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl1_3   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMl1_4   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_5   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_6   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_7   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_8   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_9   l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_10  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_11  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_12  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_13  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_14  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_15  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMl1_16  l1d      g1     x1     x1    sg13_lv_pmos w=5u    l=1u   as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
 * log drain cascodes
 * The log drains sit one cascode V_SG above vcas. Drains at vss gave GIDL and
@@ -70,20 +84,20 @@ XMl2c    vss      vcas   l2d    l2d   sg13_lv_pmos w=4u    l=0.5u as=1.36p ad=1.
 XCc      g1       vdd    cap_cmim w=15u l=15u
 
 * anti-log and source output
-* The self-cascode has 64 times the W/L of the anti-log, which holds the
-* anti-log drain about 3 eta V_T below vdd. It is small, because gate
-* tunnelling from g1 to the output pin adds straight to I_DIV.
-* The anti-log and replica are 16 um long. At the unit length the core's
-* energy at fast_hot was 0.003 eV lower, with typical and slow_cold unchanged.
-XMa_1    da       g1     vdd    vdd   sg13_lv_pmos w=2u    l=16u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMa_2    da       g1     vdd    vdd   sg13_lv_pmos w=2u    l=16u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMac_1   idiv_src g1     da     da    sg13_lv_pmos w=8u    l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* Source and n-well on vsh, df V_EB below vdd, so that I_DIV is the fed
+* diode's current density times exp(-df V_EB / eta V_T). Three times the
+* first size lifted I_DIV well above the gate current of the output
+* cascode, which had taken 0.01 eV from the energy at ff. At 16 um the
+* energy at ff sat 0.001 eV nearer the other corners than at 8 um.
+XMa_1    da       g1     vsh    vsh   sg13_lv_pmos w=32.4u l=16u  ng=6 as=11.0p ad=11.0p ps=69.0u pd=69.0u
+XMa_2    da       g1     vsh    vsh   sg13_lv_pmos w=32.4u l=16u  ng=6 as=11.0p ad=11.0p ps=69.0u pd=69.0u
+XMac_1   idiv_src g1     da     da    sg13_lv_pmos w=4.8u  l=0.3u as=1.63p ad=1.63p ps=10.3u pd=10.3u
 
 * replica and sink output
 * The long narrow NMOS diode stays above 4 V_T at the smallest I_DIV.
-XMr_1    dr       g1     vdd    vdd   sg13_lv_pmos w=2u    l=16u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr_2    dr       g1     vdd    vdd   sg13_lv_pmos w=2u    l=16u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrc_1   rin      g1     dr     dr    sg13_lv_pmos w=8u    l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMr_1    dr       g1     vsh    vsh   sg13_lv_pmos w=32.4u l=16u  ng=6 as=11.0p ad=11.0p ps=69.0u pd=69.0u
+XMr_2    dr       g1     vsh    vsh   sg13_lv_pmos w=32.4u l=16u  ng=6 as=11.0p ad=11.0p ps=69.0u pd=69.0u
+XMrc_1   rin      g1     dr     dr    sg13_lv_pmos w=4.8u  l=0.3u as=1.63p ad=1.63p ps=10.3u pd=10.3u
 XMri1    rin      rin    ri1    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMri2    ri1      rin    ri2    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMri3    ri2      rin    vss    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -99,7 +113,7 @@ XMro3    ro2      rin    vss    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0
 * ------------------------------------------------------------------------------
 * The log loop is closed outside the core, where the level above joins x1 to
 * x1_sense, so that a bench can open it with the drawn core's wells on x1.
-.subckt hebarr_divider vdd vss vg1 vg2 vcas vbn idiv_src idiv_rep x1 x1_sense
-Xarray   vdd vss vg1 vg2 vcas g1 x1 x2 idiv_src idiv_rep hebarr_divider_array
+.subckt hebarr_divider vdd vss vsh vg2 vcas vbn sel0_n sel1_n sel2_n idiv_src idiv_rep x1 x1_sense
+Xarray   vdd vss vsh vg2 vcas sel0_n sel1_n sel2_n g1 x1 x2 idiv_src idiv_rep hebarr_divider_array
 Xota     vdd vss x2 x1_sense g1 vbn hebarr_log_ota
 .ends hebarr_divider

@@ -2,7 +2,7 @@
 * hebarr_taps.sp    Tap string and bias mirrors
 * ==============================================================================
 
-.subckt hebarr_taps vdd vss ibias ibint vg1 vg2 vcas
+.subckt hebarr_taps vdd vss ibias ibint vg2 vcas
 
 * ------------------------------------------------------------------------------
 * Bias input
@@ -29,8 +29,8 @@ XMibc_5  ibint    ibias  ibm    vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4
 * Fed stack sink
 * ------------------------------------------------------------------------------
 * Four 10 um devices in series at the input width, so the ratio to ibias
-* holds over temperature and corners. The 10 nA raises the fed diode drop,
-* which keeps the string elements above 2.5 V_T at fast_hot and 70 C.
+* holds over temperature and corners. The 10 nA sets the generator currents
+* and the log cascode bias.
 XMfd_1   fm       ibias  nfd1   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfd_2   nfd1     ibias  nfd2   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfd_3   nfd2     ibias  nfd3   vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -48,52 +48,6 @@ XMd2_1   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.
 XMd2_2   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd2_3   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd2_4   vbot     vbot   vg2    vg2   sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* ------------------------------------------------------------------------------
-* Spanning string
-* ------------------------------------------------------------------------------
-* The top element is one unit and the others 16 in parallel. This lifts vg1
-* by a PTAT 2/3 eta V_T ln 16 for generator headroom and leaves its 0 K
-* value at exactly 2/3 of V_X.
-* The string shares the fed current with the fed stack, and its share grows
-* with temperature. Its unit is a quarter of the fed unit, so at ff it takes
-* 11% of the fed current at 70 C, not 30%. The unit size does not enter
-* the fraction. Do not shrink it further, because the divisor logs draw
-* about 40 pA of gate current from vg1 at fast_hot and a 0.5/16 um unit
-* gave a wrong operating point at slow_cold.
-XMs1     vg1      vg1    vdd    vdd   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_1   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_2   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_3   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_4   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_5   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_6   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_7   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_8   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_9   vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_10  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_11  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_12  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_13  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_14  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_15  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2_16  vs2      vs2    vg1    vg1   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_1   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_2   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_3   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_4   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_5   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_6   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_7   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_8   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_9   vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_10  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_11  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_12  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_13  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_14  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_15  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs3_16  vbot     vbot   vs2    vs2   sg13_lv_pmos w=0.5u  l=8u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
 * Log drain cascode bias

@@ -1,0 +1,111 @@
+* ==============================================================================
+* hebarr_junction.sp    Junction-referenced source shift for the anti-log
+* ==============================================================================
+
+.subckt hebarr_junction vdd vss ibias sel0_n sel1_n sel2_n vsh
+
+* ------------------------------------------------------------------------------
+* Bias lines
+* ------------------------------------------------------------------------------
+* One narrow sink sets the PMOS line. Its spread over process (2 to 10 nA)
+* moves only the buffers' speed, so it needs no precision.
+XMpn1    pbm      ibias  vss    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMpn2    vbp      ibias  pbm    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMpb     vbp      vbp    vdd    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* NMOS line for the second buffer, half the PMOS diode current
+XMnf1    nfm      vbp    vdd    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnf2    vbn      vbp    nfm    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnd     vbn      vbn    vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Junction
+* ------------------------------------------------------------------------------
+* The base sink is eight 1u/10u devices in series at the ibias diode's
+* width, 5 nA. A 0.15 um wide sink moved 4.5 times between ss and ff and
+* spread V_EB at 25 C by 41 mV. The wide top self-cascodes the stack.
+XQ       vss      vb     vdd    pnpMPA a=2p p=6u ac=13.33p pc=14.64u
+XMb1     vb       ibias  bm1    vss   sg13_lv_nmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMb2     bm1      ibias  bm2    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb3     bm2      ibias  bm3    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb4     bm3      ibias  bm4    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb5     bm4      ibias  bm5    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb6     bm5      ibias  bm6    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb7     bm6      ibias  bm7    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb8     bm7      ibias  bm8    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb9     bm8      ibias  vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Base buffer
+* ------------------------------------------------------------------------------
+* Copies the base voltage onto vsb, which sinks the string current, so that
+* no string current passes through the base. PMOS inputs, because the base
+* sits 0.38 V above vss at slow_cold.
+XM1t1    t1m      vbp    vdd    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1t2    t1       vbp    t1m    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1a     m1       vsb    t1     t1    sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1b     o1       vb     t1     t1    sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Long narrow loads, because the lv NMOS at nanoamperes sits below 4 V_T at
+* ff and 70 C when wide. The output device is four load units, so its gate
+* matches the mirror node when it sinks the pull-up current.
+XM1la1   m1       m1     l1a1   vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM1la2   l1a1     m1     l1a2   vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM1la3   l1a2     m1     vss    vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM1lb1   o1       m1     l1b1   vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM1lb2   l1b1     m1     l1b2   vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM1lb3   l1b2     m1     vss    vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM1o1    vsb      o1     l1o1   vss   sg13_lv_nmos w=1.2u  l=10u  ng=4 as=0.408p ad=0.408p ps=4.2u pd=4.2u
+XM1o2    l1o1     o1     l1o2   vss   sg13_lv_nmos w=1.2u  l=10u  ng=4 as=0.408p ad=0.408p ps=4.2u pd=4.2u
+XM1o3    l1o2     o1     vss    vss   sg13_lv_nmos w=1.2u  l=10u  ng=4 as=0.408p ad=0.408p ps=4.2u pd=4.2u
+
+* pull-up of one tail current, so that the output device never runs at the
+* string's few picoamperes at slow_cold
+XM1q1    q1m      vbp    vdd    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1q2    vsb      vbp    q1m    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC1      o1       vsb    cap_cmim w=10u l=10u
+
+* ------------------------------------------------------------------------------
+* Spanning string
+* ------------------------------------------------------------------------------
+* Seven elements span V_EB, so the taps n1, n2 and n3 sit at 1/7, 2/7 and
+* 3/7 of it. The five lower elements are 2 um long at the same W/L. Their
+* lower V_X moves the 0 K value of n2 about 9 mV deeper, which raises the
+* energy by 0.004 eV at every corner.
+XMs1     n1       n1     vdd    vdd   sg13_lv_pmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMs2     n2       n2     n1     n1    sg13_lv_pmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMs3     n3       n3     n2     n2    sg13_lv_pmos w=20u   l=2u   ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+XMs4     n4       n4     n3     n3    sg13_lv_pmos w=20u   l=2u   ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+XMs5     n5       n5     n4     n4    sg13_lv_pmos w=20u   l=2u   ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+XMs6     n6       n6     n5     n5    sg13_lv_pmos w=20u   l=2u   ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+XMs7     vsb      vsb    n6     n6    sg13_lv_pmos w=20u   l=2u   ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+
+* ------------------------------------------------------------------------------
+* Source buffer
+* ------------------------------------------------------------------------------
+* Drives the anti-log's source node vsh to the selected tap. Each tap has its
+* own input device, and the select switches sit in the drains, because a
+* switch on a tap drew 13 pA of gate current from a string that carries 5 pA
+* at slow_cold.
+XM2t     t2       vbn    vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2a     d2a      vsh    t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM2b0    d20      n2     t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM2b1    d21      n1     t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM2b2    d22      n3     t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* select switches, minimum gate area against gate current into the output
+* node, and an always-on match in the mirror side
+XMxd     m2       vss    d2a    vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMx0     o2       sel0_n d20    vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMx1     o2       sel1_n d21    vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMx2     o2       sel2_n d22    vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* Wide loads keep the mirror node high for the inputs at ss, 1.08 V and
+* 70 C. The output device is two loads, matched to the pull-down current.
+XM2la    m2       m2     vdd    vdd   sg13_lv_pmos w=4u    l=4u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2lb    o2       m2     vdd    vdd   sg13_lv_pmos w=4u    l=4u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2o     vsh      o2     vdd    vdd   sg13_lv_pmos w=8u    l=4u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XM2q     vsh      vbn    vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC2      o2       vsh    cap_cmim w=10u l=10u
+
+.ends hebarr_junction
