@@ -15,7 +15,7 @@ all: rtl layout flow
 # Logic
 # ------------------------------------------------------------------------------
 
-RTL       := rtl/hebarr_sequencer.sv rtl/hebarr_counter.sv rtl/hebarr_logic.sv
+RTL       := rtl/hebarr_sequencer.sv rtl/hebarr_counter.sv rtl/hebarr_select.sv rtl/hebarr_logic.sv
 CELLS_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELL_LIBS := -l $(CELLS_V)/sg13g2_stdcell.v -l $(CELLS_V)/sg13g2_udp.v
 

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT / "measure"))
 
 import logic_report as report  # noqa: E402
 
-RTL = [ROOT / "rtl" / name for name in ("hebarr_sequencer.sv", "hebarr_counter.sv", "hebarr_logic.sv")]
+RTL = [ROOT / "rtl" / name for name in ("hebarr_sequencer.sv", "hebarr_counter.sv", "hebarr_select.sv",
+                                       "hebarr_logic.sv")]
 BENCH = ROOT / "tb" / "hebarr_logic_tb.sv"
 RESET_BENCH = ROOT / "tb" / "hebarr_logic_reset_tb.sv"
 CASES = ROOT / "tests" / "cases" / "logic_cases.toml"
@@ -29,8 +30,12 @@ MODEL_PARAMETERS = ["I_DIV_M20_A", "I_DIV_25_A", "I_DIV_70_A", "Q_SNK_M20_C", "Q
                     "C_F_F", "OTA_GAIN", "OFFSET_V", "V_D_LOW_V", "V_D_HIGH_V", "CLOCK_HZ"]
 REAL_PARAMETERS = MODEL_PARAMETERS + ["TEMPERATURE_C", "OVERLOAD_TEMPERATURE_C"]
 INTEGER_PARAMETERS = ["LIMIT", "RUN_PERIODS", "OVERLOAD_PERIODS"]
+SELECT_PARAMETERS = ["EA_SEL", "SELECT_WALK"]
 
 RESET_SEED = 1
+
+# The reserved code, written under reset after ea_sel starts unknown
+RESET_SELECT = 3
 
 
 class BenchError(RuntimeError):
@@ -42,7 +47,7 @@ def parameters(case):
     name = case.get("name")
     if not isinstance(name, str) or not name.isidentifier():
         raise BenchError(f"a case in {CASES.name} has no usable name")
-    unknown = set(case) - set(REAL_PARAMETERS) - set(INTEGER_PARAMETERS) - {"name"}
+    unknown = set(case) - set(REAL_PARAMETERS) - set(INTEGER_PARAMETERS) - set(SELECT_PARAMETERS) - {"name"}
     if unknown:
         raise BenchError(f"case {name} sets unknown parameters: {', '.join(sorted(unknown))}")
     overrides = []
@@ -58,6 +63,14 @@ def parameters(case):
         overrides.append(f"-Phebarr_logic_tb.{key}={value}")
     if case["LIMIT"] > 0xffff:
         raise BenchError(f"case {name}: the limit {case['LIMIT']} does not fit 16 bits")
+    code = case.get("EA_SEL")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 3:
+        raise BenchError(f"case {name} gives no energy select code from 0 to 3 for EA_SEL")
+    overrides.append(f"-Phebarr_logic_tb.EA_SEL={code}")
+    walk = case.get("SELECT_WALK")
+    if not isinstance(walk, bool):
+        raise BenchError(f"case {name} gives no true or false for SELECT_WALK")
+    overrides.append(f"-Phebarr_logic_tb.SELECT_WALK={int(walk)}")
     return name, overrides
 
 
@@ -110,7 +123,8 @@ def main():
 
     # Reset test
     text = simulate(folder, "hebarr_logic_reset_tb", [RESET_BENCH, *RTL],
-                    [f"-Phebarr_logic_reset_tb.SEED={RESET_SEED}"], "reset")
+                    [f"-Phebarr_logic_reset_tb.SEED={RESET_SEED}", f"-Phebarr_logic_reset_tb.EA_SEL={RESET_SELECT}"],
+                    "reset")
     reset = report.read_reset(text)
 
     print(f"checks = {report.total(results, 'checks')}")

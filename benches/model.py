@@ -25,7 +25,8 @@ RELEASE = 30.517578125e-6
 WEEK_PROFILE = ROOT / "tests" / "cases" / "week_profile.txt"
 COLD_CHAIN_PROFILE = ROOT / "tests" / "cases" / "cold_chain_profile.txt"
 MODEL_SOURCES = [ROOT / "model" / "hebarr_model.sv", ROOT / "model" / "hebarr_model_bench.sv"]
-LOGIC_SOURCES = [ROOT / "rtl" / name for name in ("hebarr_sequencer.sv", "hebarr_counter.sv", "hebarr_logic.sv")]
+LOGIC_SOURCES = [ROOT / "rtl" / name for name in ("hebarr_sequencer.sv", "hebarr_counter.sv", "hebarr_select.sv",
+                                                 "hebarr_logic.sv")]
 CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 CELL_LIBRARIES = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 BENCH_TOP = "hebarr_model_bench"

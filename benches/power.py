@@ -33,8 +33,8 @@ WINDOW_PERIODS = 32
 # transitions a clk period. clk itself toggles twice a period from its clock
 # definition. below is high for one period in 8, and the gated count clock
 # pulses once in 8 periods, high for half a period. Count bit k toggles once in
-# 2^k packets. limit and rst_n are static. Every other net takes what OpenSTA
-# propagates from these.
+# 2^k packets. limit, ea_sel and rst_n are static, ea_sel at the default code.
+# Every other net takes what OpenSTA propagates from these.
 PACKET_PERIODS = 8
 
 LOGIC = """\
@@ -47,6 +47,7 @@ read_spef {spef}
 set_power_activity -input_ports below      -activity {below} -duty {below_duty}
 set_power_activity -input_ports rst_n      -activity 0 -duty 1
 set_power_activity -input_ports {{limit[*]}} -activity 0 -duty 0.5
+set_power_activity -input_ports {{ea_sel[*]}} -activity 0 -duty 0
 
 set gates [get_cells -filter "ref_name == sg13g2_lgcp_1" *]
 puts "clock gates [llength $gates]"

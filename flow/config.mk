@@ -16,6 +16,7 @@ export WORK_HOME       = $(HEBARR_ROOT)/build/flow
 
 export VERILOG_FILES      = $(HEBARR_ROOT)/rtl/hebarr_sequencer.sv \
                             $(HEBARR_ROOT)/rtl/hebarr_counter.sv \
+                            $(HEBARR_ROOT)/rtl/hebarr_select.sv \
                             $(HEBARR_ROOT)/rtl/hebarr_logic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(HEBARR_ROOT)/flow/constraint.sdc

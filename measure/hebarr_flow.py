@@ -13,7 +13,7 @@ FLOW_RESULTS = Path("build/flow/results/ihp-sg13g2/hebarr_logic/base")
 FLOW_REPORTS = Path("build/flow/reports/ihp-sg13g2/hebarr_logic/base")
 
 # Files that the routed database is built from, relative to the project root
-FLOW_SOURCES = ["rtl/hebarr_sequencer.sv", "rtl/hebarr_counter.sv", "rtl/hebarr_logic.sv",
+FLOW_SOURCES = ["rtl/hebarr_sequencer.sv", "rtl/hebarr_counter.sv", "rtl/hebarr_select.sv", "rtl/hebarr_logic.sv",
                 "flow/config.mk", "flow/constraint.sdc", "flow/make_tracks.tcl", "flow/fastroute.tcl"]
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?inf|INF|nan|NaN)"

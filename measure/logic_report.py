@@ -14,8 +14,8 @@ SUMMARY = re.compile(r"^logic_tb: summary checks (\S+) failures (\S+)\s*$")
 PACKETS = re.compile(r"^logic_tb: packets (\S+) saturated_packets (\S+)\s*$")
 RESET = re.compile(r"^reset_tb: summary samples (\S+) known_at_start (\S+) unknown_outputs (\S+)\s*$")
 
-# Outputs of hebarr_logic: packet, clear, count, alarm, overflow
-LOGIC_OUTPUTS = 5
+# Outputs of hebarr_logic: packet, clear, sel_n, count, alarm, overflow
+LOGIC_OUTPUTS = 6
 
 
 def count_field(word, what):

@@ -81,8 +81,10 @@ module hebarr_model_bench #(
       .rst_n    (rst_n),
       .below    (below),
       .limit    (limit),
+      .ea_sel   (2'd0),
       .packet   (packet),
       .clear    (clear),
+      .sel_n    (),
       .count    (count),
       .alarm    (alarm),
       .overflow (overflow)

@@ -1,5 +1,5 @@
 // ==============================================================================
-// hebarr_logic.sv    Sequencer and counter of the always-on domain
+// hebarr_logic.sv    Sequencer, counter and energy select of the always-on domain
 // ==============================================================================
 
 `timescale 1ns / 1ps
@@ -9,8 +9,10 @@ module hebarr_logic (
     input  logic        rst_n,
     input  logic        below,
     input  logic [15:0] limit,
+    input  logic [1:0]  ea_sel,
     output logic        packet,
     output logic        clear,
+    output logic [2:0]  sel_n,
     output logic [39:0] count,
     output logic        alarm,
     output logic        overflow
@@ -35,6 +37,11 @@ module hebarr_logic (
       .count     (count),
       .alarm     (alarm),
       .overflow  (overflow)
+  );
+
+  hebarr_select select (
+      .ea_sel (ea_sel),
+      .sel_n  (sel_n)
   );
 
 endmodule

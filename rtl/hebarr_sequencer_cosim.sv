@@ -11,7 +11,8 @@
 // clear leaves inverted. d_cosim reads every output as 0 until Icarus first
 // runs, which is after the operating point, so an active-low clear_n puts the
 // integrator in clear there, as the sequencer's reset does. The limit is held
-// at its top, because the whole bench counts packets and not the alarm.
+// at its top, because the whole bench counts packets and not the alarm, and
+// the energy select at the default, whose lines the analog part does not take.
 module hebarr_sequencer_cosim (
     input  wire [2:0]  inputs,
     output wire [17:0] outputs
@@ -26,8 +27,10 @@ module hebarr_sequencer_cosim (
       .rst_n    (inputs[1]),
       .below    (inputs[0]),
       .limit    (16'hffff),
+      .ea_sel   (2'd0),
       .packet   (packet),
       .clear    (clear),
+      .sel_n    (),
       .count    (count),
       .alarm    (),
       .overflow ()

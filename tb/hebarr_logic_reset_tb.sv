@@ -7,7 +7,8 @@
 module hebarr_logic_reset_tb #(
     parameter int SEED    = 1,
     parameter int PERIODS = 400,
-    parameter int LIMIT   = 1
+    parameter int LIMIT   = 1,
+    parameter int EA_SEL  = 0
 );
 
   localparam real PERIOD_NS  = 1.0e9 / 32768.0;
@@ -19,8 +20,10 @@ module hebarr_logic_reset_tb #(
   logic        rst_n;
   logic        below;
   logic [15:0] limit;
+  logic [1:0]  ea_sel;
   wire         packet;
   wire         clear;
+  wire  [2:0]  sel_n;
   wire  [39:0] count;
   wire         alarm;
   wire         overflow;
@@ -30,8 +33,10 @@ module hebarr_logic_reset_tb #(
       .rst_n    (rst_n),
       .below    (below),
       .limit    (limit),
+      .ea_sel   (ea_sel),
       .packet   (packet),
       .clear    (clear),
+      .sel_n    (sel_n),
       .count    (count),
       .alarm    (alarm),
       .overflow (overflow)
@@ -58,7 +63,7 @@ module hebarr_logic_reset_tb #(
 
   bit sampling = 1'b0;
   int samples  = 0;
-  bit unknown_packet, unknown_clear, unknown_count, unknown_alarm, unknown_overflow;
+  bit unknown_packet, unknown_clear, unknown_count, unknown_alarm, unknown_overflow, unknown_select;
 
   always @(clk) if (sampling) begin
     #1;
@@ -68,9 +73,10 @@ module hebarr_logic_reset_tb #(
     if ($isunknown(count))    unknown_count    = 1'b1;
     if ($isunknown(alarm))    unknown_alarm    = 1'b1;
     if ($isunknown(overflow)) unknown_overflow = 1'b1;
-    if ($isunknown({packet, clear, count, alarm, overflow}) && samples < 5)
-      $display("reset_tb: unknown output at %0t: packet %b clear %b alarm %b overflow %b count %h",
-               $realtime, packet, clear, alarm, overflow, count);
+    if ($isunknown(sel_n))    unknown_select   = 1'b1;
+    if ($isunknown({packet, clear, count, alarm, overflow, sel_n}) && samples < 5)
+      $display("reset_tb: unknown output at %0t: packet %b clear %b alarm %b overflow %b sel_n %b count %h",
+               $realtime, packet, clear, alarm, overflow, sel_n, count);
   end
 
   // ----------------------------------------------------------------------------
@@ -93,13 +99,17 @@ module hebarr_logic_reset_tb #(
     start("count_gate",    dut.counter.count_gate.int_fwire_int_GATE);
 
     // Reset first with the clock stopped, then with it running. The comparator
-    // output is unknown until its supply and bias settle.
-    clk   = 1'b0;
-    below = 1'bx;
-    limit = LIMIT[15:0];
+    // output is unknown until its supply and bias settle, and ea_sel until the
+    // firmware writes it under reset.
+    clk    = 1'b0;
+    below  = 1'bx;
+    limit  = LIMIT[15:0];
+    ea_sel = 2'bxx;
     #(QUARTER_NS);
     rst_n = 1'b0;
-    #(2.0 * PERIOD_NS);
+    #(PERIOD_NS);
+    ea_sel = EA_SEL[1:0];
+    #(PERIOD_NS);
     repeat (4) begin
       #(HALF_NS) clk = 1'b1;
       #(HALF_NS) clk = 1'b0;
@@ -119,7 +129,7 @@ module hebarr_logic_reset_tb #(
       end
     join
 
-    unknown = unknown_packet + unknown_clear + unknown_count + unknown_alarm + unknown_overflow;
+    unknown = unknown_packet + unknown_clear + unknown_count + unknown_alarm + unknown_overflow + unknown_select;
     $display("reset_tb: summary samples %0d known_at_start %0d unknown_outputs %0d",
              samples, known_at_start, unknown);
     $finish;

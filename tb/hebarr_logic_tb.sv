@@ -21,7 +21,9 @@ module hebarr_logic_tb #(
     parameter real OVERLOAD_TEMPERATURE_C = 25.0,
     parameter int  RUN_PERIODS            = 2000,
     parameter int  OVERLOAD_PERIODS       = 300,
-    parameter int  LIMIT                  = 1
+    parameter int  LIMIT                  = 1,
+    parameter int  EA_SEL                 = 0,
+    parameter bit  SELECT_WALK            = 1'b0
 );
 
   localparam real         PERIOD_NS  = 1.0e9 / CLOCK_HZ;
@@ -32,6 +34,9 @@ module hebarr_logic_tb #(
   // Every phase waits a bounded number of periods, and this bounds the whole run
   localparam int          MAX_PERIODS = RUN_PERIODS + OVERLOAD_PERIODS + 4000;
 
+  // Longer than any cell delay of the decode, far shorter than a write step
+  localparam real         SELECT_SETTLE_NS = 10.0;
+
   // ----------------------------------------------------------------------------
   // Design and model
   // ----------------------------------------------------------------------------
@@ -39,9 +44,11 @@ module hebarr_logic_tb #(
   logic        clk   = 1'b0;
   logic        rst_n;
   logic [15:0] limit = LIMIT[15:0];
+  logic [1:0]  ea_sel = EA_SEL[1:0];
   wire         below;
   wire         packet;
   wire         clear;
+  wire  [2:0]  sel_n;
   wire  [39:0] count;
   wire         alarm;
   wire         overflow;
@@ -51,8 +58,10 @@ module hebarr_logic_tb #(
       .rst_n    (rst_n),
       .below    (below),
       .limit    (limit),
+      .ea_sel   (ea_sel),
       .packet   (packet),
       .clear    (clear),
+      .sel_n    (sel_n),
       .count    (count),
       .alarm    (alarm),
       .overflow (overflow)
@@ -126,6 +135,8 @@ module hebarr_logic_tb #(
     ALARM_AT_LIMIT,
     ALARM_HELD,
     RESET_MID_PACKET,
+    SELECT_DECODE,
+    SELECT_STATIC,
     CHECK_KINDS
   } check_kind;
 
@@ -190,6 +201,37 @@ module hebarr_logic_tb #(
     end
     clear_level = clear;
   end
+
+  // ----------------------------------------------------------------------------
+  // Energy select
+  // ----------------------------------------------------------------------------
+
+  // The table of the datasheet, kept apart from the RTL's equations
+  function automatic logic [2:0] select_lines(input logic [1:0] code);
+    case (code)
+      2'd0:    return 3'b110;
+      2'd1:    return 3'b101;
+      2'd2:    return 3'b011;
+      2'd3:    return 3'b110;
+      default: return 3'bxxx;
+    endcase
+  endfunction
+
+  task automatic check_select(input string when);
+    check(SELECT_DECODE, sel_n === select_lines(ea_sel) && !$isunknown(sel_n) && $countones(sel_n) == 2,
+          $sformatf("%s, ea_sel %b gave sel_n %b", when, ea_sel, sel_n));
+  endtask
+
+  // sel_n may move only within the settling time of a write to ea_sel. The
+  // initial value of ea_sel counts as a write at time zero.
+  realtime select_write_time = 0.0;
+
+  always @(ea_sel) select_write_time = $realtime;
+
+  always @(sel_n)
+    check(SELECT_STATIC, $realtime - select_write_time <= SELECT_SETTLE_NS,
+          $sformatf("sel_n moved to %b %0t after the last write of ea_sel (%b), rst_n %b",
+                    sel_n, $realtime - select_write_time, ea_sel, rst_n));
 
   // ----------------------------------------------------------------------------
   // Sampled checks
@@ -282,6 +324,7 @@ module hebarr_logic_tb #(
             $sformatf("expected alarm %b with limit %h, %s", expected_alarm, limit_last, state));
     end
     check(OVERFLOW, overflow === (count === FULL), {"overflow does not follow the count, ", state});
+    check_select(rst_n === 1'b1 ? "sampled" : "sampled in reset");
     if (packet === 1'b1)
       packets_seen = packets_seen + 1;
 
@@ -333,6 +376,28 @@ module hebarr_logic_tb #(
           "clear, packet or count did not follow rst_n at once");
     periods(number);
     reset_release();
+  endtask
+
+  // Writes of every code after every other code, twelve in all, while rst_n
+  // is low as the write rule demands. EA_SEL is added to every step, so the
+  // walk starts and ends at the case's own code. Icarus takes no unpacked
+  // array parameter, so the steps are packed with the first in the low bits.
+  localparam int                      WALK_STEPS = 12;
+  localparam logic [2*WALK_STEPS-1:0] WALK       = {2'd0, 2'd3, 2'd2, 2'd3, 2'd1, 2'd2,
+                                                    2'd1, 2'd3, 2'd0, 2'd2, 2'd0, 2'd1};
+
+  task automatic select_walk();
+    @(negedge clk);
+    #(QUARTER_NS);
+    rst_n = 1'b0;
+    for (int step = 0; step < WALK_STEPS; step++) begin
+      #(QUARTER_NS);
+      ea_sel = WALK[2*step +: 2] + EA_SEL[1:0];
+      #(SELECT_SETTLE_NS);
+      check_select($sformatf("write %0d of the walk under reset", step + 1));
+    end
+    reset_release();
+    check_select("after the release that ends the walk");
   endtask
 
   // The force stands only while the clock is low, between samples, and the
@@ -457,6 +522,12 @@ module hebarr_logic_tb #(
     // Reset clears the alarm and overflow
     reset(3);
     periods(20);
+
+    // Energy select writes under reset
+    if (SELECT_WALK) begin
+      select_walk();
+      periods(20);
+    end
 
     // Report
     total = 0;

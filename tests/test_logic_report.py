@@ -105,7 +105,7 @@ def test_reset_known_answer():
     "",
     reset_log(samples=0),
     reset_log(known=1),
-    reset_log(unknown=6),
+    reset_log(unknown=7),
     reset_log() + reset_log(),
     reset_log().replace("797", "7.97e2"),
     "reset_tb: summary samples 797 unknown_outputs 0\n",
@@ -125,10 +125,16 @@ def test_cases_give_every_parameter():
     assert len(cases) >= 2
     for case in cases:
         name, overrides = bench.parameters(case)
-        assert len(overrides) == len(bench.REAL_PARAMETERS) + len(bench.INTEGER_PARAMETERS)
+        assert len(overrides) == (len(bench.REAL_PARAMETERS) + len(bench.INTEGER_PARAMETERS)
+                                  + len(bench.SELECT_PARAMETERS))
     name, overrides = bench.parameters(cases[0])
     assert "-Phebarr_logic_tb.I_DIV_25_A=1.85e-10" in overrides
     assert "-Phebarr_logic_tb.LIMIT=3" in overrides
+    assert "-Phebarr_logic_tb.EA_SEL=0" in overrides
+    assert "-Phebarr_logic_tb.SELECT_WALK=0" in overrides
+    codes = sorted(case["EA_SEL"] for case in cases)
+    assert codes == [0, 1, 2, 3]
+    assert any(case["SELECT_WALK"] for case in cases)
 
 
 @pytest.mark.parametrize("change", [
@@ -141,6 +147,14 @@ def test_cases_give_every_parameter():
     {"OFFSET_V": "0.1"},
     {"name": "two words"},
     {"SLOPE": 1.0},
+    {"EA_SEL": None},
+    {"EA_SEL": 4},
+    {"EA_SEL": -1},
+    {"EA_SEL": 1.0},
+    {"EA_SEL": True},
+    {"SELECT_WALK": None},
+    {"SELECT_WALK": 1},
+    {"SELECT_WALK": "true"},
 ])
 def test_bad_case_fails(change):
     bench = load_bench()

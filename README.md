@@ -36,6 +36,7 @@ translated from Japanese), System LSI Workshop 2005.
 | hebarr_analog | cells/hebarr_analog.sp | The analog top level that the benches include |
 | hebarr_sequencer | rtl/hebarr_sequencer.sv | Reset release, decision register and packet timing; the decision taken at the edge that ends a packet is dropped |
 | hebarr_counter | rtl/hebarr_counter.sv | 40-bit saturating packet count on a clock gated by sg13g2_lgcp_1, limit alarm and overflow |
+| hebarr_select | rtl/hebarr_select.sv | Gate-only decode of the energy select code into three active-low switch lines |
 | hebarr_logic | rtl/hebarr_logic.sv | The logic top level, routed by the OpenROAD flow |
 | hebarr_model | model/hebarr_model.sv | Real-number model of the divider, integrator and comparator, with parameters from block runs |
 
@@ -58,7 +59,9 @@ The ports of hebarr_logic are listed below.
 | rst_n | input | Asynchronous reset, active low |
 | below | input | The analog part's decision |
 | limit[15:0] | input | Alarm limit, compared with count[39:24] |
+| ea_sel[1:0] | input | Activation energy select, written only while rst_n is low |
 | packet, clear | output | To the analog part |
+| sel_n[2:0] | output | Energy select lines, active low, exactly one low: sel_n[0] for codes 0 and 3, sel_n[1] for 1, sel_n[2] for 2 |
 | count[39:0] | output | Packets since reset, saturating at all ones and never wrapping |
 | alarm | output | High once count[39:24] reaches limit, until rst_n falls |
 | overflow | output | High while the count is saturated |
