@@ -30,7 +30,7 @@ Rint     ibint    nint   1k
 * ------------------------------------------------------------------------------
 * Core with its log loop closed
 * ------------------------------------------------------------------------------
-Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 hebarr_core
+Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 vsb vsb vsh vsh hebarr_core
 
 .option method=gear reltol=1e-4 abstol=1e-16
 

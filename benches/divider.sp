@@ -33,7 +33,7 @@ Rint     ibint    nint   1k
 * ------------------------------------------------------------------------------
 * Core
 * ------------------------------------------------------------------------------
-Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 hebarr_core
+Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 vsb vsb vsh vsh hebarr_core
 
 * The currents are picoamperes at slow_cold, so abstol sits far below them.
 .option method=gear reltol=1e-4 abstol=1e-16

@@ -32,7 +32,7 @@ Rint     ibint    nint   1k
 * Core with the log loop opened
 * ------------------------------------------------------------------------------
 
-Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 inn hebarr_core
+Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 inn vsb vsb vsh vsh hebarr_core
 Lbreak   x1       inn    1meg
 Cinject  inn      ninj   1m
 Vinject  ninj     0      dc 0 ac 0
@@ -63,7 +63,7 @@ Cin     sensen inject  1
 .ends cm_open
 
 * I_DIV of the corner from a second core
-Xcore2   vdd 0 ibias2 sel0_n sel1_n sel2_n sump2 rep2 ibint2 x12 x12 hebarr_core
+Xcore2   vdd 0 ibias2 sel0_n sel1_n sel2_n sump2 rep2 ibint2 x12 x12 vsb2 vsb2 vsh2 vsh2 hebarr_core
 Ibias2   0        ibias2 20n
 Rbias2   ibias2   0      1g
 Xopen2   vdd 0 ibint2 rep2 sump2 ncm cm_open

@@ -29,7 +29,7 @@ Rrep    rep      nrep   1k
 Vint    nint     0      0.5
 Rint    ibint    nint   1k
 
-Xcore   vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 hebarr_core
+Xcore   vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 vsb vsb vsh vsh hebarr_core
 
 .option method=gear reltol=1e-4 abstol=1e-16
 

@@ -38,7 +38,7 @@ Vpacket  packet   0      {vdd}
 Vclear   clear    0      0
 Ccp      outp     0      5f
 Ccn      outn     0      5f
-Xcore    vdd 0 ibias sel0_n sel1_n sel2_n nsum rep ibint x1 x1 hebarr_core
+Xcore    vdd 0 ibias sel0_n sel1_n sel2_n nsum rep ibint x1 x1 vsb vsb vsh vsh hebarr_core
 Xint     vdd 0 ibint rep nsump nsumn outp outn packet clear hebarr_integrator
 
 * ------------------------------------------------------------------------------

@@ -53,7 +53,7 @@ Ibias2  bsup2 ibias2 20n
 Rbias2  ibias2 0 20G
 Cbias2  ibias2 0 1p
 Vhold   hold  0 {vdd/2}
-xcore2  vdd2 0 ibias2 hold rep2 int2 x12 x12 hebarr_core
+xcore2  vdd2 0 ibias2 0 vdd2 vdd2 hold rep2 int2 x12 x12 vsb2 vsb2 vsh2 vsh2 hebarr_core
 
 * ibint diode, two 10 nA units
 Xint2a  int2    int2 vdd2    vdd2 sg13_lv_pmos w=0.5u  l=4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u

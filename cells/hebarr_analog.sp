@@ -12,7 +12,7 @@
 * Blocks
 * ------------------------------------------------------------------------------
 
-xcore       vdd vss ibias sel0_n sel1_n sel2_n sump irep ibint x1 x1 hebarr_core
+xcore       vdd vss ibias sel0_n sel1_n sel2_n sump irep ibint x1 x1 vsb vsb vsh vsh hebarr_core
 xintegrator vdd vss ibint irep sump sumn outp outn packet clear hebarr_integrator
 xcomparator vdd vss clk outp outn below                        hebarr_comparator
 

@@ -2,7 +2,7 @@
 * hebarr_junction.sp    Junction-referenced source shift for the anti-log
 * ==============================================================================
 
-.subckt hebarr_junction vdd vss ibias sel0_n sel1_n sel2_n vsh
+.subckt hebarr_junction vdd vss ibias sel0_n sel1_n sel2_n vsb vsb_sense vsh vsh_sense
 
 * ------------------------------------------------------------------------------
 * Bias lines
@@ -40,10 +40,11 @@ XMb9     bm8      ibias  vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.
 * ------------------------------------------------------------------------------
 * Copies the base voltage onto vsb, which sinks the string current, so that
 * no string current passes through the base. PMOS inputs, because the base
-* sits 0.38 V above vss at slow_cold.
+* sits 0.38 V above vss at slow_cold. The feedback input vsb_sense is a pin
+* that the level above joins to vsb, so that a bench can open the loop.
 XM1t1    t1m      vbp    vdd    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1t2    t1       vbp    t1m    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM1a     m1       vsb    t1     t1    sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1a     m1       vsb_sense t1  t1    sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1b     o1       vb     t1     t1    sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Long narrow loads, because the lv NMOS at nanoamperes sits below 4 V_T at
@@ -83,12 +84,13 @@ XMs7     vsb      vsb    n6     n6    sg13_lv_pmos w=20u   l=2u   ng=2 as=3.4p a
 * ------------------------------------------------------------------------------
 * Source buffer
 * ------------------------------------------------------------------------------
-* Drives the anti-log's source node vsh to the selected tap. Each tap has its
+* Drives the anti-log's source node vsh to the selected tap, with its
+* feedback input on the pin vsh_sense as for the base buffer. Each tap has its
 * own input device, and the select switches sit in the drains, because a
 * switch on a tap drew 13 pA of gate current from a string that carries 5 pA
 * at slow_cold.
 XM2t     t2       vbn    vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2a     d2a      vsh    t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM2a     d2a      vsh_sense t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM2b0    d20      n2     t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM2b1    d21      n1     t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM2b2    d22      n3     t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
