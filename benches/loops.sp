@@ -5,9 +5,10 @@ Hebarr loops bench: divider log loop and integrator input common-mode loop margi
 * The divider has one OTA-closed log loop (the numerator log). The divisor log
 * is a source follower and closes no loop. The core brings both sides of the
 * loop out, the log source x1 and the OTA's inverting input x1_sense, a gate,
-* so the break adds no load and the drawn core's wells stay on x1. The
-* inductor closes the loop for the operating point and the capacitor injects
-* the test signal.
+* so the break adds no load and the drawn core's wells stay on x1. The two
+* buffers of the junction reference are opened the same way, at vsb_sense
+* and vsh_sense. Each inductor closes its loop for the operating point and
+* each capacitor injects the test signal.
 
 .include ../cells/hebarr_core.sp
 .param ea_sel=0
@@ -32,10 +33,16 @@ Rint     ibint    nint   1k
 * Core with the log loop opened
 * ------------------------------------------------------------------------------
 
-Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 inn vsb vsb vsh vsh hebarr_core
+Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 inn vsb vsbs vsh vshs hebarr_core
 Lbreak   x1       inn    1meg
 Cinject  inn      ninj   1m
 Vinject  ninj     0      dc 0 ac 0
+Lbase    vsb      vsbs   1meg
+Cbase    vsbs     nbase  1m
+Vbase    nbase    0      dc 0 ac 0
+Lsource  vsh      vshs   1meg
+Csource  vshs     nsrc   1m
+Vsource  nsrc     0      dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Integrator with the input common-mode loop opened
@@ -110,6 +117,51 @@ let loop1_pm_deg = loop1_phase_rad*180/pi
 echo "loop1_ugf_hz = $&loop1_ugf_hz"
 echo "loop1_pm_deg = $&loop1_pm_deg"
 set loop1_margin = $&loop1_pm_deg
+alter @vinject[acmag] = 0
+
+* junction buffers at the default setting
+alter @vbase[acmag] = 1
+ac dec 40 1 100meg
+meas ac base_ugf_hz when vdb(vsb)=0 fall=1
+meas ac base_phase_rad find vp(vsb) when vdb(vsb)=0 fall=1
+let base_pm_deg = base_phase_rad*180/pi
+echo "base_ugf_hz = $&base_ugf_hz"
+echo "base_pm_deg = $&base_pm_deg"
+set base_margin = $&base_pm_deg
+alter @vbase[acmag] = 0
+alter @vsource[acmag] = 1
+ac dec 40 1 100meg
+meas ac source_ugf_hz when vdb(vsh)=0 fall=1
+meas ac source_phase_rad find vp(vsh) when vdb(vsh)=0 fall=1
+let source_pm_deg = source_phase_rad*180/pi
+echo "source_ugf_hz = $&source_ugf_hz"
+echo "source_pm_deg = $&source_pm_deg"
+set source_margin = $&source_pm_deg
+alter @vsource[acmag] = 0
+
+* log loop at the lowest and highest energy settings, where the log
+* currents are smallest (setting 1 on G1) and largest
+alter @vinject[acmag] = 1
+alter @esel0[gain] = 1
+alter @esel1[gain] = 0
+ac dec 40 1 100meg
+meas ac loop1_set1_ugf_hz when vdb(x1)=0 fall=1
+meas ac loop1_set1_phase_rad find vp(x1) when vdb(x1)=0 fall=1
+let loop1_set1_pm_deg = loop1_set1_phase_rad*180/pi
+echo "loop1_set1_ugf_hz = $&loop1_set1_ugf_hz"
+echo "loop1_set1_pm_deg = $&loop1_set1_pm_deg"
+set set1_margin = $&loop1_set1_pm_deg
+alter @esel1[gain] = 1
+alter @esel2[gain] = 0
+ac dec 40 1 100meg
+meas ac loop1_set2_ugf_hz when vdb(x1)=0 fall=1
+meas ac loop1_set2_phase_rad find vp(x1) when vdb(x1)=0 fall=1
+let loop1_set2_pm_deg = loop1_set2_phase_rad*180/pi
+echo "loop1_set2_ugf_hz = $&loop1_set2_ugf_hz"
+echo "loop1_set2_pm_deg = $&loop1_set2_pm_deg"
+set set2_margin = $&loop1_set2_pm_deg
+alter @esel2[gain] = 1
+alter @esel0[gain] = 0
 
 alter @vinject[acmag] = 0
 alter @vcm[acmag] = 1
@@ -129,10 +181,14 @@ let cm_small_pm_deg = 180 + cm_small_phase - 360*ceil(cm_small_phase/360)
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_small_pm_deg = $&cm_small_pm_deg"
 
-let margins    = vector(3)
+let margins    = vector(7)
 let margins[0] = $loop1_margin
 let margins[1] = cm_pm_deg
 let margins[2] = cm_small_pm_deg
+let margins[3] = $base_margin
+let margins[4] = $source_margin
+let margins[5] = $set1_margin
+let margins[6] = $set2_margin
 let phase_margin_deg = vecmin(margins)
 echo "phase_margin_deg = $&phase_margin_deg"
 .endc

@@ -42,13 +42,15 @@ XMb9     bm8      ibias  vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.
 * no string current passes through the base. PMOS inputs, because the base
 * sits 0.38 V above vss at slow_cold. The feedback input vsb_sense is a pin
 * that the level above joins to vsb, so that a bench can open the loop.
-XM1t1    t1m      vbp    vdd    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM1t2    t1       vbp    t1m    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1t1    t1a      vbp    vdd    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1t2    t1b      vbp    t1a    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1t3    t1c      vbp    t1b    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1t4    t1       vbp    t1c    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1a     m1       vsb_sense t1  t1    sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1b     o1       vb     t1     t1    sg13_lv_pmos w=2u    l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Long narrow loads, because the lv NMOS at nanoamperes sits below 4 V_T at
-* ff and 70 C when wide. The output device is four load units, so its gate
+* ff and 70 C when wide. The output device is eight load units, so its gate
 * matches the mirror node when it sinks the pull-up current.
 XM1la1   m1       m1     l1a1   vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM1la2   l1a1     m1     l1a2   vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -56,15 +58,15 @@ XM1la3   l1a2     m1     vss    vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0
 XM1lb1   o1       m1     l1b1   vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM1lb2   l1b1     m1     l1b2   vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM1lb3   l1b2     m1     vss    vss   sg13_lv_nmos w=0.3u  l=10u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM1o1    vsb      o1     l1o1   vss   sg13_lv_nmos w=1.2u  l=10u  ng=4 as=0.408p ad=0.408p ps=4.2u pd=4.2u
-XM1o2    l1o1     o1     l1o2   vss   sg13_lv_nmos w=1.2u  l=10u  ng=4 as=0.408p ad=0.408p ps=4.2u pd=4.2u
-XM1o3    l1o2     o1     vss    vss   sg13_lv_nmos w=1.2u  l=10u  ng=4 as=0.408p ad=0.408p ps=4.2u pd=4.2u
+XM1o1    vsb      o1     l1o1   vss   sg13_lv_nmos w=2.4u  l=10u  ng=8 as=0.816p ad=0.816p ps=8.4u pd=8.4u
+XM1o2    l1o1     o1     l1o2   vss   sg13_lv_nmos w=2.4u  l=10u  ng=8 as=0.816p ad=0.816p ps=8.4u pd=8.4u
+XM1o3    l1o2     o1     vss    vss   sg13_lv_nmos w=2.4u  l=10u  ng=8 as=0.816p ad=0.816p ps=8.4u pd=8.4u
 
-* pull-up of one tail current, so that the output device never runs at the
-* string's few picoamperes at slow_cold
-XM1q1    q1m      vbp    vdd    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM1q2    vsb      vbp    q1m    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XC1      o1       vsb    cap_cmim w=10u l=10u
+* pull-up of four tail currents. The output device never runs at the
+* string's few picoamperes at slow_cold, and its g_m of eight times the
+* input pair's keeps the Miller zero and the output pole above unity gain.
+XM1q     vsb      vbp    vdd    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC1      o1       vsb    cap_cmim w=14u l=14u
 
 * ------------------------------------------------------------------------------
 * Spanning string
@@ -89,7 +91,8 @@ XMs7     vsb      vsb    n6     n6    sg13_lv_pmos w=20u   l=2u   ng=2 as=3.4p a
 * own input device, and the select switches sit in the drains, because a
 * switch on a tap drew 13 pA of gate current from a string that carries 5 pA
 * at slow_cold.
-XM2t     t2       vbn    vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2t1    t2m      vbn    vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2t2    t2       vbn    t2m    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2a     d2a      vsh_sense t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM2b0    d20      n2     t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM2b1    d21      n1     t2     vss   sg13_lv_nmos w=0.5u  l=10u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -103,11 +106,13 @@ XMx1     o2       sel1_n d21    vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=
 XMx2     o2       sel2_n d22    vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Wide loads keep the mirror node high for the inputs at ss, 1.08 V and
-* 70 C. The output device is two loads, matched to the pull-down current.
-XM2la    m2       m2     vdd    vdd   sg13_lv_pmos w=4u    l=4u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM2lb    o2       m2     vdd    vdd   sg13_lv_pmos w=4u    l=4u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM2o     vsh      o2     vdd    vdd   sg13_lv_pmos w=8u    l=4u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XM2q     vsh      vbn    vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XC2      o2       vsh    cap_cmim w=10u l=10u
+* 70 C. The tail is half the NMOS line and the pull-down twice it, and the
+* output device is eight loads, matched to the pull-down current.
+XM2la    m2       m2     vdd    vdd   sg13_lv_pmos w=2u    l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2lb    o2       m2     vdd    vdd   sg13_lv_pmos w=2u    l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2o     vsh      o2     vdd    vdd   sg13_lv_pmos w=16u   l=2u   ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
+XM2q1    vsh      vbn    vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2q2    vsh      vbn    vss    vss   sg13_lv_nmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC2      o2       vsh    cap_cmim w=14u l=14u
 
 .ends hebarr_junction
