@@ -1064,17 +1064,25 @@ the cause, an artefact of the long steps, and the decision times with bounded st
 ----------
 
 The core is drawn by one klayout.db script that places the kit's PCells (pmos, nmos, cmim, ntap1, ptap1)
-one at a time in seven rows. From the bottom they are the NMOS mirror stacks, the NMOS cascodes with the
-replica sink, the log OTA's NMOS, the divider's PMOS with the compensation capacitor, the log devices and
-two rows of taps. A channel above each row holds one Metal3 track for each net of that row, and every
-source, drain, gate pad and tie reaches its track by a straight Metal2 stub. Nets that leave a row climb a
-Metal4 spine at the left edge, and each port and the taps vg1 and vg2 end on a labelled Metal1 pad at
-the foot of its spine. Every PMOS sits in the n-well of its own source node with a 1 um ntap1 strip along
-the bottom of the well, so each P+ active is within a device width plus 1 um of its tie (LU.a). Each NMOS
-row has a ptap1 strip on vss in the same place. Dummies have gate, source and drain on the rail of
-their well or on vss, and LVS drops them.
+one at a time in eight rows. From the bottom they are the NMOS mirror stacks, the NMOS cascodes with the
+replica sink, the log OTA's NMOS, the divider's PMOS with the OTA's load and the compensation capacitor,
+the log devices and three rows of taps. A channel above each row holds one Metal3 track for each net of
+that row, and every source, drain, gate pad and tie reaches its track by a straight Metal2 stub. Nets that
+leave a row climb a Metal4 spine at the left edge, and each port and the taps vg1 and vg2 end on a
+labelled Metal1 pad at the foot of its spine. Every PMOS sits in the n-well of its own source node with a
+1 um ntap1 strip along the bottom of the well, so each P+ active is within a device width plus 1 um of
+its tie (LU.a). Each NMOS row has a ptap1 strip on vss in the same place. Dummies have gate, source and
+drain on the rail of their well or on vss, and LVS drops them. Gates of every width in a well share one
+centre line.
 
-The matched groups are listed below.
+The order of the tracks in each channel and of the spines is given by hand. The loop nodes g1, x1 and
+x1_sense are kept from idiv_src, idiv_rep and ibint by a vss track, which runs the whole channel, and
+the vss spine runs the whole height between the two sets of spines. Sorted by name, idiv_src lay next to
+g1, and the extraction gave 22.8 fF between them. With the order by hand it gives 1.7 fF, and x1 to
+ibint fell from 5.7 fF to 0.02 fF.
+
+The matched groups are listed below. A stack of three or five levels cannot share a centroid with its
+partner in a plain ABBA row, so those rows have a dummy at the centre.
 
 .. list-table::
    :header-rows: 1
@@ -1088,19 +1096,36 @@ The matched groups are listed below.
    * - Numerator and divisor logs, 16 + 16 units (5/1 um)
      - Eight wells of four units, x1 x2 x1 x2 x2 x1 x2 x1, a dummy at each end
      - The divider takes the ratio of the two log currents, so both groups share one centroid
-   * - Fed stack (4 + 4 units, 2/8 um) and spanning string (1 + 16 + 16 units, 0.5/8 um)
-     - Two rows, the upper in the reverse order of the lower, s1 at the inner end of the lower row and
-       a dummy at each outer end
+   * - Fed stack, 4 + 4 units (2/8 um)
+     - The middle tap row, dummy D1 D1, D2 D2, a vdd well holding s1, D2 D2, D1 D1 dummy
+     - vg2 is one fed diode drop, and the string spans both
+   * - Spanning string, 1 + 16 + 16 units (0.5/8 um)
+     - Two rows below and above the fed stack, the upper in the reverse order of the lower, with s1
+       between two dummies at the centre of the fed stack's row
      - vg1 is a fraction of the fed diode drop set by the unit ratios within the string
-   * - ibias mirrors, integrator bias, fed-stack sink and cascode bias (1/10 um)
-     - Side by side in one row, their cascodes side by side in the next
+   * - ibias input, integrator bias and fed-stack sink (1/10 um stacks)
+     - One row, dummy F I B F F B I F dummy, with the cascode-bias stack beside it
      - The copies of ibias keep their ratios over process and temperature
-   * - Replica sink (0.15/10 um stacks)
-     - Input and output units interleaved
+   * - Replica sink (0.15/10 um stacks of three)
+     - Dummy, A B B, dummy, A A B, dummy
      - The replica must equal I_DIV
-   * - Log OTA input pair (five 0.5/10 um units a side)
-     - Interleaved, a dummy at each end
+   * - Log OTA input pair (stacks of five 0.5/10 um units)
+     - Dummy, A B B A A, dummy, B B A B A, dummy
      - Its offset adds to the log loop
+   * - Log OTA load mirror (two 2/2 um halves a side)
+     - Dummy, L O O L, dummy, at the end of the generators' well
+     - Its offset adds to the log loop
+
+The script checks every group before it writes the layout. Each member's gate-area centroid must lie
+within 0.1 um of the group's common centroid, and every unit needs a unit or a dummy of its group beside
+it on both sides, in its own well or across one well gap of its row. A failure prints the group, the
+member and the unit, and no GDS is written. Two planted faults cover the layout. G2 drawn at 4 um in both
+halves is caught by LVS. The anti-log and replica halves swapped on one side of G1 keep their nets, so
+LVS still matches, and the script's check fails on both centroids, 8.64 um off.
+
+The kit's PCell library writes and removes files of fixed names in the temporary folder while it loads.
+The two layout faults build at the same time, and 2 of 12 builds run three at a time stopped with a
+missing file there, so the script loads the library in a temporary folder of its own.
 
 The size changes that the layout made are listed below. Parallel units merge in LVS, so each change
 keeps the device's total width.
@@ -1114,6 +1139,9 @@ keeps the device's total width.
    * - G2
      - One 2/8 um device
      - Two 1/8 um halves
+   * - Log OTA load and output
+     - One 4/2 um device each
+     - Two 2/2 um halves each
    * - Anti-log, replica
      - One 2/8 um device each
      - Two 1/8 um halves each, later lengthened to 2/16 um for the fast corner (1.2)
@@ -1123,8 +1151,9 @@ keeps the device's total width.
 
 The figures of the drawn core are listed below. Each was taken on the extracted core by the command
 shown. The mismatch figures are at 25 C, and the others at the temperatures of the corner or the bench.
-The supply figures were taken before the string, fed sink, G1 and anti-log changes for the fast corner
-(1.2) and have not been repeated since.
+The DRC, LVS, area, core energy, log loop and start-up figures were taken on the matched placement
+above, and the others on the placement before it. The supply figures were taken before the string, fed
+sink, G1 and anti-log changes for the fast corner (1.2) and have not been repeated since.
 
 .. list-table::
    :header-rows: 1
@@ -1140,14 +1169,14 @@ The supply figures were taken before the string, fed sink, G1 and anti-log chang
      -
      - ``signoff run signoff/core.toml``
    * - Area
-     - 29443 um2
+     - 25473 um2
      -
      -
      - ``signoff run signoff/core.toml``
    * - Energy of the core alone
      - 0.3014 eV
      - 0.3266 eV
-     - 0.2690 eV
+     - 0.2689 eV
      - ``signoff run signoff/core.toml``
    * - Energy (arrhenius bench, worst of three supplies, with the range)
      - 0.2900 eV (0.2900 to 0.3073)
@@ -1165,9 +1194,9 @@ The supply figures were taken before the string, fed sink, G1 and anti-log chang
      -
      - ``signoff sim signoff/hebarr.toml divider --corner typical --at vdd=VDD --samples 0``
    * - Log loop phase margin
-     - 68.2 deg
-     - 79.4 deg
-     - 64.5 deg
+     - 67.0 deg
+     - 76.9 deg
+     - 67.2 deg
      - ``signoff sim signoff/hebarr.toml loops --corner CORNER``
    * - Whole circuit, line residual and packets
      - 5.36%, 2
@@ -1180,9 +1209,9 @@ The supply figures were taken before the string, fed sink, G1 and anti-log chang
      - 3.28%
      - ``signoff sim signoff/hebarr.toml supply --corner CORNER``
    * - Start-up settling
-     - 0.395 ms
-     - 3.90 ms
-     - 0.199 ms
+     - 0.401 ms
+     - 3.59 ms
+     - 0.195 ms
      - ``signoff sim signoff/hebarr.toml startup --corner CORNER``
 
 **Tap currents lost in the extraction.** The divider bench probed two tap devices by their instance
@@ -1191,8 +1220,9 @@ and vg2, and the tap currents are no longer printed.
 
 **Log loop margin.** The extracted core puts the n-well and wiring capacitance of the sixteen numerator
 logs on x1, and the log loop margin at typical fell from 85.7 deg on the schematic (the same command with
-``--schematic``) to 70.6 deg. With the changes for the fast corner it is 68.2 deg, and the lowest,
-64.5 deg at fast_hot, still clears 45 deg.
+``--schematic``) to 70.6 deg. With the changes for the fast corner it was 68.2, 79.4 and 64.5 deg at
+typical, slow_cold and fast_hot. The matched placement adds wiring capacitance on g1 (204 fF against
+157 fF) and x1 (138 fF against 129 fF), and the margins are 67.0, 76.9 and 67.2 deg.
 
 **Start-up at slow_cold.** On the extracted core the startup bench stops at slow_cold 29 us into the
 run with a time step too small at node ibias, while the integrator's folding nodes still settle after

@@ -177,8 +177,8 @@ results table gives the figures of the last sign-off run.
 
 The landed project was run on a clean clone and its cells, benches, model, logic, flow, power and drawn
 core were read, with short single-threaded runs of their own. The findings below were checked against the
-files and the sign-off logs of that run. Findings 25, 26, 28 and 30 to 35 of the same review concern the
-logic's clock-domain crossings, the core's placement and the junction-referenced taps, and are still open. The
+files and the sign-off logs of that run. Findings 25, 28 and 30 to 35 of the same review concern the
+logic's clock-domain crossings, the logic's LVS and the junction-referenced taps, and are still open. The
 figures in the table come from the clean-clone sign-off run of commit 876052b.
 
 .. list-table::
@@ -233,6 +233,17 @@ figures in the table come from the clean-clone sign-off run of commit 876052b.
        by two project rows, and a fault entry plants the fifth sink unit against them. comparator_offset refuses a
        record with more than a quarter of its decisions inconsistent.
      - model_packet_charge_max fault, test_model (inverted record)
+   * - 26
+     - The string's top element s1 sat 108 um off the string's centroid with no dummy, the log OTA's
+       input pair alternated ABAB with centroids 11.3 um apart, and its load sat 0.31 um from a well
+       edge. Neither LVS nor the mismatch run sees a placement.
+     - serious
+     - s1 sits between two dummies at the centre of the fed stack's row, with the string's two rows
+       mirrored about it. The input pair and the replica sink have a dummy at their centre, and the
+       load mirror is split in halves, L O O L, between dummies. The layout script holds every matched
+       group's members to within 0.1 um of its common centroid, and every unit to a unit or dummy of
+       its group on both sides, and writes no layout on a failure.
+     - layout script, the swapped anti-log and replica fault, LVS with the G2 length fault
    * - 27
      - Power was given at typical alone, with packet held at 0 and an ideal bias source.
      - minor
