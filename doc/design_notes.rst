@@ -1127,6 +1127,18 @@ The kit's PCell library writes and removes files of fixed names in the temporary
 The two layout faults build at the same time, and 2 of 12 builds run three at a time stopped with a
 missing file there, so the script loads the library in a temporary folder of its own.
 
+**pnpMPA.** The script has a function that draws the kit's pnpMPA for the junction-referenced taps, not
+yet placed. The PCell's outer p+ ring is the collector and the substrate tie, the base is the n-well
+ring's contact and the emitter the centre, and each gets a via and a stub to its track. A scratch cell
+with one default device (a = 1.4p, p = 5.4u, ac = 7.524p, pc = 11.16u) drawn by that function, with
+its three terminals on labelled pads, passed signoff's DRC, LVS and extraction in a configuration of
+kind analog, and a second ptap1 on the collector changed nothing. LVS compares the emitter area a and
+the terminals, and not p, ac or pc. The extraction writes ``pnpMPA a=1.4p p=5.4u``, so the extracted
+device takes the model's default ac = 13.33p and pc = 14.64u, which scale its collector-base
+capacitance, collector resistance and base-collector leakage, and not its forward V_EB. Fed 10 nA with
+base and collector at 0 V, the device gave V_EB = 0.630, 0.718 and 0.538 V at typical, slow_cold and
+fast_hot on both the schematic and the extraction.
+
 The size changes that the layout made are listed below. Parallel units merge in LVS, so each change
 keeps the device's total width.
 

@@ -32,6 +32,7 @@ ACTIV     = (1, 0)
 GATPOLY   = (5, 0)
 CONT      = (6, 0)
 METAL1    = (8, 0)
+M1_PIN    = (8, 2)
 M1_LABEL  = (8, 25)
 VIA1      = (19, 0)
 METAL2    = (10, 0)
@@ -45,6 +46,7 @@ TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
 NWELL     = (31, 0)
 PSD       = (14, 0)
+TEXT      = (63, 0)
 
 VIA        = 0.19
 WIRE       = 0.20
@@ -98,6 +100,7 @@ def gate_centroid(cell, x0, y0):
 # left, and ports drop from their spine to a labelled Metal1 pad.
 stubs = []          # (row, net, x, y_bottom, layer)
 placed = []         # every drawn MOS, for the matching check
+failures = []       # checks that stop the build
 Placed = namedtuple("Placed", "row name left right area x y")
 
 
@@ -168,6 +171,40 @@ def cap(row, top_net, bottom_net, x0, y0, size):
     square(VIA4, x0 + size + 3.2, y0 + 1.82, VIA)
     stub(row, top_net, x0 + size + 3.2, y0 + 1.67, METAL4)
     return x0 + size + 4.6
+
+
+# The pnpMPA's collector is its outer p+ ring on the substrate, which is
+# also the substrate tie, so the collector must be vss. The PCell marks its
+# terminals with texts on their Metal1 pins, and each gets a via and a stub.
+# Its size keys are the PCell's own (w and l of the emitter), and the
+# schematic must give the a, p, ac and pc that the PCell reports.
+PNP_PINS = {"PLUS": "emitter", "MINUS": "base", "TIE": "collector"}
+
+
+def pnp(row, collector, base, emitter, x0, y0, **size):
+    if collector != "vss":
+        failures.append(f"pnp: the collector is the substrate, so it must be vss, not {collector}")
+    cell = layout.create_cell("pnpMPA", "SG13_dev", size)
+    frame = cell.dbbox()
+    x_centre, y_centre = x0 - frame.left, y0 - frame.bottom
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x_centre, y_centre)))
+
+    pins = [shape.dbbox() for shape in cell.each_shape(layout.layer(*M1_PIN))]
+    nets = {"emitter": emitter, "base": base, "collector": collector}
+    found = set()
+    for text in cell.each_shape(layout.layer(*TEXT)):
+        if not text.is_text() or text.text_string not in PNP_PINS:
+            continue
+        terminal = PNP_PINS[text.text_string]
+        pin = next(pin for pin in pins if pin.contains(text.dtext.trans.disp.to_p()))
+        x = x_centre + (pin.right - 0.5 if terminal == "collector" else pin.center().x)
+        y = y_centre + (pin.center().y if terminal == "collector" else pin.top - 0.2)
+        via1_on_metal1(x, y)
+        stub(row, nets[terminal], x, y - 0.145)
+        found.add(terminal)
+    for terminal in sorted(set(PNP_PINS.values()) - found):
+        failures.append(f"pnp: the PCell shows no pin for its {terminal}")
+    return x0 + frame.width()
 
 
 # ------------------------------------------------------------------------------
@@ -358,9 +395,6 @@ PAD_Y    = -3.0
 # ------------------------------------------------------------------------------
 # A layout from an earlier run is removed on a failure, so that no later step
 # reads it.
-failures = []
-
-
 def stop_on_failures():
     if failures:
         for failure in failures:
