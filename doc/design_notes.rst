@@ -1163,8 +1163,8 @@ keeps the device's total width.
 
 The figures of the drawn core are listed below. Each was taken on the extracted core by the command
 shown. The mismatch figures are at 25 C, and the others at the temperatures of the corner or the bench.
-The DRC, LVS, area, core energy, log loop and start-up figures were taken on the matched placement
-above, and the others on the placement before it. The supply figures were taken before the string, fed
+The DRC, LVS, area, core energy, log loop, start-up and whole-circuit figures were taken on the matched
+placement above, and the others on the placement before it. The supply figures were taken before the string, fed
 sink, G1 and anti-log changes for the fast corner (1.2) and have not been repeated since.
 
 .. list-table::
@@ -1211,7 +1211,7 @@ sink, G1 and anti-log changes for the fast corner (1.2) and have not been repeat
      - 67.2 deg
      - ``signoff sim signoff/hebarr.toml loops --corner CORNER``
    * - Whole circuit, line residual and packets
-     - 5.36%, 2
+     - 4.16%, 2
      -
      -
      - ``signoff sim signoff/hebarr.toml whole --corner typical``
