@@ -45,6 +45,16 @@ XMw2b0   x2       sel0_n g2bd   vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0
 XMw2b1   x2       sel1_n g2bd   vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMw2c1   x2       sel1_n g2cd   vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* park switches tie an open group's drain to vdd, on the select lines of the
+* other settings. A floating drain left the operating point at setting 2
+* without a solution.
+XMp1b1   g1bd     sel1_n vdd    vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMp1c0   g1cd     sel0_n vdd    vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMp1c1   g1cd     sel1_n vdd    vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMp2b2   g2bd     sel2_n vdd    vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMp2c0   g2cd     sel0_n vdd    vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMp2c2   g2cd     sel2_n vdd    vdd   sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * divisor log, a source follower from vg2, the gate of G2, so that the
 * threshold of the pair cancels. Its 80 squares against G2's keep x2 and x1
 * at least 4 V_T below vdd at slow_cold in every setting.
