@@ -37,9 +37,10 @@ Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 vsb vsb vsh vsh he
 
 * The currents are picoamperes at slow_cold, so abstol sits far below them.
 .option method=gear reltol=1e-4 abstol=1e-16
-* Only the ports and the taps vsh and vg2 are probed, because they are
-* labelled in the drawn core and keep their names in its flat extraction.
-.save v(vdd) v(xcore.vsh) v(xcore.vg2) i(vsum) i(vrep) i(vint) i(vsupply)
+* Only the ports, the tap vg2 and the divisor log's source x2 are probed,
+* because they are labelled in the drawn core and keep their names in its
+* flat extraction.
+.save v(vdd) v(x1) v(vsh) v(xcore.vg2) v(xcore.xdivider.x2) i(vsum) i(vrep) i(vint) i(vsupply)
 
 * ------------------------------------------------------------------------------
 * Measures
@@ -52,7 +53,7 @@ meas tran idiv_a avg i(vsum) from=16m to=20m
 meas tran irep_a avg i(vrep) from=16m to=20m
 meas tran iint_a avg i(vint) from=16m to=20m
 meas tran isup_a avg i(vsupply) from=16m to=20m
-let tap1 = v(vdd)-v(xcore.vsh)
+let tap1 = v(vdd)-v(vsh)
 let tap2 = v(vdd)-v(xcore.vg2)
 meas tran tap1_v find tap1 at=20m
 meas tran tap2_v find tap2 at=20m
@@ -68,6 +69,28 @@ echo "ibint_na = $&ibint_na"
 echo "supply_na = $&supply_na"
 echo "tap_vsh_mv = $&tap_vsh_mv"
 echo "tap_vg2_mv = $&tap_vg2_mv"
+
+* Each setting's operating point, the default first. The generators' V_SD
+* are the drops from vdd to the log sources x1 and x2.
+foreach setting 0 1 2
+  if $setting = 1
+    alter @esel0[gain] = 1
+    alter @esel1[gain] = 0
+  end
+  if $setting = 2
+    alter @esel1[gain] = 1
+    alter @esel2[gain] = 0
+  end
+  op
+  let idiv_setting_na = 1e9*i(vsum)
+  let vsd_g1_mv = 1e3*(v(vdd) - v(x1))
+  let vsd_g2_mv = 1e3*(v(vdd) - v(xcore.xdivider.x2))
+  let shift_mv = 1e3*(v(vdd) - v(vsh))
+  echo "current_na_setting$setting = $&idiv_setting_na"
+  echo "vsd_g1_mv_setting$setting = $&vsd_g1_mv"
+  echo "vsd_g2_mv_setting$setting = $&vsd_g2_mv"
+  echo "shift_mv_setting$setting = $&shift_mv"
+end
 .endc
 
 .end

@@ -105,6 +105,16 @@ XMx0     o2       sel0_n d20    vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=
 XMx1     o2       sel1_n d21    vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMx2     o2       sel2_n d22    vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* park switches short an unselected input's drain to the tail node, on the
+* other settings' lines, so that it carries no current and never floats. An
+* open drain left the operating point without a solution at setting 1.
+XMk01    d20      sel1_n t2     vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMk02    d20      sel2_n t2     vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMk10    d21      sel0_n t2     vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMk12    d21      sel2_n t2     vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMk20    d22      sel0_n t2     vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMk21    d22      sel1_n t2     vdd   sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * Wide loads keep the mirror node high for the inputs at ss, 1.08 V and
 * 70 C. The tail is half the NMOS line and the pull-down twice it, and the
 * output device is eight loads, matched to the pull-down current.
