@@ -66,11 +66,13 @@ Xrep2b  rep2    rep2 repmid2 vdd2 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.irep xdut.sump xdut.sumn vdd rep2
+save xdut.irep xdut.sump xdut.sumn xdut.vsh vdd rep2 vsh2
 tran 2u 25m 0 20u
 let vrep = v(xdut.irep)
 let vrep_ref = v(rep2)
 let sumcm = (v(xdut.sump) + v(xdut.sumn)) / 2
-wrdata startup.txt vrep vrep_ref sumcm
+let vsh = v(xdut.vsh)
+let vsh_ref = v(vsh2)
+wrdata startup.txt vrep vrep_ref vsh vsh_ref sumcm
 .endc
 .end

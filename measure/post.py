@@ -157,7 +157,8 @@ def whole(folder):
 
 
 def startup(folder):
-    """Settling from the supply ramp: I_DIV within 2% and the summing-node common mode within 20 mV."""
+    """Settling from the supply ramp: I_DIV and the anti-log's source shift within 2%, and the
+    summing-node common mode within 20 mV."""
     data = table(folder, "startup.txt")
     times = measure.column(data, "time")
     if "SIGNOFF_TEMP" not in os.environ:
@@ -168,10 +169,13 @@ def startup(folder):
     # The replica node settles to the level of a reference core powered from the start.
     replica, reference = measure.column(data, "vrep"), measure.column(data, "vrep_ref")[-1]
     divider = measure.settle_time(times, replica, tolerance, target=reference)
+    # The anti-log's source node vsh moves I_DIV by the same law as the replica's gate.
+    shift = measure.settle_time(times, measure.column(data, "vsh"), tolerance,
+                                target=measure.column(data, "vsh_ref")[-1])
     common = measure.settle_time(times, measure.column(data, "sumcm"), 0.020)
     final_error = math.expm1(abs(replica[-1] - reference) * math.log(1.02) / tolerance)
-    return {"divider_settle_ms": 1000 * divider, "cm_settle_ms": 1000 * common, "settle_ms": 1000 * max(divider, common),
-            "final_error_pct": 100 * final_error}
+    return {"divider_settle_ms": 1000 * divider, "junction_settle_ms": 1000 * shift, "cm_settle_ms": 1000 * common,
+            "settle_ms": 1000 * max(divider, shift, common), "final_error_pct": 100 * final_error}
 
 
 def model_charge(folder):

@@ -430,9 +430,9 @@ def test_post_arrhenius_prints_worst_ratio(tmp_path):
 # ------------------------------------------------------------------------------
 
 def startup_table(folder, offset_v, columns=None):
-    names = ["time", "vrep", "vrep_ref", "sumcm"]
+    names = ["time", "vrep", "vrep_ref", "vsh", "vsh_ref", "sumcm"]
     rows = [(index * 1e-5, 0.7 - offset_v * (1 - math.exp(-index * 1e-5 / 1e-3)) - 0.1 * math.exp(-index * 1e-5 / 1e-3),
-             0.7 - offset_v, 0.6) for index in range(2501)]
+             0.7 - offset_v, 1.0 - 0.2 * math.exp(-index * 1e-5 / 0.5e-3), 1.0, 0.6) for index in range(2501)]
     keep = columns or names
     write_table(folder / "startup.txt", keep, [[row[names.index(name)] for name in keep] for row in rows])
 
@@ -450,17 +450,33 @@ def test_post_startup_known_answer(tmp_path):
     # 0.1 V decaying with 1 ms into a band of 1.3 V_T ln(1.02)
     band = 1.3 * measure.BOLTZMANN_EV * 298.15 * math.log(1.02)
     assert figures["divider_settle_ms"] == pytest.approx(-math.log(band / 0.1), rel=0.02)
+    # 0.2 V decaying with 0.5 ms into the same band
+    assert figures["junction_settle_ms"] == pytest.approx(-0.5 * math.log(band / 0.2), rel=0.02)
+    assert figures["settle_ms"] == pytest.approx(figures["divider_settle_ms"], rel=1e-9)
     assert figures["final_error_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_post_startup_fails_a_wrong_final_state(tmp_path):
     # the replica settles 10 mV away from the reference core, about 35% of current
-    names = ["time", "vrep", "vrep_ref", "sumcm"]
-    rows = [(index * 1e-5, 0.69 - 0.1 * math.exp(-index * 1e-5 / 1e-3), 0.7, 0.6) for index in range(2501)]
+    names = ["time", "vrep", "vrep_ref", "vsh", "vsh_ref", "sumcm"]
+    rows = [(index * 1e-5, 0.69 - 0.1 * math.exp(-index * 1e-5 / 1e-3), 0.7, 1.0, 1.0, 0.6) for index in range(2501)]
     write_table(tmp_path / "startup.txt", names, rows)
     assert startup(tmp_path).returncode != 0
 
 
 def test_post_startup_fails_without_the_reference(tmp_path):
-    startup_table(tmp_path, 0.0, ["time", "vrep", "sumcm"])
+    startup_table(tmp_path, 0.0, ["time", "vrep", "vsh", "vsh_ref", "sumcm"])
+    assert startup(tmp_path).returncode != 0
+
+
+def test_post_startup_fails_without_the_junction_reference(tmp_path):
+    startup_table(tmp_path, 0.0, ["time", "vrep", "vrep_ref", "vsh", "sumcm"])
+    assert startup(tmp_path).returncode != 0
+
+
+def test_post_startup_fails_a_wrong_junction_state(tmp_path):
+    # vsh settles 3 mV away from the reference core's, about 10% of I_DIV
+    names = ["time", "vrep", "vrep_ref", "vsh", "vsh_ref", "sumcm"]
+    rows = [(index * 1e-5, 0.7, 0.7, 0.997, 1.0, 0.6) for index in range(2501)]
+    write_table(tmp_path / "startup.txt", names, rows)
     assert startup(tmp_path).returncode != 0
