@@ -7,10 +7,12 @@
 * ------------------------------------------------------------------------------
 * Bias lines
 * ------------------------------------------------------------------------------
-* One narrow sink sets the PMOS line. Its spread over process (2 to 10 nA)
-* moves only the buffers' speed, so it needs no precision.
-XMpn1    pbm      ibias  vss    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMpn2    vbp      ibias  pbm    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* One narrow sink of four in series sets the PMOS line near 3 nA. Its spread
+* over process (1 to 5 nA) moves only the buffers' speed and power.
+XMpn1    pbm1     ibias  vss    vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMpn2    pbm2     ibias  pbm1   vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMpn3    pbm3     ibias  pbm2   vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMpn4    vbp      ibias  pbm3   vss   sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMpb     vbp      vbp    vdd    vdd   sg13_lv_pmos w=1u    l=10u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NMOS line for the second buffer, half the PMOS diode current
