@@ -97,15 +97,26 @@ bench: all
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner typical --out $(BUILD)/logic
 
-# Device characterisation outside sign-off, at one process corner (tt, ss or ff)
+# Device characterisation outside sign-off, at one process corner (tt, ss or
+# ff), with the pnpMPA at the hbt corner that sign-off pairs with it
 PROCESS ?= tt
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+HBT_tt := typ
+HBT_ss := wcs
+HBT_ff := bcs
+PNP_SEEDS := 1 2 3 4 5 6 7 8 9 10
 devchar:
 	mkdir -p $(BUILD)/devchar
 	printf 'set num_threads=1\n' > $(BUILD)/devchar/.spiceinit
 	for model in $(KIT_MODELS)/osdi/*.osdi; do echo "osdi $$model" >> $(BUILD)/devchar/.spiceinit; done
 	printf 'sg13_lv_pmos characterisation at $(PROCESS)\n.lib $(KIT_MODELS)/models/cornerMOSlv.lib mos_$(PROCESS)\n.include $(CURDIR)/benches/devchar.sp\n.end\n' > $(BUILD)/devchar/devchar_$(PROCESS).sp
 	cd $(BUILD)/devchar && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/devchar ngspice -b devchar_$(PROCESS).sp | grep -E '^(vx|eta)_'
+	printf 'pnpMPA characterisation at hbt $(HBT_$(PROCESS))\n.lib $(KIT_MODELS)/models/cornerHBT.lib hbt_$(HBT_$(PROCESS))\n.include $(CURDIR)/benches/devchar_pnp.sp\n.end\n' > $(BUILD)/devchar/devchar_pnp_$(PROCESS).sp
+	cd $(BUILD)/devchar && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/devchar ngspice -b devchar_pnp_$(PROCESS).sp | grep -E '^veb'
+	for seed in $(PNP_SEEDS); do \
+	  printf 'pnpMPA mismatch draw $$seed\n.option seed=%s\n.lib $(KIT_MODELS)/models/cornerHBT.lib hbt_$(HBT_$(PROCESS))_mismatch\n.include $(CURDIR)/benches/devchar_pnp.sp\n.end\n' $$seed > $(BUILD)/devchar/devchar_pnp_mismatch.sp; \
+	  (cd $(BUILD)/devchar && SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/devchar ngspice -b devchar_pnp_mismatch.sp | grep -E '^veb_25_v' | sed "s/^/seed $$seed /") || exit 1; \
+	done
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # outside CI. The results go into the design notes.

@@ -1817,6 +1817,58 @@ analog runs above took 1.8 to 2.1 s a period. A slow_cold run to 1.7 ms with the
 110.9 s (2.0 s a period), against 96 s to 1.4 ms (2.1 s a period) with reltol 1e-4, so the deck keeps
 1e-4.
 
+1.9 Junction reference
+----------------------
+
+The figures in this section are from the core bench (``signoff sim signoff/core.toml core --schematic``,
+an operating point at -20, 25 and 70 C with the summing nodes at vdd/2) on the schematic, with the
+setting changed in a copy of its deck, unless a note names another run.
+
+**A tap switch that robbed the string.** The first select put a PMOS switch between each tap and the
+source buffer's input. With its gate at 0 V and its channel near 1 V the switch drew 13 pA of gate
+current from a string that carries 5 pA at slow_cold, and the default tap sat 15 mV deep at -20 C. The
+buffer now has one input device on each tap and the switches in their drains, where their gate current
+lands on the buffer's output node.
+
+**V_EB spread of 41 mV at 25 C.** The base sink was a 0.15/20 um copy of the ibias diode, whose ratio
+moved 4.5 times between ss and ff, so V_EB and the 25 C rate followed. The sink is eight 1/10 um devices
+in series at the diode's width, which holds its current within 3% over the corners.
+
+**Buffer gain at ff and 70 C.** The lv NMOS loads of the base buffer carried their nanoamperes at
+17 mV of V_GS at fast_hot and 70 C, below saturation, and the buffer's output sat 8.6 mV off the base.
+Long narrow loads (0.3/30 um) and an output device of eight load units, matched to the pull-up current,
+brought every buffer error below 0.6 mV at every corner.
+
+**Margins of the buffers.** With the Miller capacitor of 10 x 10 um and the output device carrying one
+tail current, the loops bench gave 35 and 26 degrees at slow_cold. The Miller zero and the output pole
+sat near unity gain because the output device's g_m was twice the input pair's. A quarter-size tail, an
+output current of four tails and a 14 x 14 um capacitor give 72 to 77 degrees at every corner.
+
+**Floating drains.** An open generator group left its drain node floating, and an unselected input of
+the source buffer likewise, and the operating point failed gmin and source stepping at setting 2 at
+typical and at setting 1 in one mismatch sample of the divider bench. Each open group's drain is now
+parked at vdd and each unselected input's drain at the buffer's tail, by switches on the other
+settings' lines, so no node floats. ngspice's gmin is also set to 1 fS in both configurations. At the
+default 1 pS the typical corner's setting-1 operating point still failed after the parks, and at 1 fS
+every corner, setting and mismatch sample of the core, divider and loops benches converged with dynamic
+gmin stepping alone.
+
+**Energy at ff.** The first complete core gave 0.3088, 0.3017 and 0.2872 eV at slow_cold, typical and
+fast_hot, below the stretch row's 0.29165 eV at fast_hot, and setting 2 spread from 0.4227 to 0.4930
+eV. At df = 0 (the anti-log's source on vdd and its current near the fed density) the same loop gave
+0.007, 0.004 and 0.001 eV, so the threshold cancelled over process, and the spread came from the
+anti-log's I_DIV of 15 to 35 pA at -20 C against a floor of a few picoamperes. That floor was the gate
+current of the 8/0.5 um output cascode, whose gate g1 sat 0.37 V above the summing node at fast_hot
+and 0.16 V at slow_cold. A 4.8/0.3 um cascode and three times the anti-log width (I_DIV of 300 pA at 25
+C, the plan's first budget) gave 0.3098, 0.3053 and 0.3062 eV, and 0.4813, 0.4639 and 0.4462 eV at
+setting 2. Other changes tried on the way moved fast_hot by 0.002 eV or less: anti-log lengths of 1 to
+16 um, the fed diode at half and twice its density, the log devices at 2 um, the log pair's ratio at 1
+and 16, and the generator groups at twice their length.
+
+**Supply power.** The junction reference first drew 39 nA at typical, and the power bench gave
+456.6 nW. Its bias line now runs at half current through a four-device narrow sink, and the bench gives
+440.5 nW (``signoff sim signoff/hebarr.toml power --corner typical --schematic`` on 9cbc468).
+
 
 2 Crossings of the ranges
 =========================
@@ -1944,3 +1996,73 @@ voltage each, and that case stays on the pending list. The common-mode margin at
 is the closest to its limit of 50 degrees. The three corners of the startup bench gave 0.40, 3.94 and
 0.19 ms with the new abstol (``signoff sim signoff/hebarr.toml startup --corner
 typical,slow_cold,fast_hot``).
+
+
+3 Junction reference by hand
+============================
+
+The emulated energy comes from the anti-log's source shift df V_EB, where V_EB is a pnpMPA's
+emitter-base voltage with the emitter on vdd and the base sunk by 5 nA. ``make devchar`` (benches
+devchar.sp and devchar_pnp.sp) gives its linear fit from -20 C to 70 C below. The kit's mismatch library
+carries no mismatch parameter for pnpMPA, and ten seeds gave the same V_EB to six digits at each corner,
+so the pnp adds nothing to the mismatch run.
+
+=========== ============ ==================== ============ ============ ============
+hbt corner  V_EB0 (V)    Slope (mV/K)         -20 C (V)    25 C (V)     70 C (V)
+=========== ============ ==================== ============ ============ ============
+typ         1.1901       -1.907               0.7073       0.6215       0.5357
+wcs         1.1901       -1.919               0.7043       0.6180       0.5316
+bcs         1.1901       -1.899               0.7094       0.6240       0.5385
+=========== ============ ==================== ============ ============ ============
+
+**Why the anti-log takes the shift.** The plan put the shift on the numerator generator G1. G1's drain
+is the log source x1, which the OTA holds at the divisor log's source x2, and x2 sits only 73 mV below
+vdd at slow_cold and -20 C (the first circuit's op). A shift of 2/7 V_EB is 0.20 V there, so G1 would
+have no V_SD. The divisor log's gate must equal G2's for their thresholds to cancel, and vdd - x2 is
+then eta V_T ln(S_L2 / S_G2), 0.14 V for the present 320 and 0.39 V only for a ratio near 3e6. The
+anti-log stands in for the first generator and drives the summing node, which sits 0.5 V below it, so
+its source can move down by 0.3 V. Both generators and the divisor log share the fed tap vg2, the loop
+gives the anti-log's gate one fed diode drop plus eta V_T ln 4, and I_DIV is the fed density times
+exp(-df V_EB / eta V_T) with no threshold content.
+
+**String.** Seven elements span V_EB, each at V_EB / 7, 101 mV at ss and -20 C and 77 mV at ff and
+70 C. From the fed diode (10 nA a square at V_D of 348 mV and 166 mV there) an element of 10 squares
+carries 10 nA x 10 x exp(-(V_D - V_EB/7) / eta V_T), 7.7 pA at ss and -20 C and 8.2 nA at ff and 70 C
+with its (1 - exp(-V/V_T)) factor of 0.93. The operating point gives 5 pA and 4.4 nA. Each tap loads it
+only with one buffer input gate of 5 um2 at 0.2 to 0.3 V, a few tenths of a picoampere, and the n-well
+leakage of its elements, which is picoamperes at 70 C where the string carries nanoamperes. A string
+hung from the base instead would have taken its whole current from the 5 nA base sink at ff and 70 C.
+
+**Buffers.** The base buffer's PMOS pair runs at a quarter of the PMOS line (about 0.7 nA at typical),
+and its output device sinks the string current plus a pull-up of one line current. The source buffer's
+NMOS pair runs at half the NMOS line and its output device sources a pull-down of twice the line plus
+2 I_DIV (I_DIV and the replica). Both output devices carry four times the tail, so their g_m is eight
+times the pair's, which puts the Miller zero at eight times and the output pole at about four times the
+unity-gain frequency. A buffer offset of 3 mV moves I_DIV by about 10% at the source buffer and by 3% at
+the base buffer, whose offset enters times df.
+
+**Headroom at slow_cold, 1.08 V and -20 C.** The base sits at 0.376 V. The base buffer's pair sources
+sit near 0.73 V, leaving 0.35 V for the four-device tail, and its loads need 0.25 V, leaving 0.48 V
+across the pair. The source buffer's input sits at 0.88 V (0.78 V at setting 2), its tail node near
+0.61 V (0.51 V), its loads 0.24 V below vdd, so the input devices keep 0.23 V (0.33 V), and its output
+device keeps V_SD = df V_EB, 0.20 V (0.30 V). The generators keep 139, 103 and 170 mV of V_SD at
+settings 0, 1 and 2 (divider bench at slow_cold), above 4 V_T of 87 mV.
+
+**Expected energy.** The energy of the shift is df V_EB0 / eta, raised by the rise of eta with
+temperature in a three-point fit. With V_EB0 = 1.190 V and the anti-log's eta from 1.196 at -20 C to
+1.233 at 70 C, a fit of df V_EB / (eta k T) alone gives 0.147, 0.295 and 0.442 eV for df of 1/7, 2/7
+and 3/7, and with the eta of ss and ff 0.294 and 0.297 eV at the default, a spread of about 1% over process.
+The five lower string elements are 2 um long at the ten squares of the upper two. Their lower V_X puts
+the default tap deeper at 0 K, which raised the energy of an earlier version of the core from 0.2979 to
+0.3017 eV at typical against 1 um elements. The circuit gave the figures below.
+
+=========== ============ ============ ============ ====================
+ea_sel      slow_cold    typical      fast_hot     I_DIV, 25 C, typical
+=========== ============ ============ ============ ====================
+0 (2/7)     0.3098 eV    0.3053 eV    0.3062 eV    300 pA
+1 (1/7)     0.1535 eV    0.1543 eV    0.1636 eV    343 pA
+2 (3/7)     0.4813 eV    0.4639 eV    0.4462 eV    285 pA
+=========== ============ ============ ============ ====================
+
+The 25 C current at the default is 281, 300 and 304 pA at slow_cold, typical and fast_hot, within 6.4%
+of typical, where the first circuit spread ten times.
