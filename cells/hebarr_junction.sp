@@ -75,8 +75,8 @@ XC1      o1       vsb    cap_cmim w=14u l=14u
 * ------------------------------------------------------------------------------
 * Seven elements span V_EB, so the taps n1, n2 and n3 sit at 1/7, 2/7 and
 * 3/7 of it. The five lower elements are 2 um long at the same W/L. Their
-* lower V_X moves the 0 K value of n2 about 9 mV deeper, which raises the
-* energy by 0.004 eV at every corner.
+* lower V_X puts n2 deeper at 0 K, and they raised the default energy by
+* 0.004 eV at typical against 1 um elements.
 XMs1     n1       n1     vdd    vdd   sg13_lv_pmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMs2     n2       n2     n1     n1    sg13_lv_pmos w=10u   l=1u   as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMs3     n3       n3     n2     n2    sg13_lv_pmos w=20u   l=2u   ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
