@@ -192,9 +192,16 @@ def line_residual_pct(temps_c, rates, middle=25.0):
 
 def change_pct(reference, other):
     """Magnitude of the change from reference to other, in percent of reference."""
-    if reference <= 0 or other <= 0:
-        raise MeasureError("slopes must be positive")
+    if not (reference > 0 and other > 0):
+        raise MeasureError("both values must be positive")
     return 100 * abs(other / reference - 1)
+
+
+def packet_rate(current, charge):
+    """Packets a second that a current removes in packets of the given charge."""
+    if not (current > 0 and charge > 0):
+        raise MeasureError("the current and the packet charge must be positive")
+    return current / charge
 
 
 # ------------------------------------------------------------------------------

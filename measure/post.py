@@ -34,6 +34,14 @@ SINK_MARGIN = (1e-6, 2e-6)
 # short enough to leave a stretch between packets that come every other period
 PACKET_GUARD = 8e-6
 
+# Nominal packet, 20 nA for one clock period, and the rate that the typical
+# design value of I_DIV at 25 C, 300 pA, gives with it (491.52 Hz)
+PACKET_CHARGE = 20e-9 / 32768
+RATE_NOMINAL_HZ = 300e-12 / PACKET_CHARGE
+
+# Energy settings of the setting bench besides the default
+SETTINGS = (1, 2)
+
 
 def table(folder, name):
     return measure.read_table(Path(folder, name))
@@ -87,6 +95,20 @@ def arrhenius(folder):
     figures["slope_ratio_error_pct"] = max(errors)
     figures["energy_ev"] = measure.arrhenius_energy(temps, rates)
     figures["line_residual_pct"] = measure.line_residual_pct(temps, rates)
+    figures["rate_25_hz"] = measure.packet_rate(1e-12 * figures["idiv_25_pa"], PACKET_CHARGE)
+    figures["rate_error_pct"] = measure.change_pct(RATE_NOMINAL_HZ, figures["rate_25_hz"])
+    return figures
+
+
+def energy_setting(folder):
+    temps = list(TEMPERATURES.values())
+    figures = {}
+    for setting in SETTINGS:
+        rates = [ramp(folder, f"ramp_{setting}_{key}.txt") for key in TEMPERATURES]
+        for key, rate in zip(TEMPERATURES, rates):
+            figures[f"slope_{setting}_{key}_v_per_s"] = rate
+        figures[f"energy_{setting}_ev"] = measure.arrhenius_energy(temps, rates)
+        figures[f"line_residual_{setting}_pct"] = measure.line_residual_pct(temps, rates)
     return figures
 
 
@@ -186,8 +208,8 @@ def model_charge(folder):
     return {"q_snk_min_fc": smallest, "q_snk_max_fc": largest}
 
 
-BENCHES = {"arrhenius": arrhenius, "supply": supply, "linearity": linearity, "whole": whole, "startup": startup,
-           "model_charge": model_charge}
+BENCHES = {"arrhenius": arrhenius, "energy_setting": energy_setting, "supply": supply, "linearity": linearity,
+           "whole": whole, "startup": startup, "model_charge": model_charge}
 
 
 def main(arguments):

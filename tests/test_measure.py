@@ -87,6 +87,14 @@ def test_change_both_orders():
         measure.change_pct(0.0, 1.0)
 
 
+def test_packet_rate_known_answer():
+    assert measure.packet_rate(300e-12, 20e-9 / 32768) == pytest.approx(491.52, rel=1e-12)
+    assert measure.packet_rate(150e-12, 10e-9 / 32768) == pytest.approx(491.52, rel=1e-12)
+    for current, charge in ((0.0, 6e-13), (-3e-10, 6e-13), (3e-10, 0.0), (float("nan"), 6e-13)):
+        with pytest.raises(measure.MeasureError):
+            measure.packet_rate(current, charge)
+
+
 # ------------------------------------------------------------------------------
 # Ramps
 # ------------------------------------------------------------------------------
@@ -409,6 +417,96 @@ def ratio_table(path, slope, current, farad):
         rows.append((time, value if index >= 20 else 0.0, 1.2 if index < 20 else 0.0, current, volts,
                      farad * 0.3 / (100 * (time / index if index else 1)) if 0 < index <= 100 else 0.0))
     write_table(path, ["time", "vd", "clear", "idiv", "vcf", "icf"], rows)
+
+
+# ------------------------------------------------------------------------------
+# Untrimmed rate at 25 C
+# ------------------------------------------------------------------------------
+
+def post_figures(folder, bench):
+    result = subprocess.run([sys.executable, str(POST), bench, str(folder)], capture_output=True, text=True)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    return result.returncode, figures
+
+
+@pytest.mark.parametrize("current_25, rate, error", [(330e-12, 540.672, 10.0), (270e-12, 442.368, 10.0),
+                                                     (300e-12, 491.52, 0.0), (150e-12, 245.76, 50.0)])
+def test_post_arrhenius_rate_against_the_nominal_both_sides(tmp_path, current_25, rate, error):
+    farad = 3e-12
+    for key, temp in (("m20", -20.0), ("25", 25.0), ("70", 70.0)):
+        slope = arrhenius_rate(temp, 0.307, prefactor=2e6)
+        ratio_table(tmp_path / f"ramp_{key}.txt", slope, current_25 if key == "25" else slope * farad / 2, farad)
+    status, figures = post_figures(tmp_path, "arrhenius")
+    assert status == 0
+    assert figures["rate_25_hz"] == pytest.approx(rate, rel=1e-5)
+    assert figures["rate_error_pct"] == pytest.approx(error, abs=1e-4)
+
+
+def test_post_arrhenius_rate_fails_a_garbled_current(tmp_path):
+    farad = 3e-12
+    for key, temp in (("m20", -20.0), ("25", 25.0), ("70", 70.0)):
+        slope = arrhenius_rate(temp, 0.307, prefactor=2e6)
+        ratio_table(tmp_path / f"ramp_{key}.txt", slope, slope * farad / 2, farad)
+    path = tmp_path / "ramp_25.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[300].split()
+    fields[3] = "3.0e-1O"
+    lines[300] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    status, figures = post_figures(tmp_path, "arrhenius")
+    assert status != 0 and not figures
+
+
+# ------------------------------------------------------------------------------
+# Energy settings
+# ------------------------------------------------------------------------------
+
+def setting_tables(folder, energies, skip=None, slope_25=400.0):
+    for setting, energy in energies.items():
+        for key, temp in (("m20", -20.0), ("25", 25.0), ("70", 70.0)):
+            if (setting, key) == skip:
+                continue
+            slope = slope_25 * math.exp(-(energy / K) * (1 / (temp + 273.15) - 1 / 298.15))
+            rows = [(time, value if index >= 20 else 0.0, 1.2 if index < 20 else 0.0)
+                    for index, (time, value) in enumerate(ramp_rows(slope, duration=0.5 / slope))]
+            write_table(folder / f"ramp_{setting}_{key}.txt", ["time", "vd", "clear"], rows)
+
+
+@pytest.mark.parametrize("energies", [{1: 0.155, 2: 0.472}, {1: 0.472, 2: 0.155}])
+def test_post_energy_setting_known_answer_in_both_orders(tmp_path, energies):
+    setting_tables(tmp_path, energies)
+    status, figures = post_figures(tmp_path, "energy_setting")
+    assert status == 0
+    for setting, energy in energies.items():
+        assert figures[f"energy_{setting}_ev"] == pytest.approx(energy, rel=1e-3)
+        assert figures[f"line_residual_{setting}_pct"] < 0.1
+    assert figures["slope_1_25_v_per_s"] == pytest.approx(400.0, rel=1e-3)
+    assert figures["slope_2_70_v_per_s"] > figures["slope_2_25_v_per_s"] > figures["slope_2_m20_v_per_s"]
+
+
+def test_post_energy_setting_fails_a_missing_ramp(tmp_path):
+    setting_tables(tmp_path, {1: 0.155, 2: 0.472}, skip=(2, "70"))
+    status, figures = post_figures(tmp_path, "energy_setting")
+    assert status != 0 and not figures
+
+
+def test_post_energy_setting_fails_a_garbled_ramp(tmp_path):
+    setting_tables(tmp_path, {1: 0.155, 2: 0.472})
+    path = tmp_path / "ramp_1_m20.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].split()[0] + " nan 0"
+    path.write_text("\n".join(lines) + "\n")
+    status, figures = post_figures(tmp_path, "energy_setting")
+    assert status != 0 and not figures
+
+
+def test_post_energy_setting_fails_a_ramp_that_stops_short(tmp_path):
+    setting_tables(tmp_path, {1: 0.155, 2: 0.472})
+    path = tmp_path / "ramp_2_m20.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    status, figures = post_figures(tmp_path, "energy_setting")
+    assert status != 0 and not figures
 
 
 def test_post_arrhenius_prints_worst_ratio(tmp_path):
