@@ -65,6 +65,14 @@ LONGEST_STRETCH = 1800.0
 QUANTISATION_LIMIT_PCT = 1.0
 QUANTISATION_AIM_PCT = 0.5
 
+# Energy settings besides the default, each with its own block run of the core
+# and its own clocked week. Their weeks carry no row, so they run at the least
+# compression that keeps one packet a stretch within the aim, a quarter of the
+# default's at the shortest, because two weeks at the default's took 52 s of
+# Icarus time at slow_cold.
+SETTINGS = (1, 2)
+SETTING_COMPRESSION = COMPRESSION / 4
+
 BenchError = post.measure.MeasureError
 
 
@@ -85,7 +93,9 @@ def block_runs(folder, header, netlist):
 
 def block_figures(folder, logs):
     keys = list(post.TEMPERATURES)
-    core = fit.read_figures(logs["model_core"], [f"idiv_{key}_pa" for key in keys], "the core run")
+    core = fit.read_figures(logs["model_core"], [f"idiv_{key}_pa" for key in keys]
+                            + [f"idiv_setting{setting}_{key}_pa" for setting in SETTINGS for key in keys],
+                            "the core run")
     packet = fit.read_figures(logs["model_packet"], [f"q_snk_{key}_fc" for key in keys]
                               + [f"cf_{key}_pf" for key in keys], "the packet run")
     ota = fit.read_figures(logs["model_ota"], ["ota_gain"], "the OTA run")
@@ -100,9 +110,15 @@ def block_figures(folder, logs):
 def parameters(blocks, supply):
     """Model parameters in SI units. v_d can never pass the supply, so the clip levels are set there."""
     return {
-        "I_DIV_M20_A": 1e-12 * blocks["idiv_m20_pa"],
-        "I_DIV_25_A":  1e-12 * blocks["idiv_25_pa"],
-        "I_DIV_70_A":  1e-12 * blocks["idiv_70_pa"],
+        "I_DIV_M20_A":          1e-12 * blocks["idiv_m20_pa"],
+        "I_DIV_25_A":           1e-12 * blocks["idiv_25_pa"],
+        "I_DIV_70_A":           1e-12 * blocks["idiv_70_pa"],
+        "I_DIV_SETTING1_M20_A": 1e-12 * blocks["idiv_setting1_m20_pa"],
+        "I_DIV_SETTING1_25_A":  1e-12 * blocks["idiv_setting1_25_pa"],
+        "I_DIV_SETTING1_70_A":  1e-12 * blocks["idiv_setting1_70_pa"],
+        "I_DIV_SETTING2_M20_A": 1e-12 * blocks["idiv_setting2_m20_pa"],
+        "I_DIV_SETTING2_25_A":  1e-12 * blocks["idiv_setting2_25_pa"],
+        "I_DIV_SETTING2_70_A":  1e-12 * blocks["idiv_setting2_70_pa"],
         "Q_SNK_M20_C": 1e-15 * blocks["q_snk_m20_fc"],
         "Q_SNK_25_C":  1e-15 * blocks["q_snk_25_fc"],
         "Q_SNK_70_C":  1e-15 * blocks["q_snk_70_fc"],
@@ -166,14 +182,18 @@ def write_stretches(path, stretches):
     path.write_text("".join(f"{seconds:.12e} {celsius:.9f}\n" for seconds, celsius in stretches))
 
 
-def run_model(folder, values, week, cold_chain):
-    """Compiles and runs the model bench with values and the two stretch lists; returns its output."""
+def run_model(folder, values, week, cold_chain, setting_week=None):
+    """Compiles and runs the model bench with values and the stretch lists; returns its output.
+
+    The other settings run setting_week, or week where it is not given.
+    """
     folder = Path(folder)
     for path in CELL_LIBRARIES:
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     write_stretches(folder / "week_stretches.txt", week)
     write_stretches(folder / "cold_chain_stretches.txt", cold_chain)
+    write_stretches(folder / "setting_week_stretches.txt", week if setting_week is None else setting_week)
     commands = folder / "model_parameters.cf"
     # Icarus reads + as a separator in a command file, so exponents go without their sign
     commands.write_text("".join(f"+parameter+{BENCH_TOP}.{name}={value:.12e}\n".replace("e+", "e")
@@ -182,7 +202,8 @@ def run_model(folder, values, week, cold_chain):
     libraries = [word for path in CELL_LIBRARIES for word in ("-l", str(path))]
     steps = [["iverilog", "-g2012", "-o", str(compiled), "-s", BENCH_TOP, "-c", str(commands)]
              + [str(path) for path in MODEL_SOURCES + LOGIC_SOURCES] + libraries,
-             ["vvp", "-n", str(compiled), "+week=week_stretches.txt", "+cold_chain=cold_chain_stretches.txt"]]
+             ["vvp", "-n", str(compiled), "+week=week_stretches.txt", "+cold_chain=cold_chain_stretches.txt",
+              "+setting_week=setting_week_stretches.txt"]]
     output = ""
     for step in steps:
         result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
@@ -194,20 +215,36 @@ def run_model(folder, values, week, cold_chain):
     return output
 
 
-MODEL_FIGURES = ["slope_m20_v_per_s", "slope_25_v_per_s", "slope_70_v_per_s", "ramp_clip_events",
-                 "week_stretches", "week_count_raw", "week_clip_events",
-                 "cold_chain_stretches", "cold_chain_count_raw", "cold_chain_clip_events"]
+PROFILE_RUNS = ["week", "cold_chain"] + [f"week_setting{setting}" for setting in SETTINGS]
+MODEL_FIGURES = (["slope_m20_v_per_s", "slope_25_v_per_s", "slope_70_v_per_s", "ramp_clip_events"]
+                 + [f"{name}_{figure}" for name in PROFILE_RUNS
+                    for figure in ("stretches", "count_raw", "clip_events")])
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
+def current_name(setting, key):
+    return f"I_DIV_{key.upper()}_A" if setting == 0 else f"I_DIV_SETTING{setting}_{key.upper()}_A"
+
+
+def rate_law(values, setting=0):
+    """(energy, rate at 25 C) of the Arrhenius fit to I_DIV over the sink charge at one setting."""
+    temps = list(post.TEMPERATURES.values())
+    rates = [values[current_name(setting, key)] / values[f"Q_SNK_{key.upper()}_C"] for key in post.TEMPERATURES]
+    return fit.arrhenius_fit(temps, rates)
+
+
+def setting_energy(values, setting):
+    """Energy of the Arrhenius fit to I_DIV alone at one setting."""
+    temps = list(post.TEMPERATURES.values())
+    return fit.arrhenius_fit(temps, [values[current_name(setting, key)] for key in post.TEMPERATURES])[0]
+
+
 def references(values, week_segments, cold_chain_segments):
     """Closed-form counts: the week with the corner's fitted rate law, the cold chain at 0.307 eV."""
-    temps = list(post.TEMPERATURES.values())
-    rates = [values[f"I_DIV_{key.upper()}_A"] / values[f"Q_SNK_{key.upper()}_C"] for key in post.TEMPERATURES]
-    energy, rate_25 = fit.arrhenius_fit(temps, rates)
+    energy, rate_25 = rate_law(values)
     week = fit.profile_count(week_segments, energy, rate_25, 1.0)
     calibrated = values["I_DIV_25_A"] / values["Q_SNK_25_C"]
     cold_chain = fit.profile_count(cold_chain_segments, TARGET_ENERGY_EV, calibrated, 1.0)
@@ -231,15 +268,23 @@ def main():
                           fit.compression_for(cold_chain_parts, cold_chain_expected, COMPRESSION, QUANTISATION_AIM_PCT))
         week = fit.profile_stretches(week_segments, compression, LONGEST_STRETCH)
         cold_chain = fit.profile_stretches(cold_chain_segments, compression, LONGEST_STRETCH)
+        setting_laws = {setting: rate_law(values, setting) for setting in SETTINGS}
+        setting_expected = {setting: fit.profile_count(week_segments, *law, 1.0)
+                            for setting, law in setting_laws.items()}
+        setting_compression = max(fit.compression_for(parts, expected, SETTING_COMPRESSION, QUANTISATION_AIM_PCT)
+                                  for expected in setting_expected.values())
+        setting_week = fit.profile_stretches(week_segments, setting_compression, LONGEST_STRETCH)
         times = ramp_times(values)
         transistor, ramp_cpu = transistor_slopes(folder, header, netlist, times)
         cpu.update(ramp_cpu)
 
-        printed = fit.read_figures(run_model(folder, values, week, cold_chain), MODEL_FIGURES, "the model")
-        for name in ("ramp", "week", "cold_chain"):
+        printed = fit.read_figures(run_model(folder, values, week, cold_chain, setting_week), MODEL_FIGURES,
+                                   "the model")
+        for name in ["ramp"] + PROFILE_RUNS:
             if printed[f"{name}_clip_events"]:
                 raise BenchError(f"the model's v_d reached a clip level in the {name} run")
-        for name, stretches in (("week", week), ("cold_chain", cold_chain)):
+        for name, stretches in [("week", week), ("cold_chain", cold_chain)] + [
+                (f"week_setting{setting}", setting_week) for setting in SETTINGS]:
             if printed[f"{name}_stretches"] != len(stretches):
                 raise BenchError(f"the model ran {printed[name + '_stretches']:g} stretches of the {name} "
                                  f"profile, not {len(stretches)}")
@@ -254,6 +299,19 @@ def main():
         if max(week_quantisation, cold_chain_quantisation) > QUANTISATION_LIMIT_PCT:
             raise BenchError(f"one packet a stretch is {max(week_quantisation, cold_chain_quantisation):.2f}% "
                              f"of a count, above {QUANTISATION_LIMIT_PCT:g}%")
+
+        setting_weeks = {"setting_week_compression": setting_compression}
+        for setting in SETTINGS:
+            name = f"week_setting{setting}"
+            raw = printed[f"{name}_count_raw"]
+            setting_weeks.update({
+                f"{name}_rate_energy_ev":   setting_laws[setting][0],
+                f"{name}_count":            raw / setting_compression,
+                f"{name}_expected":         setting_expected[setting],
+                f"{name}_error_signed_pct": fit.count_error_pct(raw, setting_compression, setting_expected[setting]),
+                f"{name}_quantisation_pct": fit.quantisation_pct(len(setting_week), raw),
+            })
+        energies = {f"energy_setting{setting}_ev": setting_energy(values, setting) for setting in (0,) + SETTINGS}
     except (BenchError, KeyError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -281,6 +339,8 @@ def main():
         "ota_gain_db":              20 * math.log10(blocks["ota_gain"]),
         "offset_mv":                blocks["offset_mv"],
         "offset_stray_decisions":   blocks["offset_stray_decisions"],
+        **energies,
+        **setting_weeks,
     }
     for key in keys:
         figures[f"idiv_{key}_pa"] = blocks[f"idiv_{key}_pa"]
@@ -290,6 +350,8 @@ def main():
         figures[f"slope_{key}_v_per_s"] = transistor[key]
         figures[f"model_slope_{key}_v_per_s"] = model_slopes[key]
         figures[f"slope_error_{key}_pct"] = 100 * (model_slopes[key] / transistor[key] - 1)
+        for setting in SETTINGS:
+            figures[f"idiv_setting{setting}_{key}_pa"] = blocks[f"idiv_setting{setting}_{key}_pa"]
     for name, seconds in cpu.items():
         figures[f"cpu_{name}_s"] = seconds
     for name, value in figures.items():

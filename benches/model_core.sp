@@ -1,6 +1,6 @@
-Hebarr model bench: divider output current of the core alone
+Hebarr model bench: divider output current of the core alone at every energy setting
 * ==============================================================================
-* model_core.sp    I_DIV at -20, 25 and 70 C
+* model_core.sp    I_DIV at -20, 25 and 70 C, each setting
 * ==============================================================================
 
 .include ../cells/hebarr_analog.sp
@@ -50,6 +50,36 @@ set temp = 70
 op
 let idiv_70_pa = 1e12*vsum#branch
 echo "idiv_70_pa = $&idiv_70_pa"
+
+alterparam ea_sel = 1
+reset
+set temp = -20
+op
+let idiv_setting1_m20_pa = 1e12*vsum#branch
+echo "idiv_setting1_m20_pa = $&idiv_setting1_m20_pa"
+set temp = 25
+op
+let idiv_setting1_25_pa = 1e12*vsum#branch
+echo "idiv_setting1_25_pa = $&idiv_setting1_25_pa"
+set temp = 70
+op
+let idiv_setting1_70_pa = 1e12*vsum#branch
+echo "idiv_setting1_70_pa = $&idiv_setting1_70_pa"
+
+alterparam ea_sel = 2
+reset
+set temp = -20
+op
+let idiv_setting2_m20_pa = 1e12*vsum#branch
+echo "idiv_setting2_m20_pa = $&idiv_setting2_m20_pa"
+set temp = 25
+op
+let idiv_setting2_25_pa = 1e12*vsum#branch
+echo "idiv_setting2_25_pa = $&idiv_setting2_25_pa"
+set temp = 70
+op
+let idiv_setting2_70_pa = 1e12*vsum#branch
+echo "idiv_setting2_70_pa = $&idiv_setting2_70_pa"
 .endc
 
 .end

@@ -5,9 +5,15 @@
 `timescale 1ns / 1ps
 
 module hebarr_model #(
-    parameter real I_DIV_M20_A = 0.0,  // I_DIV at -20, 25 and 70 C
-    parameter real I_DIV_25_A  = 0.0,
-    parameter real I_DIV_70_A  = 0.0,
+    parameter real I_DIV_M20_A          = 0.0,  // I_DIV at -20, 25 and 70 C, default setting
+    parameter real I_DIV_25_A           = 0.0,
+    parameter real I_DIV_70_A           = 0.0,
+    parameter real I_DIV_SETTING1_M20_A = 0.0,  // the same at ea_sel 1 and 2
+    parameter real I_DIV_SETTING1_25_A  = 0.0,
+    parameter real I_DIV_SETTING1_70_A  = 0.0,
+    parameter real I_DIV_SETTING2_M20_A = 0.0,
+    parameter real I_DIV_SETTING2_25_A  = 0.0,
+    parameter real I_DIV_SETTING2_70_A  = 0.0,
     parameter real Q_SNK_M20_C = 0.0,  // sump sink charge of one packet at -20, 25 and 70 C
     parameter real Q_SNK_25_C  = 0.0,
     parameter real Q_SNK_70_C  = 0.0,
@@ -18,10 +24,12 @@ module hebarr_model #(
     parameter real V_D_HIGH_V  = 0.0,
     parameter real CLOCK_HZ    = 32768.0
 ) (
-    input  logic clk,
-    input  logic packet,
-    input  logic clear,
-    output logic below
+    input  logic       clk,
+    input  logic       packet,
+    input  logic       clear,
+    // A bench that leaves the select lines open runs the default setting.
+    input  logic [2:0] sel_n = 3'b110,
+    output logic       below
 );
 
   // ----------------------------------------------------------------------------
@@ -52,6 +60,7 @@ module hebarr_model #(
 
   real temperature_c = UNSET_CELSIUS;
   real v_d           = 0.0;
+  int  setting       = 0;         // energy setting of sel_n, -1 where it selects none
 
   longint packet_periods = 0;     // clock periods with packet high
   longint decisions      = 0;     // rising edges evaluated
@@ -109,7 +118,13 @@ module hebarr_model #(
   endfunction
 
   function automatic real i_div(input real celsius);
-    i_div = arrhenius_interpolate(celsius, I_DIV_M20_A, I_DIV_25_A, I_DIV_70_A);
+    case (setting)
+      1:       i_div = arrhenius_interpolate(celsius, I_DIV_SETTING1_M20_A, I_DIV_SETTING1_25_A,
+                                             I_DIV_SETTING1_70_A);
+      2:       i_div = arrhenius_interpolate(celsius, I_DIV_SETTING2_M20_A, I_DIV_SETTING2_25_A,
+                                             I_DIV_SETTING2_70_A);
+      default: i_div = arrhenius_interpolate(celsius, I_DIV_M20_A, I_DIV_25_A, I_DIV_70_A);
+    endcase
   endfunction
 
   function automatic real q_snk(input real celsius);
@@ -149,6 +164,8 @@ module hebarr_model #(
       end else begin
         if (temperature_held < -ZERO_CELSIUS_K)
           $fatal(1, "hebarr_model: temperature_c not set at %0t", $realtime);
+        if (setting < 0)
+          $fatal(1, "hebarr_model: sel_n %b selects no single setting at %0t", sel_n, $realtime);
         rate = idle_rate + (packet_held ? packet_rate_v : 0.0);
         v_d  = v_d + rate * (now_s - last_update_s);
         if (v_d <= V_D_LOW_V || v_d >= V_D_HIGH_V)
@@ -164,11 +181,26 @@ module hebarr_model #(
     temperature_c = celsius;
   endtask
 
-  // The slopes are taken once a temperature, because the week runs step
-  // millions of clock edges at a handful of temperatures.
+  // One line low selects a setting. The setting's currents must be given
+  // before it is selected, since only the default's are checked at the start.
+  task automatic select_setting();
+    case (sel_n)
+      3'b110:  setting = 0;
+      3'b101:  setting = 1;
+      3'b011:  setting = 2;
+      default: setting = -1;
+    endcase
+    if (setting == 1 && !(I_DIV_SETTING1_M20_A > 0.0 && I_DIV_SETTING1_25_A > 0.0 && I_DIV_SETTING1_70_A > 0.0))
+      $fatal(1, "hebarr_model: I_DIV of setting 1 not given");
+    if (setting == 2 && !(I_DIV_SETTING2_M20_A > 0.0 && I_DIV_SETTING2_25_A > 0.0 && I_DIV_SETTING2_70_A > 0.0))
+      $fatal(1, "hebarr_model: I_DIV of setting 2 not given");
+  endtask
+
+  // The slopes are taken once a temperature and setting, because the week
+  // runs step millions of clock edges at a handful of temperatures.
   task automatic hold_temperature();
     temperature_held = temperature_c;
-    if (temperature_held >= -ZERO_CELSIUS_K) begin
+    if (temperature_held >= -ZERO_CELSIUS_K && setting >= 0) begin
       idle_rate     = ramp_slope(temperature_held);
       packet_rate_v = packet_slope(temperature_held);
     end
@@ -179,6 +211,7 @@ module hebarr_model #(
   initial begin
     #0.001;
     advance();
+    select_setting();
     hold_temperature();
     packet_held      = packet;
     clear_held       = clear;
@@ -189,6 +222,12 @@ module hebarr_model #(
 
   always @(temperature_c) begin
     advance();
+    hold_temperature();
+  end
+
+  always @(sel_n) begin
+    advance();
+    select_setting();
     hold_temperature();
   end
 

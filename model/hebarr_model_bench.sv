@@ -7,9 +7,15 @@
 module hebarr_model_bench #(
     // Every value comes from the bench's parameter file. An offset outside
     // the v_d window stops the model, so its default can never pass.
-    parameter real I_DIV_M20_A = 0.0,
-    parameter real I_DIV_25_A  = 0.0,
-    parameter real I_DIV_70_A  = 0.0,
+    parameter real I_DIV_M20_A          = 0.0,
+    parameter real I_DIV_25_A           = 0.0,
+    parameter real I_DIV_70_A           = 0.0,
+    parameter real I_DIV_SETTING1_M20_A = 0.0,
+    parameter real I_DIV_SETTING1_25_A  = 0.0,
+    parameter real I_DIV_SETTING1_70_A  = 0.0,
+    parameter real I_DIV_SETTING2_M20_A = 0.0,
+    parameter real I_DIV_SETTING2_25_A  = 0.0,
+    parameter real I_DIV_SETTING2_70_A  = 0.0,
     parameter real Q_SNK_M20_C = 0.0,
     parameter real Q_SNK_25_C  = 0.0,
     parameter real Q_SNK_70_C  = 0.0,
@@ -60,6 +66,7 @@ module hebarr_model_bench #(
       .clk    (ramp_clk),
       .packet (ramp_packet),
       .clear  (ramp_clear),
+      .sel_n  (3'b110),
       .below  (ramp_below)
   );
 
@@ -68,10 +75,12 @@ module hebarr_model_bench #(
   // ----------------------------------------------------------------------------
 
   logic        rst_n;
-  logic [15:0] limit = 16'hffff;
+  logic [15:0] limit  = 16'hffff;
+  logic [1:0]  ea_sel = 2'd0;
   logic        below;
   logic        packet;
   logic        clear;
+  logic [2:0]  sel_n;
   logic [39:0] count;
   logic        alarm;
   logic        overflow;
@@ -81,19 +90,25 @@ module hebarr_model_bench #(
       .rst_n    (rst_n),
       .below    (below),
       .limit    (limit),
-      .ea_sel   (2'd0),
+      .ea_sel   (ea_sel),
       .packet   (packet),
       .clear    (clear),
-      .sel_n    (),
+      .sel_n    (sel_n),
       .count    (count),
       .alarm    (alarm),
       .overflow (overflow)
   );
 
   hebarr_model #(
-      .I_DIV_M20_A (I_DIV_M20_A),
-      .I_DIV_25_A  (I_DIV_25_A),
-      .I_DIV_70_A  (I_DIV_70_A),
+      .I_DIV_M20_A          (I_DIV_M20_A),
+      .I_DIV_25_A           (I_DIV_25_A),
+      .I_DIV_70_A           (I_DIV_70_A),
+      .I_DIV_SETTING1_M20_A (I_DIV_SETTING1_M20_A),
+      .I_DIV_SETTING1_25_A  (I_DIV_SETTING1_25_A),
+      .I_DIV_SETTING1_70_A  (I_DIV_SETTING1_70_A),
+      .I_DIV_SETTING2_M20_A (I_DIV_SETTING2_M20_A),
+      .I_DIV_SETTING2_25_A  (I_DIV_SETTING2_25_A),
+      .I_DIV_SETTING2_70_A  (I_DIV_SETTING2_70_A),
       .Q_SNK_M20_C (Q_SNK_M20_C),
       .Q_SNK_25_C  (Q_SNK_25_C),
       .Q_SNK_70_C  (Q_SNK_70_C),
@@ -107,6 +122,7 @@ module hebarr_model_bench #(
       .clk    (clk),
       .packet (packet),
       .clear  (clear),
+      .sel_n  (sel_n),
       .below  (below)
   );
 
@@ -143,8 +159,9 @@ module hebarr_model_bench #(
 
   // Each line of the stretch file holds the compressed length in seconds and
   // the temperature in C. The loop runs through every stretch without a reset,
-  // so the integrator carries its charge from one stretch into the next.
-  task automatic profile(input string path, input string name);
+  // so the integrator carries its charge from one stretch into the next. The
+  // setting is written while rst_n is low.
+  task automatic profile(input string path, input string name, input logic [1:0] setting);
     integer  file, fields, stretches;
     string   line;
     real     seconds, celsius;
@@ -154,6 +171,7 @@ module hebarr_model_bench #(
       $fatal(1, "hebarr_model_bench: cannot open %s", path);
 
     rst_n = 1'b0;
+    ea_sel = setting;
     repeat (2) @(negedge clk);
     clips = loop_model.clip_events;
     stretches = 0;
@@ -181,11 +199,13 @@ module hebarr_model_bench #(
   // ----------------------------------------------------------------------------
 
   initial begin
-    string week_path, cold_chain_path;
+    string week_path, cold_chain_path, setting_week_path;
     if (!$value$plusargs("week=%s", week_path))
       $fatal(1, "hebarr_model_bench: no +week= given");
     if (!$value$plusargs("cold_chain=%s", cold_chain_path))
       $fatal(1, "hebarr_model_bench: no +cold_chain= given");
+    if (!$value$plusargs("setting_week=%s", setting_week_path))
+      $fatal(1, "hebarr_model_bench: no +setting_week= given");
 
     // rst_n falls from x at time zero, so clear is high before the first edge.
     // The loop needs a temperature before the first stretch sets its own.
@@ -196,8 +216,10 @@ module hebarr_model_bench #(
     ramp(25.0, "25");
     ramp(70.0, "70");
     $display("ramp_clip_events = %0d", ramp_model.clip_events);
-    profile(week_path, "week");
-    profile(cold_chain_path, "cold_chain");
+    profile(week_path, "week", 2'd0);
+    profile(cold_chain_path, "cold_chain", 2'd0);
+    profile(setting_week_path, "week_setting1", 2'd1);
+    profile(setting_week_path, "week_setting2", 2'd2);
     $finish;
   end
 

@@ -22,9 +22,15 @@ PROFILE = ROOT / "tests" / "cases" / "week_profile.txt"
 
 # Block figures off an Arrhenius line, so interpolation and a fit differ
 PARAMETERS = {
-    "I_DIV_M20_A": 20e-12,
-    "I_DIV_25_A":  190e-12,
-    "I_DIV_70_A":  900e-12,
+    "I_DIV_M20_A":          20e-12,
+    "I_DIV_25_A":           190e-12,
+    "I_DIV_70_A":           900e-12,
+    "I_DIV_SETTING1_M20_A": 110e-12,
+    "I_DIV_SETTING1_25_A":  330e-12,
+    "I_DIV_SETTING1_70_A":  760e-12,
+    "I_DIV_SETTING2_M20_A": 9e-12,
+    "I_DIV_SETTING2_25_A":  120e-12,
+    "I_DIV_SETTING2_70_A":  1300e-12,
     "Q_SNK_M20_C": 0.58e-12,
     "Q_SNK_25_C":  0.596e-12,
     "Q_SNK_70_C":  0.61e-12,
@@ -46,8 +52,9 @@ def interpolated(temp_c, cold, room, hot):
     return math.exp(math.log(room) + (x - inverse[1]) / (value - inverse[1]) * (math.log(far) - math.log(room)))
 
 
-def parameter_rate(temp_c, parameters=PARAMETERS):
-    return (interpolated(temp_c, parameters["I_DIV_M20_A"], parameters["I_DIV_25_A"], parameters["I_DIV_70_A"])
+def parameter_rate(temp_c, parameters=PARAMETERS, setting=0):
+    names = [bench.current_name(setting, key) for key in ("m20", "25", "70")]
+    return (interpolated(temp_c, *(parameters[name] for name in names))
             / interpolated(temp_c, parameters["Q_SNK_M20_C"], parameters["Q_SNK_25_C"], parameters["Q_SNK_70_C"]))
 
 
@@ -416,14 +423,11 @@ def test_cold_chain_profile_reads():
 # Model in Icarus
 # ------------------------------------------------------------------------------
 
-MODEL_FIGURES = ["slope_m20_v_per_s", "slope_25_v_per_s", "slope_70_v_per_s", "ramp_clip_events",
-                 "week_stretches", "week_count_raw", "week_clip_events",
-                 "cold_chain_stretches", "cold_chain_count_raw", "cold_chain_clip_events"]
-
-
-def run(folder, parameters=PARAMETERS, week=((2.0, 25.0),), cold_chain=((1.0, 47.5), (1.0, 90.0), (4.0, -10.0))):
-    return fit.read_figures(bench.run_model(folder, parameters, list(week), list(cold_chain)), MODEL_FIGURES,
-                            "the model")
+def run(folder, parameters=PARAMETERS, week=((2.0, 25.0),), cold_chain=((1.0, 47.5), (1.0, 90.0), (4.0, -10.0)),
+        setting_week=None):
+    output = bench.run_model(folder, parameters, list(week), list(cold_chain),
+                             None if setting_week is None else list(setting_week))
+    return fit.read_figures(output, bench.MODEL_FIGURES, "the model")
 
 
 def test_model_slopes_and_counts(tmp_path):
@@ -437,6 +441,22 @@ def test_model_slopes_and_counts(tmp_path):
     expected = parameter_rate(47.5) + parameter_rate(90.0) + 4.0 * parameter_rate(-10.0)
     assert abs(figures["cold_chain_count_raw"] - expected) <= 2
     assert figures["ramp_clip_events"] == figures["week_clip_events"] == figures["cold_chain_clip_events"] == 0
+
+
+def test_model_weeks_follow_each_setting(tmp_path):
+    figures = run(tmp_path, week=((1.0, 25.0), (1.0, 47.5)), cold_chain=((0.01, 25.0),),
+                  setting_week=((0.5, 25.0), (0.5, 47.5), (0.5, 47.5)))
+    expected = parameter_rate(25.0) + parameter_rate(47.5)
+    assert figures["week_stretches"] == 2
+    assert abs(figures["week_count_raw"] - expected) <= 2
+    for setting in (1, 2):
+        name = f"week_setting{setting}"
+        expected = 0.5 * (parameter_rate(25.0, setting=setting) + 2 * parameter_rate(47.5, setting=setting))
+        assert figures[f"{name}_stretches"] == 3
+        assert abs(figures[f"{name}_count_raw"] - expected) <= 2, name
+        assert figures[f"{name}_clip_events"] == 0
+    # the settings' counts differ by more than the tolerance, so a swap would show
+    assert figures["week_setting1_count_raw"] > 1.2 * figures["week_setting2_count_raw"] + 100
 
 
 def test_model_count_follows_the_sink_charge(tmp_path):
@@ -461,7 +481,7 @@ def test_model_reports_clipping(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["I_DIV_70_A", "Q_SNK_M20_C", "C_F_F", "OTA_GAIN", "OFFSET_V", "V_D_LOW_V",
-                                  "CLOCK_HZ"])
+                                  "CLOCK_HZ", "I_DIV_SETTING1_25_A", "I_DIV_SETTING2_M20_A"])
 def test_model_stops_on_a_missing_parameter(tmp_path, name):
     partial = {key: value for key, value in PARAMETERS.items() if key != name}
     with pytest.raises(bench.BenchError):
@@ -529,6 +549,64 @@ def test_model_loop_counts_the_ramp_charge(tmp_path):
             assert figures["high"] < -offset + factor * 2 * charge / 3e-12 + per_period
 
 
+SELECT_BENCH = """
+`timescale 1ns / 1ps
+module select_bench;
+  logic clk = 0, packet = 0, clear = 1, below;
+  logic [2:0] sel_n = 3'b110;
+  hebarr_model #(.I_DIV_M20_A(20e-12), .I_DIV_25_A(200e-12), .I_DIV_70_A(900e-12),
+                 .I_DIV_SETTING1_M20_A(100e-12), .I_DIV_SETTING1_25_A(300e-12), .I_DIV_SETTING1_70_A(700e-12),
+                 .I_DIV_SETTING2_M20_A(5e-12), .I_DIV_SETTING2_25_A(150e-12), .I_DIV_SETTING2_70_A(2e-9),
+                 .Q_SNK_M20_C(0.625e-12), .Q_SNK_25_C(0.625e-12), .Q_SNK_70_C(0.625e-12), .C_F_F(3e-12),
+                 .OTA_GAIN(1e12), .OFFSET_V(0.0), .V_D_LOW_V(-1.1), .V_D_HIGH_V(1.1))
+      model (.clk, .packet, .clear, .sel_n, .below);
+  always #(0.5e9 / 32768.0) clk = ~clk;
+  real start;
+  task automatic hold(input logic [2:0] lines, input int index);
+    sel_n = lines;
+    @(posedge clk);
+    #1 start = model.v_d;
+    repeat (32) @(posedge clk);
+    #1 $display("slope_%0d = %.9e", index, (start - model.v_d) * 32768.0 / 32);
+  endtask
+  initial begin
+    model.temperature_c = 25.0;
+    #1000 clear = 0;
+@STEPS@
+    $finish;
+  end
+endmodule
+"""
+
+
+def run_select(folder, lines):
+    """Holds each value of sel_n for 33 clock periods in turn and prints the slope of v_d over the last 32."""
+    import subprocess
+    source = folder / "select_bench.sv"
+    steps = "\n".join(f"    hold({value}, {index});" for index, value in enumerate(lines))
+    source.write_text(SELECT_BENCH.replace("@STEPS@", steps))
+    compiled = folder / "select.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(source), str(ROOT / "model" / "hebarr_model.sv")],
+                   check=True)
+    return subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
+
+
+def test_model_slope_follows_the_select_lines(tmp_path):
+    # default, 1, 2 and back to the default, on the 25 C currents of each setting
+    result = run_select(tmp_path, ["3'b110", "3'b101", "3'b011", "3'b110"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = fit.read_figures(result.stdout, [f"slope_{index}" for index in range(4)], "the select bench")
+    for index, current_25 in enumerate((200e-12, 300e-12, 150e-12, 200e-12)):
+        assert figures[f"slope_{index}"] == pytest.approx(2 * current_25 / 3e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("lines", ["3'b111", "3'b100", "3'b010", "3'bx10"])
+def test_model_stops_on_lines_that_select_no_single_setting(tmp_path, lines):
+    result = run_select(tmp_path, ["3'b110", lines])
+    assert "selects no single setting" in result.stdout + result.stderr
+    assert "slope_1" not in result.stdout
+
+
 CLEAR_BENCH = """
 `timescale 1ns / 1ps
 module clear_bench;
@@ -581,10 +659,18 @@ BLOCKS = {"idiv_m20_pa": 24.1, "idiv_25_pa": 188.3, "idiv_70_pa": 907.4, "q_snk_
           "ota_gain": 1481.5, "offset_mv": -0.13, "offset_stray_decisions": 0}
 
 
+SETTING_BLOCKS = {"idiv_setting1_m20_pa": 118.9, "idiv_setting1_25_pa": 347.2, "idiv_setting1_70_pa": 764.5,
+                  "idiv_setting2_m20_pa": 10.7, "idiv_setting2_25_pa": 282.1, "idiv_setting2_70_pa": 3140.0}
+BLOCKS.update(SETTING_BLOCKS)
+
+
 def test_parameters_known_answer():
     values = bench.parameters(BLOCKS, 1.2)
     assert values["I_DIV_M20_A"] == pytest.approx(24.1e-12)
     assert values["I_DIV_70_A"] == pytest.approx(907.4e-12)
+    assert values["I_DIV_SETTING1_M20_A"] == pytest.approx(118.9e-12)
+    assert values["I_DIV_SETTING2_25_A"] == pytest.approx(282.1e-12)
+    assert values["I_DIV_SETTING2_70_A"] == pytest.approx(3.14e-9)
     assert values["Q_SNK_25_C"] == pytest.approx(595.7e-15)
     assert values["C_F_F"] == pytest.approx(3.0043e-12)
     assert values["OTA_GAIN"] == pytest.approx(1481.5)
@@ -592,14 +678,31 @@ def test_parameters_known_answer():
     assert (values["V_D_LOW_V"], values["V_D_HIGH_V"]) == (-1.2, 1.2)
 
 
+def test_setting_energies_known_answer():
+    values = dict(PARAMETERS)
+    for setting, energy, current_25 in ((0, 0.307, 300e-12), (1, 0.155, 347e-12), (2, 0.472, 282e-12)):
+        for key, temp in (("m20", -20.0), ("25", 25.0), ("70", 70.0)):
+            values[bench.current_name(setting, key)] = current(temp, energy, current_25)
+    assert [bench.setting_energy(values, setting) for setting in (0, 1, 2)] == pytest.approx([0.307, 0.155, 0.472],
+                                                                                             rel=1e-9)
+    flat = dict(values, Q_SNK_M20_C=0.6e-12, Q_SNK_25_C=0.6e-12, Q_SNK_70_C=0.6e-12)
+    energy, rate_25 = bench.rate_law(flat, 2)
+    assert energy == pytest.approx(0.472, rel=1e-9)
+    assert rate_25 == pytest.approx(282e-12 / 0.6e-12, rel=1e-9)
+
+
 def test_block_figures_missing_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    logs = {"model_core": "idiv_m20_pa = 24.1\nidiv_25_pa = 188.3\n",
+    settings = "".join(f"{name} = {value}\n" for name, value in SETTING_BLOCKS.items() if name != "idiv_setting2_70_pa")
+    logs = {"model_core": "idiv_m20_pa = 24.1\nidiv_25_pa = 188.3\n" + settings,
             "model_packet": "".join(f"q_snk_{key}_fc = 590\ncf_{key}_pf = 3.0\n" for key in ("m20", "25", "70")),
             "model_ota": "ota_gain = 1481.5\n"}
-    with pytest.raises(MeasureError, match="idiv_70_pa"):
+    with pytest.raises(MeasureError, match="idiv_70_pa, idiv_setting2_70_pa"):
         bench.block_figures(tmp_path, logs)
-    logs["model_core"] += "idiv_70_pa = 907.4\n"
+    logs["model_core"] += "idiv_70_pa = 907.4\nidiv_setting2_70_pa = 3l40\n"
+    with pytest.raises(MeasureError, match="idiv_setting2_70_pa"):
+        bench.block_figures(tmp_path, logs)
+    logs["model_core"] = logs["model_core"].replace("3l40", "3140")
     with pytest.raises(MeasureError, match="offset.txt"):
         bench.block_figures(tmp_path, logs)
 
