@@ -23,10 +23,8 @@ Cbias   ibias      0      1p
 
 * The lines are the logic's active-low decode through 1 kOhm, as in the other
 * benches, but they start at the default setting and move to ea_sel at 10 us,
-* under clear. At ea_sel = 2, ff and -20 C or 25 C the operating point found
-* no solution, even through gmin and source stepping, from any nodeset short
-* of the core's and the integrator's whole solution. The default's operating
-* point converges at every corner, and the core settles from the switch within
+* under clear, as a write of ea_sel under reset would. The ramps after clear's
+* release then show the new setting's rate, which the core reaches within
 * 2 ms at slow_cold and -20 C.
 .param switch = 10u
 Vsel0   sel0_src   0      pwl(0 0 {switch} 0 {switch + 10n} {ea_sel == 0 ? 0 : vdd})
