@@ -7,7 +7,7 @@ import os
 import shutil
 import sys
 import tempfile
-from collections import namedtuple
+from collections import Counter, namedtuple
 from itertools import repeat
 
 PDK_PYTHON = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
@@ -55,6 +55,14 @@ DEVICE_GAP = 0.60   # active to active inside a well
 WELL_GAP   = 3.40   # well to well, set by nBuLay of the ties (NBL.c)
 ROW_GAP    = 3.60
 TIE_LEFT   = 1.20   # tie overhang on the left, carries the tie stub
+EXTRA_GAP  = 3.00   # before and between capacitors and the pnpMPA
+
+# A gate shorter than this has no room for its stub between the source and
+# drain stubs, so its pad runs on Metal1 past the drain, and the next device
+# moves right by JOG_ROOM.
+SHORT_GATE = 0.50
+JOG        = 0.30   # jog stub beyond the active
+JOG_ROOM   = 0.45
 
 ISLAND_GAP = {"pmos": WELL_GAP, "nmos": 1.0}
 
@@ -79,6 +87,13 @@ def bounds(cell, layer):
     return cell.dbbox_per_layer(layout.layer(*layer))
 
 
+# The PCells draw some shapes twice
+def distinct(cell, layer):
+    boxes = {(b.left, b.bottom, b.right, b.top)
+             for b in (shape.dbbox() for shape in cell.each_shape(layout.layer(*layer)) if not shape.is_text())}
+    return [db.DBox(*b) for b in sorted(boxes)]
+
+
 def gate_centroid(cell, x0, y0):
     gate = (db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
             & db.Region(cell.begin_shapes_rec(layout.layer(*GATPOLY))))
@@ -91,6 +106,316 @@ def gate_centroid(cell, x0, y0):
         y += part * centre.y * layout.dbu
     return area, x0 + x / area, y0 + y / area
 
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# Each unit is drawn under its own name, with w the total width of its ng
+# fingers, and each level of a series stack is a unit of its own. A dummy
+# has every terminal on its island's rail.
+Unit = namedtuple("Unit", "drain gate source w l ng", defaults=(1,))
+devices = {}
+pcells = {}
+
+
+def pcell(kind, name):
+    unit = devices[name]
+    key = (kind, unit.w, unit.l, unit.ng)
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", {"w": f"{unit.w}u", "l": f"{unit.l}u", "ng": str(unit.ng)})
+    return pcells[key]
+
+
+def finger(name):
+    return devices[name].w / devices[name].ng
+
+
+def advance(kind, name):
+    jog = JOG_ROOM if devices[name].l < SHORT_GATE else 0.0
+    return bounds(pcell(kind, name), ACTIV).width() + jog
+
+
+def add(name, drain, gate, source, w, l, ng=1):
+    devices[name] = Unit(drain, gate, source, w, l, ng)
+    return name
+
+
+def stack(name, chain, gate, w, l, ng=1):
+    return [add(f"{name}{level}", drain, gate, source, w, l, ng)
+            for level, (drain, source) in enumerate(zip(chain, chain[1:]), start=1)]
+
+
+def dummy(rail, w, l):
+    return add(f"dummy_{rail}_{w}x{l}", rail, rail, rail, w, l)
+
+
+# Each letter takes the next unit of its list, and a single name repeats. An
+# iterator passed in goes on where the last row left it.
+def pattern(letters, **names):
+    queues = {key: repeat(value) if isinstance(value, str) else iter(value) for key, value in names.items()}
+    return [next(queues[letter]) for letter in letters]
+
+
+# bias input and integrator bias
+bias_input = stack("in", ["ibias", "nin", "vss"], "ibias", 1, 10)
+bias_ibint = stack("ib", ["ibm", "nib", "vss"], "ibias", 1, 10)
+add("ibc", "ibint", "ibias", "ibm", 10, 1)
+
+# fed stack and its sink
+fed_sink = stack("fd", ["fm", "nfd1", "nfd2", "nfd3", "vss"], "ibias", 1, 10)
+add("fdc", "vbot", "ibias", "fm", 10, 1)
+add("d1", "vg2", "vg2", "vdd", 2, 8)
+add("d2", "vbot", "vbot", "vg2", 2, 8)
+
+# log drain cascode bias
+add("cf", "vdd", "vbot", "vcas", 1, 2)
+add("csc", "vcas", "ibias", "csm", 1.5, 1)
+vcas_sink = stack("cs", ["csm", "cs1", "vss"], "ibias", 0.15, 10)
+
+# junction bias lines
+pmos_sink = stack("pn", ["vbp", "pbm", "vss"], "ibias", 0.15, 10)
+add("pb", "vbp", "vbp", "vdd", 1, 10)
+nmos_feed = stack("nf", ["vbn", "nfm", "vdd"], "vbp", 1, 10)
+add("nd", "vbn", "vbn", "vss", 1, 10)
+
+# base sink
+base_sink = stack("bs", ["bm1", "bm2", "bm3", "bm4", "bm5", "bm6", "bm7", "bm8", "vss"], "ibias", 1, 10)
+add("bsc", "vb", "ibias", "bm1", 10, 1)
+
+# base buffer
+base_tail = stack("bt", ["t1", "t1c", "t1b", "t1a", "vdd"], "vbp", 1, 10)
+add("base_feedback", "m1", "vsb_sense", "t1", 1, 8)
+add("base_input", "o1", "vb", "t1", 1, 8)
+base_load_a = stack("bla", ["m1", "l1a1", "l1a2", "vss"], "m1", 0.3, 10)
+base_load_b = stack("blb", ["o1", "l1b1", "l1b2", "vss"], "m1", 0.3, 10)
+base_out = stack("bo", ["vsb", "l1o1", "l1o2", "vss"], "o1", 2.4, 10, 8)
+add("base_pull", "vsb", "vbp", "vdd", 1, 10)
+
+# spanning string, each element in its own well
+string_units = {}
+for level, (drain, source, w, l) in enumerate([("n1", "vdd", 5, 1), ("n2", "n1", 5, 1), ("n3", "n2", 10, 2),
+                                               ("n4", "n3", 10, 2), ("n5", "n4", 10, 2), ("n6", "n5", 10, 2),
+                                               ("vsb", "n6", 10, 2)], start=1):
+    string_units[f"s{level}"] = add(f"s{level}", drain, drain, source, w, l)
+
+# source buffer
+source_tail = stack("st", ["t2", "t2m", "vss"], "vbn", 1, 10)
+add("source_feedback", "d2a", "vsh_sense", "t2", 0.25, 10)
+add("tap0", "d20", "n2", "t2", 0.25, 10)
+add("tap1", "d21", "n1", "t2", 0.25, 10)
+add("tap2", "d22", "n3", "t2", 0.25, 10)
+add("select_fixed", "m2", "vss", "d2a", 0.15, 0.13)
+add("select0", "o2", "sel0_n", "d20", 0.15, 0.13)
+add("select1", "o2", "sel1_n", "d21", 0.15, 0.13)
+add("select2", "o2", "sel2_n", "d22", 0.15, 0.13)
+add("source_load_a", "m2", "m2", "vdd", 1, 2)
+add("source_load_b", "o2", "m2", "vdd", 1, 2)
+add("source_out", "vsh", "o2", "vdd", 16, 2, 2)
+add("source_pull", "vsh", "vbn", "vss", 1, 10)
+
+# Generators: each group is a run of 1/8 um series pairs, one unit for A,
+# three for B and twelve for C. The lists give the levels in the order in
+# which the generator rows take them.
+generator = {}
+for side, drain in ((1, "x1"), (2, "x2")):
+    l = 8
+    for part, count in (("a", 1), ("b", 3), ("c", 12)):
+        middle = f"g{side}{part}m"
+        end = drain if part == "a" else f"g{side}{part}d"
+        first = [add(f"g{side}{part}_1", middle, "vg2", "vdd", 1, l)] * count
+        second = [add(f"g{side}{part}_2", end, "vg2", middle, 1, l)] * count
+        generator[f"{part}{side}"] = first + second if part == "a" else second + first
+
+# group and park switches
+for name, drain, gate, source in (("w1b0", "x1", "sel0_n", "g1bd"), ("w1b2", "x1", "sel2_n", "g1bd"),
+                                  ("w1c2", "x1", "sel2_n", "g1cd"), ("w2b0", "x2", "sel0_n", "g2bd"),
+                                  ("w2b1", "x2", "sel1_n", "g2bd"), ("w2c1", "x2", "sel1_n", "g2cd"),
+                                  ("p1b1", "g1bd", "sel1_n", "vdd"), ("p1c0", "g1cd", "sel0_n", "vdd"),
+                                  ("p1c1", "g1cd", "sel1_n", "vdd"), ("p2b2", "g2bd", "sel2_n", "vdd"),
+                                  ("p2c0", "g2cd", "sel0_n", "vdd"), ("p2c2", "g2cd", "sel2_n", "vdd")):
+    add(name, drain, gate, source, 0.15, 2)
+switches = ["w1b0", "w1b2", "w1c2", "p1b1", "p1c0", "p1c1", "w2b0", "w2b1", "w2c1", "p2b2", "p2c0", "p2c2"]
+
+# logs and their cascodes
+add("l1", "l1d", "g1", "x1", 5, 1)
+add("l2", "l2d", "vg2", "x2", 5, 1)
+add("l1c", "vss", "vcas", "l1d", 4, 0.5)
+add("l2c", "vss", "vcas", "l2d", 4, 0.5)
+
+# anti-log, replica and the replica sink
+add("anti_log", "da", "g1", "vsh", 5.4, 16)
+add("replica", "dr", "g1", "vsh", 5.4, 16)
+add("ac", "idiv_src", "g1", "da", 4.8, 0.3)
+add("rc", "rin", "g1", "dr", 4.8, 0.3)
+sink_in = stack("ri", ["rin", "ri1", "ri2", "vss"], "rin", 0.15, 10)
+sink_out = stack("ro", ["idiv_rep", "ro1", "ro2", "vss"], "rin", 0.15, 10)
+
+# log OTA
+pair_p = stack("inp", ["mirror", "ota_p1", "ota_p2", "ota_p3", "ota_p4", "tail"], "x2", 0.5, 10)
+pair_n = stack("inn", ["g1", "ota_n1", "ota_n2", "ota_n3", "ota_n4", "tail"], "x1_sense", 0.5, 10)
+add("load", "mirror", "mirror", "vdd", 2, 2)
+add("out", "g1", "mirror", "vdd", 2, 2)
+add("tc", "tail", "ibias", "tailb", 1.5, 2)
+ota_tail = stack("t", ["tailb", "tailm", "vss"], "ibias", 0.15, 10)
+
+# ------------------------------------------------------------------------------
+# Matched groups
+# ------------------------------------------------------------------------------
+# Members by their units, then the dummies that may flank them. The string's
+# two element sizes form one group, since the taps divide V_EB by the
+# elements' drops in series.
+groups = {
+    "fed_stack":      ({"d1": ["d1"] * 4, "d2": ["d2"] * 4},
+                       [dummy("vdd", 2, 8)]),
+    "string":         ({name: [name] * 2 for name in string_units},
+                       [dummy("n6", 10, 2)]),
+    "generators":     ({f"g{side}{part}": generator[f"{part}{side}"] for part in "abc" for side in (1, 2)},
+                       [dummy("vdd", 1, 8)]),
+    "divider_output": ({"anti_log": ["anti_log"] * 12, "replica": ["replica"] * 12},
+                       [dummy("vsh", 5.4, 16)]),
+    "logs":           ({"l1": ["l1"] * 4, "l2": ["l2"] * 16},
+                       [dummy("x2", 5, 1)]),
+    "ota_pair":       ({"inp": pair_p, "inn": pair_n},
+                       [dummy("vss", 0.5, 10)]),
+    "ota_load":       ({"load": ["load"] * 2, "out": ["out"] * 2},
+                       [dummy("vdd", 2, 2)]),
+    "bias_mirror":    ({"input": bias_input, "ibint": bias_ibint, "fed_sink": fed_sink, "base_sink": base_sink},
+                       [dummy("vss", 1, 10)]),
+    "replica_sink":   ({"rin": sink_in, "rout": sink_out},
+                       [dummy("vss", 0.15, 10)]),
+    "base_pair":      ({"feedback": ["base_feedback"] * 2, "input": ["base_input"] * 2},
+                       [dummy("t1", 1, 8)]),
+    "base_load":      ({"mirror": base_load_a, "output": base_load_b},
+                       [dummy("vss", 0.3, 10)]),
+    "source_pair":    ({"feedback": ["source_feedback"] * 2, "tap0": ["tap0"] * 2, "tap1": ["tap1"] * 2,
+                        "tap2": ["tap2"] * 2},
+                       [dummy("vss", 0.25, 10)]),
+    "source_load":    ({"mirror": ["source_load_a"] * 2, "output": ["source_load_b"] * 2},
+                       [dummy("vdd", 1, 2)]),
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# Rows bottom up, each a list of islands (rail, devices) and then any
+# capacitors (top, bottom, size) and pnpMPA (collector, base, emitter). A
+# stack of an odd number of levels cannot share a centroid with its partner
+# in a plain ABBA row, so the load and sink pairs have a dummy at the
+# centre. Where a group spans two rows, the upper row is the lower one
+# reversed, and both are centred on one axis. The generators' four rows
+# nest two such pairs about one centre line, so the channels of the first
+# and third rows hold as many tracks.
+Row = namedtuple("Row", "kind islands extras", defaults=((),))
+
+outer = "CcBCcbCcCcbcCBcC"
+inner = "cCAcbCcCcCcBCacC"
+
+
+generator_queues = {key: iter(value) for key, value in generator.items()}
+
+
+def generator_row(letters):
+    queues = generator_queues
+    return ("vdd", [dummy("vdd", 1, 8)] + pattern(letters, C=queues["c1"], c=queues["c2"], B=queues["b1"],
+                                                    b=queues["b2"], A=queues["a1"], a=queues["a2"])
+            + [dummy("vdd", 1, 8)])
+
+
+mirror_lower = "SFISBSFS"
+output_row = pattern("dARRAARRAd", A="anti_log", R="replica", d=dummy("vsh", 5.4, 16))
+
+
+bias_queues = {"S": iter(base_sink), "F": iter(fed_sink), "I": iter(bias_input), "B": iter(bias_ibint)}
+
+
+def bias_row(letters):
+    return ("vss", [dummy("vss", 1, 10)] + pattern(letters, **bias_queues) + [dummy("vss", 1, 10)])
+
+
+string_half = [("n6", [dummy("n6", 10, 2), "s7"]), ("n5", ["s6"]), ("n4", ["s5"]), ("n3", ["s4"]),
+               ("n2", ["s3"]), ("n1", ["s2"])]
+
+rows = [
+    Row("nmos", [bias_row(mirror_lower), ("vss", vcas_sink + pmos_sink)]),
+    Row("nmos", [bias_row(mirror_lower[::-1]), ("vss", ["nd"] + source_tail + ["source_pull"] * 2)]),
+    Row("nmos", [("vss", [dummy("vss", 10, 1)] + ["ibc"] * 5 + ["fdc", "bsc", dummy("vss", 10, 1)]),
+                 ("vss", ["csc", "cf", "tc"] + ota_tail),
+                 ("vss", pattern("dABBdAABd", A=sink_in, B=sink_out, d=dummy("vss", 0.15, 10)))]),
+    Row("nmos", [("vss", pattern("dABBdAABd", A=base_load_a, B=base_load_b, d=dummy("vss", 0.3, 10))),
+                 ("vss", base_out[2:])]),
+    Row("nmos", [("vss", base_out[:2])]),
+    Row("nmos", [("vss", pattern("dFABCCBAFd", F="source_feedback", A="tap0", B="tap1", C="tap2",
+                                 d=dummy("vss", 0.25, 10)))]),
+    Row("nmos", [("vss", pattern("dABBAAdBBABAd", A=pair_p, B=pair_n, d=dummy("vss", 0.5, 10)))]),
+    Row("pmos", [("vdd", switches + ["select_fixed", "select0", "select1", "select2"]),
+                 ("vdd", base_tail + ["base_pull", "pb"] + nmos_feed)]),
+    Row("pmos", [generator_row(outer)]),
+    Row("pmos", [generator_row(inner)]),
+    Row("pmos", [generator_row(inner[::-1])]),
+    Row("pmos", [generator_row(outer[::-1])]),
+    Row("pmos", [("vsh", output_row)]),
+    Row("pmos", [("vsh", output_row)]),
+    Row("pmos", [("vsh", output_row)]),
+    Row("pmos", [("x2", [dummy("x2", 5, 1)] + ["l2"] * 8), ("x1", ["l1"] * 4), ("x2", ["l2"] * 8 + [dummy("x2", 5, 1)]),
+                 ("l1d", ["l1c"]), ("l2d", ["l2c"]), ("da", ["ac"]), ("dr", ["rc"]),
+                 ("vdd", pattern("dLOOLd", L="load", O="out", d=dummy("vdd", 2, 2))
+                  + pattern("dLOOLd", L="source_load_a", O="source_load_b", d=dummy("vdd", 1, 2))
+                  + ["source_out"])]),
+    Row("pmos", [("vdd", [dummy("vdd", 2, 8), "d1", "d1"]), ("vg2", ["d2"] * 4), ("vdd", ["d1", "d1", dummy("vdd", 2, 8)]),
+                 ("t1", pattern("dFIIFd", F="base_feedback", I="base_input", d=dummy("t1", 1, 8)))]),
+    Row("pmos", string_half + [("vdd", ["s1", "s1"])] + [(rail, names[::-1]) for rail, names in string_half[::-1]],
+        [("cap", "g1", "vdd", 15), ("cap", "o1", "vsb", 14), ("cap", "o2", "vsh", 14),
+         ("pnp", "vss", "vb", "vdd", {"w": "1u", "l": "2u"})]),
+]
+
+# rows that share the axis, and the island of each that is centred on it
+CENTRED = {0: 0, 1: 0, 8: 0, 9: 0, 10: 0, 11: 0}
+
+# Channel tracks of each row, from the row outward. The quiet nodes are kept
+# from the outputs, the integrator bias and the select lines by a vss track,
+# which is drawn across the whole channel.
+tracks = [
+    ["vss", "ibias", "nin", "nib", "fm", "nfd1", "nfd2", "ibm", "bm1", "bm2", "bm3", "bm4", "bm5", "csm", "cs1",
+     "pbm", "vbp"],
+    ["vss", "ibias", "nin", "nib", "nfd2", "nfd3", "bm5", "bm6", "bm7", "bm8", "vbn", "t2m", "t2", "vsh"],
+    ["vss", "ibias", "ibm", "fm", "bm1", "csm", "vcas", "vbot", "vdd", "tailb", "tailm", "tail", "vb", "vss",
+     "ri1", "ri2", "ro1", "ro2", "rin", "idiv_rep", "ibint"],
+    ["vss", "m1", "l1a1", "l1a2", "l1b1", "l1b2", "o1", "l1o2"],
+    ["vss", "l1o2", "l1o1", "o1", "vsb"],
+    ["vss", "t2", "vsh_sense", "n1", "n2", "n3", "d2a", "d20", "d21", "d22"],
+    ["vss", "tail", "ota_p1", "ota_p2", "ota_p3", "ota_p4", "ota_n1", "ota_n2", "ota_n3", "ota_n4", "mirror", "x2",
+     "x1_sense", "g1"],
+    ["vdd", "vbp", "t1a", "t1b", "t1c", "t1", "vsb", "nfm", "vbn", "m2", "d2a", "o2", "d20", "d21", "d22", "x1", "x2",
+     "g1bd", "g1cd", "g2bd", "g2cd", "vss", "sel0_n", "sel1_n", "sel2_n"],
+    ["vdd", "vg2", "g1bm", "g1bd", "g2bm", "g2bd", "g1cm", "g1cd", "g2cm", "g2cd"],
+    ["vdd", "vg2", "g1am", "g2am", "g1bm", "g1bd", "g2bm", "g2bd", "g1cm", "g1cd", "g2cm", "g2cd"],
+    ["vdd", "vg2", "g1am", "x1", "g2am", "x2", "g1bm", "g2bm", "g1cm", "g2cm"],
+    ["vdd", "vg2", "g1bm", "g2bm", "g1cm", "g2cm"],
+    ["vsh", "g1", "da", "dr"],
+    ["vsh", "g1", "da", "dr"],
+    ["vsh", "g1", "da", "dr"],
+    ["vdd", "vg2", "x2", "l2d", "x1", "l1d", "g1", "vcas", "da", "dr", "rin", "mirror", "m2", "o2", "vsh", "vss",
+     "idiv_src"],
+    ["vdd", "vg2", "vbot", "t1", "vsb_sense", "vb", "m1", "o1"],
+    ["vdd", "n1", "n2", "n3", "n4", "n5", "n6", "vsb", "vss", "vb", "g1", "o1", "o2", "vsh"],
+]
+
+PORTS  = ["vdd", "vss", "ibias", "sel0_n", "sel1_n", "sel2_n", "idiv_src", "idiv_rep", "ibint", "x1", "x1_sense",
+          "vsb", "vsb_sense", "vsh", "vsh_sense"]
+PROBES = ["vg2"]
+SHIELD = "vss"
+QUIET  = ["g1", "x1", "x1_sense", "vsb_sense", "vsh_sense", "n1", "n2", "n3", "n4", "n5", "n6", "vb"]
+NOISY  = ["idiv_src", "idiv_rep", "ibint", "sel0_n", "sel1_n", "sel2_n"]
+
+# Metal4 spines from left to right
+spines = ["idiv_src", "idiv_rep", "ibint", "sel0_n", "sel1_n", "sel2_n", "vss", "ibias", "nin", "nib", "nfd2", "bm5",
+          "bm1", "fm", "ibm", "csm", "vcas", "vbot", "vbp", "vbn", "vdd", "t1", "t2", "tail", "mirror", "m1", "o1",
+          "l1o2", "vsb", "m2", "o2", "d2a", "d20", "d21", "d22", "vsh", "rin", "da", "dr", "x2", "vg2", "g1am", "g2am",
+          "g1bm", "g1bd", "g2bm", "g2bd", "g1cm", "g1cd", "g2cm", "g2cd", "x1", "x1_sense", "g1", "vb", "vsb_sense",
+          "vsh_sense", "n1", "n2", "n3"]
+
+SPINE_X0 = 0.0
+PAD_Y    = -3.0
 
 # ------------------------------------------------------------------------------
 # Terminals and tracks
@@ -113,37 +438,51 @@ def via1_on_metal1(x, y):
     square(VIA1, x, y, VIA)
 
 
-def gate_pad(gate_box, x0, y0):
+# A gate under 0.3 um gets a neck of its own length up to the pad, so that
+# the wider pad keeps clear of the contact heads of a narrow device.
+def gate_pad(row, net, gate_box, x0, y0, jog_x=None):
     xg = x0 + gate_box.center().x
     top_poly = y0 + gate_box.top
     yg = top_poly + 0.35
-    box(GATPOLY, xg - 0.15, top_poly - 0.05, xg + 0.15, yg + 0.15)
+    if gate_box.width() < 0.3:
+        box(GATPOLY, xg - gate_box.width() / 2, top_poly - 0.05, xg + gate_box.width() / 2, yg)
+        box(GATPOLY, xg - 0.15, yg - 0.15, xg + 0.15, yg + 0.15)
+    else:
+        box(GATPOLY, xg - 0.15, top_poly - 0.05, xg + 0.15, yg + 0.15)
     square(CONT, xg, yg, 0.16)
     box(METAL1, xg - 0.145, yg - 0.195, xg + 0.145, yg + 0.195)
-    square(VIA1, xg, yg, VIA)
-    return xg, yg
+    x_via = xg
+    if jog_x is not None:
+        box(METAL1, xg, yg - 0.17, jog_x + 0.145, yg + 0.17)
+        x_via = jog_x
+    square(VIA1, x_via, yg, VIA)
+    stub(row, net, x_via, yg - 0.145)
 
 
 # Gates of every width share the island's centre line, so that units of
-# different widths in one group keep a common centroid in y too.
+# different widths in one group keep a common centroid in y too. Strips
+# alternate source and drain from the left.
 def mos(row, kind, name, x0, y_centre):
-    drain, gate, source, w, l = devices[name]
-    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
+    unit = devices[name]
+    cell = pcell(kind, name)
     y0 = y_centre - gate_centroid(cell, 0, 0)[2]
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
-    strips = sorted((s.dbbox() for s in cell.each_shape(layout.layer(*METAL1))), key=lambda b: b.left)
-    strips = [strips[0], strips[-1]]
-    for strip, net in zip(strips, (source, drain)):
+    strips = distinct(cell, METAL1)
+    gates = distinct(cell, GATPOLY)
+    if len(strips) != unit.ng + 1 or len(gates) != unit.ng:
+        failures.append(f"mos: {name} shows {len(strips)} strips and {len(gates)} gates for {unit.ng} fingers")
+        return x0
+    for k, strip in enumerate(strips):
         x = x0 + strip.center().x
         y = y0 + (strip.top - 0.145 if strip.height() > 0.4 else strip.center().y)
         via1_on_metal1(x, y)
-        stub(row, net, x, y - 0.145)
-    xg, yg = gate_pad(bounds(cell, GATPOLY), x0, y0)
-    stub(row, gate, xg, yg - 0.145)
+        stub(row, unit.drain if k % 2 else unit.source, x, y - 0.145)
     active = bounds(cell, ACTIV)
-    placed.append(Placed(row, name, x0 + active.left, x0 + active.right,
-                         *gate_centroid(cell, x0, y0)))
-    return active.right + x0
+    jog_x = x0 + active.right + JOG if unit.l < SHORT_GATE else None
+    for gate in gates:
+        gate_pad(row, unit.gate, gate, x0, y0, jog_x)
+    placed.append(Placed(row, name, x0 + active.left, x0 + active.right, *gate_centroid(cell, x0, y0)))
+    return x0 + advance(kind, name)
 
 
 def tie(row, kind, net, x0, x1, y0):
@@ -164,8 +503,9 @@ def cap(row, top_net, bottom_net, x0, y0, size):
     box(METAL4, x0 + size + 1.3, y0 + size - 1.25, x0 + size + 1.5, y0 + size - 0.75)
     stub(row, bottom_net, x0 + size + 1.4, y0 + size - 1.25, METAL4)
 
-    # top plate tab through its own Metal5 island
-    box(TOPMETAL1, x0 + size, y0 + 1.0, x0 + size + 4.6, y0 + 2.64)
+    # Top plate tab through its own Metal5 island. The PCell's TopMetal1 ends
+    # inside the MIM on some sizes, so the tab starts on it.
+    box(TOPMETAL1, x0 + min(size, bounds(cell, TOPMETAL1).right - 0.3), y0 + 1.0, x0 + size + 4.6, y0 + 2.64)
     box(METAL5, x0 + size + 2.4, y0 + 1.1, x0 + size + 4.0, y0 + 2.54)
     square(TOPVIA1, x0 + size + 3.2, y0 + 1.82, 0.42)
     square(VIA4, x0 + size + 3.2, y0 + 1.82, VIA)
@@ -204,18 +544,18 @@ def pnp(row, collector, base, emitter, x0, y0, **size):
         found.add(terminal)
     for terminal in sorted(set(PNP_PINS.values()) - found):
         failures.append(f"pnp: the PCell shows no pin for its {terminal}")
-    return x0 + frame.width()
+    return x0 + frame.width(), frame.height()
 
 
 # ------------------------------------------------------------------------------
 # Wells and rows
 # ------------------------------------------------------------------------------
 # An island is one well (or one substrate strip for NMOS) with its own tie
-# along the bottom, holding devices by name.
-def island(row, kind, rail, names, x0, y0):
+# along the bottom, holding devices by name. Every island of a row shares the
+# row's centre line.
+def island(row, kind, rail, names, x0, y0, height):
     x = x0 + TIE_LEFT
     tie_top = y0 + 1.0
-    height = max(devices[name][3] for name in names)
     for name in names:
         x = mos(row, kind, name, x, tie_top + 1.0 + height / 2) + DEVICE_GAP
     x1 = x - DEVICE_GAP
@@ -226,169 +566,16 @@ def island(row, kind, rail, names, x0, y0):
     return x1 + ISLAND_GAP[kind]
 
 
-# first device to last device of a row
-def span(kind, islands):
-    widths = []
-    for _, names in islands:
-        for name in names:
-            _, _, _, w, l = devices[name]
-            widths.append(bounds(layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u"}), ACTIV).width())
-    gaps = (len(widths) - len(islands)) * DEVICE_GAP + (len(islands) - 1) * (ISLAND_GAP[kind] + TIE_LEFT)
-    return sum(widths) + gaps
+# first device to last device of an island
+def extent(kind, names):
+    return sum(advance(kind, name) for name in names) + (len(names) - 1) * DEVICE_GAP
 
 
-# ------------------------------------------------------------------------------
-# Devices
-# ------------------------------------------------------------------------------
-# Each unit is (drain, gate, source, w, l) under its own name, and each level
-# of a series stack is a unit of its own. A dummy has every terminal on its
-# island's rail.
-devices = {
-    "d1":       ("vg2", "vg2", "vdd", 2, 8),
-    "d2":       ("vbot", "vbot", "vg2", 2, 8),
-    "s1":       ("vg1", "vg1", "vdd", 0.5, 8),
-    "s2":       ("vs2", "vs2", "vg1", 0.5, 8),
-    "s3":       ("vbot", "vbot", "vs2", 0.5, 8),
-    "g1":       ("x1", "vg1", "vdd", 1.1, 8),
-    "g2":       ("x2", "vg2", "vdd", 1, 8),
-    "anti_log": ("da", "g1", "vdd", 2, 16),
-    "replica":  ("dr", "g1", "vdd", 2, 16),
-    "l1":       ("l1d", "g1", "x1", 5, 1),
-    "l2":       ("l2d", "vg1", "x2", 5, 1),
-    "l1c":      ("vss", "vcas", "l1d", 4, 0.5),
-    "l2c":      ("vss", "vcas", "l2d", 4, 0.5),
-    "ac":       ("idiv_src", "g1", "da", 8, 0.5),
-    "rc":       ("rin", "g1", "dr", 8, 0.5),
-    "load":     ("mirror", "mirror", "vdd", 2, 2),
-    "out":      ("g1", "mirror", "vdd", 2, 2),
-    "ibc":      ("ibint", "ibias", "ibm", 10, 1),
-    "fdc":      ("vbot", "ibias", "fm", 10, 1),
-    "csc":      ("vcas", "ibias", "csm", 1.5, 1),
-    "cf":       ("vdd", "vbot", "vcas", 1, 2),
-    "tc":       ("tail", "ibias", "tailb", 1.5, 2),
-    "t1":       ("tailb", "ibias", "tailm", 0.15, 10),
-    "t2":       ("tailm", "ibias", "vss", 0.15, 10),
-}
+# row start to the centre of one island's devices
+def centre_offset(kind, islands, index):
+    before = sum(TIE_LEFT + extent(kind, names) + ISLAND_GAP[kind] for _, names in islands[:index])
+    return before + TIE_LEFT + extent(kind, islands[index][1]) / 2
 
-
-def stack(name, chain, gate, w, l):
-    names = []
-    for level, (drain, source) in enumerate(zip(chain, chain[1:]), start=1):
-        devices[f"{name}{level}"] = (drain, gate, source, w, l)
-        names.append(f"{name}{level}")
-    return names
-
-
-def dummy(rail, w, l):
-    name = f"dummy_{rail}_{w}x{l}"
-    devices[name] = (rail, rail, rail, w, l)
-    return name
-
-
-# Each letter takes the next unit of its list, and a single name repeats.
-def pattern(letters, **names):
-    queues = {key: iter(value) if isinstance(value, list) else repeat(value) for key, value in names.items()}
-    return [next(queues[letter]) for letter in letters]
-
-
-bias_input = stack("in", ["ibias", "nin", "vss"], "ibias", 1, 10)
-bias_ibint = stack("ib", ["ibm", "nib", "vss"], "ibias", 1, 10)
-fed_sink   = stack("fd", ["fm", "nfd1", "nfd2", "nfd3", "vss"], "ibias", 1, 10)
-vcas_sink  = stack("cs", ["csm", "cs1", "vss"], "ibias", 0.15, 10)
-sink_in    = stack("ri", ["rin", "ri1", "ri2", "vss"], "rin", 0.15, 10)
-sink_out   = stack("ro", ["idiv_rep", "ro1", "ro2", "vss"], "rin", 0.15, 10)
-pair_p     = stack("inp", ["mirror", "p1", "p2", "p3", "p4", "tail"], "x2", 0.5, 10)
-pair_n     = stack("inn", ["g1", "n1", "n2", "n3", "n4", "tail"], "x1_sense", 0.5, 10)
-
-# ------------------------------------------------------------------------------
-# Matched groups
-# ------------------------------------------------------------------------------
-# Members by their units, then the dummies that may flank them
-groups = {
-    "fed_stack":    ({"d1": ["d1"], "d2": ["d2"]},
-                     [dummy("vdd", 2, 8)]),
-    "string":       ({"s1": ["s1"], "s2": ["s2"], "s3": ["s3"]},
-                     [dummy("vs2", 0.5, 8), dummy("vg1", 0.5, 8), dummy("vdd", 0.5, 8)]),
-    "generators":   ({"g1": ["g1"], "g2": ["g2"], "anti_log": ["anti_log"], "replica": ["replica"]},
-                     [dummy("vdd", 1, 8)]),
-    "logs":         ({"l1": ["l1"], "l2": ["l2"]},
-                     [dummy("x1", 5, 1)]),
-    "ota_pair":     ({"inp": pair_p, "inn": pair_n},
-                     [dummy("vss", 0.5, 10)]),
-    "ota_load":     ({"load": ["load"], "out": ["out"]},
-                     [dummy("vdd", 2, 2)]),
-    "bias_mirror":  ({"input": bias_input, "ibint": bias_ibint, "fed_sink": fed_sink},
-                     [dummy("vss", 1, 10)]),
-    "replica_sink": ({"rin": sink_in, "rout": sink_out},
-                     [dummy("vss", 0.15, 10)]),
-}
-
-# ------------------------------------------------------------------------------
-# Placement
-# ------------------------------------------------------------------------------
-# Rows bottom up, each a list of islands (rail, devices). A stack of an odd
-# number of levels cannot share a centroid with its partner in a plain ABBA
-# row, so the input pair and the replica sink have a dummy at the centre.
-# The string's two rows are mirrored about s1, which sits at the centre of
-# the fed stack's row.
-rows = [
-    ("nmos", [("vss", pattern("dFIBFFBIFd", F=fed_sink, I=bias_input, B=bias_ibint, d=dummy("vss", 1, 10))
-               + vcas_sink)]),
-    ("nmos", [("vss", [dummy("vss", 10, 1)] + ["ibc"] * 5 + ["fdc", "csc", "cf", dummy("vss", 10, 1)]),
-              ("vss", pattern("dABBdAABd", A=sink_in, B=sink_out, d=dummy("vss", 0.15, 10)))]),
-    ("nmos", [("vss", pattern("dABBAAdBBABAd", A=pair_p, B=pair_n, d=dummy("vss", 0.5, 10))),
-              ("vss", ["tc", "t1", "t2"])]),
-    ("pmos", [("vdd", [dummy("vdd", 1, 8), "g2", "anti_log", "replica", "g1", "replica", "anti_log", "g2",
-                       dummy("vdd", 1, 8)]
-               + pattern("dLOOLd", L="load", O="out", d=dummy("vdd", 2, 2))),
-              ("l1d", ["l1c"]),
-              ("l2d", ["l2c"]),
-              ("da", ["ac"]),
-              ("dr", ["rc"])]),
-    ("pmos", [("x1", [dummy("x1", 5, 1)] + ["l1"] * 4), ("x2", ["l2"] * 4), ("x1", ["l1"] * 4),
-              ("x2", ["l2"] * 4), ("x2", ["l2"] * 4), ("x1", ["l1"] * 4), ("x2", ["l2"] * 4),
-              ("x1", ["l1"] * 4 + [dummy("x1", 5, 1)])]),
-    ("pmos", [("vs2", [dummy("vs2", 0.5, 8)] + ["s3"] * 8), ("vg1", ["s2"] * 8 + [dummy("vg1", 0.5, 8)])]),
-    ("pmos", [("vdd", [dummy("vdd", 2, 8), "d1", "d1"]), ("vg2", ["d2"] * 2),
-              ("vdd", [dummy("vdd", 2, 8), dummy("vdd", 0.5, 8), "s1", dummy("vdd", 0.5, 8), dummy("vdd", 2, 8)]),
-              ("vg2", ["d2"] * 2), ("vdd", ["d1", "d1", dummy("vdd", 2, 8)])]),
-    ("pmos", [("vg1", [dummy("vg1", 0.5, 8)] + ["s2"] * 8), ("vs2", ["s3"] * 8 + [dummy("vs2", 0.5, 8)])]),
-]
-CENTRED_ROWS = [5, 6, 7]
-
-# Channel tracks of each row, from the row outward. The loop nodes are kept
-# from the output and bias lines by a vss track, which is drawn across the
-# whole channel. The lower string row's channel takes a vss track too, so
-# that it holds as many tracks as the fed row's and both string rows lie at
-# the same distance from s1.
-tracks = [
-    ["vss", "ibias", "nin", "nib", "nfd1", "nfd2", "nfd3", "cs1", "fm", "ibm", "csm"],
-    ["vss", "ibias", "ibm", "fm", "csm", "vcas", "vbot", "ri1", "ri2", "ro1", "ro2", "rin", "idiv_rep",
-     "vdd", "ibint"],
-    ["vss", "tailm", "tailb", "tail", "p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4", "mirror", "x2",
-     "x1_sense", "ibias", "g1"],
-    ["vg2", "x2", "da", "dr", "mirror", "l1d", "l2d", "rin", "vg1", "x1", "vcas", "vdd", "g1", "vss",
-     "idiv_src"],
-    ["x2", "l2d", "vg1", "x1", "vdd", "g1", "l1d"],
-    ["vss", "vg1", "vs2", "vbot"],
-    ["vdd", "vg2", "vg1", "vbot"],
-    ["vg1", "vs2", "vbot"],
-]
-
-PORTS  = ["vdd", "vss", "ibias", "idiv_src", "idiv_rep", "ibint", "x1", "x1_sense"]
-PROBES = ["vg1", "vg2"]
-SHIELD = "vss"
-QUIET  = ["g1", "x1", "x1_sense"]
-NOISY  = ["idiv_src", "idiv_rep", "ibint"]
-
-# Metal4 spines from left to right
-spines = ["idiv_src", "idiv_rep", "ibint", "ibias", "fm", "ibm", "csm", "vbot", "vss", "x1", "x1_sense",
-          "vdd", "g1", "vcas", "x2", "mirror", "l1d", "l2d", "rin", "vs2", "vg1", "vg2"]
-
-CAP_ROW  = 4        # the logs, which share g1 with the capacitor
-SPINE_X0 = 0.0
-CORE_X0  = 20.0
-PAD_Y    = -3.0
 
 # ------------------------------------------------------------------------------
 # Rows and channels
@@ -408,17 +595,26 @@ if len(tracks) != len(rows):
     failures.append(f"tracks: {len(tracks)} channel orders for {len(rows)} rows")
 stop_on_failures()
 
-axis = CORE_X0 + TIE_LEFT + max(span(rows[index][0], rows[index][1]) for index in CENTRED_ROWS) / 2
+CORE_X0 = SPINE_X0 + 1.0 + PITCH * len(spines) + 2.0
+offsets = {index: centre_offset(rows[index].kind, rows[index].islands, k) for index, k in CENTRED.items()}
+axis = CORE_X0 + max(offsets.values())
 y = 0.0
 channels = []       # (row, [(net, y_track)], x_end)
-for index, (kind, islands) in enumerate(rows):
-    x = CORE_X0 if index not in CENTRED_ROWS else axis - span(kind, islands) / 2 - TIE_LEFT
-    for rail, names in islands:
-        x = island(index, kind, rail, names, x, y)
-    height = 2.0 + max(devices[name][3] for _, names in islands for name in names) + 0.9
-    if index == CAP_ROW:
-        cap(index, "g1", "vdd", x + 1.0, y + 0.6, 15)
-        height = max(height, 16.2)
+for index, row in enumerate(rows):
+    x = axis - offsets[index] if index in CENTRED else CORE_X0
+    widest = max(finger(name) for _, names in row.islands for name in names)
+    for rail, names in row.islands:
+        x = island(index, row.kind, rail, names, x, y, widest)
+    height = 2.0 + widest + 0.9
+    x += EXTRA_GAP - ISLAND_GAP[row.kind]
+    for extra in row.extras:
+        if extra[0] == "cap":
+            x = cap(index, extra[1], extra[2], x, y + 0.6, extra[3]) + EXTRA_GAP
+            height = max(height, extra[3] + 1.2)
+        else:
+            x, frame_height = pnp(index, *extra[1:4], x, y + 0.6, **extra[4])
+            x += EXTRA_GAP
+            height = max(height, frame_height + 1.2)
 
     nets = {s[1] for s in stubs if s[0] == index}
     order = tracks[index]
@@ -517,7 +713,13 @@ for net in PORTS + PROBES:
 # Neither LVS nor the mismatch run sees where a unit sits, so every matched
 # group is held to a common centroid here, and every unit needs a unit of its
 # group or one of its dummies next to it on both sides. A neighbour may sit
-# in the next well of the same row, as the log units do.
+# in the next well of the same row, as the log units do. Every unit of a
+# member must be placed exactly as often as the member lists it.
+placed_count = Counter(device.name for device in placed)
+for name in devices:
+    if not name.startswith("dummy_") and not placed_count[name]:
+        failures.append(f"placement: {name} is never placed")
+
 row_order = {}
 for device in placed:
     row_order.setdefault(device.row, []).append(device)
@@ -527,6 +729,11 @@ for devices_in_row in row_order.values():
 worst = 0.0
 for group, (members, dummies) in groups.items():
     member_of = {name: member for member, names in members.items() for name in names}
+    for member, names in members.items():
+        for name, count in Counter(names).items():
+            if placed_count[name] != count:
+                failures.append(f"matching: {group}: {member} lists {name} {count} times, "
+                                f"and it is placed {placed_count[name]} times")
     units = [device for device in placed if device.name in member_of]
     if not units:
         failures.append(f"matching: {group}: no unit is placed")
