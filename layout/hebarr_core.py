@@ -53,7 +53,7 @@ WIRE       = 0.20
 PITCH      = 0.50   # track and spine pitch
 DEVICE_GAP = 0.60   # active to active inside a well
 WELL_GAP   = 3.40   # well to well, set by nBuLay of the ties (NBL.c)
-ROW_GAP    = 3.60
+ROW_GAP    = 1.00
 TIE_LEFT   = 1.20   # tie overhang on the left, carries the tie stub
 EXTRA_GAP  = 3.00   # before and between capacitors and the pnpMPA
 
@@ -339,13 +339,14 @@ rows = [
     Row("nmos", [bias_row(mirror_lower), ("vss", vcas_sink + pmos_sink)]),
     Row("nmos", [bias_row(mirror_lower[::-1]), ("vss", ["nd"] + source_tail + ["source_pull"] * 2)]),
     Row("nmos", [("vss", [dummy("vss", 10, 1)] + ["ibc"] * 5 + ["fdc", "bsc", dummy("vss", 10, 1)]),
-                 ("vss", ["csc", "cf", "tc"] + ota_tail),
+                 ("vss", ["csc", "cf"]),
                  ("vss", pattern("dABBdAABd", A=sink_in, B=sink_out, d=dummy("vss", 0.15, 10)))]),
     Row("nmos", [("vss", pattern("dABBdAABd", A=base_load_a, B=base_load_b, d=dummy("vss", 0.3, 10))),
                  ("vss", base_out[2:])]),
     Row("nmos", [("vss", base_out[:2])]),
     Row("nmos", [("vss", pattern("dFABCCBAFd", F="source_feedback", A="tap0", B="tap1", C="tap2",
-                                 d=dummy("vss", 0.25, 10)))]),
+                                 d=dummy("vss", 0.25, 10))),
+                 ("vss", ["tc"] + ota_tail)]),
     Row("nmos", [("vss", pattern("dABBAAdBBABAd", A=pair_p, B=pair_n, d=dummy("vss", 0.5, 10)))]),
     Row("pmos", [("vdd", switches + ["select_fixed", "select0", "select1", "select2"]),
                  ("vdd", base_tail + ["base_pull", "pb"] + nmos_feed)]),
@@ -368,8 +369,9 @@ rows = [
          ("pnp", "vss", "vb", "vdd", {"w": "1u", "l": "2u"})]),
 ]
 
-# rows that share the axis, and the island of each that is centred on it
-CENTRED = {0: 0, 1: 0, 8: 0, 9: 0, 10: 0, 11: 0}
+# rows that share an axis, with the island of each that is centred on it
+CENTRED = {0: ("bias", 0), 1: ("bias", 0), 8: ("generators", 0), 9: ("generators", 0), 10: ("generators", 0),
+           11: ("generators", 0)}
 
 # Channel tracks of each row, from the row outward. The quiet nodes are kept
 # from the outputs, the integrator bias and the select lines by a vss track,
@@ -378,11 +380,11 @@ tracks = [
     ["vss", "ibias", "nin", "nib", "fm", "nfd1", "nfd2", "ibm", "bm1", "bm2", "bm3", "bm4", "bm5", "csm", "cs1",
      "pbm", "vbp"],
     ["vss", "ibias", "nin", "nib", "nfd2", "nfd3", "bm5", "bm6", "bm7", "bm8", "vbn", "t2m", "t2", "vsh"],
-    ["vss", "ibias", "ibm", "fm", "bm1", "csm", "vcas", "vbot", "vdd", "tailb", "tailm", "tail", "vb", "vss",
-     "ri1", "ri2", "ro1", "ro2", "rin", "idiv_rep", "ibint"],
+    ["vss", "ibias", "ibm", "fm", "bm1", "csm", "vcas", "vbot", "vdd", "vb", "vss", "ri1", "ri2", "ro1", "ro2",
+     "rin", "idiv_rep", "ibint"],
     ["vss", "m1", "l1a1", "l1a2", "l1b1", "l1b2", "o1", "l1o2"],
     ["vss", "l1o2", "l1o1", "o1", "vsb"],
-    ["vss", "t2", "vsh_sense", "n1", "n2", "n3", "d2a", "d20", "d21", "d22"],
+    ["vss", "t2", "vsh_sense", "n1", "n2", "n3", "d2a", "d20", "d21", "d22", "ibias", "tailm", "tailb", "tail"],
     ["vss", "tail", "ota_p1", "ota_p2", "ota_p3", "ota_p4", "ota_n1", "ota_n2", "ota_n3", "ota_n4", "mirror", "x2",
      "x1_sense", "g1"],
     ["vdd", "vbp", "t1a", "t1b", "t1c", "t1", "vsb", "nfm", "vbn", "m2", "d2a", "o2", "d20", "d21", "d22", "x1", "x2",
@@ -596,12 +598,14 @@ if len(tracks) != len(rows):
 stop_on_failures()
 
 CORE_X0 = SPINE_X0 + 1.0 + PITCH * len(spines) + 2.0
-offsets = {index: centre_offset(rows[index].kind, rows[index].islands, k) for index, k in CENTRED.items()}
-axis = CORE_X0 + max(offsets.values())
+offsets = {index: centre_offset(rows[index].kind, rows[index].islands, k) for index, (_, k) in CENTRED.items()}
+axes = {}
+for index, (axis, _) in CENTRED.items():
+    axes[axis] = max(axes.get(axis, 0.0), CORE_X0 + offsets[index])
 y = 0.0
 channels = []       # (row, [(net, y_track)], x_end)
 for index, row in enumerate(rows):
-    x = axis - offsets[index] if index in CENTRED else CORE_X0
+    x = axes[CENTRED[index][0]] - offsets[index] if index in CENTRED else CORE_X0
     widest = max(finger(name) for _, names in row.islands for name in names)
     for rail, names in row.islands:
         x = island(index, row.kind, rail, names, x, y, widest)
