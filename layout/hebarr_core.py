@@ -64,7 +64,7 @@ SHORT_GATE = 0.50
 JOG        = 0.30   # jog stub beyond the active
 JOG_ROOM   = 0.45
 
-ISLAND_GAP = {"pmos": WELL_GAP, "nmos": 1.0}
+NMOS_GAP   = 1.00   # between two NMOS islands
 
 CENTROID_TOLERANCE = 0.10
 NEIGHBOUR_REACH    = WELL_GAP + TIE_LEFT   # active to active across a well boundary
@@ -116,6 +116,11 @@ def gate_centroid(cell, x0, y0):
 Unit = namedtuple("Unit", "drain gate source w l ng", defaults=(1,))
 devices = {}
 pcells = {}
+
+
+# An island on vss holds NMOS, and any other holds PMOS in a well on its rail.
+def kind_of(rail):
+    return "nmos" if rail == "vss" else "pmos"
 
 
 def pcell(kind, name):
@@ -305,7 +310,7 @@ groups = {
 # reversed, and both are centred on one axis. The generators' four rows
 # nest two such pairs about one centre line, so the channels of the first
 # and third rows hold as many tracks.
-Row = namedtuple("Row", "kind islands extras", defaults=((),))
+Row = namedtuple("Row", "islands extras", defaults=((),))
 
 outer = "CcBCcbCcCcbcCBcC"
 inner = "cCAcbCcCcCcBCacC"
@@ -336,35 +341,32 @@ string_half = [("n6", [dummy("n6", 10, 2), "s7"]), ("n5", ["s6"]), ("n4", ["s5"]
                ("n2", ["s3"]), ("n1", ["s2"])]
 
 rows = [
-    Row("nmos", [bias_row(mirror_lower), ("vss", vcas_sink + pmos_sink)]),
-    Row("nmos", [bias_row(mirror_lower[::-1]), ("vss", ["nd"] + source_tail + ["source_pull"] * 2)]),
-    Row("nmos", [("vss", [dummy("vss", 10, 1)] + ["ibc"] * 5 + ["fdc", "bsc", dummy("vss", 10, 1)]),
-                 ("vss", ["csc", "cf"]),
-                 ("vss", pattern("dABBdAABd", A=sink_in, B=sink_out, d=dummy("vss", 0.15, 10)))]),
-    Row("nmos", [("vss", pattern("dABBdAABd", A=base_load_a, B=base_load_b, d=dummy("vss", 0.3, 10))),
-                 ("vss", base_out[2:])]),
-    Row("nmos", [("vss", base_out[:2])]),
-    Row("nmos", [("vss", pattern("dFABCCBAFd", F="source_feedback", A="tap0", B="tap1", C="tap2",
-                                 d=dummy("vss", 0.25, 10))),
-                 ("vss", ["tc"] + ota_tail)]),
-    Row("nmos", [("vss", pattern("dABBAAdBBABAd", A=pair_p, B=pair_n, d=dummy("vss", 0.5, 10)))]),
-    Row("pmos", [("vdd", switches + ["select_fixed", "select0", "select1", "select2"]),
-                 ("vdd", base_tail + ["base_pull", "pb"] + nmos_feed)]),
-    Row("pmos", [generator_row(outer)]),
-    Row("pmos", [generator_row(inner)]),
-    Row("pmos", [generator_row(inner[::-1])]),
-    Row("pmos", [generator_row(outer[::-1])]),
-    Row("pmos", [("vsh", output_row)]),
-    Row("pmos", [("vsh", output_row)]),
-    Row("pmos", [("vsh", output_row)]),
-    Row("pmos", [("x2", [dummy("x2", 5, 1)] + ["l2"] * 8), ("x1", ["l1"] * 4), ("x2", ["l2"] * 8 + [dummy("x2", 5, 1)]),
-                 ("l1d", ["l1c"]), ("l2d", ["l2c"]), ("da", ["ac"]), ("dr", ["rc"]),
-                 ("vdd", pattern("dLOOLd", L="load", O="out", d=dummy("vdd", 2, 2))
-                  + pattern("dLOOLd", L="source_load_a", O="source_load_b", d=dummy("vdd", 1, 2))
-                  + ["source_out"])]),
-    Row("pmos", [("vdd", [dummy("vdd", 2, 8), "d1", "d1"]), ("vg2", ["d2"] * 4), ("vdd", ["d1", "d1", dummy("vdd", 2, 8)]),
-                 ("t1", pattern("dFIIFd", F="base_feedback", I="base_input", d=dummy("t1", 1, 8)))]),
-    Row("pmos", string_half + [("vdd", ["s1", "s1"])] + [(rail, names[::-1]) for rail, names in string_half[::-1]],
+    Row([bias_row(mirror_lower), ("vss", vcas_sink + pmos_sink)]),
+    Row([bias_row(mirror_lower[::-1]), ("vss", ["nd"] + source_tail + ["source_pull"] * 2)]),
+    Row([("vss", base_out[:2])]),
+    Row([("vss", base_out[2:]), ("vss", [dummy("vss", 10, 1)] + ["ibc"] * 5 + ["fdc", "bsc", dummy("vss", 10, 1)]),
+         ("vss", ["csc", "cf"]), ("vss", ["tc"] + ota_tail)]),
+    Row([("vss", pattern("dABBdAABd", A=base_load_a, B=base_load_b, d=dummy("vss", 0.3, 10))),
+         ("vdd", base_tail)]),
+    Row([("vss", pattern("dABBdAABd", A=sink_in, B=sink_out, d=dummy("vss", 0.15, 10))),
+         ("vdd", ["base_pull", "pb"] + nmos_feed)]),
+    Row([("vss", pattern("dFABCCBAFd", F="source_feedback", A="tap0", B="tap1", C="tap2", d=dummy("vss", 0.25, 10))),
+         ("vdd", switches + ["select_fixed", "select0", "select1", "select2"])]),
+    Row([("vss", pattern("dABBAAdBBABAd", A=pair_p, B=pair_n, d=dummy("vss", 0.5, 10)))]),
+    Row([generator_row(outer)]),
+    Row([generator_row(inner)]),
+    Row([generator_row(inner[::-1])]),
+    Row([generator_row(outer[::-1])]),
+    Row([("vsh", output_row)]),
+    Row([("vsh", output_row)]),
+    Row([("vsh", output_row)]),
+    Row([("x2", [dummy("x2", 5, 1)] + ["l2"] * 8), ("x1", ["l1"] * 4), ("x2", ["l2"] * 8 + [dummy("x2", 5, 1)]),
+         ("l1d", ["l1c"]), ("l2d", ["l2c"]), ("da", ["ac"]), ("dr", ["rc"]),
+         ("vdd", pattern("dLOOLd", L="load", O="out", d=dummy("vdd", 2, 2))
+          + pattern("dLOOLd", L="source_load_a", O="source_load_b", d=dummy("vdd", 1, 2)) + ["source_out"])]),
+    Row([("vdd", [dummy("vdd", 2, 8), "d1", "d1"]), ("vg2", ["d2"] * 4), ("vdd", ["d1", "d1", dummy("vdd", 2, 8)]),
+         ("t1", pattern("dFIIFd", F="base_feedback", I="base_input", d=dummy("t1", 1, 8)))]),
+    Row(string_half + [("vdd", ["s1", "s1"])] + [(rail, names[::-1]) for rail, names in string_half[::-1]],
         [("cap", "g1", "vdd", 15), ("cap", "o1", "vsb", 14), ("cap", "o2", "vsh", 14),
          ("pnp", "vss", "vb", "vdd", {"w": "1u", "l": "2u"})]),
 ]
@@ -380,15 +382,15 @@ tracks = [
     ["vss", "ibias", "nin", "nib", "fm", "nfd1", "nfd2", "ibm", "bm1", "bm2", "bm3", "bm4", "bm5", "csm", "cs1",
      "pbm", "vbp"],
     ["vss", "ibias", "nin", "nib", "nfd2", "nfd3", "bm5", "bm6", "bm7", "bm8", "vbn", "t2m", "t2", "vsh"],
-    ["vss", "ibias", "ibm", "fm", "bm1", "csm", "vcas", "vbot", "vdd", "vb", "vss", "ri1", "ri2", "ro1", "ro2",
-     "rin", "idiv_rep", "ibint"],
-    ["vss", "m1", "l1a1", "l1a2", "l1b1", "l1b2", "o1", "l1o2"],
     ["vss", "l1o2", "l1o1", "o1", "vsb"],
-    ["vss", "t2", "vsh_sense", "n1", "n2", "n3", "d2a", "d20", "d21", "d22", "ibias", "tailm", "tailb", "tail"],
+    ["vss", "l1o2", "o1", "tailm", "tailb", "tail", "ibias", "ibm", "fm", "bm1", "csm", "vcas", "vbot", "vdd", "vb",
+     "vss", "ibint"],
+    ["vss", "m1", "l1a1", "l1a2", "l1b1", "l1b2", "o1", "vdd", "t1a", "t1b", "t1c", "t1", "vbp"],
+    ["vss", "ri1", "ri2", "ro1", "ro2", "rin", "idiv_rep", "vdd", "vbp", "vsb", "nfm", "vbn"],
+    ["vss", "t2", "vsh_sense", "n1", "n2", "n3", "d2a", "d20", "d21", "d22", "m2", "o2", "vdd", "x1", "x2", "g1bd",
+     "g1cd", "g2bd", "g2cd", "vss", "sel0_n", "sel1_n", "sel2_n"],
     ["vss", "tail", "ota_p1", "ota_p2", "ota_p3", "ota_p4", "ota_n1", "ota_n2", "ota_n3", "ota_n4", "mirror", "x2",
      "x1_sense", "g1"],
-    ["vdd", "vbp", "t1a", "t1b", "t1c", "t1", "vsb", "nfm", "vbn", "m2", "d2a", "o2", "d20", "d21", "d22", "x1", "x2",
-     "g1bd", "g1cd", "g2bd", "g2cd", "vss", "sel0_n", "sel1_n", "sel2_n"],
     ["vdd", "vg2", "g1bm", "g1bd", "g2bm", "g2bd", "g1cm", "g1cd", "g2cm", "g2cd"],
     ["vdd", "vg2", "g1am", "g2am", "g1bm", "g1bd", "g2bm", "g2bd", "g1cm", "g1cd", "g2cm", "g2cd"],
     ["vdd", "vg2", "g1am", "x1", "g2am", "x2", "g1bm", "g2bm", "g1cm", "g2cm"],
@@ -409,12 +411,15 @@ SHIELD = "vss"
 QUIET  = ["g1", "x1", "x1_sense", "vsb_sense", "vsh_sense", "n1", "n2", "n3", "n4", "n5", "n6", "vb"]
 NOISY  = ["idiv_src", "idiv_rep", "ibint", "sel0_n", "sel1_n", "sel2_n"]
 
-# Metal4 spines from left to right
-spines = ["idiv_src", "idiv_rep", "ibint", "sel0_n", "sel1_n", "sel2_n", "vss", "ibias", "nin", "nib", "nfd2", "bm5",
-          "bm1", "fm", "ibm", "csm", "vcas", "vbot", "vbp", "vbn", "vdd", "t1", "t2", "tail", "mirror", "m1", "o1",
-          "l1o2", "vsb", "m2", "o2", "d2a", "d20", "d21", "d22", "vsh", "rin", "da", "dr", "x2", "vg2", "g1am", "g2am",
-          "g1bm", "g1bd", "g2bm", "g2bd", "g1cm", "g1cd", "g2cm", "g2cd", "x1", "x1_sense", "g1", "vb", "vsb_sense",
-          "vsh_sense", "n1", "n2", "n3"]
+# Metal4 spines from left to right. Nets in one slot share its x, bottom to
+# top, and each must end at least two tracks below the next one's start.
+spines = ["idiv_src", ("idiv_rep", "da"), ("ibint", "dr"), ("sel0_n", "mirror"), ("sel1_n", "g1am"),
+          ("sel2_n", "g2am"), "vss", ("ibias", "x2"), ("nin", "m1"), ("nib", "t1"), ("nfd2", "m2"), ("bm5", "rin"),
+          ("bm1", "g1bd"), ("fm", "g2bd"), ("ibm", "g1cd"), ("csm", "g2cd"), ("vbp", "g1bm"), ("vbn", "g2bm"),
+          ("t2", "g1cm"), ("l1o2", "g2cm"), "tail", "vcas", "vbot", "vdd", "o1", "vsb", "o2", "vsh", "vg2", "x1",
+          "x1_sense", "g1", "vb", "vsb_sense", "vsh_sense", "n1", "n2", "n3"]
+slots = [entry if isinstance(entry, tuple) else (entry,) for entry in spines]
+spine_nets = [net for slot in slots for net in slot]
 
 SPINE_X0 = 0.0
 PAD_Y    = -3.0
@@ -555,28 +560,43 @@ def pnp(row, collector, base, emitter, x0, y0, **size):
 # An island is one well (or one substrate strip for NMOS) with its own tie
 # along the bottom, holding devices by name. Every island of a row shares the
 # row's centre line.
-def island(row, kind, rail, names, x0, y0, height):
+def island(row, rail, names, x0, y0, height):
+    kind = kind_of(rail)
     x = x0 + TIE_LEFT
     tie_top = y0 + 1.0
+    y_centre = tie_top + 1.0 + height / 2
+    well_top = y_centre + height / 2 + 0.31
     for name in names:
-        x = mos(row, kind, name, x, tie_top + 1.0 + height / 2) + DEVICE_GAP
+        x = mos(row, kind, name, x, y_centre) + DEVICE_GAP
+        cell = pcell(kind, name)
+        if kind == "pmos":
+            well_top = max(well_top, y_centre - gate_centroid(cell, 0, 0)[2] + bounds(cell, NWELL).top)
     x1 = x - DEVICE_GAP
     tie(row, "ntap1" if kind == "pmos" else "ptap1", rail, x0, x1, y0)
+
+    # The well covers the PCells' own wells, which stand out of a row of
+    # wider devices at the contact heads of a narrow one.
     if kind == "pmos":
         box(PSD, x0 + TIE_LEFT - 0.18, tie_top + 0.7, x1 + 0.18, tie_top + 1.3 + height)
-        box(NWELL, x0 - 0.31, y0 - 0.31, x1 + 0.31, tie_top + 1.0 + height + 0.31)
-    return x1 + ISLAND_GAP[kind]
+        box(NWELL, x0 - 0.31, y0 - 0.31, x1 + 0.31, well_top)
+    return x1
 
 
 # first device to last device of an island
-def extent(kind, names):
-    return sum(advance(kind, name) for name in names) + (len(names) - 1) * DEVICE_GAP
+def extent(rail, names):
+    return sum(advance(kind_of(rail), name) for name in names) + (len(names) - 1) * DEVICE_GAP
+
+
+def gap_after(islands, index):
+    if index + 1 == len(islands):
+        return EXTRA_GAP
+    return NMOS_GAP if islands[index][0] == islands[index + 1][0] == "vss" else WELL_GAP
 
 
 # row start to the centre of one island's devices
-def centre_offset(kind, islands, index):
-    before = sum(TIE_LEFT + extent(kind, names) + ISLAND_GAP[kind] for _, names in islands[:index])
-    return before + TIE_LEFT + extent(kind, islands[index][1]) / 2
+def centre_offset(islands, index):
+    before = sum(TIE_LEFT + extent(*islands[k]) + gap_after(islands, k) for k in range(index))
+    return before + TIE_LEFT + extent(*islands[index]) / 2
 
 
 # ------------------------------------------------------------------------------
@@ -597,8 +617,8 @@ if len(tracks) != len(rows):
     failures.append(f"tracks: {len(tracks)} channel orders for {len(rows)} rows")
 stop_on_failures()
 
-CORE_X0 = SPINE_X0 + 1.0 + PITCH * len(spines) + 2.0
-offsets = {index: centre_offset(rows[index].kind, rows[index].islands, k) for index, (_, k) in CENTRED.items()}
+CORE_X0 = SPINE_X0 + 1.0 + PITCH * len(slots) + 2.0
+offsets = {index: centre_offset(rows[index].islands, k) for index, (_, k) in CENTRED.items()}
 axes = {}
 for index, (axis, _) in CENTRED.items():
     axes[axis] = max(axes.get(axis, 0.0), CORE_X0 + offsets[index])
@@ -607,10 +627,9 @@ channels = []       # (row, [(net, y_track)], x_end)
 for index, row in enumerate(rows):
     x = axes[CENTRED[index][0]] - offsets[index] if index in CENTRED else CORE_X0
     widest = max(finger(name) for _, names in row.islands for name in names)
-    for rail, names in row.islands:
-        x = island(index, row.kind, rail, names, x, y, widest)
+    for k, (rail, names) in enumerate(row.islands):
+        x = island(index, rail, names, x, y, widest) + gap_after(row.islands, k)
     height = 2.0 + widest + 0.9
-    x += EXTRA_GAP - ISLAND_GAP[row.kind]
     for extra in row.extras:
         if extra[0] == "cap":
             x = cap(index, extra[1], extra[2], x, y + 0.6, extra[3]) + EXTRA_GAP
@@ -645,7 +664,6 @@ def check_shields(where, order):
 
 for index, order, _ in channels:
     check_shields(f"row {index}", [net for net, _ in order])
-check_shields("spines", spines)
 
 # ------------------------------------------------------------------------------
 # Channels and spines
@@ -655,16 +673,43 @@ for index, order, _ in channels:
     for net, _ in order:
         rows_of.setdefault(net, set()).add(index)
 needed = set(PORTS + PROBES) | {net for net, found in rows_of.items() if len(found) > 1}
-for net in sorted(needed - set(spines)):
+for net in sorted(needed - set(spine_nets)):
     failures.append(f"spines: {net} has no spine")
-for net in sorted(set(spines) - needed):
+for net in sorted(set(spine_nets) - needed):
     failures.append(f"spines: {net} has a spine but stays in one row")
-for net in sorted({net for net in spines if spines.count(net) > 1 and net != SHIELD}):
+for net in sorted({net for net in spine_nets if spine_nets.count(net) > 1}):
     failures.append(f"spines: {net} has more than one spine")
-
 stop_on_failures()
 
-spine_x = [(net, SPINE_X0 + 1.0 + PITCH * k) for k, net in enumerate(spines)]
+# Each spine runs from its lowest track, or from the pad of a port, to its
+# highest track, and the vss spine runs the whole height, so that it shields
+# the spines on either side.
+y_top = max(y_track for _, order, _ in channels for _, y_track in order)
+reach = {}
+for net in spine_nets:
+    ys = [y_track for _, order, _ in channels for name, y_track in order if name == net]
+    reach[net] = (PAD_Y if net in PORTS + PROBES else min(ys), y_top if net == SHIELD else max(ys))
+
+for slot in slots:
+    for lower, upper in zip(slot, slot[1:]):
+        if reach[upper][0] - reach[lower][1] < 2 * PITCH - 1e-6:
+            failures.append(f"spines: {upper} starts too close to the end of {lower} in their slot")
+
+
+def overlap(a, b):
+    return reach[a][0] < reach[b][1] and reach[b][0] < reach[a][1]
+
+
+for i, left in enumerate(slots):
+    for j in range(i + 1, len(slots)):
+        shielded = any(slot == (SHIELD,) for slot in slots[i + 1:j])
+        for a in left:
+            for b in slots[j]:
+                if ((a in QUIET and b in NOISY) or (a in NOISY and b in QUIET)) and overlap(a, b) and not shielded:
+                    failures.append(f"tracks: spines: no {SHIELD} spine between {a} and {b}")
+stop_on_failures()
+
+spine_x = [(net, SPINE_X0 + 1.0 + PITCH * k) for k, slot in enumerate(slots) for net in slot]
 xs_of_spine = {}
 for net, x in spine_x:
     xs_of_spine.setdefault(net, []).append(x)
@@ -689,14 +734,8 @@ for index, order, x_end in channels:
             square(VIA3, x, y_track, VIA)
         box(METAL3, min(xs) - 0.145, y_track - WIRE / 2, max(xs) + 0.145, y_track + WIRE / 2)
 
-# The vss spines run the whole height, so that they shield the spines on
-# either side.
-y_top = max(y_track for _, order, _ in channels for _, y_track in order)
 for net, x in spine_x:
-    ys = [y_track for index, order, _ in channels for name, y_track in order if name == net]
-    bottom = PAD_Y if net in PORTS + PROBES else min(ys)
-    top_y = y_top if net == SHIELD else max(ys)
-    box(METAL4, x - WIRE / 2, bottom - 0.145, x + WIRE / 2, top_y + 0.145)
+    box(METAL4, x - WIRE / 2, reach[net][0] - 0.145, x + WIRE / 2, reach[net][1] + 0.145)
 
 # ------------------------------------------------------------------------------
 # Port pads
