@@ -196,12 +196,11 @@ base_load_b = stack("blb", ["o1", "l1b1", "l1b2", "vss"], "m1", 0.3, 10)
 base_out = stack("bo", ["vsb", "l1o1", "l1o2", "vss"], "o1", 2.4, 10, 8)
 add("base_pull", "vsb", "vbp", "vdd", 1, 10)
 
-# spanning string, each element in its own well
-string_units = {}
-for level, (drain, source, w, l) in enumerate([("n1", "vdd", 5, 1), ("n2", "n1", 5, 1), ("n3", "n2", 10, 2),
-                                               ("n4", "n3", 10, 2), ("n5", "n4", 10, 2), ("n6", "n5", 10, 2),
-                                               ("vsb", "n6", 10, 2)], start=1):
-    string_units[f"s{level}"] = add(f"s{level}", drain, drain, source, w, l)
+# spanning string, each element in its own well and drawn in two halves
+string = [add(f"s{level}", drain, drain, source, w, l)
+          for level, (drain, source, w, l) in enumerate([("n1", "vdd", 5, 1), ("n2", "n1", 5, 1), ("n3", "n2", 10, 2),
+                                                         ("n4", "n3", 10, 2), ("n5", "n4", 10, 2),
+                                                         ("n6", "n5", 10, 2), ("vsb", "n6", 10, 2)], start=1)]
 
 # source buffer
 source_tail = stack("st", ["t2", "t2m", "vss"], "vbn", 1, 10)
@@ -272,7 +271,7 @@ ota_tail = stack("t", ["tailb", "tailm", "vss"], "ibias", 0.15, 10)
 groups = {
     "fed_stack":      ({"d1": ["d1"] * 4, "d2": ["d2"] * 4},
                        [dummy("vdd", 2, 8)]),
-    "string":         ({name: [name] * 2 for name in string_units},
+    "string":         ({name: [name] * 2 for name in string},
                        [dummy("n6", 10, 2)]),
     "generators":     ({f"g{side}{part}": generator[f"{part}{side}"] for part in "abc" for side in (1, 2)},
                        [dummy("vdd", 1, 8)]),
@@ -305,17 +304,17 @@ groups = {
 # Rows bottom up, each a list of islands (rail, devices) and then any
 # capacitors (top, bottom, size) and pnpMPA (collector, base, emitter). A
 # stack of an odd number of levels cannot share a centroid with its partner
-# in a plain ABBA row, so the load and sink pairs have a dummy at the
-# centre. Where a group spans two rows, the upper row is the lower one
-# reversed, and both are centred on one axis. The generators' four rows
-# nest two such pairs about one centre line, so the channels of the first
-# and third rows hold as many tracks.
+# in a plain ABBA row, so the log OTA's input pair, the base buffer's loads
+# and the replica sink have a dummy at the centre. Where a group spans two
+# rows, the upper row is the lower one reversed, and both are centred on one
+# axis. The generators' four rows nest two such pairs about one centre line,
+# so the channels of the first and third rows hold as many tracks. Each
+# output row is symmetric on its own.
 Row = namedtuple("Row", "islands extras", defaults=((),))
 
-outer = "CcBCcbCcCcbcCBcC"
-inner = "cCAcbCcCcCcBCacC"
-
-
+# generator rows
+OUTER = "CcBCcbCcCcbcCBcC"
+INNER = "cCAcbCcCcCcBCacC"
 generator_queues = {key: iter(value) for key, value in generator.items()}
 
 
@@ -326,10 +325,8 @@ def generator_row(letters):
             + [dummy("vdd", 1, 8)])
 
 
-mirror_lower = "SFISBSFS"
-output_row = pattern("dARRAARRAd", A="anti_log", R="replica", d=dummy("vsh", 5.4, 16))
-
-
+# bias mirror rows
+BIAS = "SFISBSFS"
 bias_queues = {"S": iter(base_sink), "F": iter(fed_sink), "I": iter(bias_input), "B": iter(bias_ibint)}
 
 
@@ -337,12 +334,17 @@ def bias_row(letters):
     return ("vss", [dummy("vss", 1, 10)] + pattern(letters, **bias_queues) + [dummy("vss", 1, 10)])
 
 
+def output_row(letters):
+    return ("vsh", pattern(letters, A="anti_log", R="replica", d=dummy("vsh", 5.4, 16)))
+
+
+# string from its end dummy to s2, mirrored about the s1 halves
 string_half = [("n6", [dummy("n6", 10, 2), "s7"]), ("n5", ["s6"]), ("n4", ["s5"]), ("n3", ["s4"]),
                ("n2", ["s3"]), ("n1", ["s2"])]
 
 rows = [
-    Row([bias_row(mirror_lower), ("vss", vcas_sink + pmos_sink)]),
-    Row([bias_row(mirror_lower[::-1]), ("vss", ["nd"] + source_tail + ["source_pull"] * 2)]),
+    Row([bias_row(BIAS), ("vss", vcas_sink + pmos_sink)]),
+    Row([bias_row(BIAS[::-1]), ("vss", ["nd"] + source_tail + ["source_pull"] * 2)]),
     Row([("vss", base_out[:2])]),
     Row([("vss", base_out[2:]), ("vss", [dummy("vss", 10, 1)] + ["ibc"] * 5 + ["fdc", "bsc", dummy("vss", 10, 1)]),
          ("vss", ["csc", "cf"]), ("vss", ["tc"] + ota_tail)]),
@@ -353,13 +355,13 @@ rows = [
     Row([("vss", pattern("dFABCCBAFd", F="source_feedback", A="tap0", B="tap1", C="tap2", d=dummy("vss", 0.25, 10))),
          ("vdd", switches + ["select_fixed", "select0", "select1", "select2"])]),
     Row([("vss", pattern("dABBAAdBBABAd", A=pair_p, B=pair_n, d=dummy("vss", 0.5, 10)))]),
-    Row([generator_row(outer)]),
-    Row([generator_row(inner)]),
-    Row([generator_row(inner[::-1])]),
-    Row([generator_row(outer[::-1])]),
-    Row([("vsh", output_row)]),
-    Row([("vsh", output_row)]),
-    Row([("vsh", output_row)]),
+    Row([generator_row(OUTER)]),
+    Row([generator_row(INNER)]),
+    Row([generator_row(INNER[::-1])]),
+    Row([generator_row(OUTER[::-1])]),
+    Row([output_row("dARRAARRAd")]),
+    Row([output_row("dARRAARRAd")]),
+    Row([output_row("dARRAARRAd")]),
     Row([("x2", [dummy("x2", 5, 1)] + ["l2"] * 8), ("x1", ["l1"] * 4), ("x2", ["l2"] * 8 + [dummy("x2", 5, 1)]),
          ("l1d", ["l1c"]), ("l2d", ["l2c"]), ("da", ["ac"]), ("dr", ["rc"]),
          ("vdd", pattern("dLOOLd", L="load", O="out", d=dummy("vdd", 2, 2))
@@ -648,10 +650,10 @@ for index, row in enumerate(rows):
     for net in sorted({net for net in order if order.count(net) > 1 and net != SHIELD}):
         failures.append(f"tracks: row {index} has more than one track for {net}")
 
-    y_first = y + height + 0.6
+    y_first = y + height + 0.2
     x_end = max(s[2] for s in stubs if s[0] == index) + 0.145
     channels.append((index, [(net, y_first + PITCH * k) for k, net in enumerate(order)], x_end))
-    y += height + 0.6 + PITCH * len(order) + ROW_GAP
+    y += height + 0.2 + PITCH * len(order) + ROW_GAP
 
 
 def check_shields(where, order):
