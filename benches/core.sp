@@ -32,6 +32,10 @@ Rint     ibint    nint   1k
 * ------------------------------------------------------------------------------
 Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 vsb vsb vsh vsh hebarr_core
 
+* x1 starts near the log generator's drop below vdd, because the drawn core's
+* -20 C operating point at slow_cold failed gmin stepping without it.
+.nodeset v(x1)={vdd - 0.15}
+
 .option method=gear reltol=1e-4 abstol=1e-16
 
 * ------------------------------------------------------------------------------
