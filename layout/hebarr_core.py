@@ -309,8 +309,11 @@ groups = {
 # rows, the upper row is the lower one reversed, and both are centred on one
 # axis. The generators' four rows nest two such pairs about one centre line,
 # so the channels of the first and third rows hold as many tracks. Each
-# output row is symmetric on its own.
-Row = namedtuple("Row", "islands extras", defaults=((),))
+# output row is symmetric on its own. Each row's channel lists its tracks
+# from the row outward, and a vss track, which is drawn across the whole
+# channel, keeps the quiet nodes from the outputs, the integrator bias and
+# the select lines.
+Row = namedtuple("Row", "islands tracks extras axis", defaults=((), None))
 
 # generator rows
 OUTER = "CcBCcbCcCcbcCBcC"
@@ -343,67 +346,59 @@ string_half = [("n6", [dummy("n6", 10, 2), "s7"]), ("n5", ["s6"]), ("n4", ["s5"]
                ("n2", ["s3"]), ("n1", ["s2"])]
 
 rows = [
-    Row([bias_row(BIAS), ("vss", vcas_sink + pmos_sink)]),
-    Row([bias_row(BIAS[::-1]), ("vss", ["nd"] + source_tail + ["source_pull"] * 2)]),
-    Row([("vss", base_out[:2])]),
+    Row([bias_row(BIAS), ("vss", vcas_sink + pmos_sink)],
+        ["vss", "ibias", "nin", "nib", "fm", "nfd1", "nfd2", "ibm", "bm1", "bm2", "bm3", "bm4", "bm5", "csm", "cs1",
+         "pbm", "vbp"], axis="bias"),
+    Row([bias_row(BIAS[::-1]), ("vss", ["nd"] + source_tail + ["source_pull"] * 2)],
+        ["vss", "ibias", "nin", "nib", "nfd2", "nfd3", "bm5", "bm6", "bm7", "bm8", "vbn", "t2m", "t2", "vsh"],
+        axis="bias"),
+    Row([("vss", base_out[:2])],
+        ["vss", "l1o2", "l1o1", "o1", "vsb"]),
     Row([("vss", base_out[2:]), ("vss", [dummy("vss", 10, 1)] + ["ibc"] * 5 + ["fdc", "bsc", dummy("vss", 10, 1)]),
-         ("vss", ["csc", "cf"]), ("vss", ["tc"] + ota_tail)]),
-    Row([("vss", pattern("dABBdAABd", A=base_load_a, B=base_load_b, d=dummy("vss", 0.3, 10))),
-         ("vdd", base_tail)]),
+         ("vss", ["csc", "cf"]), ("vss", ["tc"] + ota_tail)],
+        ["vss", "l1o2", "o1", "tailm", "tailb", "tail", "ibias", "ibm", "fm", "bm1", "csm", "vcas", "vbot", "vdd",
+         "vb", "vss", "ibint"]),
+    Row([("t1", pattern("dFIIFd", F="base_feedback", I="base_input", d=dummy("t1", 1, 8))),
+         ("vss", pattern("dABBdAABd", A=base_load_a, B=base_load_b, d=dummy("vss", 0.3, 10)))],
+        ["vss", "t1", "vsb_sense", "vb", "m1", "l1a1", "l1a2", "l1b1", "l1b2", "o1"]),
+    Row(string_half + [("vdd", ["s1", "s1"])] + [(rail, names[::-1]) for rail, names in string_half[::-1]],
+        ["vdd", "n1", "n2", "n3", "n4", "n5", "n6", "vsb", "vss", "vb", "g1", "o1", "o2", "vsh"],
+        [("cap", "o1", "vsb", 14), ("cap", "o2", "vsh", 14), ("cap", "g1", "vdd", 15),
+         ("pnp", "vss", "vb", "vdd", {"w": "1u", "l": "2u"})]),
     Row([("vss", pattern("dABBdAABd", A=sink_in, B=sink_out, d=dummy("vss", 0.15, 10))),
-         ("vdd", ["base_pull", "pb"] + nmos_feed)]),
+         ("vdd", ["base_pull", "pb"] + nmos_feed)],
+        ["vss", "ri1", "ri2", "ro1", "ro2", "rin", "idiv_rep", "vdd", "vbp", "vsb", "nfm", "vbn"]),
     Row([("vss", pattern("dFABCCBAFd", F="source_feedback", A="tap0", B="tap1", C="tap2", d=dummy("vss", 0.25, 10))),
-         ("vdd", switches + ["select_fixed", "select0", "select1", "select2"])]),
-    Row([("vss", pattern("dABBAAdBBABAd", A=pair_p, B=pair_n, d=dummy("vss", 0.5, 10)))]),
-    Row([generator_row(OUTER)]),
-    Row([generator_row(INNER)]),
-    Row([generator_row(INNER[::-1])]),
-    Row([generator_row(OUTER[::-1])]),
-    Row([output_row("dARRAARRAd")]),
-    Row([output_row("dARRAARRAd")]),
-    Row([output_row("dARRAARRAd")]),
+         ("vdd", ["select_fixed", "select0", "select1", "select2"]
+          + pattern("dLOOLd", L="source_load_a", O="source_load_b", d=dummy("vdd", 1, 2)) + ["source_out"])],
+        ["vss", "t2", "vsh_sense", "n1", "n2", "n3", "d2a", "d20", "d21", "d22", "m2", "o2", "vsh", "vdd", "vss",
+         "sel0_n", "sel1_n", "sel2_n"]),
+    Row([("vss", pattern("dABBAAdBBABAd", A=pair_p, B=pair_n, d=dummy("vss", 0.5, 10)))],
+        ["vss", "tail", "ota_p1", "ota_p2", "ota_p3", "ota_p4", "ota_n1", "ota_n2", "ota_n3", "ota_n4", "mirror",
+         "x2", "x1_sense", "g1"]),
+    Row([generator_row(OUTER)],
+        ["vdd", "vg2", "g1bm", "g1bd", "g2bm", "g2bd", "g1cm", "g1cd", "g2cm", "g2cd"], axis="generators"),
+    Row([generator_row(INNER)],
+        ["vdd", "vg2", "g1am", "g2am", "g1bm", "g1bd", "g2bm", "g2bd", "g1cm", "g1cd", "g2cm", "g2cd"],
+        axis="generators"),
+    Row([generator_row(INNER[::-1])],
+        ["vdd", "vg2", "g1am", "x1", "g2am", "x2", "g1bm", "g2bm", "g1cm", "g2cm"], axis="generators"),
+    Row([generator_row(OUTER[::-1])],
+        ["vdd", "vg2", "g1bm", "g2bm", "g1cm", "g2cm"], axis="generators"),
+    Row([output_row("dARRAARRAd")],
+        ["vsh", "g1", "da", "dr"]),
+    Row([output_row("dARRAARRAd")],
+        ["vsh", "g1", "da", "dr"]),
+    Row([output_row("dARRAARRAd")],
+        ["vsh", "g1", "da", "dr"]),
     Row([("x2", [dummy("x2", 5, 1)] + ["l2"] * 8), ("x1", ["l1"] * 4), ("x2", ["l2"] * 8 + [dummy("x2", 5, 1)]),
          ("l1d", ["l1c"]), ("l2d", ["l2c"]), ("da", ["ac"]), ("dr", ["rc"]),
-         ("vdd", pattern("dLOOLd", L="load", O="out", d=dummy("vdd", 2, 2))
-          + pattern("dLOOLd", L="source_load_a", O="source_load_b", d=dummy("vdd", 1, 2)) + ["source_out"])]),
-    Row([("vdd", [dummy("vdd", 2, 8), "d1", "d1"]), ("vg2", ["d2"] * 4), ("vdd", ["d1", "d1", dummy("vdd", 2, 8)]),
-         ("t1", pattern("dFIIFd", F="base_feedback", I="base_input", d=dummy("t1", 1, 8)))]),
-    Row(string_half + [("vdd", ["s1", "s1"])] + [(rail, names[::-1]) for rail, names in string_half[::-1]],
-        [("cap", "g1", "vdd", 15), ("cap", "o1", "vsb", 14), ("cap", "o2", "vsh", 14),
-         ("pnp", "vss", "vb", "vdd", {"w": "1u", "l": "2u"})]),
-]
-
-# rows that share an axis, with the island of each that is centred on it
-CENTRED = {0: ("bias", 0), 1: ("bias", 0), 8: ("generators", 0), 9: ("generators", 0), 10: ("generators", 0),
-           11: ("generators", 0)}
-
-# Channel tracks of each row, from the row outward. The quiet nodes are kept
-# from the outputs, the integrator bias and the select lines by a vss track,
-# which is drawn across the whole channel.
-tracks = [
-    ["vss", "ibias", "nin", "nib", "fm", "nfd1", "nfd2", "ibm", "bm1", "bm2", "bm3", "bm4", "bm5", "csm", "cs1",
-     "pbm", "vbp"],
-    ["vss", "ibias", "nin", "nib", "nfd2", "nfd3", "bm5", "bm6", "bm7", "bm8", "vbn", "t2m", "t2", "vsh"],
-    ["vss", "l1o2", "l1o1", "o1", "vsb"],
-    ["vss", "l1o2", "o1", "tailm", "tailb", "tail", "ibias", "ibm", "fm", "bm1", "csm", "vcas", "vbot", "vdd", "vb",
-     "vss", "ibint"],
-    ["vss", "m1", "l1a1", "l1a2", "l1b1", "l1b2", "o1", "vdd", "t1a", "t1b", "t1c", "t1", "vbp"],
-    ["vss", "ri1", "ri2", "ro1", "ro2", "rin", "idiv_rep", "vdd", "vbp", "vsb", "nfm", "vbn"],
-    ["vss", "t2", "vsh_sense", "n1", "n2", "n3", "d2a", "d20", "d21", "d22", "m2", "o2", "vdd", "x1", "x2", "g1bd",
-     "g1cd", "g2bd", "g2cd", "vss", "sel0_n", "sel1_n", "sel2_n"],
-    ["vss", "tail", "ota_p1", "ota_p2", "ota_p3", "ota_p4", "ota_n1", "ota_n2", "ota_n3", "ota_n4", "mirror", "x2",
-     "x1_sense", "g1"],
-    ["vdd", "vg2", "g1bm", "g1bd", "g2bm", "g2bd", "g1cm", "g1cd", "g2cm", "g2cd"],
-    ["vdd", "vg2", "g1am", "g2am", "g1bm", "g1bd", "g2bm", "g2bd", "g1cm", "g1cd", "g2cm", "g2cd"],
-    ["vdd", "vg2", "g1am", "x1", "g2am", "x2", "g1bm", "g2bm", "g1cm", "g2cm"],
-    ["vdd", "vg2", "g1bm", "g2bm", "g1cm", "g2cm"],
-    ["vsh", "g1", "da", "dr"],
-    ["vsh", "g1", "da", "dr"],
-    ["vsh", "g1", "da", "dr"],
-    ["vdd", "vg2", "x2", "l2d", "x1", "l1d", "g1", "vcas", "da", "dr", "rin", "mirror", "m2", "o2", "vsh", "vss",
-     "idiv_src"],
-    ["vdd", "vg2", "vbot", "t1", "vsb_sense", "vb", "m1", "o1"],
-    ["vdd", "n1", "n2", "n3", "n4", "n5", "n6", "vsb", "vss", "vb", "g1", "o1", "o2", "vsh"],
+         ("vdd", pattern("dLOOLd", L="load", O="out", d=dummy("vdd", 2, 2)) + switches)],
+        ["vdd", "vg2", "x2", "l2d", "x1", "l1d", "g1", "vcas", "da", "dr", "rin", "mirror", "g1bd", "g1cd", "g2bd",
+         "g2cd", "vss", "sel0_n", "sel1_n", "sel2_n", "idiv_src"]),
+    Row([("vdd", [dummy("vdd", 2, 8), "d1", "d1"]), ("vg2", ["d2"] * 4),
+         ("vdd", ["d1", "d1", dummy("vdd", 2, 8)] + base_tail)],
+        ["vdd", "vg2", "vbot", "t1", "t1c", "t1b", "t1a", "vbp"]),
 ]
 
 PORTS  = ["vdd", "vss", "ibias", "sel0_n", "sel1_n", "sel2_n", "idiv_src", "idiv_rep", "ibint", "x1", "x1_sense",
@@ -415,11 +410,11 @@ NOISY  = ["idiv_src", "idiv_rep", "ibint", "sel0_n", "sel1_n", "sel2_n"]
 
 # Metal4 spines from left to right. Nets in one slot share its x, bottom to
 # top, and each must end at least two tracks below the next one's start.
-spines = ["idiv_src", ("idiv_rep", "da"), ("ibint", "dr"), ("sel0_n", "mirror"), ("sel1_n", "g1am"),
-          ("sel2_n", "g2am"), "vss", ("ibias", "x2"), ("nin", "m1"), ("nib", "t1"), ("nfd2", "m2"), ("bm5", "rin"),
-          ("bm1", "g1bd"), ("fm", "g2bd"), ("ibm", "g1cd"), ("csm", "g2cd"), ("vbp", "g1bm"), ("vbn", "g2bm"),
-          ("t2", "g1cm"), ("l1o2", "g2cm"), "tail", "vcas", "vbot", "vdd", "o1", "vsb", "o2", "vsh", "vg2", "x1",
-          "x1_sense", "g1", "vb", "vsb_sense", "vsh_sense", "n1", "n2", "n3"]
+spines = ["idiv_src", ("idiv_rep", "da"), ("ibint", "dr"), "sel0_n", "sel1_n", "sel2_n", "vss", ("ibias", "x2"),
+          ("nin", "t1"), ("nib", "rin"), ("nfd2", "mirror"), ("bm5", "o2"), ("bm1", "g1bd"), ("fm", "g2bd"),
+          ("ibm", "g1cd"), ("csm", "g2cd"), ("vbn", "g1bm"), ("t2", "g2bm"), ("l1o2", "g1cm"), ("tail", "g2cm"),
+          "vcas", "vbot", "vbp", "vdd", "o1", "vsb", "vsh", "vg2", "x1", ("x1_sense", "g1am"), "g1", "vb",
+          ("vsb_sense", "n1"), ("vsh_sense", "g2am"), "n2", "n3"]
 slots = [entry if isinstance(entry, tuple) else (entry,) for entry in spines]
 spine_nets = [net for slot in slots for net in slot]
 
@@ -615,19 +610,15 @@ def stop_on_failures():
         sys.exit(1)
 
 
-if len(tracks) != len(rows):
-    failures.append(f"tracks: {len(tracks)} channel orders for {len(rows)} rows")
-stop_on_failures()
-
 CORE_X0 = SPINE_X0 + 1.0 + PITCH * len(slots) + 2.0
-offsets = {index: centre_offset(rows[index].islands, k) for index, (_, k) in CENTRED.items()}
+offsets = {index: centre_offset(row.islands, 0) for index, row in enumerate(rows) if row.axis}
 axes = {}
-for index, (axis, _) in CENTRED.items():
-    axes[axis] = max(axes.get(axis, 0.0), CORE_X0 + offsets[index])
+for index in offsets:
+    axes[rows[index].axis] = max(axes.get(rows[index].axis, 0.0), CORE_X0 + offsets[index])
 y = 0.0
 channels = []       # (row, [(net, y_track)], x_end)
 for index, row in enumerate(rows):
-    x = axes[CENTRED[index][0]] - offsets[index] if index in CENTRED else CORE_X0
+    x = axes[row.axis] - offsets[index] if row.axis else CORE_X0
     widest = max(finger(name) for _, names in row.islands for name in names)
     for k, (rail, names) in enumerate(row.islands):
         x = island(index, rail, names, x, y, widest) + gap_after(row.islands, k)
@@ -642,7 +633,7 @@ for index, row in enumerate(rows):
             height = max(height, frame_height + 1.2)
 
     nets = {s[1] for s in stubs if s[0] == index}
-    order = tracks[index]
+    order = row.tracks
     for net in sorted(nets - set(order)):
         failures.append(f"tracks: row {index} has no track for {net}")
     for net in sorted(set(order) - nets - {SHIELD}):
