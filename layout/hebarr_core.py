@@ -53,6 +53,7 @@ WIRE       = 0.20
 PITCH      = 0.50   # track and spine pitch
 DEVICE_GAP = 0.60   # active to active inside a well
 WELL_GAP   = 3.40   # well to well, set by nBuLay of the ties (NBL.c)
+NMOS_GAP   = 1.00   # between two NMOS islands
 ROW_GAP    = 1.00
 TIE_LEFT   = 1.20   # tie overhang on the left, carries the tie stub
 EXTRA_GAP  = 3.00   # before and between capacitors and the pnpMPA
@@ -63,8 +64,6 @@ EXTRA_GAP  = 3.00   # before and between capacitors and the pnpMPA
 SHORT_GATE = 0.50
 JOG        = 0.30   # jog stub beyond the active
 JOG_ROOM   = 0.45
-
-NMOS_GAP   = 1.00   # between two NMOS islands
 
 CENTROID_TOLERANCE = 0.10
 NEIGHBOUR_REACH    = WELL_GAP + TIE_LEFT   # active to active across a well boundary
