@@ -1063,26 +1063,45 @@ the cause, an artefact of the long steps, and the decision times with bounded st
 1.5 Layout
 ----------
 
-The core is drawn by one klayout.db script that places the kit's PCells (pmos, nmos, cmim, ntap1, ptap1)
-one at a time in eight rows. From the bottom they are the NMOS mirror stacks, the NMOS cascodes with the
-replica sink, the log OTA's NMOS, the divider's PMOS with the OTA's load and the compensation capacitor,
-the log devices and three rows of taps. A channel above each row holds one Metal3 track for each net of
-that row, and every source, drain, gate pad and tie reaches its track by a straight Metal2 stub. Nets that
-leave a row climb a Metal4 spine at the left edge, and each port and the taps vg1 and vg2 end on a
-labelled Metal1 pad at the foot of its spine. Every PMOS sits in the n-well of its own source node with a
-1 um ntap1 strip along the bottom of the well, so each P+ active is within a device width plus 1 um of
-its tie (LU.a). Each NMOS row has a ptap1 strip on vss in the same place. Dummies have gate, source and
-drain on the rail of their well or on vss, and LVS drops them. Gates of every width in a well share one
-centre line.
+The core is drawn by one klayout.db script that places the kit's PCells (pmos, nmos, cmim, pnpMPA, ntap1,
+ptap1) one at a time in 18 rows. From the bottom they are the two rows of the bias mirror line, the base
+buffer's output stack in two rows with the NMOS cascodes, the base buffer's input pair and loads, the
+spanning string with the three capacitors and the pnpMPA, the replica sink with the junction's PMOS bias
+devices, the source buffer with its select switches and loads, the log OTA's input pair, four generator
+rows, three anti-log rows, the logs with the log and output cascodes, the OTA load and the group
+switches, and last the fed stack with the base buffer's tail.
 
-The order of the tracks in each channel and of the spines is given by hand. The loop nodes g1, x1 and
-x1_sense are kept from idiv_src, idiv_rep and ibint by a vss track, which runs the whole channel, and
-the vss spine runs the whole height between the two sets of spines. Sorted by name, idiv_src lay next to
-g1, and the extraction gave 22.8 fF between them. With the order by hand it gives 1.7 fF, and x1 to
-ibint fell from 5.7 fF to 0.02 fF.
+A row holds islands, each one well or one substrate strip with its own 1 um ntap1 or ptap1 strip along
+the bottom, so each P+ active lies within a device width plus 1 um of its tie (LU.a). An island on vss
+holds NMOS, and any other island holds PMOS in a well on its rail, which is the device's body node in the
+schematic. That is vdd for most PMOS, the source for every string element, both log groups, the log and
+output cascodes and the anti-log and replica, and the tail t1 for the base buffer's input pair. Gates of
+every width in a row share one centre line. Dummies have gate, source and drain on the rail of their
+island, and LVS drops them. The generator groups and the anti-log and replica halves are drawn as single
+fingers of the schematic's finger width, and the base buffer's output stack and the source buffer's
+output device keep their multi-finger PCells.
 
-The matched groups are listed below. A stack of three or five levels cannot share a centroid with its
-partner in a plain ABBA row, so those rows have a dummy at the centre.
+A channel above each row holds one Metal3 track for each net of that row, and every source, drain, gate
+pad and tie reaches its track by a straight Metal2 stub, as the capacitor tabs do by Metal4. Nets that
+leave a row climb a Metal4 spine at the left edge, and each port and the probe vg2 end on a labelled
+Metal1 pad at the foot of its spine. Nets whose spines do not overlap share one spine position, with at
+least two tracks of space between their ends. A gate shorter than 0.5 um leaves no room for its stub
+between the source and drain stubs, so the pads of the select switches and the output cascodes run on
+Metal1 past the drain.
+
+The order of the tracks in each channel and of the spines is given by hand. The quiet nodes g1, x1,
+x1_sense, vsb_sense, vsh_sense, the string taps n1 to n6 and the base vb are kept from idiv_src, idiv_rep,
+ibint and the select lines sel0_n, sel1_n and sel2_n by a vss track, which runs the whole channel. The vss
+spine runs the whole height between the noisy spines on its left and the others. The script refuses a
+channel, or a pair of overlapping spines, with a quiet and a noisy net and no vss between them. In the
+extraction the quiet nodes together couple 2.4 fF to the noisy nets. The largest parts are 0.87 fF from
+g1 to idiv_src, which meet at the anti-log cascode (gate g1, drain idiv_src), and 0.55 fF from x1 to
+sel2_n, which meet at two group switches. On the first drawn core, tracks sorted by name put idiv_src next
+to g1 with 22.8 fF between them.
+
+The matched groups are listed below. Where a group spans two rows, the upper row is the lower one reversed
+about an axis of its own. A stack of three or five levels cannot share a centroid with its partner in a
+plain ABBA row, so those rows have a dummy at the centre.
 
 .. list-table::
    :header-rows: 1
@@ -1090,54 +1109,70 @@ partner in a plain ABBA row, so those rows have a dummy at the centre.
    * - Group
      - Arrangement
      - Reason
-   * - G2 halves (1/8 um), anti-log and replica halves (2/16 um), G1 (1.1/8 um)
-     - One vdd well, dummy, G2, A, R, G1, R, A, G2, dummy
-     - I_DIV is set by the ratios of these four devices, and a linear gradient cancels about G1
-   * - Numerator and divisor logs, 16 + 16 units (5/1 um)
-     - Eight wells of four units, x1 x2 x1 x2 x2 x1 x2 x1, a dummy at each end
-     - The divider takes the ratio of the two log currents, so both groups share one centroid
-   * - Fed stack, 4 + 4 units (2/8 um)
-     - The middle tap row, dummy D1 D1, D2 D2, a vdd well holding s1, D2 D2, D1 D1 dummy
-     - vg2 is one fed diode drop, and the string spans both
-   * - Spanning string, 1 + 16 + 16 units (0.5/8 um)
-     - Two rows below and above the fed stack, the upper in the reverse order of the lower, with s1
-       between two dummies at the centre of the fed stack's row
-     - vg1 is a fraction of the fed diode drop set by the unit ratios within the string
-   * - ibias input, integrator bias and fed-stack sink (1/10 um stacks)
-     - One row, dummy F I B F F B I F dummy, with the cascode-bias stack beside it
-     - The copies of ibias keep their ratios over process and temperature
-   * - Replica sink (0.15/10 um stacks of three)
-     - Dummy, A B B, dummy, A A B, dummy
+   * - Generators G1 and G2, groups A, B and C (1, 3 and 12 series pairs of 1/8 um)
+     - Four rows in vdd wells, the inner two holding A and mirrored about one axis, the outer two mirrored
+       about the same axis at the same distance from the centre line, a dummy at each row end
+     - I_DIV follows G1/G2 at every setting, so all six groups share one centroid
+   * - Anti-log and replica (12 + 12 fingers of 5.4/16 um)
+     - Three rows in vsh wells, each dummy, A R R A A R R A, dummy
      - The replica must equal I_DIV
+   * - Numerator and divisor logs (4 + 16 units of 5/1 um)
+     - An x2 well of eight, an x1 well of four and an x2 well of eight, a dummy at each end
+     - The divider takes the ratio of the two log currents
    * - Log OTA input pair (stacks of five 0.5/10 um units)
      - Dummy, A B B A A, dummy, B B A B A, dummy
      - Its offset adds to the log loop
    * - Log OTA load mirror (two 2/2 um halves a side)
-     - Dummy, L O O L, dummy, at the end of the generators' well
+     - Dummy, L O O L, dummy
      - Its offset adds to the log loop
+   * - Replica sink (0.15/10 um stacks of three)
+     - Dummy, A B B, dummy, A A B, dummy
+     - The replica must equal I_DIV
+   * - ibias input, integrator bias, fed-stack sink and base sink (1/10 um stacks of 2, 2, 4 and 8)
+     - Two rows, dummy, S F I S B S F S, dummy, and its mirror image
+     - The copies of ibias keep their ratios over process and temperature
+   * - Fed stack (4 + 4 units of 2/8 um)
+     - Dummy, D1 D1, D2 D2 D2 D2 in a vg2 well, D1 D1, dummy
+     - vg2 is one fed diode drop
+   * - Spanning string, s1 and s2 (two 5/1 um halves each) and s3 to s7 (two 10/2 um halves each)
+     - One row of 13 wells, dummy, s7 s6 s5 s4 s3 s2, s1 s1, s2 s3 s4 s5 s6 s7, dummy, each half in a
+       well on its element's source
+     - The taps divide V_EB by the elements' drops in series, so all seven share one centroid
+   * - Base buffer input pair (two 1/8 um halves a side)
+     - Dummy, F I I F, dummy, in the t1 well
+     - Its offset moves vsb away from the base
+   * - Base buffer loads (0.3/10 um stacks of three)
+     - Dummy, A B B, dummy, A A B, dummy
+     - Their mismatch adds to the buffer's offset
+   * - Source buffer inputs (two 0.25/10 um halves each of the feedback input and the three tap inputs)
+     - Dummy, F T0 T1 T2 T2 T1 T0 F, dummy
+     - The feedback input must match whichever tap input is selected
+   * - Source buffer loads (two 1/2 um halves a side)
+     - Dummy, L O O L, dummy
+     - Their mismatch adds to the buffer's offset
 
 The script checks every group before it writes the layout. Each member's gate-area centroid must lie
 within 0.1 um of the group's common centroid, and every unit needs a unit or a dummy of its group beside
-it on both sides, in its own well or across one well gap of its row. A failure prints the group, the
-member and the unit, and no GDS is written. Two planted faults cover the layout. G2 drawn at 4 um in both
-halves is caught by LVS. The anti-log and replica halves swapped on one side of G1 keep their nets, so
-LVS still matches, and the script's check fails on both centroids, 8.64 um off.
+it on both sides, in its own well or across one well gap of its row. Every unit of a member must also be
+placed exactly as often as the member lists it. All 13 groups print a worst offset of 0.000 um. A failure
+prints the group, the member and the unit, and no GDS is written. Two planted faults cover the layout.
+Every G2 unit drawn at 4 um instead of 8 um leaves the generator rows mirror images of each other, and LVS
+finds the length of G2 wrong. The last anti-log and replica units of the first output row swapped keep
+their nets, so LVS still matches, and the script's check fails on both centroids, 1.44 um off.
 
 The kit's PCell library writes and removes files of fixed names in the temporary folder while it loads.
 The two layout faults build at the same time, and 2 of 12 builds run three at a time stopped with a
 missing file there, so the script loads the library in a temporary folder of its own.
 
-**pnpMPA.** The script has a function that draws the kit's pnpMPA for the junction-referenced taps, not
-yet placed. The PCell's outer p+ ring is the collector and the substrate tie, the base is the n-well
-ring's contact and the emitter the centre, and each gets a via and a stub to its track. A scratch cell
-with one default device (a = 1.4p, p = 5.4u, ac = 7.524p, pc = 11.16u) drawn by that function, with
-its three terminals on labelled pads, passed signoff's DRC, LVS and extraction in a configuration of
-kind analog, and a second ptap1 on the collector changed nothing. LVS compares the emitter area a and
-the terminals, and not p, ac or pc. The extraction writes ``pnpMPA a=1.4p p=5.4u``, so the extracted
-device takes the model's default ac = 13.33p and pc = 14.64u, which scale its collector-base
-capacitance, collector resistance and base-collector leakage, and not its forward V_EB. Fed 10 nA with
-base and collector at 0 V, the device gave V_EB = 0.630, 0.718 and 0.538 V at typical, slow_cold and
-fast_hot on both the schematic and the extraction.
+**pnpMPA.** The junction's XQ is the kit's PCell with a 1 x 2 um emitter (a = 2p, p = 6u), drawn by the
+script's pnp function at the end of the string row. The PCell's outer p+ ring is the collector and the
+substrate tie, so the script refuses a collector other than vss. The base is the n-well ring's contact
+and the emitter the centre, and each gets a via and a stub to its track. LVS compares the emitter area
+and the terminals, and not p, ac or pc. The extraction writes ``pnpMPA a=2p p=6u``, so the extracted
+device takes the model's default ac = 13.33p and pc = 14.64u, which are also the schematic's values.
+Before it was placed, a scratch cell with one default device (a = 1.4p) passed signoff's DRC, LVS and
+extraction in a configuration of kind analog. Fed 10 nA with base and collector at 0 V, it gave V_EB =
+0.630, 0.718 and 0.538 V at typical, slow_cold and fast_hot on both the schematic and the extraction.
 
 The size changes that the layout made are listed below. Parallel units merge in LVS, so each change
 keeps the device's total width.
@@ -1146,26 +1181,35 @@ keeps the device's total width.
    :header-rows: 1
 
    * - Device
-     - Schematic before
+     - Schematic
      - Drawn
-   * - G2
-     - One 2/8 um device
-     - Two 1/8 um halves
    * - Log OTA load and output
      - One 4/2 um device each
      - Two 2/2 um halves each
-   * - Anti-log, replica
+   * - Spanning string s1, s2
+     - One 10/1 um device each
+     - Two 5/1 um halves each
+   * - Base buffer input pair
      - One 2/8 um device each
-     - Two 1/8 um halves each, later lengthened to 2/16 um for the fast corner (1.2)
+     - Two 1/8 um halves each
+   * - Source buffer feedback and tap inputs
+     - One 0.5/10 um device each
+     - Two 0.25/10 um halves each
+   * - Source buffer loads
+     - One 2/2 um device each
+     - Two 1/2 um halves each
    * - Wire loads
      - Estimated capacitors in the taps, the divider array and the log OTA
      - Removed, the extraction gives them
 
+The halves are narrower than the schematic's fingers, which moves their thresholds. A scratch copy of the
+core bench's deck at slow_cold with only the string halves put into the schematic gave I_DIV of 33.3,
+293.3 and 1402 pA at -20, 25 and 70 C, against 31.7, 281.3 and 1353 pA on the schematic, and an energy
+of 0.3112 eV against 0.3123 eV.
+
 The figures of the drawn core are listed below. Each was taken on the extracted core by the command
-shown. The mismatch figures are at 25 C, and the others at the temperatures of the corner or the bench.
-The DRC, LVS, area, core energy, log loop, start-up and whole-circuit figures were taken on the matched
-placement above, and the others on the placement before it. The supply figures were taken before the string, fed
-sink, G1 and anti-log changes for the fast corner (1.2) and have not been repeated since.
+shown, at the temperatures of the corner or the bench, and the schematic's figure from the same command
+with ``--schematic`` follows in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -1176,65 +1220,73 @@ sink, G1 and anti-log changes for the fast corner (1.2) and have not been repeat
      - fast_hot
      - Command
    * - DRC, LVS
-     - no error, match
+     - no violation, 156 devices and 15 ports match
      -
      -
      - ``signoff run signoff/core.toml``
    * - Area
-     - 25473 um2
+     - 46398 um2 (193.9 x 239.3 um)
      -
      -
      - ``signoff run signoff/core.toml``
    * - Energy of the core alone
-     - 0.3014 eV
-     - 0.3266 eV
-     - 0.2689 eV
+     - 0.3077 eV (0.3068)
+     - 0.3171 eV (0.3123)
+     - 0.3028 eV (0.3046)
      - ``signoff run signoff/core.toml``
-   * - Energy (arrhenius bench, worst of three supplies, with the range)
-     - 0.2900 eV (0.2900 to 0.3073)
-     - 0.3250 eV (0.2983 to 0.3250)
-     - 0.2851 eV (0.2851 to 0.2857)
-     - ``signoff sim signoff/hebarr.toml arrhenius --corner CORNER``
-   * - Divider mismatch, sigma/mean of 30 samples
-     - 8.00%
-     - 7.72%
-     - 8.30%
-     - ``signoff sim signoff/hebarr.toml divider --corner CORNER``
-   * - I_DIV change from 1.08 V to 1.32 V
-     - 0.56%
+   * - I_DIV of the core alone at 25 C
+     - 317.2 pA (300.1)
+     - 293.4 pA (281.3)
+     - 326.1 pA (303.8)
+     - ``signoff run signoff/core.toml``
+   * - I_DIV and replica current (divider bench, no mismatch)
+     - 317.7 and 333.3 pA (300.7 and 316.2)
      -
      -
-     - ``signoff sim signoff/hebarr.toml divider --corner typical --at vdd=VDD --samples 0``
-   * - Log loop phase margin
-     - 67.0 deg
-     - 76.9 deg
-     - 67.2 deg
-     - ``signoff sim signoff/hebarr.toml loops --corner CORNER``
-   * - Whole circuit, line residual and packets
-     - 4.16%, 2
+     - ``signoff sim signoff/hebarr.toml divider --corner typical --samples 0``
+   * - Log loop phase margin at settings 0, 1 and 2
      -
+     - 110.3, 101.3 and 123.9 deg (109.0, 105.1 and 121.1)
      -
-     - ``signoff sim signoff/hebarr.toml whole --corner typical``
-   * - Supply slope change
-     - 6.73%
-     - 6.23%
-     - 3.28%
-     - ``signoff sim signoff/hebarr.toml supply --corner CORNER``
-   * - Start-up settling
-     - 0.401 ms
-     - 3.59 ms
-     - 0.195 ms
-     - ``signoff sim signoff/hebarr.toml startup --corner CORNER``
+     - ``signoff sim signoff/hebarr.toml loops --corner slow_cold``
+   * - Base and source buffer phase margins
+     -
+     - 66.3 and 69.2 deg (75.1 and 76.3)
+     -
+     - ``signoff sim signoff/hebarr.toml loops --corner slow_cold``
+
+The divider bench's tap_vsh_mv line gave no number on either core, because the bench probes xcore.vsh,
+which is now the core's port vsh. Its other figures were printed. No run log of the benches above holds
+'stepping failed' or 'Transient op'. The arrhenius, divider mismatch, supply, whole-circuit and start-up
+figures of the earlier drawn core, before the junction reference, have not been repeated on this one.
 
 **Tap currents lost in the extraction.** The divider bench probed two tap devices by their instance
-names, which the flat extraction renumbers. The bench now probes only ports and the labelled taps vg1
-and vg2, and the tap currents are no longer printed.
+names, which the flat extraction renumbers. The bench now probes only ports and the labelled tap vg2, and
+the tap currents are no longer printed.
 
 **Log loop margin.** The extracted core puts the n-well and wiring capacitance of the sixteen numerator
 logs on x1, and the log loop margin at typical fell from 85.7 deg on the schematic (the same command with
 ``--schematic``) to 70.6 deg. With the changes for the fast corner it was 68.2, 79.4 and 64.5 deg at
-typical, slow_cold and fast_hot. The matched placement adds wiring capacitance on g1 (204 fF against
-157 fF) and x1 (138 fF against 129 fF), and the margins are 67.0, 76.9 and 67.2 deg.
+typical, slow_cold and fast_hot. On the present core the extraction puts 512 fF on g1 and 132 fF on x1,
+and the margin at slow_cold is within 1.3 deg of the schematic's at the default setting.
+
+**Junction buffer margins.** In the first placement of the present core, the buffers' input devices sat
+12 and 9 rows from their loads, so the mirror nodes m1 and m2 ran on spines and carried 129 fF and 127 fF.
+The loops bench at slow_cold then gave 55.9 and 57.4 deg for the base and source buffers. In a scratch
+copy of that deck, removing the extracted capacitors of m1 alone raised the base buffer's margin to 67.7
+deg, and removing those of m2 alone raised the source buffer's to 68.4 deg. Each buffer's input devices
+and loads now share one row, and the string row with the capacitors sits next to the base buffer. m1 and
+m2 carry 31 fF and 15 fF, the first-stage outputs o1 and o2 carry 176 fF and 102 fF, and the margins are
+66.3 and 69.2 deg.
+
+**Operating point at slow_cold.** On the present core the core bench's operating point at -20 C and
+slow_cold failed gmin and source stepping, and the transient that followed stopped with a time step too
+small at the pnpMPA. The schematic converged by dynamic gmin stepping, but the schematic with only the
+string halves put in failed the same way. Started from nodesets at the schematic's solution, the extracted
+core converged to an I_DIV 1.4% below the schematic's. The bench now starts x1 at vdd - 0.15 V, as the
+noise and model_packet benches do, and every corner converges by dynamic gmin stepping. Without the
+nodeset, the -20 C operating point at slow_cold also converged with gmin at 10 fS or at the default 1 pS
+instead of 1 fS.
 
 **Start-up at slow_cold.** On the extracted core the startup bench stops at slow_cold 29 us into the
 run with a time step too small at node ibias, while the integrator's folding nodes still settle after

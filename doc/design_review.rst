@@ -238,11 +238,11 @@ figures in the table come from the clean-clone sign-off run of commit 876052b.
        input pair alternated ABAB with centroids 11.3 um apart, and its load sat 0.31 um from a well
        edge. Neither LVS nor the mismatch run sees a placement.
      - serious
-     - s1 sits between two dummies at the centre of the fed stack's row, with the string's two rows
-       mirrored about it. The input pair and the replica sink have a dummy at their centre, and the
-       load mirror is split in halves, L O O L, between dummies. The layout script holds every matched
-       group's members to within 0.1 um of its common centroid, and every unit to a unit or dummy of
-       its group on both sides, and writes no layout on a failure.
+     - The string's seven elements sit in one row, each in two halves mirrored about the centre, with a
+       dummy at each end. The log OTA's input pair, the base buffer's loads and the replica sink have a
+       dummy at their centre, and the load mirrors are split in halves, L O O L, between dummies. The
+       layout script holds every matched group's members to within 0.1 um of its common centroid, and
+       every unit to a unit or dummy of its group on both sides, and writes no layout on a failure.
      - layout script, the swapped anti-log and replica fault, LVS with the G2 length fault
    * - 27
      - Power was given at typical alone, with packet held at 0 and an ideal bias source.
