@@ -45,7 +45,7 @@ Cclear  clear      0      5f
 * decision. x1 starts at the generator's drop below vdd, as in the whole bench.
 .param bench_temp = 25
 .ic v(xdut.xcomparator.state_b)=0
-.nodeset v(xdut.x1)={vdd - 0.095 - 1.17m * (bench_temp + 20)}
+.nodeset v(xdut.x1)={vdd - 0.143 - 0.67m * (bench_temp + 20)}
 +        v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2} v(xdut.outp)={vdd/2}
 +        v(xdut.outn)={vdd/2}
 

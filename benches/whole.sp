@@ -73,9 +73,9 @@ Xcf  cf_src 0  cap_cmim w=44.7u l=44.7u
 
 * At fast_hot and -20 C the stepping also left the numerator log loop with x1
 * 0.2 V below its working point. The nodeset starts x1 at the generator's drop
-* below vdd, which is 95 mV at -20 C and grows by about 1.2 mV/K.
+* below vdd, which is 143 mV at -20 C and grows by about 0.67 mV/K.
 .param bench_temp = 25
-.nodeset v(xdut.x1)={vdd - 0.095 - 1.17m * (bench_temp + 20)}
+.nodeset v(xdut.x1)={vdd - 0.143 - 0.67m * (bench_temp + 20)}
 
 .control
 set wr_singlescale
