@@ -294,3 +294,57 @@ logs, whole-bench waveforms and comparator records. The finding below concerns C
        fault no longer reruns the model bench. The README gives CI's CPU time and its share by bench,
        59.8 min in the clean-clone run of commit 5fc50b6, 32.7 min of it in the whole bench.
      - .ci/run under /usr/bin/time, the whole bench's CPU a period, the model_charge fault
+
+5 Review of the plan beyond the specification
+=============================================
+
+The plan for junction-referenced taps, programmable energy and an energy multiplier was reviewed by hand
+calculation from the device characterisation, the divider logs and the routed netlist. The four findings
+below concern the taps and settings, which are built. The two on the multiplier's power and register
+widths wait for the multiplier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - With one threshold-tracking diode and two V_EB fractions in the divider, either the divisor log
+       had to absorb 0.213 V at -20 C or the generators stopped following V_X, and the numerator current
+       spanned about 3000 times over corners and temperature.
+     - fatal
+     - Every generator and log device keeps its threshold content. The junction term enters as a source
+       shift of the anti-log, which stands in for the first generator, because a shift of G1's source
+       left G1 no V_SD against the log loop's node x1. Both generators and the divisor log share the fed
+       tap vg2, so the loop carries fixed currents at every temperature.
+     - divider (each setting's current and generator V_SD), core, loops at every setting
+   * - 33
+     - With fixed devices the 25 C current moved 8 times up at 0.2 eV and 17 times down at 0.45 eV,
+       past the loop's carrying capacity at 70 C and below the log OTA's compensated current at -20 C.
+     - serious
+     - Each setting switches the generator groups' ratio G1/G2 (1 at the default, 1/16 and 16 at the
+       others), a PTAT term only, and holds I_DIV at 25 C within 15% of the default's 300 pA. The log
+       loop's current is the generators' and no longer falls with temperature.
+     - divider and loops at every setting, energy_setting
+   * - 34
+     - A string across the junction drew its current from the pnp's base, up to 13 nA a square at ff
+       and 70 C against 3.5 to 6.4 nA of base current, and a string narrow enough to spare it carried
+       1.7 pA at ss and -20 C.
+     - serious
+     - The string hangs from a buffer that copies the base voltage onto its bottom node, and a second
+       buffer drives the anti-log's source from the selected tap through one input device per tap, so
+       no switch's gate current loads a tap. Both buffers' loops are opened at core pins.
+     - loops (both buffers), startup (junction settle), divider
+   * - 35
+     - A three-point fit lands 5% to 11% above df V_EB0 / eta because eta rises with temperature, the
+       emitter-on-vdd bias lowers the intercept by about 30 mV, and the first estimate of process spread
+       was 0.3%.
+     - moderate
+     - V_EB is characterised as biased in the circuit (``make devchar``: 1.190 V at every hbt corner),
+       df is 2/7 from a fit of the circuit, and the string's lower elements are longer to centre the
+       default energy.
+     - arrhenius and energy_setting at every corner, core

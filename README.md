@@ -16,18 +16,21 @@ translated from Japanese), System LSI Workshop 2005.
 ## 1 Block diagram
 
 ```
- ibias --> hebarr_taps --vg1 vg2 vcas--> hebarr_divider --idiv_src irep--> hebarr_integrator --outp outn--> hebarr_comparator
-              |  ibint                                                     ^      ^                              | below
-              +------------------------------------------------------------+      |                              v
- clk ---------------------------------------------------------------------> packet clear <-- hebarr_logic --> count, alarm
+ ibias --> hebarr_taps --vg2 vcas------------> hebarr_divider --idiv_src irep--> hebarr_integrator --outp outn--> hebarr_comparator
+              |  ibint                        ^                                   ^      ^                              | below
+              |       hebarr_junction --vsh---+                                   |      |                              v
+              +-------------------------------------------------------------------+      |
+ clk --------------------------------------------------------------------------------> packet clear <-- hebarr_logic --> count, alarm
+                                              sel_n[2:0] <---------------------------------------------------- ea_sel[1:0]
 ```
 
 | Block | File | Function |
 |---|---|---|
-| hebarr_taps | cells/hebarr_taps.sp | Cascoded mirrors of ibias, fed diode stack and spanning string for the taps vg1 and vg2, cascode bias, ibint |
+| hebarr_taps | cells/hebarr_taps.sp | Cascoded mirrors of ibias, fed diode stack for the tap vg2, cascode bias, ibint |
+| hebarr_junction | cells/hebarr_junction.sp | pnpMPA with its base sunk, a buffer copying the base, a seven-element string across V_EB and a buffer driving the anti-log source vsh to the selected tap |
 | hebarr_log_ota | cells/hebarr_log_ota.sp | NMOS-input five-transistor OTA of the numerator log loop |
-| hebarr_divider | cells/hebarr_divider.sp | Generators, log devices and anti-log, cascoded source output and replica sink output |
-| hebarr_core | cells/hebarr_core.sp, layout/hebarr_core.py | Taps and divider, the part that is drawn, with the log loop's two sides x1 and x1_sense as pins |
+| hebarr_divider | cells/hebarr_divider.sp | Switched generator groups on vg2, log devices, the anti-log and replica on vsh, cascoded source output and replica sink output |
+| hebarr_core | cells/hebarr_core.sp, layout/hebarr_core.py | Taps, junction reference and divider, the part that is drawn, with both sides of each loop break (x1 and x1_sense, vsb and vsb_sense, vsh and vsh_sense) as pins |
 | hebarr_integrator_bias | cells/hebarr_integrator_bias.sp | Bias currents, cascode gates and the common-mode references vcml, vcm and vcmh |
 | hebarr_integrator_ota | cells/hebarr_integrator_ota.sp | Folded-cascode OTA whose CMFB senses the outputs on the n-wells of weighted PMOS pairs against vcml, vcmo, vcmh and vdd, with rail pairs that clip v_d hard |
 | hebarr_integrator_cmloop | cells/hebarr_integrator_cmloop.sp | Input common-mode loop, a cascoded pair with a fixed tail that trims the sink on sumn |
@@ -46,6 +49,7 @@ The ports of hebarr_analog are listed below.
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | ibias | input | 20 nA into the pin, temperature-independent |
+| sel0_n, sel1_n, sel2_n | input | Energy select, active low, exactly one low: the logic's sel_n[2:0], static while rst_n is high |
 | clk | input | 32.768 kHz |
 | packet | input | High for one clock period to remove one charge packet |
 | clear | input | High while reset is asserted, shorts the feedback capacitors |
