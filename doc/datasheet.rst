@@ -7,7 +7,10 @@ Hebarr Shelf-Life Monitor
 
 Hebarr is a shelf-life monitor for the always-on domain of a low-power microcontroller in cold-chain
 tags. Subthreshold currents of sg13_lv PMOS devices in a log-antilog translinear divider form a current
-I_DIV whose temperature law is an Arrhenius rate with an activation energy of 0.307 eV. A fully
+I_DIV whose temperature law is an Arrhenius rate with an activation energy of 0.307 eV. The energy is
+taken from a fraction of a pnpMPA's emitter-base voltage, which extrapolates to the same 1.190 V at 0 K
+at every process corner, so it holds over process without trim. A two-bit select also offers about
+0.15 eV and 0.45 eV. A fully
 differential integrator accumulates I_DIV on 3 pF cap_cmim feedback capacitors, a StrongARM comparator
 decides at each rising edge of a 32.768 kHz clock, and the sequencer removes the charge again in packets
 of 20 nA for one clock period. The number of packets is the emulated reaction's progress. A 40-bit
@@ -21,15 +24,17 @@ with Subthreshold MOSFET Current", IEICE Transactions on Electronics, vol. E87-C
 2 Block diagram
 ===============
 
-The blocks and their connections are shown below. The tap string and the divider form the drawn core,
-hebarr_core. The integrator, comparator and logic are placed beside it.
+The blocks and their connections are shown below. The taps, the junction reference and the divider form
+the drawn core, hebarr_core. The integrator, comparator and logic are placed beside it.
 
 ::
 
-   ibias --> hebarr_taps --vg1 vg2 vcas--> hebarr_divider --sump irep--> hebarr_integrator --outp outn--> hebarr_comparator
-                |  ibint                                                  ^       ^                              | below
-                +---------------------------------------------------------+       |                              v
-   clk ----------------------------------------------------------------> packet clear <------- hebarr_logic --> count, alarm
+   ibias --> hebarr_taps --vg2 vcas-----------> hebarr_divider --sump irep--> hebarr_integrator --outp outn--> hebarr_comparator
+                |  ibint                       ^                            ^       ^                              | below
+                |      hebarr_junction --vsh---+                            |       |                              v
+                +-----------------------------------------------------------+       |
+   clk ---------------------------------------------------------------------> packet clear <------- hebarr_logic --> count, alarm
+                                              sel_n[2:0] <---------------------------------------------- ea_sel[1:0]
 
 3 Pins
 ======
@@ -49,6 +54,9 @@ The pins of the analog part, hebarr_analog, are listed below. Digital pins swing
    * - ibias
      - input
      - 20 nA into the pin from the microcontroller's bias, independent of temperature
+   * - sel0_n, sel1_n, sel2_n
+     - input
+     - Energy select lines from the logic's sel_n[2:0], active low with exactly one low
    * - clk
      - input
      - 32.768 kHz clock
@@ -83,9 +91,16 @@ The pins of the logic, hebarr_logic, are listed below.
    * - limit[15:0]
      - input
      - Alarm limit, compared with count[39:24]
+   * - ea_sel[1:0]
+     - input
+     - Activation energy select (section 4.4), written only while rst_n is asserted
    * - packet, clear
      - output
      - To hebarr_analog
+   * - sel_n[2:0]
+     - output
+     - To hebarr_analog's select lines. Exactly one line is low for every static ea_sel, sel_n[0] for
+       codes 0 and 3, sel_n[1] for code 1 and sel_n[2] for code 2
    * - count[39:0]
      - output
      - Number of packets since reset, saturating at all ones
@@ -138,6 +153,36 @@ reset.
 
 At 25 C and the typical corner a packet comes every 3.14 ms in the whole bench, so one step of
 count[39:24] (2^24 packets) takes about 15 hours, and the count saturates after about 110 years.
+
+4.4 Energy select
+-----------------
+
+The emulated energy is set by ea_sel, a static configuration input. It must be written only while rst_n
+is asserted, and held while rst_n is released and afterwards. The decode is combinational and has no
+synchroniser, so a write while rst_n is high is not supported. After a write under reset the core
+reaches the new setting's I_DIV within 2 ms at slow_cold and -20 C, so rst_n should stay asserted for
+2 ms after a write. The settings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 18 56
+
+   * - ea_sel
+     - Tap of V_EB
+     - Nominal energy
+     - Use
+   * - 0, 3
+     - 2/7
+     - 0.307 eV
+     - Default, on which every row of section 5 is judged
+   * - 1
+     - 1/7
+     - 0.1535 eV
+     - Slowly degrading goods
+   * - 2
+     - 3/7
+     - 0.4605 eV
+     - Goods with energies near 0.45 eV
 
 5 Electrical characteristics
 ============================
