@@ -7,6 +7,16 @@ Hebarr arrhenius bench: integrator ramps at -20, 25 and 70 C
 .param ea_sel=0
 .include benches/include/select.inc
 
+* The junction reference starts at its own levels, vsb one V_EB and vsh the
+* tap's share of it below vdd, at the run's temperature. A start from the
+* solution of another temperature or from nothing failed gmin and source
+* stepping at the pnp on the drawn core.
+.param junction_temp = -20
+.nodeset v(xdut.vsb)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))}
++        v(xdut.vsh)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))*(ea_sel == 1 ? 1/7 : ea_sel == 2 ? 3/7 : 2/7)}
++        v(vsb2)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))}
++        v(vsh2)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))*(ea_sel == 1 ? 1/7 : ea_sel == 2 ? 3/7 : 2/7)}
+
 * Default reltol. With reltol=1e-4 the operating point at -20 C or 25 C found
 * no solution at 1.32 V, even from a full set of nodesets at the solution.
 
@@ -73,6 +83,9 @@ set wr_vecnames
 save xdut.outp xdut.outn clear vhold#branch vcfb#branch cfa
 
 * slow ramps need long runs, fast ones fine steps
+alterparam junction_temp = -20
+reset
+save xdut.outp xdut.outn clear vhold#branch vcfb#branch cfa
 set temp = -20
 tran 20u 121m 0 50u
 let vd = v(xdut.outp) - v(xdut.outn)
@@ -83,6 +96,9 @@ let icf = i(vcfb)
 wrdata ramp_m20.txt vd clear idiv vcf icf
 destroy all
 
+alterparam junction_temp = 25
+reset
+save xdut.outp xdut.outn clear vhold#branch vcfb#branch cfa
 set temp = 25
 tran 5u 31m 0 10u
 let vd = v(xdut.outp) - v(xdut.outn)
@@ -93,6 +109,9 @@ let icf = i(vcfb)
 wrdata ramp_25.txt vd clear idiv vcf icf
 destroy all
 
+alterparam junction_temp = 70
+reset
+save xdut.outp xdut.outn clear vhold#branch vcfb#branch cfa
 set temp = 70
 tran 1u 7m 0 2u
 let vd = v(xdut.outp) - v(xdut.outn)

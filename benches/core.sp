@@ -7,6 +7,14 @@ Hebarr core bench: emulated energy from the divider output current
 .param ea_sel=0
 .include benches/include/select.inc
 
+* The junction reference starts at its own levels, vsb one V_EB and vsh the
+* tap's share of it below vdd, at the run's temperature. A start from the
+* solution of another temperature or from nothing failed gmin and source
+* stepping at the pnp on the drawn core.
+.param junction_temp = -20
+.nodeset v(vsb)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))}
++        v(vsh)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))*(ea_sel == 1 ? 1/7 : ea_sel == 2 ? 3/7 : 2/7)}
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -43,10 +51,16 @@ Xcore    vdd 0 ibias sel0_n sel1_n sel2_n src rep ibint x1 x1 vsb vsb vsh vsh he
 * ------------------------------------------------------------------------------
 * Least-squares slope of ln I_DIV against 1/kT over the three temperatures
 .control
+alterparam junction_temp = -20
+reset
 set temp = -20
 op
+alterparam junction_temp = 25
+reset
 set temp = 25
 op
+alterparam junction_temp = 70
+reset
 set temp = 70
 op
 

@@ -6,6 +6,14 @@ Hebarr energy setting bench: integrator ramps at ea_sel 1 and 2 across temperatu
 .include ../cells/hebarr_analog.sp
 .param ea_sel=1
 
+* The junction reference starts at its own levels, vsb one V_EB and vsh the
+* default tap's share of it below vdd, at the run's temperature. A start from the
+* solution of another temperature or from nothing failed gmin and source
+* stepping at the pnp on the drawn core.
+.param junction_temp = -20
+.nodeset v(xdut.vsb)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))}
++        v(xdut.vsh)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))*2/7}
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -67,6 +75,9 @@ alterparam ea_sel = 1
 alterparam release = 3m
 reset
 save xdut.outp xdut.outn clear
+alterparam junction_temp = -20
+reset
+save xdut.outp xdut.outn clear
 set temp = -20
 tran 25u 8.5m 0 100u
 let vd = v(xdut.outp) - v(xdut.outn)
@@ -77,6 +88,9 @@ destroy all
 alterparam release = 1.5m
 reset
 save xdut.outp xdut.outn clear
+alterparam junction_temp = 25
+reset
+save xdut.outp xdut.outn clear
 set temp = 25
 tran 10u 3.4m 0 40u
 let vd = v(xdut.outp) - v(xdut.outn)
@@ -85,6 +99,9 @@ wrdata ramp_1_25.txt vd clear
 destroy all
 
 alterparam release = 1m
+reset
+save xdut.outp xdut.outn clear
+alterparam junction_temp = 70
 reset
 save xdut.outp xdut.outn clear
 set temp = 70
@@ -98,6 +115,9 @@ alterparam ea_sel = 2
 alterparam release = 3m
 reset
 save xdut.outp xdut.outn clear
+alterparam junction_temp = -20
+reset
+save xdut.outp xdut.outn clear
 set temp = -20
 tran 50u 83m 0 200u
 let vd = v(xdut.outp) - v(xdut.outn)
@@ -108,6 +128,9 @@ destroy all
 alterparam release = 1.5m
 reset
 save xdut.outp xdut.outn clear
+alterparam junction_temp = 25
+reset
+save xdut.outp xdut.outn clear
 set temp = 25
 tran 10u 4m 0 40u
 let vd = v(xdut.outp) - v(xdut.outn)
@@ -116,6 +139,9 @@ wrdata ramp_2_25.txt vd clear
 destroy all
 
 alterparam release = 1m
+reset
+save xdut.outp xdut.outn clear
+alterparam junction_temp = 70
 reset
 save xdut.outp xdut.outn clear
 set temp = 70

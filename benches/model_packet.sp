@@ -7,6 +7,14 @@ Hebarr model bench: sump sink charge and C_F at -20, 25 and 70 C
 .param ea_sel=0
 .include benches/include/select.inc
 
+* The junction reference starts at its own levels, vsb one V_EB and vsh the
+* tap's share of it below vdd, at the run's temperature. A start from the
+* solution of another temperature or from nothing failed gmin and source
+* stepping at the pnp on the drawn core.
+.param junction_temp = -20
+.nodeset v(xdut.vsb)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))}
++        v(xdut.vsh)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))*(ea_sel == 1 ? 1/7 : ea_sel == 2 ? 3/7 : 2/7)}
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -56,6 +64,9 @@ Xcf     cf_src     0      cap_cmim w=44.7u l=44.7u
 .control
 save @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids] vcf#branch
 
+alterparam junction_temp = -20
+reset
+save @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids] vcf#branch
 set temp = -20
 tran 0.1u 150u 0 0.2u
 meas tran sink_m20 integ @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids] from=95u to=140u
@@ -66,6 +77,9 @@ echo "q_snk_m20_fc = $&q_snk_m20_fc"
 echo "cf_m20_pf = $&cf_m20_pf"
 destroy all
 
+alterparam junction_temp = 25
+reset
+save @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids] vcf#branch
 set temp = 25
 tran 0.1u 150u 0 0.2u
 meas tran sink_25 integ @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids] from=95u to=140u
@@ -76,6 +90,9 @@ echo "q_snk_25_fc = $&q_snk_25_fc"
 echo "cf_25_pf = $&cf_25_pf"
 destroy all
 
+alterparam junction_temp = 70
+reset
+save @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids] vcf#branch
 set temp = 70
 tran 0.1u 150u 0 0.2u
 meas tran sink_70 integ @n.xdut.xintegrator.xqk5.nsg13_lv_nmos[ids] from=95u to=140u

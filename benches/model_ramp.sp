@@ -44,6 +44,13 @@ Cclear  clear      0      5f
 * The decision latch is bistable with the clock low, so it starts holding a
 * decision. x1 starts at the generator's drop below vdd, as in the whole bench.
 .param bench_temp = 25
+* The junction reference starts at its own levels, vsb one V_EB and vsh the
+* tap's share of it below vdd, at the run's temperature. A start from the
+* solution of another temperature or from nothing failed gmin and source
+* stepping at the pnp on the drawn core.
+.param junction_temp = {bench_temp}
+.nodeset v(xdut.vsb)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))}
++        v(xdut.vsh)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))*(ea_sel == 1 ? 1/7 : ea_sel == 2 ? 3/7 : 2/7)}
 .ic v(xdut.xcomparator.state_b)=0
 .nodeset v(xdut.x1)={vdd - 0.143 - 0.67m * (bench_temp + 20)}
 +        v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2} v(xdut.outp)={vdd/2}

@@ -6,6 +6,14 @@ Hebarr noise bench: current noise of I_DIV and of the packet sink
 .include ../cells/hebarr_core.sp
 .param ea_sel=0
 .include benches/include/select.inc
+
+* The junction reference starts at its own levels, vsb one V_EB and vsh the
+* tap's share of it below vdd, at the run's temperature. A start from the
+* solution of another temperature or from nothing failed gmin and source
+* stepping at the pnp on the drawn core.
+.param junction_temp = 25
+.nodeset v(vsb)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))}
++        v(vsh)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))*(ea_sel == 1 ? 1/7 : ea_sel == 2 ? 3/7 : 2/7)}
 .include ../cells/hebarr_integrator.sp
 
 * ngspice has no periodic noise analysis, so the clocked loop is not analysed.

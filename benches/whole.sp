@@ -75,6 +75,13 @@ Xcf  cf_src 0  cap_cmim w=44.7u l=44.7u
 * 0.2 V below its working point. The nodeset starts x1 at the generator's drop
 * below vdd, which is 143 mV at -20 C and grows by about 0.67 mV/K.
 .param bench_temp = 25
+* The junction reference starts at its own levels, vsb one V_EB and vsh the
+* tap's share of it below vdd, at the run's temperature. A start from the
+* solution of another temperature or from nothing failed gmin and source
+* stepping at the pnp on the drawn core.
+.param junction_temp = {bench_temp}
+.nodeset v(xdut.vsb)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))}
++        v(xdut.vsh)={vdd - (1.190 - 1.907m*(junction_temp + 273.15))*(ea_sel == 1 ? 1/7 : ea_sel == 2 ? 3/7 : 2/7)}
 .nodeset v(xdut.x1)={vdd - 0.143 - 0.67m * (bench_temp + 20)}
 
 .control
