@@ -177,7 +177,7 @@ add("csc", "vcas", "ibias", "csm", 1.5, 1)
 vcas_sink = stack("cs", ["csm", "cs1", "vss"], "ibias", 0.15, 10)
 
 # junction bias lines
-pmos_sink = stack("pn", ["vbp", "pbm", "vss"], "ibias", 0.15, 10)
+pmos_sink = stack("pn", ["vbp", "pbm3", "pbm2", "pbm1", "vss"], "ibias", 0.15, 10)
 add("pb", "vbp", "vbp", "vdd", 1, 10)
 nmos_feed = stack("nf", ["vbn", "nfm", "vdd"], "vbp", 1, 10)
 add("nd", "vbn", "vbn", "vss", 1, 10)
@@ -211,6 +211,9 @@ add("select_fixed", "m2", "vss", "d2a", 0.15, 0.13)
 add("select0", "o2", "sel0_n", "d20", 0.15, 0.13)
 add("select1", "o2", "sel1_n", "d21", 0.15, 0.13)
 add("select2", "o2", "sel2_n", "d22", 0.15, 0.13)
+parks = [add(name, drain, gate, "t2", 0.15, 0.13)
+         for name, drain, gate in (("park01", "d20", "sel1_n"), ("park02", "d20", "sel2_n"), ("park10", "d21", "sel0_n"),
+                                   ("park12", "d21", "sel2_n"), ("park20", "d22", "sel0_n"), ("park21", "d22", "sel1_n"))]
 add("source_load_a", "m2", "m2", "vdd", 1, 2)
 add("source_load_b", "o2", "m2", "vdd", 1, 2)
 add("source_out", "vsh", "o2", "vdd", 16, 2, 2)
@@ -347,7 +350,7 @@ string_half = [("n6", [dummy("n6", 10, 2), "s7"]), ("n5", ["s6"]), ("n4", ["s5"]
 rows = [
     Row([bias_row(BIAS), ("vss", vcas_sink + pmos_sink)],
         ["vss", "ibias", "nin", "nib", "fm", "nfd1", "nfd2", "ibm", "bm1", "bm2", "bm3", "bm4", "bm5", "csm", "cs1",
-         "pbm", "vbp"], axis="bias"),
+         "pbm1", "pbm2", "pbm3", "vbp"], axis="bias"),
     Row([bias_row(BIAS[::-1]), ("vss", ["nd"] + source_tail + ["source_pull"] * 2)],
         ["vss", "ibias", "nin", "nib", "nfd2", "nfd3", "bm5", "bm6", "bm7", "bm8", "vbn", "t2m", "t2", "vsh"],
         axis="bias"),
@@ -368,7 +371,7 @@ rows = [
          ("vdd", ["base_pull", "pb"] + nmos_feed)],
         ["vss", "ri1", "ri2", "ro1", "ro2", "rin", "idiv_rep", "vdd", "vbp", "vsb", "nfm", "vbn"]),
     Row([("vss", pattern("dFABCCBAFd", F="source_feedback", A="tap0", B="tap1", C="tap2", d=dummy("vss", 0.25, 10))),
-         ("vdd", ["select_fixed", "select0", "select1", "select2"]
+         ("vdd", ["select_fixed", "select0", "select1", "select2"] + parks
           + pattern("dLOOLd", L="source_load_a", O="source_load_b", d=dummy("vdd", 1, 2)) + ["source_out"])],
         ["vss", "t2", "vsh_sense", "n1", "n2", "n3", "d2a", "d20", "d21", "d22", "m2", "o2", "vsh", "vdd", "vss",
          "sel0_n", "sel1_n", "sel2_n"]),
