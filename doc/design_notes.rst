@@ -1900,11 +1900,19 @@ output current of four tails and a 14 x 14 um capacitor give 72 to 77 degrees at
 the source buffer likewise, and the operating point failed gmin and source stepping at setting 2 at
 typical and at setting 1 in one mismatch sample of the divider bench. Each open group's drain is now
 parked at vdd and each unselected input's drain at the buffer's tail, by switches on the other
-settings' lines, so no node floats. ngspice's gmin is also set to 1 fS in both configurations. At the
-default 1 pS the typical corner's setting-1 operating point still failed after the parks, and at 1 fS
-every corner, setting and mismatch sample of the core, divider and loops benches converged with dynamic
-gmin stepping alone.
+settings' lines, so no node floats.
 
+**Operating points on the drawn core.** The first sign-off run on the drawn core (``signoff run
+signoff/hebarr.toml --only spec``) failed gmin stepping in 10 of about 100 runs, among them the divider's
+mismatch samples, the loops bench at fast_hot and the model's packet deck at fast_hot and 25 C, always
+with "trouble" at the pnp. No gmin, solver or stepping option and no nodeset cured every case, and
+several cured one case while breaking another. The cause was the layout, which had been drawn before
+the source buffer's park switches and the four-device bias sink were added, so its unselected inputs'
+drains floated. The spec-only run does not run LVS, so it simulated the stale extraction without a
+complaint, and ``signoff extract`` named the eight missing devices. With them drawn, every run converged
+(see the runs below). The benches also start vsb and vsh at their levels for the run's temperature, and
+the decks that visit three temperatures reset the circuit before each, so that no operating point
+starts from another temperature's solution.
 **Energy at ff.** The first complete core gave 0.3088, 0.3017 and 0.2872 eV at slow_cold, typical and
 fast_hot, below the stretch row's 0.29165 eV at fast_hot, and setting 2 spread from 0.4227 to 0.4930
 eV. At df = 0 (the anti-log's source on vdd and its current near the fed density) the same loop gave
