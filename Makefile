@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hebarr.toml
 BUILD   := build
 
-.PHONY: all rtl layout flow picture plots noise test whole whole_plus3sigma bench devchar crossings signoff clean
+.PHONY: all rtl layout extract flow picture plots noise test whole whole_plus3sigma bench devchar crossings signoff clean
 
-all: rtl layout flow
+all: rtl layout extract flow
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -60,6 +60,16 @@ layout: $(BUILD)/layout/hebarr_core.gds
 
 $(BUILD)/layout/hebarr_core.gds: layout/hebarr_core.py
 	$(PYTHON_EXE) layout/hebarr_core.py $@
+
+# Magic writes each finger as a device, and the split netlist failed gmin
+# stepping in about one run in ten, so the simulated extraction has its
+# parallel fingers merged.
+EXTRACTED := $(BUILD)/extracted/hebarr_core_merged.spice
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(BUILD)/layout/hebarr_core.gds layout/merge_parallel.py $(wildcard cells/*.sp)
+	$(SIGNOFF) extract layout/extract.toml hebarr_core
+	$(PYTHON) layout/merge_parallel.py $(BUILD)/extracted/hebarr_core.spice $@
 
 picture: doc/hebarr_core_layout.png
 

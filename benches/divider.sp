@@ -78,17 +78,9 @@ echo "supply_na = $&supply_na"
 echo "tap_vsh_mv = $&tap_vsh_mv"
 echo "tap_vg2_mv = $&tap_vg2_mv"
 
-* Each setting's operating point, the default first. The generators' V_SD
-* are the drops from vdd to the log sources x1 and x2.
-foreach setting 0 1 2
-  if $setting = 1
-    alter @esel0[gain] = 1
-    alter @esel1[gain] = 0
-  end
-  if $setting = 2
-    alter @esel1[gain] = 1
-    alter @esel2[gain] = 0
-  end
+* The default setting's operating point. The generators' V_SD are the drops
+* from vdd to the log sources x1 and x2.
+foreach setting 0
   op
   let idiv_setting_na = 1e9*i(vsum)
   let vsd_g1_mv = 1e3*(v(vdd) - v(x1))

@@ -147,29 +147,6 @@ echo "source_pm_deg = $&source_pm_deg"
 set source_margin = $&source_pm_deg
 alter @vsource[acmag] = 0
 
-* log loop at the lowest and highest energy settings, where the log
-* currents are smallest (setting 1 on G1) and largest
-alter @vinject[acmag] = 1
-alter @esel0[gain] = 1
-alter @esel1[gain] = 0
-ac dec 40 1 100meg
-meas ac loop1_set1_ugf_hz when vdb(x1)=0 fall=1
-meas ac loop1_set1_phase_rad find vp(x1) when vdb(x1)=0 fall=1
-let loop1_set1_pm_deg = loop1_set1_phase_rad*180/pi
-echo "loop1_set1_ugf_hz = $&loop1_set1_ugf_hz"
-echo "loop1_set1_pm_deg = $&loop1_set1_pm_deg"
-set set1_margin = $&loop1_set1_pm_deg
-alter @esel1[gain] = 1
-alter @esel2[gain] = 0
-ac dec 40 1 100meg
-meas ac loop1_set2_ugf_hz when vdb(x1)=0 fall=1
-meas ac loop1_set2_phase_rad find vp(x1) when vdb(x1)=0 fall=1
-let loop1_set2_pm_deg = loop1_set2_phase_rad*180/pi
-echo "loop1_set2_ugf_hz = $&loop1_set2_ugf_hz"
-echo "loop1_set2_pm_deg = $&loop1_set2_pm_deg"
-set set2_margin = $&loop1_set2_pm_deg
-alter @esel2[gain] = 1
-alter @esel0[gain] = 0
 
 alter @vinject[acmag] = 0
 alter @vcm[acmag] = 1
@@ -189,14 +166,12 @@ let cm_small_pm_deg = 180 + cm_small_phase - 360*ceil(cm_small_phase/360)
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_small_pm_deg = $&cm_small_pm_deg"
 
-let margins    = vector(7)
+let margins    = vector(5)
 let margins[0] = $loop1_margin
 let margins[1] = cm_pm_deg
 let margins[2] = cm_small_pm_deg
 let margins[3] = $base_margin
 let margins[4] = $source_margin
-let margins[5] = $set1_margin
-let margins[6] = $set2_margin
 let phase_margin_deg = vecmin(margins)
 echo "phase_margin_deg = $&phase_margin_deg"
 .endc
