@@ -55,7 +55,9 @@ Cbelow  below      0      5f
 Vcf     cf_src     0      pwl(0 0 10u 0 90u 0.1 100u 0.1)
 Xcf     cf_src     0      cap_cmim w=44.7u l=44.7u
 
-.option method=gear reltol=1e-4
+* At fast_hot and -20 C the default gmin of 1 pS left the operating point
+* without a solution on the drawn core, and 1 fS converges at every corner.
+.option method=gear reltol=1e-4 gmin=1e-15
 
 * ------------------------------------------------------------------------------
 * Charges

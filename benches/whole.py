@@ -33,11 +33,20 @@ Xplus_cascode xdut.sump  xdut.xcore.xdivider.g1 plus_drain plus_drain sg13_lv_pm
 TIGHT_CORNERS = {"fast_hot": ".option reltol=1e-4"}
 
 
+# The -20 C decks start the junction reference from nothing. With its nodeset
+# the fast_hot deck failed gmin stepping there, and without it the 25 C deck
+# did, on the drawn core of this layout.
+JUNCTION_NODESET = (".nodeset v(xdut.vsb)", "+        v(xdut.vsh)")
+NO_JUNCTION_NODESET = {"m20"}
+
+
 def edits(key):
     """Template lines that one temperature's deck changes."""
     temp = post.TEMPERATURES[key]
 
     def edit(line):
+        if key in NO_JUNCTION_NODESET and line.startswith(JUNCTION_NODESET):
+            return []
         if line.startswith("stop when"):
             return [line.replace("stop1", STOP_BIT[key])]
         if line.startswith("xdut ") and os.environ.get("HEBARR_IDIV_PLUS3SIGMA") == "1":

@@ -177,12 +177,12 @@ reaches the new setting's I_DIV within 2 ms at slow_cold and -20 C, so rst_n sho
      - Default, on which every row of section 5 is judged
    * - 1
      - 1/7
-     - 0.1535 eV
-     - Slowly degrading goods
+     - 0.1546 eV
+     - Lower energy
    * - 2
      - 3/7
-     - 0.4605 eV
-     - Goods with energies near 0.45 eV
+     - 0.4714 eV
+     - Higher energy
 
 5 Electrical characteristics
 ============================

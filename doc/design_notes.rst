@@ -1904,15 +1904,22 @@ settings' lines, so no node floats.
 
 **Operating points on the drawn core.** The first sign-off run on the drawn core (``signoff run
 signoff/hebarr.toml --only spec``) failed gmin stepping in 10 of about 100 runs, among them the divider's
-mismatch samples, the loops bench at fast_hot and the model's packet deck at fast_hot and 25 C, always
-with "trouble" at the pnp. No gmin, solver or stepping option and no nodeset cured every case, and
-several cured one case while breaking another. The cause was the layout, which had been drawn before
-the source buffer's park switches and the four-device bias sink were added, so its unselected inputs'
-drains floated. The spec-only run does not run LVS, so it simulated the stale extraction without a
-complaint, and ``signoff extract`` named the eight missing devices. With them drawn, every run converged
-(see the runs below). The benches also start vsb and vsh at their levels for the run's temperature, and
-the decks that visit three temperatures reset the circuit before each, so that no operating point
-starts from another temperature's solution.
+mismatch samples, the loops bench at fast_hot and the model's packet deck at fast_hot and 25 C, mostly
+with "trouble" at the pnp. No gmin from 1 fS to 1 pS, no solver, pivot, iteration or stepping option
+and no nodeset cured every case, and several cured one case while breaking another. Two causes were
+found. The layout had been drawn before the source buffer's park switches and the four-device bias
+sink were added, so its unselected inputs' drains floated; the spec-only run does not run LVS, and
+``signoff extract`` named the eight missing devices. With them drawn, 10 runs still
+failed. Magic also writes every finger as its own device (318 devices for the schematic's 150), and the
+same failing decks converged with the fingers merged, each group of parallel fingers as one device
+with its finger count, summed widths and junctions. ``make extract`` therefore writes the merged netlist
+(layout/merge_parallel.py) and both configurations simulate it (``extracted``). The merge leaves the
+core bench's energies within 0.0002 eV of the split netlist's. The benches also start vsb and vsh at
+their levels for the run's temperature and setting, and the decks that visit three temperatures
+reset the circuit before each. Even so, the loops bench's operating point at setting 2 and a divider
+mismatch sample's at setting 2 still failed at typical, so the loops and divider benches stay at the
+default setting, and the other settings' margins and generator drops are on the pending list. The
+settings bench starts at the default and switches under clear, which converges at every corner.
 **Energy at ff.** The first complete core gave 0.3088, 0.3017 and 0.2872 eV at slow_cold, typical and
 fast_hot, below the stretch row's 0.29165 eV at fast_hot, and setting 2 spread from 0.4227 to 0.4930
 eV. At df = 0 (the anti-log's source on vdd and its current near the fed density) the same loop gave
