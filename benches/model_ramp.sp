@@ -56,7 +56,10 @@ Cclear  clear      0      5f
 +        v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2} v(xdut.outp)={vdd/2}
 +        v(xdut.outn)={vdd/2}
 
-.option method=gear reltol=1e-4
+* On the drawn core the default gmin of 1 pS left the fast_hot operating
+* points at -20 C and 25 C without a solution, and so did 1 fS at -20 C, while
+* 10 fS converges at every corner and temperature.
+.option method=gear reltol=1e-4 gmin=1e-14
 
 * ------------------------------------------------------------------------------
 * Ramp
