@@ -1920,6 +1920,10 @@ reset the circuit before each. Even so, the loops bench's operating point at set
 mismatch sample's at setting 2 still failed at typical, so the loops and divider benches stay at the
 default setting, and the other settings' margins and generator drops are on the pending list. The
 settings bench starts at the default and switches under clear, which converges at every corner.
+Three decks needed more on the merged netlist, found by trying each deck at every corner and
+temperature: the model's packet deck converges at 1 fS of gmin, its clocked ramps at 10 fS, and the
+whole bench's -20 C decks without the junction nodeset. These choices hold for this netlist, and a
+change of the core may need them chosen again. A run that fails still fails loudly.
 **Energy at ff.** The first complete core gave 0.3088, 0.3017 and 0.2872 eV at slow_cold, typical and
 fast_hot, below the stretch row's 0.29165 eV at fast_hot, and setting 2 spread from 0.4227 to 0.4930
 eV. At df = 0 (the anti-log's source on vdd and its current near the fed density) the same loop gave

@@ -72,40 +72,40 @@ The ports of hebarr_logic are listed below.
 
 ## 2 Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 5fc50b6, at the
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7e299ee, at the
 corners of the locked limits: typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -20 C, wcs passives)
-and fast_hot (ff, 1.32 V, 70 C, bcs passives). The core (taps and divider) was drawn, extracted with its
-capacitance and simulated as extracted in every row that uses it. The integrator and comparator are
-schematics with estimated wire loads, and signoff reports such rows as met on the schematic. The table
-marks them "extracted core". The model's parameters come from block runs at each corner in the model
-bench. Met means met at every corner that the row names. No bench log of the run holds a failed gmin or
-source stepping or a transient operating point, and every bench fails its run on one. The commits after
-5fc50b6 change only the documents and the pending list.
+and fast_hot (ff, 1.32 V, 70 C, bcs passives). The core (taps, junction reference and divider) was
+drawn, extracted with its capacitance, its parallel fingers merged (`make extract`), and simulated as
+extracted in every row that uses it. The integrator and comparator are schematics with estimated wire
+loads, and signoff reports such rows as met on the schematic. The table marks them "extracted core".
+Met means met at every corner that the row names, at the default energy setting. No bench log of the
+run holds a failed gmin or source stepping or a transient operating point, and every bench fails its
+run on one.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| energy | 0.307 eV within 15% | 0.300 to 0.301 eV typical, 0.324 to 0.325 eV slow_cold, 0.270 to 0.271 eV fast_hot, at 1.08, 1.2 and 1.32 V | extracted core | met |
-| energy_stretch | 0.307 eV within 5% | 0.270 to 0.325 eV, 6 of 9 outside | extracted core | missed, gates nothing |
-| supply | 5% at most | 0.22% typical, 0.18% slow_cold, 0.72% fast_hot | extracted core | met |
-| mismatch | sigma/mean 25% at most | 8.0% over 30 samples at 25 C | extracted core | met |
+| energy | 0.307 eV within 15% | 0.305 to 0.307 eV typical, 0.313 to 0.314 eV slow_cold, 0.304 to 0.307 eV fast_hot, at 1.08, 1.2 and 1.32 V | extracted core | met |
+| energy_stretch | 0.307 eV within 5% | 0.304 to 0.314 eV at all 9 points | extracted core | met, gates nothing |
+| supply | 5% at most | 1.21% typical, 2.61% slow_cold, 0.39% fast_hot | extracted core | met |
+| mismatch | sigma/mean 25% at most | 11.5% over 30 samples at 25 C | extracted core | met |
 | ota_gain | 60 dB at least | 61.5, 61.6 and 60.9 dB (worst of v_d = 0 and 0.6 V) | schematic | met |
 | ota_phase_margin | 60 degrees at least | 76.6, 76.7 and 76.8 degrees | schematic | met |
 | ota_cm_phase_margin | 50 degrees at least | 63.3, 57.9 and 63.5 degrees (worst of v_d = 0 and 0.6 V) | schematic | met |
-| linearity | 3% at most | 1.16% at slow_cold | extracted core | met |
-| function_typical | 5% at most | 4.21% | extracted core | met |
-| function | 5% at most | 4.21% typical, 4.22% slow_cold, 0.54% fast_hot | extracted core | met |
-| packets_typical | 2 at least | 2 (at -20 C; 4 at 25 C and 70 C) | extracted core | met |
+| linearity | 3% at most | 2.16% at slow_cold | extracted core | met |
+| function_typical | 5% at most | 0.78% | extracted core | met |
+| function | 5% at most | 0.78% typical, 3.17% slow_cold, 1.78% fast_hot | extracted core | met |
+| packets_typical | 2 at least | 2 | extracted core | met |
 | packets | 2 at least | 2 at every corner | extracted core | met |
-| power | 500 nW at most | 409.2 nW at typical with the packet loop running: analog 320.8 nW with its bias, logic 88.4 nW | extracted core and routed logic | met |
-| loop_phase_margin | 45 degrees at least | 68.2, 79.4 and 64.5 degrees (log loop and input common-mode loop) | extracted core | met |
-| startup | 10 ms at most | 0.39, 3.96 and 0.19 ms, to the replica level of a core powered from the start | extracted core | met |
-| model_slope | 5% at most | 0.91%, 0.89% and 1.60%, against a clocked transistor ramp of the analog top level | model against the extracted core | met |
-| model_week | 3% at most | 0.83%, 0.88% and 0.48%, counted through the clocked loop with the logic, against the closed form of the fitted rate law | model | met |
-| logic_failures | 0 | 0 failed checks, in the model cases of the logic bench | RTL and model | met |
-| logic_unknown | 0 | 0 unknown outputs in 797 samples | RTL | met |
+| power | 500 nW at most | 440.6 nW at typical with the packet loop running: analog 352.2 nW with its bias, logic 88.4 nW | extracted core and routed logic | met |
+| loop_phase_margin | 45 degrees at least | 62.7, 67.8 and 66.8 degrees (log loop, both junction buffers and the input common-mode loop) | extracted core | met |
+| startup | 10 ms at most | 0.62, 3.06 and 0.46 ms, to the replica level and the anti-log source level of a core powered from the start | extracted core | met |
+| model_slope | 5% at most | MODEL_SLOPE | model against the extracted core | met |
+| model_week | 3% at most | MODEL_WEEK | model | met |
+| logic_failures | 0 | 0 failed checks | RTL and model | met |
+| logic_unknown | 0 | 0 unknown outputs | RTL | met |
 | flow_violations | 0 | 0 routed DRC and antenna violations, 0 KLayout rule items | routed logic | met |
-| setup_slack | 0 ns at least | 10258.3 ns, worst of slow and fast with 5% derate | routed logic | met |
-| hold_slack | 0 ns at least | 0.134 ns, worst of slow and fast with 5% derate | routed logic | met |
+| setup_slack | 0 ns at least | 10258.4 ns, worst of slow and fast with 5% derate | routed logic | met |
+| hold_slack | 0 ns at least | 0.133 ns, worst of slow and fast with 5% derate | routed logic | met |
 
 The project's own rows are listed below, from the same run.
 
@@ -113,77 +113,55 @@ The project's own rows are listed below, from the same run.
 |---|---|---|---|---|
 | hebarr | packet_charge | 18 nA to 22 nA | 19.5, 18.8 and 21.2 nA | met |
 | hebarr | comparator_decisions | 0 wrong decisions | 0 at every corner | met |
-| hebarr | model_packet_charge_min, model_packet_charge_max | 549.316 fC to 671.387 fC at -20, 25 and 70 C, from the model's packet deck (model_charge) | 573.2 fC smallest (slow_cold), 646.5 fC largest (fast_hot) | met |
-| core | core_energy, the core alone with its outputs held at vdd/2 | 0.26095 to 0.35305 eV | 0.269 eV worst, at fast_hot | met |
-| core | DRC, LVS, extraction | no error, match | no error, 124 devices and 8 ports match | met |
+| hebarr | model_packet_charge_min, model_packet_charge_max | 549.316 fC to 671.387 fC | 573.3 fC smallest (slow_cold), 646.1 fC largest (fast_hot) | met |
+| hebarr | rate_spread | 10% at most from 491.52 Hz, the packet rate of 300 pA | 5.8%, 1.1% and 8.7% at 1.2 V (I_DIV at 25 C of 317, 297 and 326 pA) | met |
+| hebarr | energy_setting_1 | 0.1546 eV within 5% | 0.1521, 0.1533 and 0.1601 eV | met |
+| hebarr | energy_setting_2 | 0.4714 eV within 5% | 0.4704, 0.4939 and 0.4519 eV | met |
+| core | core_energy, the core alone with its outputs held at vdd/2 | 0.26095 to 0.35305 eV | 0.306, 0.313 and 0.304 eV | met |
+| core | DRC, LVS, extraction | no error, match | no error, 164 devices and 15 ports match | met |
 
-The model takes I_DIV from the core alone, the sump sink's charge and C_F at -20, 25 and 70 C, the OTA's
-gain and the comparator's offset from block runs, and no parameter is fitted to the figure that it is
-compared with. Over a cold-chain week the untrimmed count differs from the closed form at 0.307 eV,
-calibrated at 25 C, by +3.4% at typical, -3.1% at slow_cold and +11.3% at fast_hot (age_error_pct,
-printed only).
+The energy comes from a pnpMPA's emitter-base voltage, whose linear fit reaches 1.190 V at 0 K at every
+hbt corner, so the nine points lie within 0.010 eV of each other where the first circuit spread 19%. The
+untrimmed 25 C current differs by 10% between slow_cold and fast_hot, where it differed ten times. The
+line residual of the arrhenius ramps is 1.4% to 3.7%, from the curvature that eta's rise with
+temperature puts into a junction-referenced exponent. The energy select and its write rule are in the
+datasheet, section 4.4.
 
 The power bench runs the IP with the sequencer closing the loop and averages 32 whole periods from the
-first packet after reset. The logic's power comes from OpenSTA's report_power on the routed database at
-one packet in eight periods. Runs of the same bench at the other corners (`signoff sim
-signoff/hebarr.toml power --corner CORNER` on 839ffb0) gave 539.3 nW at slow_cold and 612.7 nW at
-fast_hot, with the logic at the kit's slow 125 C and fast -40 C Liberty, the nearest that it has. The
-power row is stated at typical. The bias figure is the 20 nA at the pin, and the power of the
+first packet after reset. The logic's power comes from OpenSTA's report_power on the routed database.
+The power row is stated at typical. The bias figure is the 20 nA at the pin, and the power of the
 microcontroller's own reference is not included.
 
 Every bench that clocks the comparator holds its time step at 0.45 ns or less for 50 ns from each rising
 clock edge at which the comparator's input lies within 10 mV of zero, because Gear integration with long
 steps holds a balanced latch balanced. The bound is not set at every edge, as finding 20 of the design
-review proposed, because that cost 1.3 to 2.6 s of CPU a clock period in the whole bench and put CI past
-its budget. With the bound at every edge the power bench at slow_cold gave the same analog power,
-260.01 nW (design notes, section 1.1). The bound's window is computed from the time and sets no
-breakpoint of its own. At slow_cold the comparator resolves inputs of 0 and +-10 uV in 11.0, 10.3 and
-10.3 ns, and its kickback is 0.21 to 0.27 mV at the three corners. At fast_hot an input of exactly zero
-stayed balanced for the whole high phase (15.26 us), while +-10 uV resolve in 5.5 ns there.
+review proposed, because that cost 1.3 to 2.6 s of CPU a clock period in the whole bench (design notes,
+section 1.1).
 
-The core measures 236.2 um by 124.6 um, 29443 um2. Its picture, drawn by `make picture`, is
-doc/hebarr_core_layout.png. The five planted faults were caught: a swapped comparator input pair by
-comparator_decisions, a fifth packet sink unit by packet_charge and, in the model's packet deck, by
-model_packet_charge_max, the decision register clocked on the rising edge by logic_failures, and a
-generator drawn at half its length by LVS.
+The core measures 203.3 um by 240.3 um, 48868 um2, with 13 matched groups whose centroids the layout
+script holds within 0.1 um. Its picture, drawn by `make picture`, is doc/hebarr_core_layout.png. The six
+planted faults were caught: a swapped comparator input pair by comparator_decisions, a fifth packet sink
+unit by packet_charge and by model_packet_charge_max, the decision register clocked on the rising edge
+by logic_failures, the generator G2 drawn at half its length by LVS, and the anti-log and replica halves
+swapped on one side by the layout script's centroid check.
 
-The whole circuit, with the logic in d_cosim, gave the figures below in the same run. The packet step is
-the settled step of v_d at each packet, against 2 Q_snk / C_F from the sump sink's charge and the
-corner's measured C_F.
+The whole circuit at -20, 25 and 70 C took 0.44, 0.51 and 0.63 s of CPU a clock period at typical,
+0.40, 0.47 and 0.61 s at slow_cold and 0.75, 0.88 and 1.01 s at fast_hot, against an aim of 0.25 s, and
+its slow_cold run at -20 C took 3.9 min, where it took 13.8 min with the first core's slower ramp.
 
-| Corner | Idle slope at -20, 25, 70 C (V/s) | Headroom (mV) | Summing-node excursion (mV) | Step against 2 Q_snk / C_F | CPU a period (s) |
-|---|---|---|---|---|---|
-| typical | 16.3, 125.4, 610.2 | 396 | 16.3 | -0.4% to +0.7% | 0.37 to 0.51 |
-| slow_cold | 4.44, 40.4, 222.7 | 355 | 14.1 | -0.5% to -0.1% | 0.32 to 0.42 |
-| fast_hot | 64.9, 416.2, 1655.0 | 430 | 19.7 | -0.6% to +1.0% | 0.75 to 1.01 |
-
-At fast_hot and -20 C the whole circuit now ramps at 64.9 V/s against 64.2 V/s in the arrhenius bench,
-1.0% apart, where a failed gmin stepping had left 1 pS on every node and made it 12.6% fast. The
-arrhenius bench's ramps lie within 1.2% below and 2.4% above 2 I_DIV / C_F, with I_DIV taken from a second
-core in the same deck. At the crossing of ff, 1.08 V and 70 C the OTA's gain at v_d = 0.6 V is 55.9 dB,
-because both output stacks run out of headroom there, and that case stands on the pending list.
-
-`.ci/run` on that clean clone, with an empty HOME, took 18 min 41 s of wall time on 8 cores and 59.8 min
-of CPU time (user 3544 s plus system 42 s, from /usr/bin/time), against a budget of 100 min. `signoff
-run` took 57.6 min of it for hebarr.toml and 0.4 min for core.toml, as `.ci/run` prints, and the tests
-and the build (logic, layout and routed logic) the rest. The table below shares out the hebarr run by
-bench. The whole, model and power benches print their ngspice CPU time. For the deck benches and the
-faults the figure is the time from the first to the last file written in each run folder, which for
-these single-threaded runs on an otherwise idle 8-core machine is close to their CPU time.
-
-| Bench | Runs | CPU (min) |
-|---|---|---|
-| whole (nine decks, slow_cold at -20 C alone 13.8) | 3 | 32.7 |
-| model (ngspice only, besides its Icarus runs) | 3 | 6.9 |
-| arrhenius | 9 | 7.3 |
-| loops, model_charge, divider (30 samples), supply, power, startup | 43 | 1.0 to 1.6 each |
-| packet, ota, linearity, comparator, flow, logic | 12 | 0.7 or less each |
-| the four planted faults | 10 | 1.1 together |
-
-No run was made on two cores. From the CPU time and the 13.8 min of the longest run, such a machine
-should need about 30 to 40 min of wall time, within CI's 120 min.
+CI_TIME
 
 ## 3 Device characterisation
+
+The pnpMPA of the junction reference, with its emitter on vdd and its base sunk by 5 nA, gives the V_EB
+fit below (`make devchar PROCESS=tt`, and ss and ff, on 7e299ee). The kit's mismatch library holds no
+mismatch parameter for it, and ten seeds gave the same V_EB.
+
+| hbt corner | V_EB at 0 K (V) | Slope (mV/K) | V_EB at -20, 25, 70 C (V) |
+|---|---|---|---|
+| typ | 1.190 | -1.907 | 0.707, 0.622, 0.536 |
+| wcs | 1.190 | -1.919 | 0.704, 0.618, 0.532 |
+| bcs | 1.190 | -1.899 | 0.709, 0.624, 0.538 |
 
 The table below gives V_X and eta of sg13_lv_pmos with its body on its source, from `make devchar
 PROCESS=tt` (and ss, ff) on commit f6e37ed. V_X is the 0 K intercept of V_SG at a constant current
