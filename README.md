@@ -99,8 +99,8 @@ run on one.
 | power | 500 nW at most | 440.6 nW at typical with the packet loop running: analog 352.2 nW with its bias, logic 88.4 nW | extracted core and routed logic | met |
 | loop_phase_margin | 45 degrees at least | 62.7, 67.8 and 66.8 degrees (log loop, both junction buffers and the input common-mode loop) | extracted core | met |
 | startup | 10 ms at most | 0.62, 3.06 and 0.46 ms, to the replica level and the anti-log source level of a core powered from the start | extracted core | met |
-| model_slope | 5% at most | MODEL_SLOPE | model against the extracted core | met |
-| model_week | 3% at most | MODEL_WEEK | model | met |
+| model_slope | 5% at most | 0.55%, 0.12% and 1.53%, against a clocked transistor ramp of the analog top level | model against the extracted core | met |
+| model_week | 3% at most | 0.54%, 1.01% and 0.20%, counted through the clocked loop with the logic, against the closed form of the fitted rate law | model | met |
 | logic_failures | 0 | 0 failed checks | RTL and model | met |
 | logic_unknown | 0 | 0 unknown outputs | RTL | met |
 | flow_violations | 0 | 0 routed DRC and antenna violations, 0 KLayout rule items | routed logic | met |
@@ -125,7 +125,10 @@ hbt corner, so the nine points lie within 0.010 eV of each other where the first
 untrimmed 25 C current differs by 10% between slow_cold and fast_hot, where it differed ten times. The
 line residual of the arrhenius ramps is 1.4% to 3.7%, from the curvature that eta's rise with
 temperature puts into a junction-referenced exponent. The energy select and its write rule are in the
-datasheet, section 4.4.
+datasheet, section 4.4. Over a cold-chain week the untrimmed count differs from the closed form at
+0.307 eV, calibrated at 25 C, by 0.5% at typical, 1.9% at slow_cold and 2.0% at fast_hot (age_error_pct,
+printed only), where the first circuit gave +3.4%, -3.1% and +11.3%. The model also fits each setting's
+energy from its own core runs: 0.152 and 0.471 eV at typical at ea_sel 1 and 2.
 
 The power bench runs the IP with the sequencer closing the loop and averages 32 whole periods from the
 first packet after reset. The logic's power comes from OpenSTA's report_power on the routed database.
@@ -149,7 +152,14 @@ The whole circuit at -20, 25 and 70 C took 0.44, 0.51 and 0.63 s of CPU a clock 
 0.40, 0.47 and 0.61 s at slow_cold and 0.75, 0.88 and 1.01 s at fast_hot, against an aim of 0.25 s, and
 its slow_cold run at -20 C took 3.9 min, where it took 13.8 min with the first core's slower ramp.
 
-CI_TIME
+`.ci/run` on that clean clone, with an empty HOME, took 14 min 7 s of wall time on 8 cores and 71.2 min
+of CPU time (user 4230 s plus system 44 s, from /usr/bin/time), against a budget of 100 min. `signoff
+run` took 68.7 min of it for hebarr.toml and 0.6 min for core.toml, as `.ci/run` prints, and the tests
+and the build (logic, layout, extraction and routed logic) the rest. The whole bench took 21.7 min of
+ngspice CPU time over its nine decks (5.9 min at typical, 6.0 at slow_cold and 9.8 at fast_hot), down
+from 32.7 min with the first core, and the settings bench, new here, about 1 min. No run was made on two
+cores. From the CPU time and the 6.2 min of the longest run, such a machine should need about 40 min of
+wall time, within CI's 120 min.
 
 ## 3 Device characterisation
 
