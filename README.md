@@ -80,7 +80,7 @@ extracted in every row that uses it. The integrator and comparator are schematic
 loads, and signoff reports such rows as met on the schematic. The table marks them "extracted core".
 Met means met at every corner that the row names, at the default energy setting. No bench log of the
 run holds a failed gmin or source stepping or a transient operating point, and every bench fails its
-run on one.
+run on one. The commits after 7e299ee change only the documents and the pending list.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
