@@ -80,17 +80,15 @@ echo "tap_vg2_mv = $&tap_vg2_mv"
 
 * The default setting's operating point. The generators' V_SD are the drops
 * from vdd to the log sources x1 and x2.
-foreach setting 0
-  op
-  let idiv_setting_na = 1e9*i(vsum)
-  let vsd_g1_mv = 1e3*(v(vdd) - v(x1))
-  let vsd_g2_mv = 1e3*(v(vdd) - v(xcore.xdivider.x2))
-  let shift_mv = 1e3*(v(vdd) - v(vsh))
-  echo "current_na_setting$setting = $&idiv_setting_na"
-  echo "vsd_g1_mv_setting$setting = $&vsd_g1_mv"
-  echo "vsd_g2_mv_setting$setting = $&vsd_g2_mv"
-  echo "shift_mv_setting$setting = $&shift_mv"
-end
+op
+let idiv_setting_na = 1e9*i(vsum)
+let vsd_g1_mv = 1e3*(v(vdd) - v(x1))
+let vsd_g2_mv = 1e3*(v(vdd) - v(xcore.xdivider.x2))
+let shift_mv = 1e3*(v(vdd) - v(vsh))
+echo "current_na_setting0 = $&idiv_setting_na"
+echo "vsd_g1_mv_setting0 = $&vsd_g1_mv"
+echo "vsd_g2_mv_setting0 = $&vsd_g2_mv"
+echo "shift_mv_setting0 = $&shift_mv"
 .endc
 
 .end
