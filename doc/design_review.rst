@@ -301,7 +301,9 @@ logs, whole-bench waveforms and comparator records. The finding below concerns C
 The plan for junction-referenced taps, programmable energy and an energy multiplier was reviewed by hand
 calculation from the device characterisation, the divider logs and the routed netlist. The four findings
 below concern the taps and settings, which are built. The two on the multiplier's power and register
-widths wait for the multiplier.
+widths wait for the multiplier. The benches named under Covered by ran in the clean-clone run of
+commit 7e299ee, on the drawn core, except the settings' loop margins and generator drops, which stand
+on the pending list (loops_settings, divider_settings).
 
 .. list-table::
    :header-rows: 1

@@ -164,7 +164,7 @@ wall time, within CI's 120 min.
 ## 3 Device characterisation
 
 The pnpMPA of the junction reference, with its emitter on vdd and its base sunk by 5 nA, gives the V_EB
-fit below (`make devchar PROCESS=tt`, and ss and ff, on 7e299ee). The kit's mismatch library holds no
+fit below (`make devchar PROCESS=tt`, and ss and ff, in the work that became 3e0d9df). The kit's mismatch library holds no
 mismatch parameter for it, and ten seeds gave the same V_EB.
 
 | hbt corner | V_EB at 0 K (V) | Slope (mV/K) | V_EB at -20, 25, 70 C (V) |
