@@ -323,7 +323,7 @@ on the pending list (loops_settings, divider_settings).
        shift of the anti-log, which stands in for the first generator, because a shift of G1's source
        left G1 no V_SD against the log loop's node x1. Both generators and the divisor log share the fed
        tap vg2, so the loop carries fixed currents at every temperature.
-     - divider (each setting's current and generator V_SD), core, loops at every setting
+     - divider (the default's generator V_SD), core, loops at the default setting
    * - 33
      - With fixed devices the 25 C current moved 8 times up at 0.2 eV and 17 times down at 0.45 eV,
        past the loop's carrying capacity at 70 C and below the log OTA's compensated current at -20 C.
@@ -331,7 +331,7 @@ on the pending list (loops_settings, divider_settings).
      - Each setting switches the generator groups' ratio G1/G2 (1 at the default, 1/16 and 16 at the
        others), a PTAT term only, and holds I_DIV at 25 C within 15% of the default's 300 pA. The log
        loop's current is the generators' and no longer falls with temperature.
-     - divider and loops at every setting, energy_setting
+     - energy_setting at every corner, divider and loops at the default setting
    * - 34
      - A string across the junction drew its current from the pnp's base, up to 13 nA a square at ff
        and 70 C against 3.5 to 6.4 nA of base current, and a string narrow enough to spare it carried
