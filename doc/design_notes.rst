@@ -987,7 +987,8 @@ fast_hot_low 60.5 dB     55.9 dB     76.4         61.4       -9.2 mV       -4.1 
 
 At fast_hot_low the gain at v_d = 0.6 V is 55.9 dB against 53.6 dB before. Both output stacks still run
 out of headroom there, because 1.08 V at 70 C leaves 0.24 V under and over the outputs for two devices
-of about 0.12 V saturation voltage each, and that crossing stays open.
+of about 0.12 V saturation voltage each. That holds at every process corner, so the miss at 1.08 V and
+70 C stays open at tt, ss and ff (section 2).
 
 **Soft rail at slow_cold.** With the common mode held, both outputs approached their rails together, and
 v_d crept into a soft limit. The model bench failed at slow_cold with "the ramp does not flatten at a
@@ -2061,9 +2062,15 @@ listed below, with the startup bench's from that rerun.
      - 0.21
 
 No run logged a transient operating point. At fast_hot_low the gain at v_d = 0.6 V is 55.9 dB (60.5 dB
-at v_d = 0), against 53.6 dB with the third CMFB. Both output stacks run out of headroom there, because
-1.08 V at 70 C leaves about 0.24 V under and over the outputs for two devices of about 0.12 V saturation
-voltage each, and that case stays on the pending list. The common-mode margin at slow_bcs, 52.7 degrees,
+at v_d = 0), against 53.6 dB with the third CMFB. The integrator OTA's gain at v_d = 0.6 V is below
+60 dB at 1.08 V and 70 C at tt, ss and ff, limited by the output stacks' headroom: 1.08 V at 70 C leaves
+about 0.24 V under and over the outputs for two devices of about 0.12 V saturation voltage each, at
+every process corner. The 55.9 dB at ff comes from the ota bench's ideal 20 nA on ibint and ideal I_DIV
+source, which makes it optimistic against the integrator biased by the core. tt and ss at 1.08 V and
+70 C are not corners of ``make crossings``, so no run of the project has printed their figure. The other
+crossings that were run, ss at 1.32 V and -20 C and the two crossed-passive corners, give 60.9 to
+63.6 dB, and the three locked corners give 60.9 dB or more at both v_d = 0 and 0.6 V. The miss stays
+on the pending list as crossing_ota_gain. The common-mode margin at slow_bcs, 52.7 degrees,
 is the closest to its limit of 50 degrees. The three corners of the startup bench gave 0.40, 3.94 and
 0.19 ms with the new abstol (``signoff sim signoff/hebarr.toml startup --corner
 typical,slow_cold,fast_hot``).

@@ -350,3 +350,22 @@ on the pending list (loops_settings, divider_settings).
        df is 2/7 from a fit of the circuit, and the string's lower elements are longer to centre the
        default energy.
      - arrhenius and energy_setting at every corner, core
+
+6 Review of the documents
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - OTA gain miss at 1.08 V and 70 C given at ff only; packet interval and slopes from the first
+       core.
+     - moderate
+     - Miss stated at tt, ss and ff; interval from the rate row; slope table withdrawn.
+     - crossing_ota_gain, rate_spread

@@ -88,7 +88,7 @@ run on one. The commits after 7e299ee change only the documents and the pending 
 | energy_stretch | 0.307 eV within 5% | 0.304 to 0.314 eV at all 9 points | extracted core | met, gates nothing |
 | supply | 5% at most | 1.21% typical, 2.61% slow_cold, 0.39% fast_hot | extracted core | met |
 | mismatch | sigma/mean 25% at most | 11.5% over 30 samples at 25 C | extracted core | met |
-| ota_gain | 60 dB at least | 61.5, 61.6 and 60.9 dB (worst of v_d = 0 and 0.6 V) | schematic | met |
+| ota_gain | 60 dB at least | 61.5, 61.6 and 60.9 dB (worst of v_d = 0 and 0.6 V) | schematic | met at the three sign-off corners, not at 1.08 V and 70 C at tt, ss and ff (pending, crossing_ota_gain) |
 | ota_phase_margin | 60 degrees at least | 76.6, 76.7 and 76.8 degrees | schematic | met |
 | ota_cm_phase_margin | 50 degrees at least | 63.3, 57.9 and 63.5 degrees (worst of v_d = 0 and 0.6 V) | schematic | met |
 | linearity | 3% at most | 2.16% at slow_cold | extracted core | met |
