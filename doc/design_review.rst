@@ -354,6 +354,9 @@ on the pending list (loops_settings, divider_settings).
 6 Review of the documents
 =========================
 
+The finding below is covered by ``make crossings`` on commit 1754b2a and by the rate row of the
+clean-clone sign-off run of commit 7e299ee.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 18
