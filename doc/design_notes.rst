@@ -514,6 +514,15 @@ the whole bench at fast_hot (reltol 1e-5) at -20 C and 25 C, whose -20 C deck al
 with a time step too small. The whole bench at slow_cold was not rerun, since it takes over an hour of
 CPU.
 
+**CI over its CPU budget on a slower machine.** A clean-clone run of ``.ci/run`` on commit 2966548, on an
+8-core Xeon at 2.0 GHz, passed but took 137.9 min of CPU against the budget of 100 min, where the
+clean-clone run of 7e299ee took 71.2 min with the same benches on another machine. Two runs of e7b6885
+on the same machine took 133.7 and 142.5 min. The cause is the machine's speed, not one bench: the whole
+bench grew from 21.7 to 45.0 min (0.84 to 2.12 s a clock period) and the rest of the hebarr run from
+47.0 to 88.1 min. It is not mended. Meeting the budget on such a machine needs about 38 min of CPU
+less, more than four fifths of the whole bench's share, and the item stands on the pending list as
+ci_cpu.
+
 1.2 Divider and taps
 --------------------
 

@@ -80,7 +80,9 @@ extracted in every row that uses it. The integrator and comparator are schematic
 loads, and signoff reports such rows as met on the schematic. The table marks them "extracted core".
 Met means met at every corner that the row names, at the default energy setting. No bench log of the
 run holds a failed gmin or source stepping or a transient operating point, and every bench fails its
-run on one. The commits after 7e299ee change only the documents and the pending list.
+run on one. The commits after 7e299ee change only the documents, the pending list and the text of the
+divider bench (c23dc0b drops its loop over a single setting). A clean-clone run of 2966548, with the
+locked limits beside it, gave SIGNOFF PASS and the same worst figure as the table for every row.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -160,6 +162,15 @@ ngspice CPU time over its nine decks (5.9 min at typical, 6.0 at slow_cold and 9
 from 32.7 min with the first core, and the settings bench, new here, about 1 min. No run was made on two
 cores. From the CPU time and the 6.2 min of the longest run, such a machine should need about 40 min of
 wall time, within CI's 120 min.
+
+On the 8-core machine of this session (Xeon at 2.0 GHz), `.ci/run` on a clean clone of 2966548, with
+an empty HOME, took 27 min 8 s of wall time and 137.9 min of CPU time (user 8211.6 s plus system
+61.5 s, from /usr/bin/time -v), over the budget of 100 min; the item stands on the pending list as
+ci_cpu. `signoff run` took 133.1 min of it for hebarr.toml and 1.3 min for core.toml. The whole bench
+took 45.0 min of ngspice CPU (12.3 min at typical, 12.6 at slow_cold and 20.1 at fast_hot), and its
+longest deck, fast_hot at -20 C, 12.6 min. Two earlier clean-clone runs of e7b6885 on the same machine
+took 133.7 and 142.5 min. A two-core machine of this speed would need at least 69 min of wall time,
+within CI's 120 min but over its aim of 30.
 
 ## 3 Device characterisation
 
